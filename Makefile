@@ -1,0 +1,47 @@
+CORNER ?= tt_1v80_27
+SEEDS ?= 40
+PYTHON ?= python3
+CONFIG := signoff/vigilladder.toml
+export TMPDIR ?= /tmp
+
+LEAVES := vl_switch3 vl_trim4 vl_vcm_buffer
+LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+
+.PHONY: all netlist sim trim generated test clean
+
+include synth/Makefile.inc
+
+all: netlist recoder
+
+netlist: $(LEAF_NETLISTS)
+
+# xschem needs a writable ~/.xschem; CI runs with an empty HOME
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
+	@test -s $@
+
+GENERATED := spice/vl_ladder_core.spice benches/vl_binary_pair.spice benches/sim_stimulus.spice benches/current_stimulus.spice
+
+sim: all
+	signoff sim $(CONFIG) sim --corner $(CORNER)
+
+trim:
+	@test -n "$(MEAS)" || { echo "usage: make trim MEAS=meas.csv" >&2; exit 2; }
+	$(PYTHON) -m vigilladder.trim $(MEAS)
+
+# generated sources are committed; regenerate and compare
+generated:
+	$(PYTHON) scripts/gen_ladder_core.py spice/vl_ladder_core.spice benches/vl_binary_pair.spice
+	$(PYTHON) scripts/gen_stimulus.py
+	$(PYTHON) scripts/gen_trim_cases.py
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) recoder-tb
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf build

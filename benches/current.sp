@@ -1,0 +1,26 @@
+vigilladder whole macro, every code held until its static current settles
+.include spice/vigilladder.spice
+.include benches/current_stimulus.spice
+
+vdd vdd 0 {vdd}
+vrefh refh_src 0 {vrefh}
+rrefh refh_src vrefh 1k
+vrefl refl_src 0 {vrefl}
+rrefl refl_src vrefl 1k
+
+xdut vdd 0 vrefh vrefl code0 code1 code2 code3 code4 code5 code6 code7 update reset_n
++ 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd
++ outp outn vcm vigilladder
+
+cloadp outp 0 2p
+cloadn outn 0 2p
+cvcm vcm 0 1p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(update) v(vcm) v(vrefh) v(vrefl) i(vdd) i(vrefh) i(vrefl)
+tran 50n 1027u
+wrdata current.txt v(update) v(vcm) v(vrefh) v(vrefl) i(vdd) i(vrefh) i(vrefl)
+.endc
+.end

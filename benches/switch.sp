@@ -1,0 +1,196 @@
+* switch bench: vl_switch3 alone and followed by vl_trim4
+
+.param rdrive=1k
+
+* references, supply and logic drive
+vdd vdd 0 {vdd}
+vrefh vrefh 0 {vrefh}
+vrefl vrefl 0 {vrefl}
+vcm vcm 0 0.9
+vup uplevel 0 0
+vdn dnlevel 0 0
+rup uplevel up {rdrive}
+rdn dnlevel dn {rdrive}
+
+* static paths, each fed the probe current at its far end
+.subckt trimmed a b up dn vcm vrefh vrefl vdd params: code=8
+vt0 t0 0 {vdd*(code-2*floor(code/2))}
+vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vt3 t3 0 {vdd*floor(code/8)}
+xs up dn a vrefh vcm vrefl vdd 0 vl_switch3
+xt a b t0 t1 t2 t3 vrefh vrefl vdd 0 vl_trim4
+.ends
+
+iset 0 probe 0
+vsense probe 0 0
+xsw up dn sw vrefh vcm vrefl vdd 0 vl_switch3
+fsw 0 sw vsense 1
+xc0 c0a c0b up dn vcm vrefh vrefl vdd trimmed code=0
+xc8 c8a c8b up dn vcm vrefh vrefl vdd trimmed code=8
+xc15 c15a c15b up dn vcm vrefh vrefl vdd trimmed code=15
+fc0 0 c0b vsense 1
+fc8 0 c8b vsense 1
+fc15 0 c15b vsense 1
+
+* reference 2R
+vr2 r2top 0 {vrefh}
+xr2a r2top r2mid 0 sky130_fd_pr__res_high_po_0p69 l=530
+xr2b r2mid vrefl 0 sky130_fd_pr__res_high_po_0p69 l=530
+
+* break-before-make cell, 0.3 ns edges through the drive resistance
+vddt vddt 0 {vdd}
+vupt upsrc 0 pwl(0 0 100n 0 100.3n {vdd} 200n {vdd} 200.3n 0 500n 0 500.3n {vdd} 600n {vdd} 600.3n 0
++ 700n 0 700.3n {vdd} 800n {vdd} 800.3n 0)
+vdnt dnsrc 0 pwl(0 0 300n 0 300.3n {vdd} 400n {vdd} 400.3n 0 600n 0 600.3n {vdd} 700n {vdd} 700.3n 0)
+rupt upsrc upt {rdrive}
+rdnt dnsrc dnt {rdrive}
+xbbm upt dnt legt vrefh vcm vrefl vddt 0 vl_switch3
+xlega legt legm 0 sky130_fd_pr__res_high_po_0p69 l=530
+xlegb legm vcm 0 sky130_fd_pr__res_high_po_0p69 l=530
+
+.save v(vdd) i(vdd) v(vrefh) v(vrefl) v(vcm) v(sw) v(c0b) v(c8a) v(c8b) v(c15b) i(vr2) i(vsense)
+.save v(legt) v(xbbm.gh) v(xbbm.gl) v(xbbm.gmn) v(xbbm.gmp) i(vddt)
+
+.control
+set num_threads=1
+
+* gaps between one path leaving and the next conducting; a gate counts as on
+* from 0.25 V of overdrive against the lower (nfet) or higher (pfet) terminal,
+* which is below every threshold here, so the gap reads short
+tran 0.25n 1000n
+let hon = v(vrefh) - v(xbbm.gh) - 0.25
+let lon = v(xbbm.gl) - v(vrefl) - 0.25
+let nlow = (v(legt) + v(vcm) - abs(v(legt) - v(vcm))) / 2
+let phigh = (v(legt) + v(vcm) + abs(v(legt) - v(vcm))) / 2
+let mn = v(xbbm.gmn) - nlow - 0.25
+let mp = phigh - v(xbbm.gmp) - 0.25
+let mon = (mn + mp + abs(mn - mp)) / 2
+meas tran off1 when mon=0 fall=1 from=100n to=200n
+meas tran on1 when hon=0 rise=1 from=100n to=200n
+meas tran off2 when hon=0 fall=1 from=200n to=300n
+meas tran on2 when mon=0 rise=1 from=200n to=300n
+meas tran off3 when mon=0 fall=1 from=300n to=400n
+meas tran on3 when lon=0 rise=1 from=300n to=400n
+meas tran off4 when lon=0 fall=1 from=400n to=500n
+meas tran on4 when mon=0 rise=1 from=400n to=500n
+meas tran off5 when hon=0 fall=1 from=600n to=700n
+meas tran on5 when lon=0 rise=1 from=600n to=700n
+meas tran off6 when lon=0 fall=1 from=700n to=800n
+meas tran on6 when hon=0 rise=1 from=700n to=800n
+meas tran idle avg i(vddt) from=950n to=1000n
+meas tran pathsidle avg i(vdd) from=950n to=1000n
+let gaps = vector(6)
+let gaps[0] = on1 - off1
+let gaps[1] = on2 - off2
+let gaps[2] = on3 - off3
+let gaps[3] = on4 - off4
+let gaps[4] = on5 - off5
+let gaps[5] = on6 - off6
+let bbmmin = vecmin(gaps) * 1e9
+let bbmmax = vecmax(gaps) * 1e9
+let idlena = -idle * 1e9
+let pathsna = -pathsidle * 1e9
+echo "bbm_min_ns = $&bbmmin"
+echo "bbm_max_ns = $&bbmmax"
+echo "switch_idle_na = $&idlena"
+echo "paths_idle_na = $&pathsna"
+let supply = v(vdd)[0]
+set supplyv = "$&supply"
+
+* on-resistance: the static paths in six states, each read at +-0.5 uA
+* columns: vrefh, vrefl, vcm 0.88, 0.90, 0.92, both inputs set at 0.90
+destroy all
+setplot const
+let upstates = vector(6)
+let dnstates = vector(6)
+let vcmstates = vector(6)
+compose upstates values 1 0 0 0 0 1
+compose dnstates values 0 1 0 0 0 1
+compose vcmstates values 0.9 0.9 0.88 0.9 0.92 0.9
+let rsw = vector(6)
+let rc0 = vector(6)
+let rc8 = vector(6)
+let rc15 = vector(6)
+let rtrim8 = vector(6)
+let k = 0
+while k < 6
+  let value = upstates[k] * $supplyv
+  alter vup dc = $&value
+  let value = dnstates[k] * $supplyv
+  alter vdn dc = $&value
+  let value = vcmstates[k]
+  alter vcm dc = $&value
+  destroy all
+  dc iset -0.5u 0.5u 1u
+  let di = i(vsense)[1] - i(vsense)[0]
+  let r = (v(sw)[1] - v(sw)[0]) / di
+  set rswv = "$&r"
+  let r = (v(c0b)[1] - v(c0b)[0]) / di
+  set rc0v = "$&r"
+  let r = (v(c8b)[1] - v(c8b)[0]) / di
+  set rc8v = "$&r"
+  let r = (v(c15b)[1] - v(c15b)[0]) / di
+  set rc15v = "$&r"
+  let r = (v(c8b)[1] - v(c8a)[1] - v(c8b)[0] + v(c8a)[0]) / di
+  set rtrim8v = "$&r"
+  let r = (v(vrefh)[0] - v(vrefl)[0]) / i(vr2)[0]
+  set r2v = "$&r"
+  setplot const
+  let rsw[k] = $rswv
+  let rc0[k] = $rc0v
+  let rc8[k] = $rc8v
+  let rc15[k] = $rc15v
+  let rtrim8[k] = $rtrim8v
+  let k = k + 1
+end
+let r2 = abs($r2v)
+
+* spread between levels per vcm column, worst over the four paths
+let worst = 0
+let paths = 0
+foreach path rsw rc0 rc8 rc15
+  let data = $path
+  let high = data[0]
+  let low = data[1]
+  let mid = data[2,5]
+  let top = (high + low + abs(high - low)) / 2
+  let top = (top + mid + abs(top - mid)) / 2
+  let bottom = (high + low - abs(high - low)) / 2
+  let bottom = (bottom + mid - abs(bottom - mid)) / 2
+  let spread = vecmax(top - bottom)
+  let worst = (worst + spread + abs(worst - spread)) / 2
+  if vecmin(data) > 10
+    if vecmax(data) < 1e5
+      let paths = paths + 1
+    end
+  end
+end
+
+let ronh = rsw[0]
+let ronm = rsw[3]
+let ronl = rsw[1]
+let trim8 = rtrim8[3]
+let trim8h = rtrim8[0]
+let trim8l = rtrim8[1]
+let step = (rc15[3] - rc0[3]) / 15
+let mismatch = 100 * worst / r2
+echo "ron_vrefh_ohm = $&ronh"
+echo "ron_vcm_ohm = $&ronm"
+echo "ron_vrefl_ohm = $&ronl"
+echo "trim8_ohm = $&trim8"
+echo "trim8_vrefh_ohm = $&trim8h"
+echo "trim8_vrefl_ohm = $&trim8l"
+echo "trim_step_ohm = $&step"
+echo "r2_ohm = $&r2"
+print rsw rc0 rc8 rc15 rtrim8
+
+* a path that reads open, shorted or unsolved leaves the figure out
+if paths = 4
+  if r2 > 1e5
+    echo "ron_mismatch_pct = $&mismatch"
+  end
+end
+.endc
+
+.end

@@ -1,0 +1,144 @@
+import math
+
+import numpy as np
+import pytest
+
+from vigilladder import bench_ladder, bench_noise, bench_sim, bench_startup, coding, stimulus
+
+VREFH, VREFL, VDD = 1.5, 0.3, 1.8
+LSB = 2 * (VREFH - VREFL) / 256
+
+
+def sim_record(tau=0.3e-6, scale=1.0, delay=20e-9, ivdd=-2e-6, ivrefl=1e-6):
+    pattern = stimulus.sim_pattern()
+    edges, end = stimulus.update_times(pattern)
+    time = np.unique(np.concatenate([np.linspace(0, end, 400001), np.array(edges) + stimulus.EDGE / 2]))
+    update = np.zeros_like(time)
+    differential = np.full_like(time, 0.0)
+    for at, (code, _) in zip(edges, pattern):
+        update[(time >= at) & (time < at + stimulus.STROBE)] = VDD
+    level = 0.0
+    for at, (code, _) in zip(edges, pattern):
+        target = scale * coding.ideal_differential(code, VREFH, VREFL)
+        after = time >= at + delay
+        start = np.interp(at + delay, time, differential) if at > edges[0] else 0.0
+        differential[after] = target + (start - target) * np.exp(-(time[after] - at - delay) / tau)
+    return {"time": time, "v(outp)": 0.9 + differential / 2, "v(outn)": 0.9 - differential / 2, "v(update)": update,
+            "i(vdd)": np.full_like(time, ivdd), "i(vrefh)": np.full_like(time, -3e-6), "i(vrefl)": np.full_like(time, ivrefl)}
+
+
+def test_sim_figures_of_a_clean_single_pole():
+    values = bench_sim.figures(sim_record(), VDD, VREFH, VREFL)
+    expected = (20e-9 + 0.3e-6 * math.log(510)) * 1e6
+    assert values["settle_us"] == pytest.approx(expected, abs=0.01)
+    assert values["settle_rise_us"] == pytest.approx(values["settle_fall_us"], abs=0.01)
+    assert values["pattern_error_lsb"] < 0.01
+    assert values["idle_ua"] == pytest.approx(5.0, abs=1e-3)
+    assert values["lsb_mv"] == pytest.approx(LSB * 1e3, rel=1e-3)
+
+
+def test_sim_reports_the_slower_direction():
+    record = sim_record(tau=0.3e-6)
+    slow = sim_record(tau=0.6e-6)
+    # keep the slow fall only: from the 255 hold onwards
+    edges, _ = stimulus.update_times(stimulus.sim_pattern())
+    late = record["time"] >= edges[2]
+    for key in ("v(outp)", "v(outn)"):
+        record[key][late] = slow[key][late]
+    values = bench_sim.figures(record, VDD, VREFH, VREFL)
+    assert values["settle_fall_us"] > values["settle_rise_us"] + 1
+    assert values["settle_us"] == values["settle_fall_us"]
+
+
+@pytest.mark.parametrize("scale", [-1.0, 0.5])
+def test_inverted_or_half_scale_output_gives_no_pattern_error(scale):
+    values = bench_sim.figures(sim_record(scale=scale), VDD, VREFH, VREFL)
+    assert "pattern_error_lsb" not in values
+    assert values["transfer_error_lsb"] > 60
+
+
+def test_sim_needs_every_update_edge():
+    record = sim_record()
+    record["v(update)"][record["time"] > 200e-6] = 0
+    with pytest.raises(ValueError):
+        bench_sim.figures(record, VDD, VREFH, VREFL)
+
+
+def startup_record(final_offset, tau=5e-6):
+    time = np.linspace(0, 120e-6, 24001)
+    supply = np.clip((time - 1e-6) / 10e-6, 0, 1) * VDD
+    refs = np.clip((time - 21e-6) / 10e-6, 0, 1)
+    vrefh, vrefl = refs * VREFH, refs * VREFL
+    midpoint = (vrefh + vrefl) / 2
+    vcm = np.where(time < 31e-6, 0.0, midpoint + final_offset - (0.9 + final_offset) * np.exp(-(time - 31e-6) / tau))
+    return {"time": time, "v(vcm)": vcm, "v(vrefh)": vrefh, "v(vrefl)": vrefl, "v(vdd)": supply}
+
+
+def test_startup_counts_from_the_supply_ramp():
+    settled = bench_startup.vcm_settling(startup_record(0.0), VDD)
+    # supply ramp ends at 11 us, VCM starts at 31 us and needs 5 us * ln(0.9 / 0.02)
+    assert settled == pytest.approx(20e-6 + 5e-6 * math.log(0.9 / 0.02), abs=0.1e-6)
+
+
+def test_buffer_that_never_starts_gives_no_figure():
+    record = startup_record(0.0)
+    record["v(vcm)"] = np.zeros_like(record["time"])
+    assert bench_startup.vcm_settling(record, VDD) is None
+
+
+def test_vcm_off_the_midpoint_gives_no_figure():
+    assert bench_startup.vcm_settling(startup_record(0.03), VDD) is None
+
+
+def ladder_log(ternary, binary, flip=False):
+    lines = []
+    for code in range(256):
+        ideal = coding.ideal_differential(code, VREFH, VREFL) * (-1 if flip else 1)
+        lines.append(f"ladder {code} {ternary(code):.6e} {binary(code):.6e} {ideal:.6e} {ideal:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_ladder_ratio_of_known_means():
+    values = bench_ladder.figures(ladder_log(lambda c: 1e-6 if c % 2 else 3e-6, lambda c: 8e-6), VREFH, VREFL)
+    assert values["ratio_pct"] == pytest.approx(25.0)
+    values = bench_ladder.figures(ladder_log(lambda c: 8e-6, lambda c: 1e-6 if c % 2 else 3e-6), VREFH, VREFL)
+    assert values["ratio_pct"] == pytest.approx(400.0)
+
+
+def test_ladder_refuses_a_wrong_output_or_a_short_log():
+    with pytest.raises(ValueError):
+        bench_ladder.figures(ladder_log(lambda c: 1e-6, lambda c: 2e-6, flip=True), VREFH, VREFL)
+    with pytest.raises(ValueError):
+        bench_ladder.figures(ladder_log(lambda c: 1e-6, lambda c: 2e-6).split("ladder 200")[0], VREFH, VREFL)
+
+
+def test_band_limited_thermal_noise():
+    # 250 kOhm and 2 pF: pole 318 kHz, 45.5 uV rms over all frequencies, 80.6 % of the power below 1 MHz
+    value = bench_noise.band_limited_kt_c(250e3, 2e-12, 300.15)
+    full = math.sqrt(1.380649e-23 * 300.15 / 2e-12)
+    assert value == pytest.approx(full * math.sqrt(2 / math.pi * math.atan(2 * math.pi * 250e3 * 2e-12 * 1e6)), rel=1e-4)
+
+
+def noise_log(unit_scale, outputs):
+    unit = bench_noise.band_limited_kt_c(250e3, 2e-12, 300.15) * unit_scale
+    lines = ["unit_resistor 250000", f"unit_noise {unit}"] + [f"output_noise {code} {value}" for code, value in outputs.items()]
+    return "\n".join(lines) + "\n"
+
+
+def test_noise_takes_the_largest_code_in_either_order():
+    outputs = dict(zip(bench_noise.CODES, [50e-6, 60e-6, 70e-6, 65e-6, 55e-6, 52e-6]))
+    assert bench_noise.figures(noise_log(1.0, outputs), 27.0)["vn_uvrms"] == pytest.approx(70.0)
+    reversed_outputs = dict(zip(bench_noise.CODES, [70e-6, 52e-6, 50e-6, 55e-6, 65e-6, 60e-6]))
+    values = bench_noise.figures(noise_log(1.0, reversed_outputs), 27.0)
+    assert values["vn_uvrms"] == pytest.approx(70.0) and values["vn_worst_code"] == 0
+
+
+def test_silent_resistors_give_no_noise_figure():
+    outputs = dict(zip(bench_noise.CODES, [1e-6] * 6))
+    assert "vn_uvrms" not in bench_noise.figures(noise_log(0.0, outputs), 27.0)
+
+
+def test_noise_log_missing_a_code_fails():
+    outputs = dict(zip(bench_noise.CODES[:5], [1e-6] * 5))
+    with pytest.raises(ValueError):
+        bench_noise.figures(noise_log(1.0, outputs), 27.0)

@@ -1,0 +1,70 @@
+import shutil
+
+import pytest
+
+from vigilladder import trim
+
+CASES = "tests/cases"
+
+
+def test_known_answer_set():
+    codes, predicted = trim.solve(trim.read_measurement(f"{CASES}/trim_known.csv"))
+    # segment 1 positive leg 3 kOhm long, segment 2 negative leg 2 kOhm short
+    assert codes["T1P"] + codes["T1N"] - 16 == -3
+    assert codes["T2P"] + codes["T2N"] - 16 == 2
+    assert abs(codes["T1P"] - codes["T1N"]) <= 1 and abs(codes["T2P"] - codes["T2N"]) <= 1
+    assert max(abs(predicted)) < 0.01
+
+
+def test_opposite_sign_set():
+    codes, _ = trim.solve(trim.read_measurement(f"{CASES}/trim_opposite.csv"))
+    assert codes["T1P"] + codes["T1N"] - 16 == 3
+    assert codes["T2P"] + codes["T2N"] - 16 == -2
+
+
+def test_transition_dnl_sign():
+    measured = trim.read_measurement(f"{CASES}/trim_known.csv")
+    dnl = dict(zip(trim.TRANSITIONS, trim.transition_dnl(measured)))
+    # a long segment 1 leg weighs less, so the step into segment 1 is short
+    assert dnl[63] < -0.15 and dnl[191] < -0.15
+    assert dnl[31] > 0.05
+
+
+def test_command_prints_four_codes(capsys):
+    assert trim.main([f"{CASES}/trim_known.csv"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in lines[-4:]] == list(trim.TRIMMED_LEGS)
+
+
+def test_inverted_output_fails(tmp_path):
+    lines = open(f"{CASES}/trim_known.csv").read().splitlines()
+    flipped = [line if not line[0].isdigit() else f"{line.split(',')[0]},{-float(line.split(',')[1])}" for line in lines]
+    path = tmp_path / "inverted.csv"
+    path.write_text("\n".join(flipped))
+    with pytest.raises(ValueError):
+        trim.solve(trim.read_measurement(path))
+
+
+@pytest.mark.parametrize("damage", ["drop", "text", "header", "twice", "nan", "columns"])
+def test_garbled_files_fail(tmp_path, damage, capsys):
+    lines = open(f"{CASES}/trim_known.csv").read().splitlines()
+    body = [line for line in lines if line[0].isdigit()]
+    if damage == "drop":
+        body = body[1:]
+    elif damage == "text":
+        body[3] = "63,about one volt"
+    elif damage == "twice":
+        body.append(body[0])
+    elif damage == "nan":
+        body[2] = body[2].split(",")[0] + ",nan"
+    elif damage == "columns":
+        body[4] += ",1"
+    header = "code;volts" if damage == "header" else "code,volts"
+    path = tmp_path / "bad.csv"
+    path.write_text("\n".join([header] + body))
+    assert trim.main([str(path)]) == 2
+    assert "trim:" in capsys.readouterr().err
+
+
+def test_missing_file_fails(tmp_path):
+    assert trim.main([str(tmp_path / "absent.csv")]) == 2

@@ -1,0 +1,48 @@
+"""Figures of the startup bench: VCM settling against the reference midpoint."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import waveform
+
+BAND = 20e-3
+CASES = ("supply_first", "references_first")
+
+
+def vcm_settling(record, vdd):
+    """Time from the end of the supply ramp until VCM stays within BAND of (VREFH + VREFL) / 2, or None."""
+    time = record["time"]
+    supply = record["v(vdd)"]
+    ramped = np.nonzero(supply >= 0.999 * vdd)[0]
+    if not len(ramped):
+        raise ValueError("the supply never reaches its level")
+    start = time[ramped[0]]
+    error = record["v(vcm)"] - (record["v(vrefh)"] + record["v(vrefl)"]) / 2
+    outside = np.nonzero((np.abs(error) > BAND) & (time >= start))[0]
+    if len(outside) and outside[-1] == len(time) - 1:
+        return None
+    if not len(outside):
+        return 0.0
+    return float(time[outside[-1] + 1] - start)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    times = {}
+    for case in CASES:
+        settled = vcm_settling(waveform.read_wrdata(folder / f"startup_{case}.txt"), vdd)
+        if settled is None:
+            print(f"VCM never stays within {BAND * 1e3:.0f} mV of the midpoint with the {case.replace('_', ' ')}", file=sys.stderr)
+            continue
+        times[case] = settled
+        print(f"vcm_settle_{case}_us = {settled * 1e6:.6g}")
+    if len(times) == len(CASES):
+        print(f"vcm_settle_us = {max(times.values()) * 1e6:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,112 @@
+"""Production trim of the 2R legs of segments 1 and 2.
+
+The tester measures the differential output at codes 0 and 255 and on both sides of
+every transition of segments 1 and 2, with every trim at code 8. A trim step changes
+a leg by TRIM_STEP_OHM; its effect on each transition's DNL is taken from the ideal
+ladder, and the four codes that leave the smallest sum of squared DNL are chosen.
+"""
+
+import argparse
+import csv
+import itertools
+import sys
+
+import numpy as np
+
+from . import ladder_model
+
+TRANSITIONS = (31, 63, 95, 159, 191, 223)
+CODES = tuple(sorted({0, 255, *TRANSITIONS, *(c + 1 for c in TRANSITIONS)}))
+TRIMMED_LEGS = ("T1P", "T1N", "T2P", "T2N")
+NOMINAL = 8
+LARGEST = 15
+TRIM_STEP_OHM = 1000.0
+
+
+def read_measurement(path):
+    """Differential output by code, from a CSV file with columns code and volts."""
+    try:
+        with open(path, newline="") as handle:
+            rows = [row for row in csv.reader(line for line in handle if line.strip() and not line.startswith("#"))]
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error.strerror}") from None
+    if not rows or [cell.strip().lower() for cell in rows[0]] != ["code", "volts"]:
+        raise ValueError(f"{path}: the first line must be 'code,volts'")
+    measured = {}
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != 2:
+            raise ValueError(f"{path}, line {number}: expected two columns")
+        try:
+            code, volts = int(row[0]), float(row[1])
+        except ValueError:
+            raise ValueError(f"{path}, line {number}: '{','.join(row)}' is not a code and a voltage") from None
+        if not np.isfinite(volts):
+            raise ValueError(f"{path}, line {number}: the voltage is not a number")
+        if code in measured:
+            raise ValueError(f"{path}: code {code} is given twice")
+        measured[code] = volts
+    missing = [code for code in CODES if code not in measured]
+    if missing:
+        raise ValueError(f"{path}: codes {missing} are missing")
+    return measured
+
+
+def transition_dnl(measured):
+    """DNL in LSB at each transition, with the LSB taken from codes 0 and 255."""
+    lsb = (measured[255] - measured[0]) / 255
+    if lsb <= 0:
+        raise ValueError("code 255 does not lie above code 0: the output is inverted or dead")
+    return np.array([(measured[c + 1] - measured[c]) / lsb - 1 for c in TRANSITIONS])
+
+
+def sensitivity(step=TRIM_STEP_OHM):
+    """Change of each transition's DNL for one step on each trimmed leg, from the ideal ladder."""
+    base = _ideal_dnl({})
+    columns = []
+    for leg in TRIMMED_LEGS:
+        columns.append(_ideal_dnl({leg: step}) - base)
+    return np.array(columns).T
+
+
+def _ideal_dnl(extra):
+    legs = {side: np.full(8, 2 * ladder_model.UNIT_OHM) for side in "PN"}
+    for leg, ohms in extra.items():
+        legs[leg[2]][int(leg[1]) - 1] += ohms
+    positive, negative = ladder_model.Ladder(legs=legs["P"]), ladder_model.Ladder(legs=legs["N"])
+    volts = dict(zip(CODES, ladder_model.transfer(positive, negative, CODES)))
+    return transition_dnl(volts)
+
+
+def solve(measured, step=TRIM_STEP_OHM):
+    """Trim codes (T1P, T1N, T2P, T2N) that minimise the predicted transition DNL."""
+    dnl = transition_dnl(measured)
+    gain = sensitivity(step)
+    codes = np.array(list(itertools.product(range(LARGEST + 1), repeat=4)))
+    predicted = dnl[None, :] + (codes - NOMINAL) @ gain.T
+    # a small cost on unequal halves splits each segment's correction between its two legs
+    imbalance = np.abs(codes[:, 0] - codes[:, 1]) + np.abs(codes[:, 2] - codes[:, 3])
+    cost = np.sum(predicted ** 2, axis=1) + 1e-6 * imbalance
+    best = codes[np.argmin(cost)]
+    return dict(zip(TRIMMED_LEGS, (int(code) for code in best))), predicted[np.argmin(cost)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="vigilladder.trim", description="trim codes from a tester measurement")
+    parser.add_argument("measurement", help="CSV file with columns code and volts")
+    arguments = parser.parse_args(argv)
+    try:
+        measured = read_measurement(arguments.measurement)
+        codes, predicted = solve(measured)
+    except ValueError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 2
+    before = transition_dnl(measured)
+    for transition, was, will in zip(TRANSITIONS, before, predicted):
+        print(f"dnl {transition}/{transition + 1}: {was:+.3f} LSB measured, {will:+.3f} LSB predicted after trim")
+    for leg in TRIMMED_LEGS:
+        print(f"{leg} = {codes[leg]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

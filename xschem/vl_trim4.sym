@@ -1,0 +1,42 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -20 80 120 {}
+B 5 97.5 -2.5 102.5 2.5 {name=A dir=inout}
+L 4 100 0 80 0 {}
+T {A} 75 -6 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=B dir=inout}
+L 4 100 20 80 20 {}
+T {B} 75 14 0 1 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=T0 dir=in}
+L 4 -100 0 -80 0 {}
+T {T0} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=T1 dir=in}
+L 4 -100 20 -80 20 {}
+T {T1} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=T2 dir=in}
+L 4 -100 40 -80 40 {}
+T {T2} -75 34 0 0 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=T3 dir=in}
+L 4 -100 60 -80 60 {}
+T {T3} -75 54 0 0 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=VREFH dir=inout}
+L 4 100 40 80 40 {}
+T {VREFH} 75 34 0 1 0.2 0.2 {}
+B 5 97.5 57.5 102.5 62.5 {name=VREFL dir=inout}
+L 4 100 60 80 60 {}
+T {VREFL} 75 54 0 1 0.2 0.2 {}
+B 5 97.5 77.5 102.5 82.5 {name=VDD dir=inout}
+L 4 100 80 80 80 {}
+T {VDD} 75 74 0 1 0.2 0.2 {}
+B 5 97.5 97.5 102.5 102.5 {name=VSS dir=inout}
+L 4 100 100 80 100 {}
+T {VSS} 75 94 0 1 0.2 0.2 {}
+T {@symname} -40 125 0 0 0.2 0.2 {}
+T {@name} -40 -35 0 0 0.2 0.2 {}
