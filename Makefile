@@ -7,11 +7,18 @@ export TMPDIR ?= /tmp
 LEAVES := vl_switch3 vl_trim4 vl_vcm_buffer
 LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist sim trim generated test clean
+.PHONY: all setup netlist sim trim generated test clean
 
 include synth/Makefile.inc
 
-all: netlist recoder
+all: setup netlist recoder
+
+# python packages that the measurements and tests import
+setup: build/.setup
+build/.setup:
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+	@touch $@
 
 netlist: $(LEAF_NETLISTS)
 

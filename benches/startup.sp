@@ -1,34 +1,51 @@
 vigilladder start-up from the park state, both orders of supply and references
 .include spice/vigilladder.spice
 
-.param t_supply=1u t_refs=21u ramp=10u
+.param t_supply=1u t_refs=21u ramp=10u supply_start=0 refs_start=0 reset_level=0 forced=0
 
-vdd vdd_src 0 pwl(0 0 {t_supply} 0 {t_supply+ramp} {vdd})
+vdd vdd_src 0 pwl(0 {supply_start} {t_supply} {supply_start} {t_supply+ramp} {vdd})
 rdd vdd_src vdd 10
-vrefh refh_src 0 pwl(0 0 {t_refs} 0 {t_refs+ramp} {vrefh})
+vrefh refh_src 0 pwl(0 {refs_start*vrefh} {t_refs} {refs_start*vrefh} {t_refs+ramp} {vrefh})
 rrefh refh_src vrefh 1k
-vrefl refl_src 0 pwl(0 0 {t_refs} 0 {t_refs+ramp} {vrefl})
+vrefl refl_src 0 pwl(0 {refs_start*vrefl} {t_refs} {refs_start*vrefl} {t_refs+ramp} {vrefl})
 rrefl refl_src vrefl 1k
+vreset reset_src 0 {reset_level*vdd}
+rreset reset_src reset_n 1k
 rlow low 0 1k
 
-xdut vdd 0 vrefh vrefl low low low low low low low low low low
+xdut vdd 0 vrefh vrefl low low low low low low low low low reset_n
 + 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd
 + outp outn vcm vigilladder
 cloadp outp 0 2p
 cloadn outn 0 2p
 cvcm vcm 0 1p
 
+* leg 1's up and down flops, forced to 1 only in the third run
+.ic v(xdut.xrecoder.xup1.a_1108_47#)={forced} v(xdut.xrecoder.xup1.a_1283_21#)=0 v(xdut.up1)={forced}
+.ic v(xdut.xrecoder.xdn1.a_1108_47#)={forced} v(xdut.xrecoder.xdn1.a_1283_21#)=0 v(xdut.dn1)={forced}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vcm) v(vrefh) v(vrefl) v(vdd)
+save v(vcm) v(vrefh) v(vrefl) v(vdd) v(xdut.up1) v(xdut.dn1) i(vrefh) i(vrefl)
 tran 50n 120u
 wrdata startup_supply_first.txt v(vcm) v(vrefh) v(vrefl) v(vdd)
+let final_supply = v(vdd)[length(v(vdd)) - 1]
+setplot const
+let supply = tran1.final_supply
 alterparam t_supply=21u
 alterparam t_refs=1u
 reset
 tran 50n 120u
 wrdata startup_references_first.txt v(vcm) v(vrefh) v(vrefl) v(vdd)
+* supplies and references up from the start, RESET_N high, one flop pair at (1, 1)
+alterparam supply_start=$&const.supply
+alterparam refs_start=1
+alterparam reset_level=1
+alterparam forced=$&const.supply
+reset
+tran 10n 20u
+wrdata startup_forced.txt v(xdut.up1) v(xdut.dn1) i(vrefh) i(vrefl) v(vdd)
 .endc
 .end

@@ -22,7 +22,7 @@ xs up dn a vrefh vcm vrefl vdd 0 vl_switch3
 xt a b t0 t1 t2 t3 vrefh vrefl vdd 0 vl_trim4
 .ends
 
-iset 0 probe 0
+iset 0 probe dc 0 ac 1
 vsense probe 0 0
 xsw up dn sw vrefh vcm vrefl vdd 0 vl_switch3
 fsw 0 sw vsense 1
@@ -49,7 +49,7 @@ xbbm upt dnt legt vrefh vcm vrefl vddt 0 vl_switch3
 xlega legt legm 0 sky130_fd_pr__res_high_po_0p69 l=530
 xlegb legm vcm 0 sky130_fd_pr__res_high_po_0p69 l=530
 
-.save v(vdd) i(vdd) v(vrefh) v(vrefl) v(vcm) v(sw) v(c0b) v(c8a) v(c8b) v(c15b) i(vr2) i(vsense)
+.save v(vdd) i(vdd) v(vrefh) v(vrefl) v(vcm) v(sw) v(c0b) v(c8a) v(c8b) v(c15b) i(vr2)
 .save v(legt) v(xbbm.gh) v(xbbm.gl) v(xbbm.gmn) v(xbbm.gmp) i(vddt)
 
 .control
@@ -98,8 +98,13 @@ echo "paths_idle_na = $&pathsna"
 let supply = v(vdd)[0]
 set supplyv = "$&supply"
 
-* on-resistance: the static paths in six states, each read at +-0.5 uA
+* on-resistance: the static paths in six states, each read as the small-signal
+* impedance at 1 Hz, so the operating point's tolerance does not enter
 * columns: vrefh, vrefl, vcm 0.88, 0.90, 0.92, both inputs set at 0.90
+destroy all
+op
+let r = (v(vrefh) - v(vrefl)) / i(vr2)
+set r2v = "$&r"
 destroy all
 setplot const
 let upstates = vector(6)
@@ -122,20 +127,17 @@ while k < 6
   let value = vcmstates[k]
   alter vcm dc = $&value
   destroy all
-  dc iset -0.5u 0.5u 1u
-  let di = i(vsense)[1] - i(vsense)[0]
-  let r = (v(sw)[1] - v(sw)[0]) / di
+  ac lin 1 1 1
+  let r = real(v(sw))
   set rswv = "$&r"
-  let r = (v(c0b)[1] - v(c0b)[0]) / di
+  let r = real(v(c0b))
   set rc0v = "$&r"
-  let r = (v(c8b)[1] - v(c8b)[0]) / di
+  let r = real(v(c8b))
   set rc8v = "$&r"
-  let r = (v(c15b)[1] - v(c15b)[0]) / di
+  let r = real(v(c15b))
   set rc15v = "$&r"
-  let r = (v(c8b)[1] - v(c8a)[1] - v(c8b)[0] + v(c8a)[0]) / di
+  let r = real(v(c8b) - v(c8a))
   set rtrim8v = "$&r"
-  let r = (v(vrefh)[0] - v(vrefl)[0]) / i(vr2)[0]
-  set r2v = "$&r"
   setplot const
   let rsw[k] = $rswv
   let rc0[k] = $rc0v
@@ -174,6 +176,7 @@ let trim8 = rtrim8[3]
 let trim8h = rtrim8[0]
 let trim8l = rtrim8[1]
 let step = (rc15[3] - rc0[3]) / 15
+let trimswitch = vecmax(rtrim8) - 8 * step
 let mismatch = 100 * worst / r2
 echo "ron_vrefh_ohm = $&ronh"
 echo "ron_vcm_ohm = $&ronm"
@@ -182,6 +185,7 @@ echo "trim8_ohm = $&trim8"
 echo "trim8_vrefh_ohm = $&trim8h"
 echo "trim8_vrefl_ohm = $&trim8l"
 echo "trim_step_ohm = $&step"
+echo "trim_switch_ohm = $&trimswitch"
 echo "r2_ohm = $&r2"
 print rsw rc0 rc8 rc15 rtrim8
 

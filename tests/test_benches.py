@@ -142,3 +142,18 @@ def test_noise_log_missing_a_code_fails():
     outputs = dict(zip(bench_noise.CODES[:5], [1e-6] * 5))
     with pytest.raises(ValueError):
         bench_noise.figures(noise_log(1.0, outputs), 27.0)
+
+
+def forced_record(up, down, current):
+    time = np.linspace(0, 20e-6, 201)
+    return {"time": time, "v(xdut.up1)": np.full_like(time, up), "v(xdut.dn1)": np.full_like(time, down),
+            "i(vrefh)": np.where(time > 1e-6, -current, -1e-6), "i(vrefl)": np.full_like(time, 0.5e-6)}
+
+
+def test_forced_pair_reports_the_shoot_through():
+    assert bench_startup.forced_pair_current(forced_record(1.8, 1.8, 200e-6), VDD) == pytest.approx(200e-6)
+    assert bench_startup.forced_pair_current(forced_record(1.8, 1.8, 2e-6), VDD) == pytest.approx(2e-6)
+
+
+def test_forced_pair_that_did_not_hold_gives_no_figure():
+    assert bench_startup.forced_pair_current(forced_record(1.8, 0.0, 200e-6), VDD) is None

@@ -1,7 +1,6 @@
 import importlib.util
 import os
 import pathlib
-import shutil
 import subprocess
 
 import pytest
@@ -192,16 +191,12 @@ def test_command_line_exit_status(tmp_path):
     assert "nor9_1" in result.stderr
 
 
-@pytest.mark.skipif(not PDK_CELLS.exists(), reason="sky130_fd_sc_hd SPICE library not installed")
 def test_real_kit_port_orders():
     ports = netlist_to_spice.read_cell_ports(str(PDK_CELLS))
     assert ports["sky130_fd_sc_hd__dfrtp_1"] == ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
     assert ports["sky130_fd_sc_hd__and2_0"] == ["A", "B", "VGND", "VNB", "VPB", "VPWR", "X"]
 
 
-@pytest.mark.skipif(
-    not PDK_CELLS.exists() or shutil.which("yosys") is None, reason="yosys or the kit is not installed"
-)
 def test_synthesised_recoder(tmp_path):
     library = PDK_CELLS.parents[1] / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
     work = tmp_path / "work"
@@ -214,7 +209,6 @@ def test_synthesised_recoder(tmp_path):
         cwd=work,
         env=environment,
         check=True,
-        timeout=300,
     )
     output = tmp_path / "vl_recoder.spice"
     status = netlist_to_spice.main(

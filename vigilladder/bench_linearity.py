@@ -18,7 +18,6 @@ from . import coding, linearity, trim
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 TRANSFER_LIMIT_LSB = 4.0
-MATCH_VOLTS = 1e-6
 TRIM_PINS = [f"t{segment}{side}{bit}" for segment in (1, 2) for side in "pn" for bit in range(4)]
 
 DECK = """* linearity sweep of vl_ladder_core
@@ -34,10 +33,6 @@ rrefl refl_src vrefl 1k
 {sources}
 xbuffer vrefh vrefl vcm vdd 0 vl_vcm_buffer
 xcore {legs} {trims} vrefh vcm vrefl outp outn vdd 0 vl_ladder_core
-.control
-set num_threads=1
-{steps}
-.endc
 .end
 """
 
@@ -48,36 +43,24 @@ def sources():
 
 
 def code_steps(codes, trims, vdd, temp, tag):
-    """Control lines that set each code and print the differential output."""
+    """ngspice commands that set each code and print the differential output."""
     lines = [f"option temp={temp}", f"alter vdd dc = {vdd}"]
     for pin in TRIM_PINS:
-        segment_side, bit = pin[:3], int(pin[3])
-        level = (trims[segment_side.upper()] >> bit) & 1
+        level = (trims[pin[:3].upper()] >> int(pin[3])) & 1
         lines.append(f"alter v{pin} dc = {level * vdd}")
     for code in codes:
         for k, (up, down) in enumerate(coding.up_down(code), start=1):
             lines.append(f"alter vup{k} dc = {up * vdd}")
             lines.append(f"alter vdn{k} dc = {down * vdd}")
         lines += ["op", f"echo \"{tag} {code} $&v(outp) $&v(outn)\"", "destroy all"]
-    return lines
+    return "\n".join(lines) + "\n"
 
 
-def run(folder, name, steps, root):
-    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root,
-                       vdd=TRIM_VDD, vrefh=os.environ["SIGNOFF_VREFH"], vrefl=os.environ["SIGNOFF_VREFL"],
-                       sources=sources(), legs=" ".join([f"up{k}" for k in range(1, 9)] + [f"dn{k}" for k in range(1, 9)]),
-                       trims=" ".join(TRIM_PINS), steps="\n".join(steps))
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    errors = [line for line in (done.stdout + done.stderr).splitlines() if re.match(r"(?i)\s*error|.*singular|.*timestep too small", line)]
-    if done.returncode != 0 or errors:
-        raise RuntimeError(f"ngspice failed in {name}: {errors[:3] or done.returncode}")
-    results = {}
-    for tag, code, outp, outn in re.findall(r"(?m)^(\w+) (\d+) (\S+) (\S+)$", done.stdout):
-        results.setdefault(tag, {})[int(code)] = float(outp) - float(outn)
-    return results
+def parse(text, tag):
+    errors = [line for line in text.splitlines() if re.search(r"(?i)^\s*error|singular matrix|timestep too small|no convergence", line)]
+    if errors:
+        raise RuntimeError(f"ngspice: {errors[0].strip()}")
+    return {int(code): float(outp) - float(outn) for code, outp, outn in re.findall(rf"(?m)^{tag} (\d+) (\S+) (\S+)$", text)}
 
 
 def checked(curve, tag, codes):
@@ -97,22 +80,39 @@ def main():
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     nominal = {leg: trim.NOMINAL for leg in trim.TRIMMED_LEGS}
     every = list(range(256))
+    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root,
+                       vdd=TRIM_VDD, vrefh=os.environ["SIGNOFF_VREFH"], vrefl=os.environ["SIGNOFF_VREFL"], sources=sources(),
+                       legs=" ".join([f"up{k}" for k in range(1, 9)] + [f"dn{k}" for k in range(1, 9)]), trims=" ".join(TRIM_PINS))
+    (folder / "linearity.sp").write_text(deck)
 
-    first = run(folder, "trim_measure", code_steps(trim.CODES, nominal, TRIM_VDD, TRIM_TEMP, "measure"), root)
-    measured = checked(first.get("measure", {}), "trim measurement", trim.CODES)
+    # one ngspice process holds the die: measure, trim in Python, then sweep
+    log = open(folder / "linearity.log", "w")
+    spice = subprocess.Popen(["ngspice", "-p"], cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                             stderr=subprocess.STDOUT, text=True)
+    spice.stdin.write("set num_threads=1\nsource linearity.sp\n"
+                      + code_steps(trim.CODES, nominal, TRIM_VDD, TRIM_TEMP, "measure") + "echo measured\n")
+    spice.stdin.flush()
+    first = []
+    for line in spice.stdout:
+        first.append(line)
+        if line.strip() == "measured":
+            break
+    else:
+        spice.wait()
+        log.write("".join(first))
+        raise RuntimeError("ngspice stopped before the trim measurement ended")
+    first = "".join(first)
+    measured = checked(parse(first, "measure"), "trim measurement", trim.CODES)
     codes, _ = trim.solve(measured)
 
-    steps = (code_steps(trim.CODES, nominal, TRIM_VDD, TRIM_TEMP, "again")
-             + code_steps(every, nominal, vdd, temp, "untrimmed")
-             + code_steps(every, codes, vdd, temp, "trimmed"))
-    second = run(folder, "sweep", steps, root)
-    again = checked(second.get("again", {}), "repeated trim measurement", trim.CODES)
-    drift = max(abs(again[code] - measured[code]) for code in trim.CODES)
-    if drift > MATCH_VOLTS:
-        raise RuntimeError(f"the two runs of one seed differ by {drift * 1e6:.1f} uV, so they are not the same die")
+    rest, _ = spice.communicate(code_steps(every, nominal, vdd, temp, "untrimmed")
+                                + code_steps(every, codes, vdd, temp, "trimmed") + "quit\n")
+    log.write(first + rest)
+    if spice.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {spice.returncode}")
+    untrimmed = checked(parse(rest, "untrimmed"), "untrimmed sweep", every)
+    trimmed = checked(parse(rest, "trimmed"), "trimmed sweep", every)
 
-    untrimmed = checked(second.get("untrimmed", {}), "untrimmed sweep", every)
-    trimmed = checked(second.get("trimmed", {}), "trimmed sweep", every)
     figures = {}
     for name, curve in (("untrimmed", untrimmed), ("trimmed", trimmed)):
         volts = np.array([curve[code] for code in every])

@@ -29,6 +29,14 @@ def vcm_settling(record, vdd):
     return float(time[outside[-1] + 1] - start)
 
 
+def forced_pair_current(record, vdd):
+    """Peak current delivered by either reference while leg 1's flops hold up and down both set, or None."""
+    held = min(record["v(xdut.up1)"].min(), record["v(xdut.dn1)"].min())
+    if held < vdd / 2:
+        return None
+    return float(max(np.max(-record["i(vrefh)"]), np.max(-record["i(vrefl)"]), np.max(record["i(vrefl)"])))
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -42,6 +50,11 @@ def main():
         print(f"vcm_settle_{case}_us = {settled * 1e6:.6g}")
     if len(times) == len(CASES):
         print(f"vcm_settle_us = {max(times.values()) * 1e6:.6g}")
+    peak = forced_pair_current(waveform.read_wrdata(folder / "startup_forced.txt"), vdd)
+    if peak is None:
+        print("the forced flop pair did not hold up and down both set, so no reference current is given", file=sys.stderr)
+    else:
+        print(f"forced_pair_ref_peak_ua = {peak * 1e6:.6g}")
 
 
 if __name__ == "__main__":
