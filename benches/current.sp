@@ -20,7 +20,7 @@ cvcm vcm 0 1p
 set wr_singlescale
 set wr_vecnames
 save v(update) v(vcm) v(vrefh) v(vrefl) i(vdd) i(vrefh) i(vrefl)
-tran 50n 1027u
+tran 200n 1027u
 wrdata current.txt v(update) v(vcm) v(vrefh) v(vrefl) i(vdd) i(vrefh) i(vrefl)
 .endc
 .end

@@ -3,7 +3,7 @@ vigilladder differential output noise
 .option sparse
 
 vdd vdd 0 {vdd}
-vrefht refh_src 0 {vrefh}
+vrefht refh_src 0 {vrefh} ac 1
 rrefh refh_src vrefh 1k
 vreflt refl_src 0 {vrefl}
 rrefl refl_src vrefl 1k
@@ -16,7 +16,7 @@ cloadn outn 0 2p
 cvcm vcm 0 1p
 
 * one unit alone with 2 pF, to show that the poly resistors make noise
-vunit unit_src 0 0
+vunit unit_src 0 0 ac 1
 xunit unit_src unit 0 sky130_fd_pr__res_high_po_0p69 l=530
 cunit unit 0 2p
 vprobe probe 0 1

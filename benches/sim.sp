@@ -20,7 +20,7 @@ cvcm vcm 0 1p
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(update) v(vcm) i(vdd) i(vrefh) i(vrefl)
-tran 20n 316u
+tran 50n 316u
 wrdata sim.txt v(outp) v(outn) v(update) v(vcm) i(vdd) i(vrefh) i(vrefl)
 .endc
 .end

@@ -33,6 +33,15 @@ fc0 0 c0b vsense 1
 fc8 0 c8b vsense 1
 fc15 0 c15b vsense 1
 
+* trim path whose code is stepped through all 16 values
+vk0 k0 0 0
+vk1 k1 0 0
+vk2 k2 0 0
+vk3 k3 0 0
+xks up dn ka vrefh vcm vrefl vdd 0 vl_switch3
+xkt ka kb k0 k1 k2 k3 vrefh vrefl vdd 0 vl_trim4
+fk 0 kb vsense 1
+
 * reference 2R
 vr2 r2top 0 {vrefh}
 xr2a r2top r2mid 0 sky130_fd_pr__res_high_po_0p69 l=530
@@ -49,8 +58,15 @@ xbbm upt dnt legt vrefh vcm vrefl vddt 0 vl_switch3
 xlega legt legm 0 sky130_fd_pr__res_high_po_0p69 l=530
 xlegb legm vcm 0 sky130_fd_pr__res_high_po_0p69 l=530
 
+* both inputs set, on its own references so their current can be read
+vbothh bothh 0 {vrefh}
+vbothl bothl 0 {vrefl}
+rbothup vddt bothup {rdrive}
+rbothdn vddt bothdn {rdrive}
+xboth bothup bothdn bothout bothh vcm bothl vddt 0 vl_switch3
+
 .save v(vdd) i(vdd) v(vrefh) v(vrefl) v(vcm) v(sw) v(c0b) v(c8a) v(c8b) v(c15b) i(vr2)
-.save v(legt) v(xbbm.gh) v(xbbm.gl) v(xbbm.gmn) v(xbbm.gmp) i(vddt)
+.save v(legt) v(xbbm.gh) v(xbbm.gl) v(xbbm.gm) v(xbbm.gmb) i(vddt) i(vbothh) v(ka) v(kb)
 
 .control
 set num_threads=1
@@ -59,12 +75,13 @@ set num_threads=1
 * from 0.25 V of overdrive against the lower (nfet) or higher (pfet) terminal,
 * which is below every threshold here, so the gap reads short
 tran 0.25n 1000n
+
 let hon = v(vrefh) - v(xbbm.gh) - 0.25
 let lon = v(xbbm.gl) - v(vrefl) - 0.25
 let nlow = (v(legt) + v(vcm) - abs(v(legt) - v(vcm))) / 2
 let phigh = (v(legt) + v(vcm) + abs(v(legt) - v(vcm))) / 2
-let mn = v(xbbm.gmn) - nlow - 0.25
-let mp = phigh - v(xbbm.gmp) - 0.25
+let mn = v(xbbm.gm) - nlow - 0.25
+let mp = phigh - v(xbbm.gmb) - 0.25
 let mon = (mn + mp + abs(mn - mp)) / 2
 meas tran off1 when mon=0 fall=1 from=100n to=200n
 meas tran on1 when hon=0 rise=1 from=100n to=200n
@@ -80,7 +97,10 @@ meas tran off6 when lon=0 fall=1 from=700n to=800n
 meas tran on6 when hon=0 rise=1 from=700n to=800n
 meas tran idle avg i(vddt) from=950n to=1000n
 meas tran pathsidle avg i(vdd) from=950n to=1000n
-let gaps = vector(6)
+meas tran bothleak avg i(vbothh) from=950n to=1000n
+
+* a measure that fails leaves its gap at the negative start value
+let gaps = vector(6) * 0 - 1
 let gaps[0] = on1 - off1
 let gaps[1] = on2 - off2
 let gaps[2] = on3 - off3
@@ -91,10 +111,23 @@ let bbmmin = vecmin(gaps) * 1e9
 let bbmmax = vecmax(gaps) * 1e9
 let idlena = -idle * 1e9
 let pathsna = -pathsidle * 1e9
-echo "bbm_min_ns = $&bbmmin"
-echo "bbm_max_ns = $&bbmmax"
-echo "switch_idle_na = $&idlena"
-echo "paths_idle_na = $&pathsna"
+let bothna = -bothleak * 1e9
+
+if vecmin(gaps) > 0
+  echo "bbm_min_ns = $&bbmmin"
+  echo "bbm_max_ns = $&bbmmax"
+end
+
+* a failed meas reads exactly 0, and every source here delivers some current
+if idle < 0
+  echo "switch_idle_na = $&idlena"
+end
+if pathsidle < 0
+  echo "paths_idle_na = $&pathsna"
+end
+if bothleak < 0
+  echo "both_set_leak_na = $&bothna"
+end
 let supply = v(vdd)[0]
 set supplyv = "$&supply"
 
@@ -148,6 +181,33 @@ while k < 6
 end
 let r2 = abs($r2v)
 
+* every trim code at the VCM level, inputs clear
+alter vup dc = 0
+alter vdn dc = 0
+alter vcm dc = 0.9
+let codes = vector(16) * 0 - 1
+let k = 0
+while k < 16
+  let value = $supplyv * (k - 2 * floor(k / 2))
+  alter vk0 dc = $&value
+  let value = $supplyv * (floor(k / 2) - 2 * floor(k / 4))
+  alter vk1 dc = $&value
+  let value = $supplyv * (floor(k / 4) - 2 * floor(k / 8))
+  alter vk2 dc = $&value
+  let value = $supplyv * floor(k / 8)
+  alter vk3 dc = $&value
+  destroy all
+  ac lin 1 1 1
+  let r = real(v(kb))
+  set rcodev = "$&r"
+  setplot const
+  let codes[k] = $rcodev
+  let k = k + 1
+end
+let steps = codes[1,15] - codes[0,14]
+let stepmin = vecmin(steps)
+let stepmax = vecmax(steps)
+
 * spread between levels per vcm column, worst over the four paths
 let worst = 0
 let paths = 0
@@ -187,7 +247,13 @@ echo "trim8_vrefl_ohm = $&trim8l"
 echo "trim_step_ohm = $&step"
 echo "trim_switch_ohm = $&trimswitch"
 echo "r2_ohm = $&r2"
-print rsw rc0 rc8 rc15 rtrim8
+let bothset = rsw[5]
+echo "both_set_ohm = $&bothset"
+if vecmin(codes) > 10
+  echo "trim_step_min_ohm = $&stepmin"
+  echo "trim_step_max_ohm = $&stepmax"
+end
+print rsw rc0 rc8 rc15 rtrim8 codes
 
 * a path that reads open, shorted or unsolved leaves the figure out
 if paths = 4

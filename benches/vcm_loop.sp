@@ -7,7 +7,8 @@ vrefl_src refl_src 0 {vrefl}
 rrefh refh_src vrefh 1k
 rrefl refl_src vrefl 1k
 vbuf vdd vdd_buf 0
-xbuf vrefh vrefl vcm vdd_buf 0 vl_vcm_buffer
+vbufh vrefh refh_buf 0
+xbuf refh_buf vrefl vcm vdd_buf 0 vl_vcm_buffer
 xcore up1 up2 up3 up4 up5 up6 up7 up8 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
 + 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd
 + vrefh vcm vrefl outp outn vdd 0 vl_ladder_core
@@ -38,6 +39,7 @@ set num_threads=1
 op
 let offset = 1000 * (v(vcm_park) - (v(xpark.vrefh) + v(xpark.vrefl)) / 2)
 let supply = 1e6 * i(v.xpark.vbuf)
+let reference = 1e6 * i(v.xpark.vbufh)
 let gm_park = @m.xpark.xbuf.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]
 let gm_c0 = @m.xc0.xbuf.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]
 let gm_c64 = @m.xc64.xbuf.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]
@@ -45,8 +47,9 @@ let gm_c127 = @m.xc127.xbuf.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]
 let gm_c128 = @m.xc128.xbuf.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]
 echo "vcm_offset_mv = $&offset"
 echo "ivdd_ua = $&supply"
+echo "iref_ua = $&reference"
 
-ac dec 40 10 100meg
+ac dec 10 10 100meg
 
 * T = gm2 H / (Y - gm2 H), H = v(x) / v(vcm), Y the closed-loop admittance at vcm
 let shunt = op1.gm_park * v(xpark.xbuf.x) / v(vcm_park)

@@ -5,8 +5,8 @@ from pathlib import Path
 
 UNIT_L = 530.0              # res_high_po W = 0.69 um: 250 kOhm at 27 C
 OHM_PER_UM = 471.0          # body resistance per um of length at 27 C
-SWITCH_OHM = 1000.0         # vl_switch3 on-resistance at 27 C, 1.8 V, mean of the three levels
-TRIM_NOMINAL_OHM = 10000.0  # vl_trim4 A to B at code 8, 27 C, 1.8 V
+SWITCH_OHM = 130.7          # vl_switch3 on-resistance at 27 C, 1.8 V, mean of the three levels
+TRIM_NOMINAL_OHM = 8025.0   # vl_trim4 A to B at code 8, 27 C, 1.8 V, mean of the three levels
 WIRE_F = {"node": 5e-15, "switch": 5e-15, "out": 20e-15, "vcm": 50e-15}
 
 PORTS = ([f"UP{k}" for k in range(1, 9)] + [f"DN{k}" for k in range(1, 9)]

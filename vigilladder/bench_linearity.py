@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import coding, linearity, trim
+from . import coding, linearity, trim, waveform
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
@@ -24,7 +24,7 @@ DECK = """* linearity sweep of vl_ladder_core
 .include {header}
 .include {netlist}
 .include {root}/spice/vl_ladder_core.spice
-.option sparse
+.option sparse reltol=1e-5
 vdd vdd 0 {vdd}
 vrefh refh_src 0 {vrefh}
 rrefh refh_src vrefh 1k
@@ -38,29 +38,64 @@ xcore {legs} {trims} vrefh vcm vrefl outp outn vdd 0 vl_ladder_core
 
 
 def sources():
-    names = [f"up{k}" for k in range(1, 9)] + [f"dn{k}" for k in range(1, 9)] + TRIM_PINS
-    return "\n".join(f"v{name} {name}_src 0 0\nr{name} {name}_src {name} 1k" for name in names)
+    """The code as one swept source, recoded into leg inputs by bench-only behavioural sources."""
+    lines = ["vcode code 0 0"]
+    sign = "floor(v(code)/128)"
+    for k in range(1, 9):
+        if k < 8:
+            bit = f"(floor(v(code)/{2 ** (7 - k)}) - 2*floor(v(code)/{2 ** (8 - k)}))"
+            up, down = f"{sign}*{bit}", f"(1-{sign})*(1-{bit})"
+        else:
+            up, down = sign, f"(1-{sign})"
+        lines += [f"bup{k} up{k}_src 0 v = v(vdd)*{up}", f"rup{k} up{k}_src up{k} 1k",
+                  f"bdn{k} dn{k}_src 0 v = v(vdd)*{down}", f"rdn{k} dn{k}_src dn{k} 1k"]
+    lines += [f"v{pin} {pin}_src 0 0\nr{pin} {pin}_src {pin} 1k" for pin in TRIM_PINS]
+    return "\n".join(lines)
 
 
-def code_steps(codes, trims, vdd, temp, tag):
-    """ngspice commands that set each code and print the differential output."""
+def setting(trims, vdd, temp):
     lines = [f"option temp={temp}", f"alter vdd dc = {vdd}"]
     for pin in TRIM_PINS:
         level = (trims[pin[:3].upper()] >> int(pin[3])) & 1
         lines.append(f"alter v{pin} dc = {level * vdd}")
-    for code in codes:
-        for k, (up, down) in enumerate(coding.up_down(code), start=1):
-            lines.append(f"alter vup{k} dc = {up * vdd}")
-            lines.append(f"alter vdn{k} dc = {down * vdd}")
-        lines += ["op", f"echo \"{tag} {code} $&v(outp) $&v(outn)\"", "destroy all"]
+    return lines
+
+
+def sweep_steps(trims, vdd, temp, tag):
+    """ngspice commands for a DC sweep over all codes; the code sits half a step off the integers."""
+    lines = setting(trims, vdd, temp) + ["dc vcode 0.5 255.5 1", f"wrdata {tag}.txt v(outp) v(outn)", f"echo {tag} done", "destroy all"]
     return "\n".join(lines) + "\n"
 
 
-def parse(text, tag):
-    errors = [line for line in text.splitlines() if re.search(r"(?i)^\s*error|singular matrix|timestep too small|no convergence", line)]
+def point_steps(codes, trims, vdd, temp, tag):
+    """An operating point at each of a few codes, which costs less than a sweep."""
+    lines = setting(trims, vdd, temp)
+    for code in codes:
+        lines += [f"alter vcode dc = {code + 0.5}", "op", f"echo \"{tag} {code} $&v(outp) $&v(outn)\"", "destroy all"]
+    return "\n".join(lines + [f"echo {tag} done"]) + "\n"
+
+
+def finished(text, tag):
+    errors = [line for line in text.splitlines() if re.search(r"(?i)^\s*error|singular matrix|timestep too small|no convergence|failed", line)]
     if errors:
         raise RuntimeError(f"ngspice: {errors[0].strip()}")
+    if not re.search(rf"(?m)^{tag} done$", text):
+        raise RuntimeError(f"the {tag} run did not finish")
+
+
+def parse_points(text, tag):
+    finished(text, tag)
     return {int(code): float(outp) - float(outn) for code, outp, outn in re.findall(rf"(?m)^{tag} (\d+) (\S+) (\S+)$", text)}
+
+
+def parse(text, folder, tag):
+    finished(text, tag)
+    record = waveform.read_wrdata(folder / f"{tag}.txt")
+    sweep = record[next(iter(record))]
+    codes = np.floor(sweep).astype(int)
+    if list(codes) != list(range(256)):
+        raise RuntimeError(f"the {tag} sweep holds {len(codes)} points, not the 256 codes")
+    return dict(zip(codes.tolist(), record["v(outp)"] - record["v(outn)"]))
 
 
 def checked(curve, tag, codes):
@@ -89,29 +124,29 @@ def main():
     log = open(folder / "linearity.log", "w")
     spice = subprocess.Popen(["ngspice", "-p"], cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                              stderr=subprocess.STDOUT, text=True)
-    spice.stdin.write("set num_threads=1\nsource linearity.sp\n"
-                      + code_steps(trim.CODES, nominal, TRIM_VDD, TRIM_TEMP, "measure") + "echo measured\n")
+    spice.stdin.write("set num_threads=1\nset wr_singlescale\nset wr_vecnames\nsource linearity.sp\n"
+                      + point_steps(trim.CODES, nominal, TRIM_VDD, TRIM_TEMP, "measure"))
     spice.stdin.flush()
     first = []
     for line in spice.stdout:
         first.append(line)
-        if line.strip() == "measured":
+        if line.strip() == "measure done":
             break
     else:
         spice.wait()
         log.write("".join(first))
         raise RuntimeError("ngspice stopped before the trim measurement ended")
     first = "".join(first)
-    measured = checked(parse(first, "measure"), "trim measurement", trim.CODES)
+    measured = checked(parse_points(first, "measure"), "trim measurement", trim.CODES)
     codes, _ = trim.solve(measured)
 
-    rest, _ = spice.communicate(code_steps(every, nominal, vdd, temp, "untrimmed")
-                                + code_steps(every, codes, vdd, temp, "trimmed") + "quit\n")
+    rest, _ = spice.communicate(sweep_steps(nominal, vdd, temp, "untrimmed")
+                                + sweep_steps(codes, vdd, temp, "trimmed") + "quit\n")
     log.write(first + rest)
     if spice.returncode != 0:
         raise RuntimeError(f"ngspice exited with {spice.returncode}")
-    untrimmed = checked(parse(rest, "untrimmed"), "untrimmed sweep", every)
-    trimmed = checked(parse(rest, "trimmed"), "trimmed sweep", every)
+    untrimmed = checked(parse(rest, folder, "untrimmed"), "untrimmed sweep", every)
+    trimmed = checked(parse(rest, folder, "trimmed"), "trimmed sweep", every)
 
     figures = {}
     for name, curve in (("untrimmed", untrimmed), ("trimmed", trimmed)):

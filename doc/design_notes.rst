@@ -1,0 +1,72 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with its cause and
+the fix taken. Figures come from schematic simulations at the corner named.
+
+Simulation time of the whole macro
+----------------------------------
+
+The first whole-macro transient (``sim`` at tt_1v80_27, 316 us) took 11
+minutes, of which about 110 s went to reading the netlist. ngspice's
+subcircuit expansion of the kit's MOS models grows faster than the square of
+the number of device instances: 1,000 nfets expanded in 9 s and 2,000 in 53 s
+in a bare deck. The first switch cell had 60 transistors and the first trim
+cell 208 (a 16-tap selector with its decoder), so the ladder core alone held
+about 1,900 kit devices and took 65 s to expand. The cells were redrawn with a
+device budget (32 per switch, 30 per trim), wide devices as one instance with
+fingers, and the linearity bench keeps one ngspice process per die instead of
+two.
+
+Switch levels matched at one corner only
+----------------------------------------
+
+The first vl_switch3 sized the VREFH pfet and VREFL nfet down to the VCM gate
+at ss_1v62_m40, which met the row there (0.047% of 2R), but the VCM gate is
+seven times stronger at tt_1v80_27 (240 Ohm against about 1.6 kOhm for the
+other levels), which left 0.30% of 2R at tt_1v80_27 and 0.36% at ff_1v98_85.
+The production trim is done once at 27 C and cannot remove a level error. The
+second cut makes every path strong (a few hundred ohms at the slow corner) so
+that the spread stays under 0.1% of 2R at every corner.
+
+Switch logic leakage
+--------------------
+
+With L = 0.15 um logic, one vl_switch3 leaked 88.6 nA at ff_1v98_85, about
+1.6 uA for the 18 cells against a 0.1 uA budget for all logic. The logic was
+moved to L = 0.35 um (0.15 nA per cell at ff_1v98_85).
+
+On-resistance measurement
+-------------------------
+
+The switch bench first took the resistance from two DC points at +-0.5 uA.
+The difference is close to the operating point's convergence tolerance and
+read 370 Ohm wrong at trim code 15, ff_1v98_85, VCM = 0.88 V. The bench now
+takes the small-signal impedance at 1 Hz.
+
+Break-before-make at the slow corner
+------------------------------------
+
+With L = 4 um delay inverters in the off-sensing path the largest gap reached
+18 ns at ss_1v62_m40, close to the 20 ns budget. L = 3.5 um gives 15.4 ns
+(first cut).
+
+Recoder mapping
+---------------
+
+Yosys's abc picked sky130_fd_sc_hd__and2_0, which the kit lists as not for
+use, and a clock inverter on a data path. The synthesis script now bars the
+``_0`` cells and the clock, delay, low-power and probe cells. Instance names
+from ``autoname`` were not stable from run to run, so the SPICE converter names
+each instance after the net it drives (the startup bench forces flop state by
+these names).
+
+VCM current per code
+--------------------
+
+The current bench was meant to print the VCM buffer's output current at each
+code (finding R3). ngspice's ``.probe`` inserts its measuring source only on
+instances of the top level and ignored ``xdut.xbuffer``. A probe source
+inside the macro would be an ideal element between blocks, so the bench
+prints VCM's offset from the reference midpoint at every code instead, which
+sets the DC current that the ladders draw from VCM.
