@@ -70,3 +70,22 @@ instances of the top level and ignored ``xdut.xbuffer``. A probe source
 inside the macro would be an ideal element between blocks, so the bench
 prints VCM's offset from the reference midpoint at every code instead, which
 sets the DC current that the ladders draw from VCM.
+
+Linearity sweep time
+--------------------
+
+One linearity sample first took about 2.5 minutes: 526 cold operating points
+of about 230 Newton iterations each. The sweeps now run as DC sweeps, which
+start each code from the last, and the whole die stays in one ngspice process
+(trim measurement, production trim in Python, sweeps). A DC sweep still needs
+about 46 Newton iterations per code because every code change flips the switch
+logic; KLU, a looser ``reltol`` and other ``itl2`` limits made no difference.
+One sample takes about 70 s on one core against the 20 s budget, which is
+listed as open.
+
+Noise analysis without an input
+-------------------------------
+
+The noise bench first aborted with "ac input not found": ngspice's ``.noise``
+needs an AC value on its input source even though only the output noise is
+used. The reference source and the unit resistor's source now carry ``ac 1``.

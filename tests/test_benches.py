@@ -90,26 +90,26 @@ def test_vcm_off_the_midpoint_gives_no_figure():
     assert bench_startup.vcm_settling(startup_record(0.03), VDD) is None
 
 
-def ladder_log(ternary, binary, flip=False):
-    lines = []
-    for code in range(256):
-        ideal = coding.ideal_differential(code, VREFH, VREFL) * (-1 if flip else 1)
-        lines.append(f"ladder {code} {ternary(code):.6e} {binary(code):.6e} {ideal:.6e} {ideal:.6e}")
-    return "\n".join(lines) + "\n"
+def ladder_record(ternary, binary, flip=False, codes=256):
+    sweep = np.arange(codes) + 0.5
+    ideal = np.array([coding.ideal_differential(int(code), VREFH, VREFL) for code in sweep]) * (-1 if flip else 1)
+    return {"v-sweep": sweep, "i(vrefht)": -np.array([ternary(int(c)) for c in sweep]),
+            "i(vrefhn)": -np.array([binary(int(c)) for c in sweep]),
+            "v(outp_t)": ideal / 2, "v(outn_t)": -ideal / 2, "v(outp_b)": ideal / 2, "v(outn_b)": -ideal / 2}
 
 
 def test_ladder_ratio_of_known_means():
-    values = bench_ladder.figures(ladder_log(lambda c: 1e-6 if c % 2 else 3e-6, lambda c: 8e-6), VREFH, VREFL)
+    values = bench_ladder.figures(ladder_record(lambda c: 1e-6 if c % 2 else 3e-6, lambda c: 8e-6), VREFH, VREFL)
     assert values["ratio_pct"] == pytest.approx(25.0)
-    values = bench_ladder.figures(ladder_log(lambda c: 8e-6, lambda c: 1e-6 if c % 2 else 3e-6), VREFH, VREFL)
+    values = bench_ladder.figures(ladder_record(lambda c: 8e-6, lambda c: 1e-6 if c % 2 else 3e-6), VREFH, VREFL)
     assert values["ratio_pct"] == pytest.approx(400.0)
 
 
-def test_ladder_refuses_a_wrong_output_or_a_short_log():
+def test_ladder_refuses_a_wrong_output_or_a_short_sweep():
     with pytest.raises(ValueError):
-        bench_ladder.figures(ladder_log(lambda c: 1e-6, lambda c: 2e-6, flip=True), VREFH, VREFL)
+        bench_ladder.figures(ladder_record(lambda c: 1e-6, lambda c: 2e-6, flip=True), VREFH, VREFL)
     with pytest.raises(ValueError):
-        bench_ladder.figures(ladder_log(lambda c: 1e-6, lambda c: 2e-6).split("ladder 200")[0], VREFH, VREFL)
+        bench_ladder.figures(ladder_record(lambda c: 1e-6, lambda c: 2e-6, codes=200), VREFH, VREFL)
 
 
 def test_band_limited_thermal_noise():

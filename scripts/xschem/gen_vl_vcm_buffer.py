@@ -14,14 +14,14 @@ PIN_KIND = {"in": "ipin", "out": "opin", "inout": "iopin"}
 FINGER = 7
 
 SIZES = dict(
-    divider_top=1060.0, divider_upper=3180.0, divider_lower=2120.0,
+    divider_top=353.0, divider_upper=3429.0, divider_lower=2349.0,
     bias_length=4240.0,
-    sink_length=8.0, bias_fingers=8, follower_sink_fingers=8, mirror_sink_fingers=4,
-    source_length=4.0, source_fingers=4,
-    lvt_length=2.0, follower_fingers=8,
-    shunt_width=0.42, shunt_length=8.0,
+    sink_length=16.0, bias_fingers=4, follower_sink_fingers=12, mirror_sink_fingers=2,
+    source_length=8.0, source_diode_fingers=2, source_fingers=13,
+    lvt_length=2.0, follower_fingers=12,
+    shunt_width=7.0, shunt_length=1.0,
     clamp_width=1.0, clamp_length=1.0,
-    cap_side=40.0,
+    cap_side=80.0,
 )
 
 
@@ -58,7 +58,8 @@ def build(size):
 
     # pfet source into VCM
     length = size["source_length"]
-    sch.mos("MPB", "pfet_01v8", 0, 0, "PB", "PB", "VDD", "VDD", FINGER, length)
+    fingers = size["source_diode_fingers"]
+    sch.mos("MPB", "pfet_01v8", 0, 0, "PB", "PB", "VDD", "VDD", FINGER * fingers, length, nf=fingers)
     fingers = size["source_fingers"]
     sch.mos("MPS", "pfet_01v8", 300, 0, "VCM", "PB", "VDD", "VDD", FINGER * fingers, length, nf=fingers,
             reason="the follower current and as much again for M2")
