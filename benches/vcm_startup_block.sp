@@ -68,6 +68,5 @@ if final_b < 0.02 and leave_b > 0
 else
   echo "references first: VCM ends $&final_b V from the midpoint or never crosses the band, no figure"
 end
-wrdata /tmp/vcm2/startup_wave.txt v(vcm_a) error_a v(vcm_b) error_b
 .endc
 .end

@@ -89,3 +89,18 @@ Noise analysis without an input
 The noise bench first aborted with "ac input not found": ngspice's ``.noise``
 needs an AC value on its input source even though only the output noise is
 used. The reference source and the unit resistor's source now carry ``ac 1``.
+
+Legs stuck at VCM after a direct change
+---------------------------------------
+
+At ff_1v98_85 the whole-macro ``sim`` bench gave a half-scale output (LSB
+4.68 mV), and the transfer check refused a pattern error. After the 0 to 255
+update both flops of each leg read 0, so every leg sat at VCM. The second-cut
+switch formed UP xor DN with a four-transistor pass gate that joined the UP and
+DN nets through two pfets while both were low, one of them gated by UP. When
+the down flop fell and the up flop rose in the same update, the down flop held
+the up net low through that path, which kept the path on. The XOR is now a
+transmission-gate pair selected by UP, passing DN or its inverse, so neither
+input net drives the other (34 transistors). ``sim`` at ff_1v98_85 then reads
+0.167 LSB and the ``switch`` bench is unchanged (0.039% of 2R, 1.96 ns least
+non-overlap).

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from vigilladder import bench_ladder, bench_noise, bench_sim, bench_startup, coding, stimulus
+from vigilladder import bench_current, bench_ladder, bench_noise, bench_sim, bench_startup, coding, stimulus
 
 VREFH, VREFL, VDD = 1.5, 0.3, 1.8
 LSB = 2 * (VREFH - VREFL) / 256
@@ -157,3 +157,40 @@ def test_forced_pair_reports_the_shoot_through():
 
 def test_forced_pair_that_did_not_hold_gives_no_figure():
     assert bench_startup.forced_pair_current(forced_record(1.8, 0.0, 200e-6), VDD) is None
+
+
+def current_record(extra=lambda code: 1e-9 * code):
+    pattern = stimulus.current_pattern()
+    edges, end = stimulus.update_times(pattern)
+    time = np.linspace(0, end, 200001)
+    update = np.zeros_like(time)
+    vrefh_delivered = np.full_like(time, 2e-6)
+    for at, (code, hold) in zip(edges, pattern):
+        update[(time >= at) & (time < at + stimulus.STROBE)] = VDD
+        vrefh_delivered[(time >= at) & (time < at + hold)] = 2e-6 + extra(code)
+    return {"time": time, "v(update)": update, "v(vcm)": np.full_like(time, 0.905),
+            "v(vrefh)": np.full_like(time, VREFH), "v(vrefl)": np.full_like(time, VREFL),
+            "i(vdd)": np.full_like(time, -1e-6), "i(vrefh)": -vrefh_delivered, "i(vrefl)": np.full_like(time, 0.5e-6)}
+
+
+def test_current_average_and_vcm_current_of_known_records():
+    values, per_code = bench_current.figures(current_record(), VDD)
+    # VDD 1 uA, VREFH 2 uA plus code nA, VREFL sinking counts zero
+    assert values["average_ua"] == pytest.approx(1 + 2 + 0.1275, abs=1e-4)
+    assert values["vcm_current_worst_na"] == pytest.approx(-255, abs=0.5)
+    assert values["vcm_current_worst_code"] == 255
+    assert values["vcm_offset_worst_mv"] == pytest.approx(5.0, abs=1e-6)
+    assert per_code[10][0] == 10 and per_code[10][2] == pytest.approx(-10e-9, abs=0.5e-9)
+
+
+def test_current_worst_code_in_either_order():
+    values, _ = bench_current.figures(current_record(lambda code: 1e-9 * (255 - code)), VDD)
+    assert values["vcm_current_worst_code"] == 0
+    assert values["vcm_current_worst_na"] == pytest.approx(-255, abs=0.5)
+
+
+def test_current_needs_every_update_edge():
+    record = current_record()
+    record["v(update)"][record["time"] > 500e-6] = 0
+    with pytest.raises(ValueError):
+        bench_current.figures(record, VDD)

@@ -15,16 +15,16 @@ C {devices/lab_pin.sym} 0 -630 0 0 {name=l1 sig_type=std_logic lab=VREFH}
 C {devices/lab_pin.sym} 0 -570 0 0 {name=l2 sig_type=std_logic lab=DH}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l3 sig_type=std_logic lab=VSS}
 T {upper half 2 MOhm, tap DH about 1.35 V gates the start-up clamp} 30 -620 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 100 -600 0 0 {name=RD2 L=3429.0 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 100 -600 0 0 {name=RD2 L=3467.0 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 -630 0 0 {name=l4 sig_type=std_logic lab=DH}
 C {devices/lab_pin.sym} 100 -570 0 0 {name=l5 sig_type=std_logic lab=MID}
 C {devices/lab_pin.sym} 80 -600 0 0 {name=l6 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 200 -600 0 0 {name=RD3 L=2349.0 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 200 -600 0 0 {name=RD3 L=2330.0 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 -630 0 0 {name=l7 sig_type=std_logic lab=MID}
 C {devices/lab_pin.sym} 200 -570 0 0 {name=l8 sig_type=std_logic lab=DL}
 C {devices/lab_pin.sym} 180 -600 0 0 {name=l9 sig_type=std_logic lab=VSS}
 T {lower half 2 MOhm, tap MID sees 1 MOhm} 230 -620 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 300 -600 0 0 {name=RD4 L=2349.0 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 300 -600 0 0 {name=RD4 L=2330.0 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -630 0 0 {name=l10 sig_type=std_logic lab=DL}
 C {devices/lab_pin.sym} 300 -570 0 0 {name=l11 sig_type=std_logic lab=VREFL}
 C {devices/lab_pin.sym} 280 -600 0 0 {name=l12 sig_type=std_logic lab=VSS}
@@ -56,46 +56,52 @@ C {devices/lab_pin.sym} 620 -270 0 0 {name=l29 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 -300 0 0 {name=l30 sig_type=std_logic lab=VSS}
 T {follower sink, one replica current per M1 finger} 660 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=MNP L=16.0 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 -330 0 0 {name=l31 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 920 -330 0 0 {name=l31 sig_type=std_logic lab=PC}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=l32 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 920 -270 0 0 {name=l33 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 -300 0 0 {name=l34 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPB L=8.0 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l35 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l36 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l37 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l38 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPS L=8.0 W=91 nf=13 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l39 sig_type=std_logic lab=VCM}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l40 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 320 -30 0 0 {name=l41 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 0 0 0 {name=l42 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -500 0 0 {name=MNC L=1.0 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -530 0 0 {name=l35 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 880 -500 0 0 {name=l36 sig_type=std_logic lab=MID}
+C {devices/lab_pin.sym} 920 -470 0 0 {name=l37 sig_type=std_logic lab=PC}
+C {devices/lab_pin.sym} 920 -500 0 0 {name=l38 sig_type=std_logic lab=VSS}
+T {cascode holds MNP near the drain voltage of MNB, so the source current tracks the sinks} 960 -520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPB L=16.0 W=28 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l39 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l40 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l41 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l42 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPS L=16.0 W=203 nf=29 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l43 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l44 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l45 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l46 sig_type=std_logic lab=VDD}
 T {the follower current and as much again for M2} 360 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MR L=2.0 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 330 0 0 {name=l43 sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l44 sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} 20 270 0 0 {name=l45 sig_type=std_logic lab=MID}
-C {devices/lab_pin.sym} 20 300 0 0 {name=l46 sig_type=std_logic lab=MID}
+C {devices/lab_pin.sym} 20 330 0 0 {name=l47 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l48 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 20 270 0 0 {name=l49 sig_type=std_logic lab=MID}
+C {devices/lab_pin.sym} 20 300 0 0 {name=l50 sig_type=std_logic lab=MID}
 T {replica, 14 um2 keeps 2 sigma of the pair near 6 mV} 60 280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 300 0 0 {name=M1 L=2.0 W=84 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 330 0 0 {name=l47 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 280 300 0 0 {name=l48 sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} 320 270 0 0 {name=l49 sig_type=std_logic lab=VCM}
-C {devices/lab_pin.sym} 320 300 0 0 {name=l50 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 320 330 0 0 {name=l51 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 280 300 0 0 {name=l52 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 320 270 0 0 {name=l53 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 320 300 0 0 {name=l54 sig_type=std_logic lab=VCM}
 T {follower, replica fingers at the replica's current density} 360 280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M2 L=1.0 W=7.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 570 0 0 {name=l51 sig_type=std_logic lab=VCM}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l52 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l53 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 600 0 0 {name=l54 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M2 L=6.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l55 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l56 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l57 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 600 0 0 {name=l58 sig_type=std_logic lab=VSS}
 T {shunt long, so its gm stays well under that of M1} 60 580 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MC L=1.0 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 570 0 0 {name=l55 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 280 600 0 0 {name=l56 sig_type=std_logic lab=DH}
-C {devices/lab_pin.sym} 320 630 0 0 {name=l57 sig_type=std_logic lab=VCM}
-C {devices/lab_pin.sym} 320 600 0 0 {name=l58 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 570 0 0 {name=l59 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 280 600 0 0 {name=l60 sig_type=std_logic lab=DH}
+C {devices/lab_pin.sym} 320 630 0 0 {name=l61 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 320 600 0 0 {name=l62 sig_type=std_logic lab=VSS}
 T {start-up clamp, pulls VCM to DH less a threshold and is off near the midpoint} 360 580 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 600 0 0 {name=CX model=cap_mim_m3_1 W=80.0 L=80.0 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 570 0 0 {name=l59 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 600 630 0 0 {name=l60 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 600 0 0 {name=CX model=cap_mim_m3_1 W=90.0 L=90.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 570 0 0 {name=l63 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 600 630 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {dominant pole at X} 630 580 0 0 0.25 0.25 {}

@@ -36,12 +36,14 @@ def main():
     sch.text("logic at L = 0.35 um and near minimum width for low leakage, except where noted", 800, -120, 0.3)
     sch.mos("M5", PFET, 800, 0, "dnb", "DN", "VDD", "VDD", 0.84, 0.35)
     sch.mos("M6", NFET, 800, 100, "dnb", "DN", "VSS", "VSS", 0.42, 0.35)
-    sch.text("x = UP xor DN. The inverter of UP runs from DN and dnb, the gate passes UP while DN is low",
-             1000, -60)
-    sch.mos("M7", PFET, 1000, 0, "x", "UP", "DN", "VDD", 0.84, 0.35)
-    sch.mos("M8", NFET, 1000, 100, "x", "UP", "dnb", "VSS", 0.42, 0.35)
-    sch.mos("M9", NFET, 1200, 0, "UP", "dnb", "x", "VSS", 0.42, 0.35)
-    sch.mos("M10", PFET, 1200, 100, "UP", "DN", "x", "VDD", 0.84, 0.35)
+    sch.text("x = UP xor DN: UP selects DN or dnb through transmission gates."
+             " UP and DN reach only gates and selected nodes, so no input can hold the other", 1000, -60)
+    sch.mos("M7", PFET, 1000, 0, "upb", "UP", "VDD", "VDD", 0.84, 0.35)
+    sch.mos("M8", NFET, 1000, 100, "upb", "UP", "VSS", "VSS", 0.42, 0.35)
+    sch.mos("M9", NFET, 1200, 0, "x", "upb", "DN", "VSS", 0.42, 0.35)
+    sch.mos("M10", PFET, 1200, 100, "x", "UP", "DN", "VDD", 0.84, 0.35)
+    sch.mos("M33", NFET, 1400, 0, "x", "UP", "dnb", "VSS", 0.42, 0.35)
+    sch.mos("M34", PFET, 1400, 100, "x", "upb", "dnb", "VDD", 0.84, 0.35)
 
     # VREFH gate: nand of UP, dnb and VCM off
     sch.text("gh falls only once gmb is high, so the VCM gate is off before VREFH conducts", 800, 260)

@@ -14,14 +14,15 @@ PIN_KIND = {"in": "ipin", "out": "opin", "inout": "iopin"}
 FINGER = 7
 
 SIZES = dict(
-    divider_top=353.0, divider_upper=3429.0, divider_lower=2349.0,
+    divider_top=353.0, divider_upper=3467.0, divider_lower=2330.0,
     bias_length=4240.0,
     sink_length=16.0, bias_fingers=4, follower_sink_fingers=12, mirror_sink_fingers=2,
-    source_length=8.0, source_diode_fingers=2, source_fingers=13,
+    source_length=16.0, source_diode_fingers=4, source_fingers=29,
     lvt_length=2.0, follower_fingers=12,
-    shunt_width=7.0, shunt_length=1.0,
+    shunt_width=0.42, shunt_length=6.0,
+    cascode_length=1.0,
     clamp_width=1.0, clamp_length=1.0,
-    cap_side=80.0,
+    cap_side=90.0,
 )
 
 
@@ -54,7 +55,9 @@ def build(size):
     sch.mos("MNS", "nfet_01v8", 600, -300, "X", "NB", "VSS", "VSS", FINGER * fingers, length, nf=fingers,
             reason="follower sink, one replica current per M1 finger")
     fingers = size["mirror_sink_fingers"]
-    sch.mos("MNP", "nfet_01v8", 900, -300, "PB", "NB", "VSS", "VSS", FINGER * fingers, length, nf=fingers)
+    sch.mos("MNP", "nfet_01v8", 900, -300, "PC", "NB", "VSS", "VSS", FINGER * fingers, length, nf=fingers)
+    sch.mos("MNC", "nfet_01v8", 900, -500, "PB", "MID", "PC", "VSS", FINGER, size["cascode_length"],
+            reason="cascode holds MNP near the drain voltage of MNB, so the source current tracks the sinks")
 
     # pfet source into VCM
     length = size["source_length"]
