@@ -55,18 +55,24 @@ let leave_b = -1
 meas tran leave_a when error_a=0.02 cross=last from=11u
 meas tran leave_b when error_b=0.02 cross=last from=31u
 
-* no figure for a case that ends outside the band or whose measure failed
-if final_a < 0.02 and leave_a > 0
+* no figure for a case that ends outside the band; no crossing after the ramp means it never left
+if final_a < 0.02
   let settle_a = 1e6 * (leave_a - 11u)
+  if leave_a < 0
+    let settle_a = 0
+  end
   echo "vcm_settle_supply_first_us = $&settle_a"
 else
-  echo "supply first: VCM ends $&final_a V from the midpoint or never crosses the band, no figure"
+  echo "supply first: VCM ends $&final_a V from the midpoint, no figure"
 end
-if final_b < 0.02 and leave_b > 0
+if final_b < 0.02
   let settle_b = 1e6 * (leave_b - 31u)
+  if leave_b < 0
+    let settle_b = 0
+  end
   echo "vcm_settle_references_first_us = $&settle_b"
 else
-  echo "references first: VCM ends $&final_b V from the midpoint or never crosses the band, no figure"
+  echo "references first: VCM ends $&final_b V from the midpoint, no figure"
 end
 .endc
 .end

@@ -23,7 +23,7 @@ TRIM_PINS = [f"t{segment}{side}{bit}" for segment in (1, 2) for side in "pn" for
 DECK = """* linearity sweep of vl_ladder_core
 .include {header}
 .include {netlist}
-.include {root}/spice/vl_ladder_core.spice
+.include {core}
 .option sparse reltol=1e-5
 vdd vdd 0 {vdd}
 vrefh refh_src 0 {vrefh}
@@ -109,22 +109,21 @@ def checked(curve, tag, codes):
     return curve
 
 
-def main():
-    root = Path.cwd()
-    folder = Path(os.environ["SIGNOFF_DIR"])
+def die(folder, core, name):
+    """Trim one die with the production procedure and judge it at the corner."""
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     nominal = {leg: trim.NOMINAL for leg in trim.TRIMMED_LEGS}
     every = list(range(256))
-    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root,
+    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], core=core,
                        vdd=TRIM_VDD, vrefh=os.environ["SIGNOFF_VREFH"], vrefl=os.environ["SIGNOFF_VREFL"], sources=sources(),
                        legs=" ".join([f"up{k}" for k in range(1, 9)] + [f"dn{k}" for k in range(1, 9)]), trims=" ".join(TRIM_PINS))
-    (folder / "linearity.sp").write_text(deck)
+    (folder / f"{name}.sp").write_text(deck)
 
     # one ngspice process holds the die: measure, trim in Python, then sweep
-    log = open(folder / "linearity.log", "w")
+    log = open(folder / f"{name}.log", "w")
     spice = subprocess.Popen(["ngspice", "-p"], cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                              stderr=subprocess.STDOUT, text=True)
-    spice.stdin.write("set num_threads=1\nset wr_singlescale\nset wr_vecnames\nsource linearity.sp\n"
+    spice.stdin.write(f"set num_threads=1\nset wr_singlescale\nset wr_vecnames\nsource {name}.sp\n"
                       + point_steps(trim.CODES, nominal, TRIM_VDD, TRIM_TEMP, "measure"))
     spice.stdin.flush()
     first = []
@@ -140,21 +139,26 @@ def main():
     measured = checked(parse_points(first, "measure"), "trim measurement", trim.CODES)
     codes, _ = trim.solve(measured)
 
-    rest, _ = spice.communicate(sweep_steps(nominal, vdd, temp, "untrimmed")
-                                + sweep_steps(codes, vdd, temp, "trimmed") + "quit\n")
+    rest, _ = spice.communicate(sweep_steps(nominal, vdd, temp, f"{name}_untrimmed")
+                                + sweep_steps(codes, vdd, temp, f"{name}_trimmed") + "quit\n")
     log.write(first + rest)
     if spice.returncode != 0:
         raise RuntimeError(f"ngspice exited with {spice.returncode}")
-    untrimmed = checked(parse(rest, folder, "untrimmed"), "untrimmed sweep", every)
-    trimmed = checked(parse(rest, folder, "trimmed"), "trimmed sweep", every)
+    untrimmed = checked(parse(rest, folder, f"{name}_untrimmed"), "untrimmed sweep", every)
+    trimmed = checked(parse(rest, folder, f"{name}_trimmed"), "trimmed sweep", every)
 
     figures = {}
-    for name, curve in (("untrimmed", untrimmed), ("trimmed", trimmed)):
+    for state, curve in (("untrimmed", untrimmed), ("trimmed", trimmed)):
         volts = np.array([curve[code] for code in every])
-        figures[f"dnl_{name}_lsb"] = abs(linearity.worst(linearity.dnl(volts)))
-        figures[f"inl_{name}_lsb"] = abs(linearity.worst(linearity.inl(volts)))
+        figures[f"dnl_{state}_lsb"] = abs(linearity.worst(linearity.dnl(volts)))
+        figures[f"inl_{state}_lsb"] = abs(linearity.worst(linearity.inl(volts)))
     for leg in trim.TRIMMED_LEGS:
         figures[f"trim_{leg.lower()}"] = codes[leg]
+    return figures
+
+
+def main():
+    figures = die(Path(os.environ["SIGNOFF_DIR"]), Path.cwd() / "spice/vl_ladder_core.spice", "linearity")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -16,8 +16,8 @@ FINGER = 7
 SIZES = dict(
     divider_top=353.0, divider_upper=3467.0, divider_lower=2330.0,
     bias_length=4240.0,
-    sink_length=16.0, bias_fingers=4, follower_sink_fingers=12, mirror_sink_fingers=2,
-    source_length=16.0, source_diode_fingers=4, source_fingers=29,
+    sink_length=16.0, bias_fingers=4, follower_sink_fingers=12, mirror_sink_fingers=3,
+    source_length=2.0, source_diode_fingers=6, source_fingers=29,
     lvt_length=2.0, follower_fingers=12,
     shunt_width=0.42, shunt_length=6.0,
     cascode_length=1.0,
@@ -33,24 +33,24 @@ def build(size):
 
     # reference divider
     sch.resistor("RD1", 0, -600, "VREFH", "DH", "VSS", size["divider_top"],
-                 reason="upper half 2 MOhm, tap DH about 1.35 V gates the start-up clamp")
+                 reason="upper half drawn short, so MID sits high by the replica current times 1 MOhm. DH near 1.45 V gates the clamp")
     sch.resistor("RD2", 100, -600, "DH", "MID", "VSS", size["divider_upper"])
     sch.resistor("RD3", 200, -600, "MID", "DL", "VSS", size["divider_lower"],
-                 reason="lower half 2 MOhm, tap MID sees 1 MOhm")
+                 reason="lower half, 4 MOhm in all")
     sch.resistor("RD4", 300, -600, "DL", "VREFL", "VSS", size["divider_lower"])
 
     # bias from the upper reference
     sch.resistor("RB1", 500, -600, "VREFH", "RB", "VSS", size["bias_length"],
-                 reason="4 MOhm from VREFH, about 0.2 uA")
+                 reason="4 MOhm from VREFH, about 0.25 uA into MNB")
     sch.resistor("RB2", 600, -600, "RB", "NB", "VSS", size["bias_length"])
 
     # nfet mirror
     length = size["sink_length"]
     fingers = size["bias_fingers"]
     sch.mos("MNB", "nfet_01v8", 0, -300, "NB", "NB", "VSS", "VSS", FINGER * fingers, length, nf=fingers,
-            reason="mirror L=8 against DIBL")
+            reason="mirror L=16 against DIBL in weak inversion")
     sch.mos("MNR", "nfet_01v8", 300, -300, "VG", "NB", "VSS", "VSS", FINGER, length,
-            reason="replica sink, one finger of MNB")
+            reason="replica sink, a quarter of MNB")
     fingers = size["follower_sink_fingers"]
     sch.mos("MNS", "nfet_01v8", 600, -300, "X", "NB", "VSS", "VSS", FINGER * fingers, length, nf=fingers,
             reason="follower sink, one replica current per M1 finger")
@@ -65,7 +65,7 @@ def build(size):
     sch.mos("MPB", "pfet_01v8", 0, 0, "PB", "PB", "VDD", "VDD", FINGER * fingers, length, nf=fingers)
     fingers = size["source_fingers"]
     sch.mos("MPS", "pfet_01v8", 300, 0, "VCM", "PB", "VDD", "VDD", FINGER * fingers, length, nf=fingers,
-            reason="the follower current and as much again for M2")
+            reason="29/6 of MPB: the follower current plus 2.5 units for M2, which must stay on at ss with mismatch")
 
     # replica and follower
     length = size["lvt_length"]
@@ -77,11 +77,11 @@ def build(size):
 
     # shunt, clamp and compensation
     sch.mos("M2", "nfet_01v8_lvt", 0, 600, "VCM", "X", "VSS", "VSS", size["shunt_width"], size["shunt_length"],
-            reason="shunt long, so its gm stays well under that of M1")
+            reason="moderate inversion: about 2 uS with CX gives a 16 kHz crossover, and it still sinks uA at start-up")
     sch.mos("MC", "nfet_01v8", 300, 600, "VDD", "DH", "VCM", "VSS", size["clamp_width"], size["clamp_length"],
             reason="start-up clamp, pulls VCM to DH less a threshold and is off near the midpoint")
     add_capacitor(sch, "CX", 600, 600, "X", "VSS", size["cap_side"], size["cap_side"],
-                  reason="dominant pole at X")
+                  reason="dominant pole at X, sized for the 47 pF that the park state puts on VCM")
     return sch
 
 
