@@ -104,3 +104,37 @@ transmission-gate pair selected by UP, passing DN or its inverse, so neither
 input net drives the other (34 transistors). ``sim`` at ff_1v98_85 then reads
 0.167 LSB and the ``switch`` bench is unchanged (0.039% of 2R, 1.96 ns least
 non-overlap).
+
+VCM buffer
+----------
+
+The first cut (128 devices, 60 repeated follower units) met 45 degrees at
+tt_1v80_27 and ss_1v62_m40 but read 43.1 degrees and a VCM offset of -35.7 mV
+at ff_1v98_85, and started in 51.4 us with the supply first. The second cut
+has 11 transistors, 6 resistors and one capacitor. Its failures on the way:
+
+- Ratios set by finger count were wrong in plain ngspice runs, which bin an
+  nf > 1 device on its total width unless ``ngbehavior`` includes ``a`` (the
+  sign-off runs set it). Every ratioed device now uses 7 um fingers, the
+  widest bin, so the ratio holds either way.
+- The margin was only 15 to 22 degrees. The ladder core at the park state puts
+  about 47 pF on VCM, not the 1 to 5 pF of the plan: every leg's VCM gate is
+  on, and behind it sit the wide VCM gates and the trim cells' gates (wide so
+  that four in series stay under 500 Ohm of drift). The follower current was
+  raised to 0.76 uA and the compensation capacitor to 16 pF (90 x 90 um MIM).
+- At ss_1v62_m40 and code 64 the shunt device carried 3 nA and the loop was
+  dead: the ladders drew 42 nA from VCM and the shunt's quiescent current, the
+  difference of two mirrors that spread with drain voltage, was only 40 nA. A
+  cascode on the pfet mirror's feed, L = 16 um sinks and a larger source
+  current fixed it.
+- Start-up took 107 us after the pfet mirror moved to L = 16 um (30 pF of gate
+  capacitance on its bias node); L = 2 um brings it back. With the
+  references first VCM overshot to 1.46 V and came down slowly until the shunt
+  was shortened to L = 6 um.
+- The replica's 64 nA through the divider's 1 MOhm would pull VCM 64 mV low; the
+  upper half of the divider is drawn about 4% short to cancel it.
+
+``vcm_loop`` then reads 73.3, 78.5 and 70.0 degrees and -1.0, +9.7 and -9.4 mV
+at tt_1v80_27, ss_1v62_m40 and ff_1v98_85 (schematic). The supply current is
+1.07 uA at tt_1v80_27 and 1.29 uA at ff_1v98_85, over the plan's 1.2 uA,
+which is stated at the typical corner.

@@ -135,8 +135,10 @@ Second review of the plan
        before trim is small.
      - Two test dice with both segment 1 legs 1% long and 1% short, trimmed
        through the TRIM pins by the production procedure.
-     - *later*: a planted-die run of the ``linearity`` bench (listed in
-       ``signoff/pending``).
+     - ``trim_dice`` bench at every corner, with goals in the configuration:
+       DNL before trim at least 0.3 LSB (the planted error shows) and after
+       trim at most 0.5 LSB. At tt_1v80_27 it reads 0.62 LSB before and
+       0.084 LSB after trim on both dice (schematic).
    * - S3
      - major
      - The DNL, INL, settling and noise rows are bound on the extracted
