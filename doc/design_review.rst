@@ -135,7 +135,7 @@ Second review of the plan
        before trim is small.
      - Two test dice with both segment 1 legs 1% long and 1% short, trimmed
        through the TRIM pins by the production procedure.
-     - ``trim_dice`` bench at every corner, with goals in the configuration:
+     - ``trim_dice`` bench at every corner, with rows of the project's own configuration:
        DNL before trim at least 0.3 LSB (the planted error shows) and after
        trim at most 0.5 LSB. At tt_1v80_27 it reads 0.62 LSB before and
        0.084 LSB after trim on both dice (schematic).
