@@ -47,16 +47,21 @@ First review of the plan
      - VCM is held within 20 mV of the midpoint by a replica pfet diode on
        the divider tap, biased from the follower's own mirror.
      - ``startup`` judges VCM against the reference midpoint; ``current``
-       prints the worst VCM offset over all 256 codes; ``vcm_loop`` prints
-       the DC offset at the park state.
+       prints the VCM offset and the current that VCM delivers at each of the
+       256 codes (table in its run folder, worst printed: 14.3 mV and 92 nA
+       at tt_1v80_27); ``vcm_loop`` prints the DC offset at the park state
+       at every corner.
    * - R4
      - major
      - Flops that power up with up and down both set join VREFH to VREFL
        through two switches (about 0.2 mA).
      - vl_switch3 decodes up and down both set as VCM; RESET_N is held low
        while VDD ramps.
-     - ``switch`` bench drives up and down both high; the forced-flop case
-       of ``startup`` (see ``signoff/pending`` while it is open).
+     - ``switch`` bench drives up and down both high (``both_set_ohm``,
+       ``both_set_leak_na``); the ``startup`` bench's third run holds RESET_N
+       high with leg 1's flops forced to (1, 1) and prints the peak reference
+       current (at most 3.2 uA at the three corners, against about 0.2 mA for
+       the failing case).
    * - R5
      - major
      - Start-up judged against VCM's own final value passes a buffer that

@@ -31,7 +31,43 @@ With VREFH = 1.5 V and VREFL = 0.3 V one LSB is 9.375 mV and full scale is
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic: the leaf cells netlisted by
+xschem, the ladder core and top in SPICE with estimated wire loads, and the
+recoder's gate netlist on the kit's transistors. Nothing is drawn or extracted
+yet, so none of them is an extracted figure. Unless noted, the run is the full
+`signoff run signoff/vigilladder.toml` of 2026-12-25, which `make test` repeats;
+the trim dice come from `signoff sim signoff/vigilladder.toml trim_dice --corner C`
+at each corner on the same day.
+
+| figure | value | limit | corner | source | run |
+| --- | --- | --- | --- | --- | --- |
+| pattern error against the endpoint line | 0.150 LSB | 0.5 (typical), 1.0 (corners) | tt_1v80_27 (0.137 ss, 0.167 ff) | schematic | `sim` |
+| full-scale settling to 0.5 LSB | 3.65 us | 5 us | ss_1v62_m40 (3.33 tt, 2.96 ff) | schematic | `sim` |
+| average current over all 256 codes | 3.61 uA | 8 uA (stretch 5 uA) | tt_1v80_27 | schematic | `current` |
+| ladder current against a binary pair | 28.2 % | 60 % | tt_1v80_27 | schematic | `ladder` |
+| differential output noise, 1 Hz to 1 MHz | 61.3 uV rms | 150 uV rms | ff_1v98_85 (56.7 tt, 50.3 ss) | schematic | `noise` |
+| DNL after trim, 40 seeds | 0.095 LSB | 0.5 LSB | ff_1v98_85, seed 33 | schematic | `linearity` |
+| INL after trim, 40 seeds | 0.289 LSB | 1.0 LSB | ff_1v98_85, seed 31 | schematic | `linearity` |
+| DNL before trim, 40 seeds (stretch) | 0.095 LSB | 0.5 LSB | ff_1v98_85, seed 33 | schematic | `linearity` |
+| switch level mismatch | 0.038 % of 2R | 0.1 % | ss_1v62_m40 | schematic | `switch` |
+| VCM loop phase margin, worst load | 70.0 deg | 45 deg | ff_1v98_85 (73.3 tt, 78.5 ss) | schematic | `vcm_loop` |
+| VCM start-up to 20 mV of the midpoint | 44.4 us | 50 us | ss_1v62_m40 (41.2 tt, 35.9 ff) | schematic | `startup` |
+| test dice, segment 1 legs 1% long or short, DNL after trim | 0.094 LSB (0.62 before) | 0.5 LSB | ff_1v98_85 (0.084 tt, 0.078 ss) | schematic | `trim_dice` |
+
+Further figures of the same runs: idle current 2.46 uA at tt_1v80_27 with the
+sim pattern held; VCM within -1.0, +9.7 and -9.4 mV of the midpoint at the park
+state (tt, ss, ff) and at most 14.3 mV off over all codes at tt_1v80_27, where
+the ladders draw at most 92 nA from VCM; VCM buffer supply 1.07 uA at
+tt_1v80_27 (1.29 uA at ff_1v98_85); with RESET_N high and one leg's flops forced
+to up and down both set, the references deliver at most 3.2 uA (no path from
+VREFH to VREFL).
+
+The rows still open, with their reasons, stand in `signoff/pending`: the Python
+model, the recoder's sign-off bench and flow, the drawn and extracted ladder core
+(the specification binds DNL, INL, settling and noise on the extracted ladder,
+so the schematic figures above do not close those rows), the planted faults,
+and the CPU time of one linearity sample (about 70 s on one core against a
+20 s budget).
 
 ## Blocks
 
