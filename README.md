@@ -62,6 +62,15 @@ tt_1v80_27 (1.29 uA at ff_1v98_85); with RESET_N high and one leg's flops forced
 to up and down both set, the references deliver at most 3.2 uA (no path from
 VREFH to VREFL).
 
+![settling](doc/plots/settling.png)
+![DNL after trim](doc/plots/dnl_trimmed.png)
+
+The plots are drawn by `scripts/plot_results.py` (matplotlib) from the run
+folders of that full run: the 0 to 255 step of `sim` at each corner, and the
+trimmed DNL of seed 1 of `linearity` at each corner. Both are schematic
+figures. The DNL is largest at both ends of the scale, where the
+code-dependent ladder current moves the references most through their 1 kOhm.
+
 The rows still open, with their reasons, stand in `signoff/pending`: the Python
 model, the recoder's sign-off bench and flow, the drawn and extracted ladder core
 (the specification binds DNL, INL, settling and noise on the extracted ladder,
@@ -73,12 +82,12 @@ and the CPU time of one linearity sample (about 70 s on one core against a
 
 | block | form | file |
 | --- | --- | --- |
-| vl_switch3 | xschem leaf | `xschem/vl_switch3.sch` |
-| vl_trim4 | xschem leaf | `xschem/vl_trim4.sch` |
-| vl_vcm_buffer | xschem leaf | `xschem/vl_vcm_buffer.sch` |
+| vl_switch3 | xschem leaf, typed out by `scripts/xschem/gen_vl_switch3.py` | `xschem/vl_switch3.sch` |
+| vl_trim4 | xschem leaf, typed out by `scripts/xschem/gen_vl_trim4.py` | `xschem/vl_trim4.sch` |
+| vl_vcm_buffer | xschem leaf, typed out by `scripts/xschem/gen_vl_vcm_buffer.py` | `xschem/vl_vcm_buffer.sch` |
 | vl_ladder_core | SPICE, typed out by `scripts/gen_ladder_core.py` | `spice/vl_ladder_core.spice` |
 | vl_recoder | SystemVerilog, mapped by Yosys onto sky130_fd_sc_hd | `rtl/vl_recoder.sv` |
-| vigilladder | SPICE top | `spice/vigilladder.spice` |
+| vigilladder | SPICE top, hand-written | `spice/vigilladder.spice` |
 
 The recoder's gate netlist is built from source (`synth/`) and simulated on
 the kit's transistors in every whole-macro bench.
