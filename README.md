@@ -37,7 +37,7 @@ recoder's gate netlist on the kit's transistors. Nothing is drawn or extracted
 yet, so none of them is an extracted figure. Unless noted, the run is the full
 `signoff run signoff/vigilladder.toml` of 2026-12-25, which `make test` repeats;
 the trim dice come from `signoff sim signoff/vigilladder.toml trim_dice --corner C`
-at each corner on the same day.
+at each corner on the same day, and the timed CI run below gave the same figures.
 
 | figure | value | limit | corner | source | run |
 | --- | --- | --- | --- | --- | --- |
@@ -125,6 +125,16 @@ signed off. Rows, cells and faults that are not built or not met yet stand in
 
 Other tools used as installed: ngspice, xschem, Yosys (with read_slang),
 Icarus Verilog, and the sky130A PDK under `$PDK_ROOT`.
+
+## Continuous integration
+
+`.ci/run` checks the tools, installs what is missing, and calls `make test`.
+One whole run on a clean clone (8 cores, empty HOME, 2026-12-25) took 2,078 s
+(34.6 minutes) and ended SIGNOFF OPEN, with every failing item on the pending
+list. Its figures equal those in the table above. The 120 linearity samples
+take most of that time, at about 70 s each on one core. A 2-core machine was
+not tried. By the same count it would need about 95 minutes, inside the
+120-minute limit.
 
 ## Documents
 
