@@ -138,3 +138,13 @@ has 11 transistors, 6 resistors and one capacitor. Its failures on the way:
 at tt_1v80_27, ss_1v62_m40 and ff_1v98_85 (schematic). The supply current is
 1.07 uA at tt_1v80_27 and 1.29 uA at ff_1v98_85, over the plan's 1.2 uA,
 which is stated at the typical corner.
+
+Test-die goals that never ran
+-----------------------------
+
+The trim test dice were first judged by ``[[goal]]`` entries on the
+``trim_dice`` bench's figures. In the first full sign-off run the goals failed
+with "this run measured no figure", because goals only see the figures of
+rows, and a bench that no row uses is not run. The dice are now four rows of
+the project's own configuration (planted error at least 0.3 LSB before trim,
+at most 0.5 LSB after), met at every corner.
