@@ -11,7 +11,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from vigilladder import linearity, stimulus, waveform  # noqa: E402
+from vigilladder import linearity, waveform  # noqa: E402
 
 RUNS = Path("build/signoff/vigilladder/spec")
 OUT = Path("doc/plots")

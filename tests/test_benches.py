@@ -17,7 +17,6 @@ def sim_record(tau=0.3e-6, scale=1.0, delay=20e-9, ivdd=-2e-6, ivrefl=1e-6):
     differential = np.full_like(time, 0.0)
     for at, (code, _) in zip(edges, pattern):
         update[(time >= at) & (time < at + stimulus.STROBE)] = VDD
-    level = 0.0
     for at, (code, _) in zip(edges, pattern):
         target = scale * coding.ideal_differential(code, VREFH, VREFL)
         after = time >= at + delay

@@ -1,5 +1,3 @@
-import shutil
-
 import pytest
 
 from vigilladder import trim
