@@ -109,7 +109,7 @@ First review of the plan
      - The CPU budget left out the model's samples and the long transient.
      - Circuit faults aim at the switch and vcm_loop benches; the whole CI
        run is timed.
-     - The timed CI run in the README: 2,078 s on 8 cores, most of it the 120
+     - The timed CI run in the README: 1,868 s on 8 cores, most of it the 120
        linearity samples (about 70 s each on one core, over the 20 s budget,
        listed as open).
 

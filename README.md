@@ -129,8 +129,8 @@ Icarus Verilog, and the sky130A PDK under `$PDK_ROOT`.
 ## Continuous integration
 
 `.ci/run` checks the tools, installs what is missing, and calls `make test`.
-One whole run on a clean clone (8 cores, empty HOME, 2026-12-25) took 2,078 s
-(34.6 minutes) and ended SIGNOFF OPEN, with every failing item on the pending
+One whole run on a clean clone (8 cores, empty HOME, 2026-12-25) took 1,868 s
+(31.1 minutes) and ended SIGNOFF OPEN, with every failing item on the pending
 list. Its figures equal those in the table above. The 120 linearity samples
 take most of that time, at about 70 s each on one core. A 2-core machine was
 not tried. By the same count it would need about 95 minutes, inside the
