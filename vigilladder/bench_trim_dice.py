@@ -9,27 +9,42 @@ import re
 import sys
 from pathlib import Path
 
-from . import bench_linearity
+from . import bench_linearity, ladder_network
 
 DICE = {"long": 1.01, "short": 0.99}
-SEGMENT_ONE = re.compile(r"(?m)^(Xr[pn]1[ab] \S+ \S+ \S+ \S+ l=)(\S+)$")
 
 
-def test_die(core, scale):
-    """The ladder core with the resistors of both segment 1 legs scaled in length."""
-    text, count = SEGMENT_ONE.subn(lambda match: f"{match[1]}{float(match[2]) * scale:.3f}", core)
-    if count != 4:
-        raise ValueError(f"found {count} segment 1 leg resistors, not 4")
-    return text
+def test_die(text, scale):
+    """The netlist with every resistor of both segment 1 legs scaled in length."""
+    topology = ladder_network.Topology(text)
+    names = set()
+    for side in topology.sides.values():
+        names.update(topology.chain(side["nodes"][0], side["legs"][0][0])[1])
+    lines, inside, count = [], False, 0
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] and words[0].lower() == ".subckt":
+            inside = words[1].lower() == "vl_ladder_core"
+        if inside and words and words[0].lower() in names:
+            line, found = re.subn(r"(?i)(\bl\s*=\s*)([0-9.eE+-]+)", lambda match: f"{match[1]}{float(match[2]) * scale:.4f}", line)
+            count += found
+        lines.append(line)
+    if count != len(names) or len(names) < 2:
+        raise ValueError(f"scaled {count} of the {len(names)} segment 1 leg resistors")
+    return "\n".join(lines) + "\n"
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    core = (Path.cwd() / "spice/vl_ladder_core.spice").read_text()
+    _, text = bench_linearity.netlist_path()
     for name, scale in DICE.items():
-        path = folder / f"core_{name}.spice"
-        path.write_text(test_die(core, scale))
-        for figure, value in bench_linearity.die(folder, path, name).items():
+        path = folder / f"netlist_{name}.spice"
+        path.write_text(test_die(text, scale))
+        topology = ladder_network.Topology(path.read_text())
+        spice = bench_linearity.Spice(folder, name, bench_linearity.deck(path))
+        untrimmed, trimmed, codes = bench_linearity.model_die(spice, topology)
+        spice.close()
+        for figure, value in bench_linearity.figures_of(untrimmed, trimmed, codes).items():
             print(f"{figure.replace('_lsb', f'_{name}_lsb') if figure.endswith('_lsb') else f'{figure}_{name}'} = {value:.6g}")
 
 
