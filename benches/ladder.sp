@@ -1,5 +1,4 @@
 vigilladder ladder current against a complementary binary R-2R pair
-.include spice/vl_ladder_core.spice
 .include benches/vl_binary_pair.spice
 .option sparse
 

@@ -1,5 +1,4 @@
 vigilladder differential output noise
-.include spice/vl_ladder_core.spice
 .option sparse
 
 vdd vdd 0 {vdd}

@@ -9,9 +9,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from vigilladder import ladder_model, trim  # noqa: E402
 
-# ohms added to legs: segment 1 positive long by 3 steps, segment 2 negative short by 2 steps
+# ohms added to legs: segment 1 positive long by 3 steps, segment 2 negative short by 2 steps;
+# the last die's segment 1 positive leg is 5% long, past what the trim can correct
 CASES = {"trim_known": {"P": {1: 3000.0}, "N": {2: -2000.0}},
-         "trim_opposite": {"P": {1: -3000.0}, "N": {2: 2000.0}}}
+         "trim_opposite": {"P": {1: -3000.0}, "N": {2: 2000.0}},
+         "trim_out_of_range": {"P": {1: 25000.0}}}
 
 
 def measurement(errors):

@@ -1,7 +1,6 @@
 * vigilladder: recoder, ladder core and VCM buffer
 
 .include build/recoder/vl_recoder.spice
-.include spice/vl_ladder_core.spice
 
 .subckt vigilladder VDD VSS VREFH VREFL
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 UPDATE RESET_N

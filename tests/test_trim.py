@@ -66,3 +66,27 @@ def test_garbled_files_fail(tmp_path, damage, capsys):
 
 def test_missing_file_fails(tmp_path):
     assert trim.main([str(tmp_path / "absent.csv")]) == 2
+
+
+def test_ideal_die_typed_by_hand_keeps_nominal_codes():
+    codes, predicted = trim.solve(trim.read_measurement(f"{CASES}/trim_ideal_typed.csv"))
+    assert codes == {leg: trim.NOMINAL for leg in trim.TRIMMED_LEGS}
+    assert max(abs(predicted)) < 1e-6
+
+
+def test_die_past_the_trim_range_fails(capsys):
+    # segment 1 positive leg 5% long: the best codes sit at the end of the range and leave 0.47 LSB
+    assert trim.main([f"{CASES}/trim_out_of_range.csv"]) == 3
+    assert "past the trim range" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("line", ["95,1e9", "95,-1.3", "300,0.1", "-1,0.0"])
+def test_implausible_value_or_code_fails(tmp_path, line, capsys):
+    lines = open(f"{CASES}/trim_known.csv").read().splitlines()
+    code = line.split(",")[0]
+    body = [row for row in lines if not row.startswith(f"{code},")] + [line]
+    path = tmp_path / "implausible.csv"
+    path.write_text("\n".join(body))
+    assert trim.main([str(path)]) == 2
+    message = capsys.readouterr().err
+    assert "physical range" in message or "not one of the measured codes" in message

@@ -21,6 +21,12 @@ TRIMMED_LEGS = ("T1P", "T1N", "T2P", "T2N")
 NOMINAL = 8
 LARGEST = 15
 TRIM_STEP_OHM = 1000.0
+# the differential output cannot leave the span of the references (1.5 V and 0.3 V at trim)
+PHYSICAL_VOLTS = 1.2
+
+
+class RangeError(ValueError):
+    """The die needs more correction than the trim can give."""
 
 
 def read_measurement(path):
@@ -42,6 +48,10 @@ def read_measurement(path):
             raise ValueError(f"{path}, line {number}: '{','.join(row)}' is not a code and a voltage") from None
         if not np.isfinite(volts):
             raise ValueError(f"{path}, line {number}: the voltage is not a number")
+        if abs(volts) > PHYSICAL_VOLTS:
+            raise ValueError(f"{path}, line {number}: {volts:g} V at code {code} lies outside the physical range of +-{PHYSICAL_VOLTS} V")
+        if code not in CODES:
+            raise ValueError(f"{path}, line {number}: code {code} is not one of the measured codes {list(CODES)}")
         if code in measured:
             raise ValueError(f"{path}: code {code} is given twice")
         measured[code] = volts
@@ -87,7 +97,18 @@ def solve(measured, step=TRIM_STEP_OHM):
     imbalance = np.abs(codes[:, 0] - codes[:, 1]) + np.abs(codes[:, 2] - codes[:, 3])
     cost = np.sum(predicted ** 2, axis=1) + 1e-6 * imbalance
     best = codes[np.argmin(cost)]
-    return dict(zip(TRIMMED_LEGS, (int(code) for code in best))), predicted[np.argmin(cost)]
+    residual = predicted[np.argmin(cost)]
+    # a leg at the end of its range with more than half a step left over cannot be trimmed
+    for leg, code in zip(TRIMMED_LEGS, best):
+        if code in (0, LARGEST):
+            column = np.abs(gain[:, TRIMMED_LEGS.index(leg)])
+            touched = column > 0.5 * column.max()
+            worst = np.argmax(np.where(touched, np.abs(residual), 0))
+            if abs(residual[worst]) > 0.5 * column.max():
+                transition = TRANSITIONS[worst]
+                raise RangeError(f"{leg} ends at code {code} and leaves {residual[worst]:+.3f} LSB at {transition}/{transition + 1}, "
+                                 f"more than half a step ({0.5 * column.max():.3f} LSB): the die is past the trim range")
+    return dict(zip(TRIMMED_LEGS, (int(code) for code in best))), residual
 
 
 def main(argv=None):
@@ -97,6 +118,9 @@ def main(argv=None):
     try:
         measured = read_measurement(arguments.measurement)
         codes, predicted = solve(measured)
+    except RangeError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 3
     except ValueError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 2
