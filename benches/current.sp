@@ -1,6 +1,8 @@
 vigilladder whole macro, every code held until its static current settles
 .include spice/vigilladder.spice
 .include benches/current_stimulus.spice
+* gear integration: trapezoidal rings on I(VDD) between time points
+.option method=gear
 
 vdd vdd 0 {vdd}
 vrefh refh_src 0 {vrefh}
@@ -20,7 +22,7 @@ cvcm vcm 0 1p
 set wr_singlescale
 set wr_vecnames
 save v(update) v(vcm) v(vrefh) v(vrefl) i(vdd) i(vrefh) i(vrefl)
-tran 200n 1027u
+tran 200n 1092u
 wrdata current.txt v(update) v(vcm) v(vrefh) v(vrefl) i(vdd) i(vrefh) i(vrefl)
 .endc
 .end

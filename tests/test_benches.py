@@ -172,20 +172,28 @@ def current_record(extra=lambda code: 1e-9 * code):
             "i(vdd)": np.full_like(time, -1e-6), "i(vrefh)": -vrefh_delivered, "i(vrefl)": np.full_like(time, 0.5e-6)}
 
 
-def test_current_average_and_vcm_current_of_known_records():
+def test_current_average_of_a_known_record():
     values, per_code = bench_current.figures(current_record(), VDD)
     # VDD 1 uA, VREFH 2 uA plus code nA, VREFL sinking counts zero
     assert values["average_ua"] == pytest.approx(1 + 2 + 0.1275, abs=1e-4)
-    assert values["vcm_current_worst_na"] == pytest.approx(-255, abs=0.5)
-    assert values["vcm_current_worst_code"] == 255
-    assert values["vcm_offset_worst_mv"] == pytest.approx(5.0, abs=1e-6)
-    assert per_code[10][0] == 10 and per_code[10][2] == pytest.approx(-10e-9, abs=0.5e-9)
+    assert values["peak_code"] == 255 and values["peak_code_ua"] == pytest.approx(3.255, abs=1e-4)
+    assert per_code[10][0] == 10 and per_code[10][1] == pytest.approx(3.01e-6, abs=1e-12)
 
 
-def test_current_worst_code_in_either_order():
+def test_current_peak_code_in_either_order():
     values, _ = bench_current.figures(current_record(lambda code: 1e-9 * (255 - code)), VDD)
-    assert values["vcm_current_worst_code"] == 0
-    assert values["vcm_current_worst_na"] == pytest.approx(-255, abs=0.5)
+    assert values["peak_code"] == 0 and values["peak_code_ua"] == pytest.approx(3.255, abs=1e-4)
+
+
+def test_current_still_settling_gives_no_figure():
+    record = current_record()
+    pattern = stimulus.current_pattern()
+    edges, _ = stimulus.update_times(pattern)
+    at, hold = edges[64], pattern[64][1]
+    late = (record["time"] > at + hold - stimulus.SETUP - 0.5e-6) & (record["time"] < at + hold)
+    record["i(vrefh)"][late] -= 0.2e-6
+    with pytest.raises(ValueError, match="not settled at codes \\[64\\]"):
+        bench_current.figures(record, VDD)
 
 
 def test_current_needs_every_update_edge():

@@ -6,7 +6,9 @@ from pathlib import Path
 from . import stimulus, waveform
 
 WINDOW = 1e-6
-PARK_WINDOW = (stimulus.RESET_RELEASE - 0.6e-6, stimulus.RESET_RELEASE - 0.1e-6)
+# a code counts only when the two halves of its window agree, so a code still settling is refused
+AGREE_FRACTION = 0.01
+AGREE_FLOOR = 5e-9
 
 
 def figures(record, vdd):
@@ -15,35 +17,32 @@ def figures(record, vdd):
     edges = waveform.rising_edges(time, record["v(update)"], vdd / 2)
     if len(edges) != len(pattern):
         raise ValueError(f"found {len(edges)} UPDATE edges, the pattern has {len(pattern)}")
-    windows = []
-    for at, (_, hold) in zip(edges, pattern):
-        end = at + hold - stimulus.SETUP
-        windows.append((end - WINDOW, end))
     currents = [-record["i(vdd)"], -record["i(vrefh)"], -record["i(vrefl)"]]
-    average, per_code_totals = waveform.delivered_current(time, currents, windows)
-    # the core draws DC only from VREFH, VREFL and VCM, and nothing at the park state, so
-    # the current VCM delivers at a code is the change of the references' sum from park
-    references = -record["i(vrefh)"] - record["i(vrefl)"]
-    park = waveform.window_mean(time, references, *PARK_WINDOW)
-    vcm_current = [park - waveform.window_mean(time, references, *window) for window in windows]
-    midpoint = (record["v(vrefh)"] + record["v(vrefl)"]) / 2
-    offsets = [waveform.window_mean(time, record["v(vcm)"] - midpoint, *window) for window in windows]
-    worst = max(range(len(offsets)), key=lambda i: abs(offsets[i]))
-    largest = max(range(len(vcm_current)), key=lambda i: abs(vcm_current[i]))
-    per_code = [(code, offsets[i], vcm_current[i]) for i, (code, _) in enumerate(pattern)]
-    return {"average_ua": average * 1e6, "peak_code_ua": max(per_code_totals) * 1e6,
-            "vdd_ua": waveform.delivered_current(time, currents[:1], windows)[0] * 1e6,
-            "vcm_offset_worst_mv": offsets[worst] * 1e3, "vcm_offset_worst_code": pattern[worst][0],
-            "vcm_current_worst_na": vcm_current[largest] * 1e9, "vcm_current_worst_code": pattern[largest][0]}, per_code
+    per_code, unsettled = [], []
+    for at, (code, hold) in zip(edges, pattern):
+        end = at + hold - stimulus.SETUP
+        first = waveform.delivered_current(time, currents, [(end - WINDOW, end - WINDOW / 2)])[0]
+        second = waveform.delivered_current(time, currents, [(end - WINDOW / 2, end)])[0]
+        if abs(first - second) > max(AGREE_FRACTION * abs(first + second) / 2, AGREE_FLOOR):
+            unsettled.append(code)
+        per_code.append((code, first, second))
+    if unsettled:
+        raise ValueError(f"the current has not settled at codes {unsettled[:8]}: the halves of their windows differ")
+    totals = [(first + second) / 2 for _, first, second in per_code]
+    peak = max(range(len(totals)), key=totals.__getitem__)
+    vdd_only = waveform.delivered_current(time, currents[:1], [(at + hold - stimulus.SETUP - WINDOW, at + hold - stimulus.SETUP)
+                                                              for at, (_, hold) in zip(edges, pattern)])[0]
+    return {"average_ua": sum(totals) / len(totals) * 1e6, "peak_code_ua": totals[peak] * 1e6,
+            "peak_code": pattern[peak][0], "vdd_ua": vdd_only * 1e6}, per_code
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     record = waveform.read_wrdata(folder / "current.txt")
     values, per_code = figures(record, float(os.environ["SIGNOFF_VDD"]))
-    with open(folder / "vcm_per_code.csv", "w") as table:
-        table.write("code,vcm_offset_mv,vcm_current_na\n")
-        table.writelines(f"{code},{offset * 1e3:.4f},{current * 1e9:.3f}\n" for code, offset, current in per_code)
+    with open(folder / "current_per_code.csv", "w") as table:
+        table.write("code,first_half_ua,second_half_ua\n")
+        table.writelines(f"{code},{first * 1e6:.6f},{second * 1e6:.6f}\n" for code, first, second in per_code)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 

@@ -9,6 +9,8 @@ EDGE = 1e-9
 LONG_HOLD = 31e-6
 SHORT_HOLD = 10e-6
 CURRENT_HOLD = 4e-6
+MINOR_HOLD = 8e-6
+MAJOR_HOLD = 16e-6
 
 ONE_BIT = [1, 2, 4, 8, 16, 32, 64, 128]
 TRANSITIONS = [31, 32, 63, 64, 95, 96, 127, 128, 159, 160, 191, 192, 223, 224]
@@ -20,7 +22,8 @@ def sim_pattern():
 
 
 def current_pattern():
-    return [(code, CURRENT_HOLD) for code in range(256)]
+    """Every code in turn; the major transitions hold longer, because VCM recovers there for about 10 us."""
+    return [(code, MAJOR_HOLD if code % 64 == 0 else MINOR_HOLD if code % 32 == 0 else CURRENT_HOLD) for code in range(256)]
 
 
 def update_times(pattern):
