@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 LEAVES := vl_switch3 vl_trim4 vl_vcm_buffer
 LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlist sim trim generated test clean
+.PHONY: all setup netlist sim mc trim generated test clean
 
 include synth/Makefile.inc
 
@@ -32,6 +32,11 @@ GENERATED := spice/vl_ladder_core.spice benches/vl_binary_pair.spice benches/sim
 
 sim: all
 	signoff sim $(CONFIG) sim --corner $(CORNER)
+
+# the mismatch set of the ladder, each seed trimmed by the production procedure
+mc: all
+	signoff sim $(CONFIG) linearity --corner $(CORNER) --samples $(SEEDS)
+	$(PYTHON) -m vigilladder.mc_table build/signoff/vigilladder.sim.linearity/spec/linearity $(CORNER) $(SEEDS)
 
 trim:
 	@test -n "$(MEAS)" || { echo "usage: make trim MEAS=meas.csv" >&2; exit 2; }
