@@ -36,17 +36,19 @@ def test_sim_figures_of_a_clean_single_pole():
     assert values["lsb_mv"] == pytest.approx(LSB * 1e3, rel=1e-3)
 
 
-def test_sim_reports_the_slower_direction():
+@pytest.mark.parametrize("slow_step", ["rise", "fall"])
+def test_sim_reports_the_slower_direction_in_either_order(slow_step):
     record = sim_record(tau=0.3e-6)
     slow = sim_record(tau=0.6e-6)
-    # keep the slow fall only: from the 255 hold onwards
+    # the rise runs from the second edge (0 to 255), the fall from the third
     edges, _ = stimulus.update_times(stimulus.sim_pattern())
-    late = record["time"] >= edges[2]
+    span = (record["time"] >= edges[1]) & (record["time"] < edges[2]) if slow_step == "rise" else record["time"] >= edges[2]
     for key in ("v(outp)", "v(outn)"):
-        record[key][late] = slow[key][late]
+        record[key][span] = slow[key][span]
     values = bench_sim.figures(record, VDD, VREFH, VREFL)
-    assert values["settle_fall_us"] > values["settle_rise_us"] + 1
-    assert values["settle_us"] == values["settle_fall_us"]
+    other = "fall" if slow_step == "rise" else "rise"
+    assert values[f"settle_{slow_step}_us"] > values[f"settle_{other}_us"] + 1
+    assert values["settle_us"] == values[f"settle_{slow_step}_us"]
 
 
 @pytest.mark.parametrize("scale", [-1.0, 0.5])
