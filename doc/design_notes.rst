@@ -75,13 +75,64 @@ Linearity sweep time
 --------------------
 
 One linearity sample first took about 2.5 minutes: 526 cold operating points
-of about 230 Newton iterations each. The sweeps now run as DC sweeps, which
-start each code from the last, and the whole die stays in one ngspice process
-(trim measurement, production trim in Python, sweeps). A DC sweep still needs
-about 46 Newton iterations per code because every code change flips the switch
-logic; KLU, a looser ``reltol`` and other ``itl2`` limits made no difference.
-One sample takes about 70 s on one core against the 20 s budget, which is
-listed as open.
+of about 230 Newton iterations each. The sweeps then ran as DC sweeps in one
+ngspice process per die, which brought a sample to 70 to 123 s of CPU. That
+is still far over the 20 s budget, and the first note on the cause was wrong.
+It blamed the switch logic that flips at every code, but the kit needs
+ngspice's HSPICE compatibility mode (``ngbehavior=hsa``), and in that mode a
+DC sweep solves every point from a cold start. Each code therefore costs one
+whole operating point, which was measured at 48 to 113 Newton iterations and
+0.2 to 0.38 s of CPU for the core and buffer at tt_1v80_27. A die needs 526
+such points, so no setting of the sweep could reach 20 s.
+
+Attempts at full transistor sweeps, each one sample of the first-cut core:
+
+1. KLU for the DC sweeps, a looser ``reltol`` and other ``itl2`` limits gave
+   no gain (first cut).
+2. A ``.nodeset`` on the ten VCM buffer nodes cut one sweep from 86 to 75 s
+   with the same curve within 1 nV (design review of the first cut).
+3. Gray-order sweeps, ``noopiter`` and a transient staircase gave no gain
+   either, because each code's edge brings small time steps (design review of
+   the first cut). The cost per point is a cold operating point, so even the
+   re-cut switch's device count cannot bring two 256-code sweeps under 45 s.
+
+The linearity bench now takes the route that the architecture names for this
+case. Each die's legs (switch, trim and unit resistors from the reference pin
+to the ladder node) at each of the three levels, its series units, the
+references' own draw and VCM's source and output resistance are read from
+four transistor operating points at each setting
+(``vigilladder/ladder_network.py``), and the 256 codes are solved on that
+network. The poly resistors of the kit are linear, and a switch carries at
+most a few microamps, so the network stands for the die. A die costs 8
+operating points at tt_1v80_27 and 12 at the other corners (the production
+trim's measurement at 27 C and 1.8 V, then the corner before and after trim).
+Its figures are model figures of the simulated die. The rows
+linearity_model_curve and linearity_model_inl of the project's configuration
+hold the model to full transistor sweeps of the same die at every corner
+(``linearity_check`` bench), and linearity_model_curve_mismatch does so on two
+seeds at tt_1v80_27. The first check at tt_1v80_27 on two seeds read at most
+0.00056 LSB between the curves and 0.00036 LSB in worst INL (schematic core).
+
+CPU time of one sample, measured with ``/usr/bin/time`` over ``signoff sim
+signoff/vigilladder.toml linearity --corner C --samples 2`` and halved, on
+the 8-core machine while three other simulation jobs ran (schematic core,
+first-cut switch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Full sweeps (first cut)
+     - Network from operating points
+   * - tt_1v80_27
+     - 125 s
+     - 7.1 s
+   * - ss_1v62_m40
+     - 255 s
+     - 12.2 s
+   * - ff_1v98_85
+     - 145 s
+     - 8.7 s
 
 Noise analysis without an input
 -------------------------------
