@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 LEAVES := vl_switch3 vl_trim4 vl_vcm_buffer
 LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlist sim mc trim generated test clean
+.PHONY: all setup netlist sim mc trim generated test clean layout
 
 include synth/Makefile.inc
 
@@ -28,7 +28,23 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@test -s $@
 
-GENERATED := spice/vl_ladder_core.spice benches/vl_binary_pair.spice benches/sim_stimulus.spice benches/current_stimulus.spice
+# ladder core layout, and the schematic that LVS holds it to
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/vl_ladder_core.gds build/layout/vl_ladder_core.spice
+
+build/layout/vl_ladder_core.gds: layout/vl_ladder_core.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vl_ladder_core.tcl </dev/null >magic.log 2>&1
+	@test -s $@
+
+# xschem writes a leaf's ports as a comment; the core's schematic needs them as subcircuits
+build/layout/vl_ladder_core.spice: build/xschem/vl_switch3.spice build/xschem/vl_trim4.spice spice/vl_ladder_core.spice
+	@mkdir -p $(@D)
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(filter build/xschem/%,$^) >$@
+	cat spice/vl_ladder_core.spice >>$@
+
+GENERATED := spice/vl_ladder_core.spice spice/vl_ladder_core_wires.spice benches/vl_binary_pair.spice benches/sim_stimulus.spice benches/current_stimulus.spice
 
 sim: all
 	signoff sim $(CONFIG) sim --corner $(CORNER)
@@ -44,7 +60,7 @@ trim:
 
 # generated sources are committed; regenerate and compare
 generated:
-	$(PYTHON) scripts/gen_ladder_core.py spice/vl_ladder_core.spice benches/vl_binary_pair.spice
+	$(PYTHON) scripts/gen_ladder_core.py spice/vl_ladder_core.spice spice/vl_ladder_core_wires.spice benches/vl_binary_pair.spice
 	$(PYTHON) scripts/gen_stimulus.py
 	$(PYTHON) scripts/gen_trim_cases.py
 

@@ -1,71 +1,95 @@
-"""Types out spice/vl_ladder_core.spice and the bench-only binary pair benches/vl_binary_pair.spice."""
+"""Types out spice/vl_ladder_core.spice, its wire loads spice/vl_ladder_core_wires.spice and the
+bench-only binary pair benches/vl_binary_pair.spice.
+
+Every 250 kOhm unit is two series segments, as layout/vl_ladder_core.tcl draws it, with the same
+net names. The drawn lengths live in that script; they are checked here against the constants below.
+"""
 
 import argparse
+import re
 from pathlib import Path
 
-UNIT_L = 530.0              # res_high_po W = 0.69 um: 250 kOhm at 27 C
+SEGMENT_L = 265.0           # res_high_po W = 0.69 um, two segments a unit: about 250 kOhm at 27 C
 OHM_PER_UM = 471.0          # body resistance per um of length at 27 C
 SWITCH_OHM = 130.7          # vl_switch3 on-resistance at 27 C, 1.8 V, mean of the three levels
 TRIM_NOMINAL_OHM = 8025.0   # vl_trim4 A to B at code 8, 27 C, 1.8 V, mean of the three levels
 WIRE_F = {"node": 5e-15, "switch": 5e-15, "out": 20e-15, "vcm": 50e-15}
+LAYOUT = Path(__file__).resolve().parents[1] / "layout/vl_ladder_core.tcl"
+
+# trimmed legs lose the trim's code-8 resistance over their four segments, series units gain half a
+# switch over their two, both rounded to the drawing grid
+TRIMMED_L = round(SEGMENT_L - TRIM_NOMINAL_OHM / OHM_PER_UM / 4, 2)
+SERIES_L = round(SEGMENT_L + SWITCH_OHM / 2 / OHM_PER_UM / 2, 2)
 
 PORTS = ([f"UP{k}" for k in range(1, 9)] + [f"DN{k}" for k in range(1, 9)]
          + [f"T{s}{side}{b}" for s in (1, 2) for side in "PN" for b in range(4)]
          + ["VREFH", "VCM", "VREFL", "OUTP", "OUTN", "VDD", "VSS"])
 
 
+def drawn_lengths():
+    """The segment lengths set in the layout script, which must be the ones computed here."""
+    text = LAYOUT.read_text()
+    drawn = {name: float(re.search(rf"(?m)^set {name}_length (\S+)$", text)[1]) for name in ("segment", "trimmed", "series")}
+    wanted = {"segment": SEGMENT_L, "trimmed": TRIMMED_L, "series": SERIES_L}
+    for name, length in wanted.items():
+        if abs(drawn[name] - length) > 0.005:
+            raise SystemExit(f"{LAYOUT.name}: {name}_length is {drawn[name]}, the constants here give {length}")
+
+
 def resistor(name, a, b, length):
     return f"X{name} {a} {b} VSS sky130_fd_pr__res_high_po_0p69 l={length:.2f}"
 
 
+def unit(name, a, middle, b, length, lines):
+    lines.append(resistor(f"{name}1", a, middle, length))
+    lines.append(resistor(f"{name}2", middle, b, length))
+
+
 def ladder(side, lines, wires):
-    out = f"OUT{side}"
-    node = [None] + [out] + [f"n{side.lower()}{k}" for k in range(2, 9)]
-    series_l = UNIT_L + SWITCH_OHM / 2 / OHM_PER_UM
-    short_l = UNIT_L - TRIM_NOMINAL_OHM / OHM_PER_UM
+    x = side.lower()
+    node = [None] + [f"OUT{side}"] + [f"n{x}{k}" for k in range(2, 9)]
     lines.append(f"* {side} ladder")
     for k in range(1, 9):
         up, down = (f"UP{k}", f"DN{k}") if side == "P" else (f"DN{k}", f"UP{k}")
-        leg = f"s{side.lower()}{k}"
-        lines.append(f"Xs{side.lower()}{k} {up} {down} {leg} VREFH VCM VREFL VDD VSS vl_switch3")
+        leg = f"s{x}{k}"
+        lines.append(f"Xs{x}{k} {up} {down} {leg} VREFH VCM VREFL VDD VSS vl_switch3")
         wires.append(leg)
-        middle = f"m{side.lower()}{k}"
+        length = SEGMENT_L
         if k in (1, 2):
-            trimmed = f"t{side.lower()}{k}"
+            trimmed = f"t{x}{k}"
             bits = " ".join(f"T{k}{side}{b}" for b in range(4))
-            lines.append(f"Xt{side.lower()}{k} {leg} {trimmed} {bits} VREFH VREFL VDD VSS vl_trim4")
-            lines.append(resistor(f"r{side.lower()}{k}a", trimmed, middle, UNIT_L))
-            lines.append(resistor(f"r{side.lower()}{k}b", middle, node[k], short_l))
+            lines.append(f"Xt{x}{k} {leg} {trimmed} {bits} VREFH VREFL VDD VSS vl_trim4")
             wires.append(trimmed)
-        else:
-            lines.append(resistor(f"r{side.lower()}{k}a", leg, middle, UNIT_L))
-            lines.append(resistor(f"r{side.lower()}{k}b", middle, node[k], UNIT_L))
-        wires.append(middle)
+            leg, length = trimmed, TRIMMED_L
+        unit(f"r{x}{k}a", leg, f"m{x}{k}a", f"j{x}{k}", length, lines)
+        unit(f"r{x}{k}b", f"j{x}{k}", f"m{x}{k}b", node[k], length, lines)
+        wires += [f"m{x}{k}a", f"j{x}{k}", f"m{x}{k}b"]
     for k in range(1, 8):
-        lines.append(resistor(f"r{side.lower()}s{k}", node[k], node[k + 1], series_l))
-    end = f"s{side.lower()}t"
-    lines.append(f"Xs{side.lower()}t VSS VSS {end} VREFH VCM VREFL VDD VSS vl_switch3")
-    lines.append(resistor(f"r{side.lower()}ta", end, f"m{side.lower()}t", UNIT_L))
-    lines.append(resistor(f"r{side.lower()}tb", f"m{side.lower()}t", node[8], UNIT_L))
-    wires += [end, f"m{side.lower()}t"] + node[2:]
+        unit(f"r{x}s{k}", node[k], f"m{x}s{k}", node[k + 1], SERIES_L, lines)
+        wires.append(f"m{x}s{k}")
+    end = f"s{x}t"
+    lines.append(f"Xs{x}t VSS VSS {end} VREFH VCM VREFL VDD VSS vl_switch3")
+    unit(f"r{x}ta", end, f"m{x}ta", f"j{x}t", SEGMENT_L, lines)
+    unit(f"r{x}tb", f"j{x}t", f"m{x}tb", node[8], SEGMENT_L, lines)
+    wires += [end, f"m{x}ta", f"j{x}t", f"m{x}tb"] + node[2:]
 
 
 def binary(side, lines):
     """Binary ladder of the same units and switches, each leg at VREFH or VREFL, terminated at VREFL."""
-    out = f"OUT{side}"
-    node = [None] + [out] + [f"n{side.lower()}{k}" for k in range(2, 9)]
+    x = side.lower()
+    node = [None] + [f"OUT{side}"] + [f"n{x}{k}" for k in range(2, 9)]
     for k in range(1, 9):
         up, down = (f"B{k}", f"NB{k}") if side == "P" else (f"NB{k}", f"B{k}")
-        leg, middle = f"s{side.lower()}{k}", f"m{side.lower()}{k}"
-        lines.append(f"Xs{side.lower()}{k} {up} {down} {leg} VREFH VCM VREFL VDD VSS vl_switch3")
-        lines.append(resistor(f"r{side.lower()}{k}a", leg, middle, UNIT_L))
-        lines.append(resistor(f"r{side.lower()}{k}b", middle, node[k], UNIT_L))
+        leg = f"s{x}{k}"
+        lines.append(f"Xs{x}{k} {up} {down} {leg} VREFH VCM VREFL VDD VSS vl_switch3")
+        unit(f"r{x}{k}a", leg, f"m{x}{k}a", f"j{x}{k}", SEGMENT_L, lines)
+        unit(f"r{x}{k}b", f"j{x}{k}", f"m{x}{k}b", node[k], SEGMENT_L, lines)
     for k in range(1, 8):
-        lines.append(resistor(f"r{side.lower()}s{k}", node[k], node[k + 1], UNIT_L + SWITCH_OHM / 2 / OHM_PER_UM))
-    end = f"s{side.lower()}t"
-    lines.append(f"Xs{side.lower()}t VSS VDD {end} VREFH VCM VREFL VDD VSS vl_switch3")
-    lines.append(resistor(f"r{side.lower()}ta", end, f"m{side.lower()}t", UNIT_L))
-    lines.append(resistor(f"r{side.lower()}tb", f"m{side.lower()}t", node[8], UNIT_L))
+        unit(f"r{x}s{k}", node[k], f"m{x}s{k}", node[k + 1], SERIES_L, lines)
+    end = f"s{x}t"
+    lines.append(f"Xs{x}t VSS VDD {end} VREFH VCM VREFL VDD VSS vl_switch3")
+    unit(f"r{x}ta", end, f"m{x}ta", f"j{x}t", SEGMENT_L, lines)
+    unit(f"r{x}tb", f"j{x}t", f"m{x}tb", node[8], SEGMENT_L, lines)
 
 
 def binary_pair(path):
@@ -78,25 +102,38 @@ def binary_pair(path):
     path.write_text("\n".join(lines) + "\n")
 
 
+def wire_loads(path, wires):
+    ports = " ".join(PORTS)
+    lines = ["* generated by scripts/gen_ladder_core.py, do not edit",
+             "* vl_ladder_core with its estimated wire loads, for decks that simulate its schematic.",
+             "* Decks instantiate vl_ladder_core itself once the core is extracted.", "",
+             f".subckt vl_ladder_core_wired {ports}",
+             f"xcore {ports} vl_ladder_core"]
+    for number, net in enumerate(wires):
+        lines.append(f"Cw{number} xcore.{net} VSS {WIRE_F['switch'] if net[0] in 'st' else WIRE_F['node']:.3g}")
+    lines += [f"Cwop OUTP VSS {WIRE_F['out']:.3g}",
+              f"Cwon OUTN VSS {WIRE_F['out']:.3g}",
+              f"Cwvcm VCM VSS {WIRE_F['vcm']:.3g}",
+              ".ends vl_ladder_core_wired"]
+    path.write_text("\n".join(lines) + "\n")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("core", type=Path)
+    parser.add_argument("wires", type=Path)
     parser.add_argument("binary", type=Path)
     arguments = parser.parse_args()
+    drawn_lengths()
     binary_pair(arguments.binary)
     lines = ["* generated by scripts/gen_ladder_core.py, do not edit", "",
              ".subckt vl_ladder_core " + " ".join(PORTS)]
     wires = []
     for side in "PN":
         ladder(side, lines, wires)
-    lines.append("* estimated wire loads, dropped once the core is extracted")
-    for number, net in enumerate(wires):
-        lines.append(f"Cw{number} {net} VSS {WIRE_F['switch'] if net.startswith('s') else WIRE_F['node']:.3g}")
-    lines.append(f"Cwop OUTP VSS {WIRE_F['out']:.3g}")
-    lines.append(f"Cwon OUTN VSS {WIRE_F['out']:.3g}")
-    lines.append(f"Cwvcm VCM VSS {WIRE_F['vcm']:.3g}")
     lines.append(".ends vl_ladder_core")
     arguments.core.write_text("\n".join(lines) + "\n")
+    wire_loads(arguments.wires, wires)
 
 
 if __name__ == "__main__":

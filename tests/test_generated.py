@@ -7,7 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 GENERATORS = {
-    "scripts/gen_ladder_core.py": (["spice/vl_ladder_core.spice", "benches/vl_binary_pair.spice"], True),
+    "scripts/gen_ladder_core.py": (["spice/vl_ladder_core.spice", "spice/vl_ladder_core_wires.spice", "benches/vl_binary_pair.spice"], True),
     "scripts/gen_stimulus.py": (["benches/sim_stimulus.spice", "benches/current_stimulus.spice"], False),
     "scripts/gen_trim_cases.py": (["tests/cases/trim_known.csv", "tests/cases/trim_opposite.csv"], False),
     "scripts/xschem/gen_vl_switch3.py": (["xschem/vl_switch3.sch", "xschem/vl_switch3.sym"], False),
@@ -21,6 +21,7 @@ def test_committed_output_matches_its_generator(tmp_path, script):
     outputs, takes_paths = GENERATORS[script]
     shutil.copytree(ROOT / "scripts", tmp_path / "scripts")
     shutil.copytree(ROOT / "vigilladder", tmp_path / "vigilladder")
+    shutil.copytree(ROOT / "layout", tmp_path / "layout")
     for output in outputs:
         (tmp_path / output).parent.mkdir(parents=True, exist_ok=True)
     subprocess.run([sys.executable, script, *(outputs if takes_paths else [])], cwd=tmp_path, check=True)

@@ -10,9 +10,9 @@ def test_only_the_segment_one_legs_change(scale):
     die = bench_trim_dice.test_die(CORE, scale)
     before, after = CORE.splitlines(), die.splitlines()
     changed = [(old, new) for old, new in zip(before, after) if old != new]
-    assert len(changed) == 4
+    assert len(changed) == 8
     for old, new in changed:
-        assert old.split()[0] in ("Xrp1a", "Xrp1b", "Xrn1a", "Xrn1b")
+        assert old.split()[0][:-1] in ("Xrp1a", "Xrp1b", "Xrn1a", "Xrn1b")
         assert float(new.split("l=")[1]) == pytest.approx(float(old.split("l=")[1]) * scale, abs=1e-3)
 
 

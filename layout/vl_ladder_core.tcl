@@ -1,0 +1,824 @@
+# unit segments, um
+set segment_length 265.0
+set trimmed_length 260.74
+set series_length 265.07
+set stripe_pitch 1.17
+set track_pitch 0.7
+set track_width 0.3
+
+# device sizes: total W, L, fingers drawn (um)
+array set size {
+    MH   {28 0.35 4}
+    ML   {6 0.15 1}
+    MMN  {60 0.15 8}
+    MMP  {300 1 10}
+    MS1  {2 0.35 1}
+    MS2  {1 0.35 1}
+    MS3  {0.42 0.35 1}
+    MS4  {0.42 0.35 1}
+    MI1  {0.84 0.35 1}
+    MI2  {0.42 0.35 1}
+    MI3  {0.84 0.35 1}
+    MI4  {0.42 0.35 1}
+    MX1  {0.42 0.35 1}
+    MX2  {0.84 0.35 1}
+    MX3  {0.42 0.35 1}
+    MX4  {0.84 0.35 1}
+    MM1  {1 0.35 1}
+    MM2  {0.42 4 1}
+    MM3  {0.5 0.35 1}
+    MM4  {0.5 0.35 1}
+    MB1  {4 0.35 1}
+    MB2  {2 0.35 1}
+    MH1  {2 0.35 1}
+    MH2  {1 0.35 1}
+    MH3  {1 0.35 1}
+    MH4  {0.42 4 1}
+    MH5  {1 0.35 1}
+    MH6  {1 0.35 1}
+    ML1  {1 0.35 1}
+    ML2  {1 0.35 1}
+    ML3  {0.42 5 1}
+    ML4  {0.5 0.35 1}
+    ML5  {0.5 0.35 1}
+    ML6  {0.5 0.35 1}
+    TI1  {0.84 0.35 1}
+    TI2  {0.42 0.35 1}
+    TRN  {100 0.15 10}
+    TRP  {400 0.35 10}
+    TBN  {100 0.15 10}
+    TBP  {400 0.35 10}
+}
+set trim_step_length 1.0
+
+snap internal
+load vl_ladder_core
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {round($x1 * 200)}] [expr {round($y1 * 200)}] [expr {round($x2 * 200)}] [expr {round($y2 * 200)}]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via {cut x y} {
+    switch $cut {
+        1 { square metal1 $x $y 0.5; square metal2 $x $y 0.5; square via1 $x $y 0.26 }
+        2 { square metal2 $x $y 0.6; square metal3 $x $y 0.6; square via2 $x $y 0.32 }
+        3 { square metal3 $x $y 0.6; square metal4 $x $y 0.6; square via3 $x $y 0.32 }
+    }
+}
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+proc pin {name layer x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name FreeSans 0.3 0 0 0 c $layer
+    port make
+}
+
+# unit array
+# Each unit is two stripes mirrored about the array centre and joined at the top, so every unit,
+# and with it every leg, has its centroid at the centre. Slots count outward from the centre.
+set units {}
+foreach k {1 2 3 4 5 6 7 8} {
+    foreach part {a b} {
+        foreach side {p n} {
+            set node [expr {$k == 1 ? "OUT[string toupper $side]" : "n$side$k"}]
+            set leg [expr {$k <= 2 ? "t$side$k" : "s$side$k"}]
+            set length [expr {$k <= 2 ? $trimmed_length : $segment_length}]
+            if {$part eq "a"} {
+                lappend units [list $leg m$side${k}a j$side$k $length]
+            } else {
+                lappend units [list j$side$k m$side${k}b $node $length]
+            }
+        }
+    }
+}
+foreach part {a b} {
+    foreach side {p n} {
+        if {$part eq "a"} {
+            lappend units [list s${side}t m${side}ta j${side}t $segment_length]
+        } else {
+            lappend units [list j${side}t m${side}tb n${side}8 $segment_length]
+        }
+    }
+}
+foreach k {1 2 3 4 5 6 7} {
+    foreach side {p n} {
+        set node [expr {$k == 1 ? "OUT[string toupper $side]" : "n$side$k"}]
+        lappend units [list $node m${side}s$k n$side[expr {$k + 1}] $series_length]
+    }
+}
+
+set slots [llength $units]
+set stripes [expr {2 * $slots + 2}]
+set centre [expr {($stripes - 1) * $stripe_pitch / 2.0}]
+
+# stripe i runs from its bottom net (y = 0) to its top net; the dummies at both ends are tied to VSS
+array set bottom_net {}
+array set top_net {}
+array set length_of {}
+set bottom_net(0) vss
+set top_net(0) vss
+set length_of(0) $series_length
+set last [expr {$stripes - 1}]
+set bottom_net($last) vss
+set top_net($last) vss
+set length_of($last) $series_length
+for {set slot 1} {$slot <= $slots} {incr slot} {
+    lassign [lindex $units [expr {$slot - 1}]] first middle second length
+    set left [expr {$slots + 1 - $slot}]
+    set right [expr {$slots + $slot}]
+    # the N ladder's units are the mirror image of the P ladder's
+    if {[string index $middle 1] eq "n"} {
+        lassign [list $right $left] left right
+    }
+    set bottom_net($left) $first
+    set top_net($left) $middle
+    set length_of($left) $length
+    set bottom_net($right) $second
+    set top_net($right) $middle
+    set length_of($right) $length
+}
+
+proc stripe_x {i} {
+    global stripe_pitch
+    return [expr {$i * $stripe_pitch}]
+}
+
+for {set i 0} {$i < $stripes} {incr i} {
+    set length $length_of($i)
+    # the generator puts the cell's lower left (body end less 2.16 um of contact head) at the box
+    box [expr {[stripe_x $i] - 0.345}]um [expr {-2.08}]um [expr {[stripe_x $i] - 0.345}]um [expr {-2.08}]um
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 r$i w 0.69 l $length guard 0
+}
+
+# top channel: the two stripes of each unit meet on their own track
+set top_start [expr {$series_length + 3.0}]
+array set top_track {}
+for {set slot 1} {$slot <= $slots} {incr slot} {
+    set top_track([lindex $units [expr {$slot - 1}] 1]) [expr {$top_start + ($slot - 1) * $track_pitch}]
+}
+set top_track(vss) [expr {$top_start + $slots * $track_pitch}]
+array set top_span {}
+for {set i 0} {$i < $stripes} {incr i} {
+    set net $top_net($i)
+    set x [stripe_x $i]
+    set y $top_track($net)
+    vwire metal1 $x [expr {$length_of($i) + 1.0}] $y
+    via 1 $x $y
+    lappend top_span($net) $x
+}
+foreach net [array names top_span] {
+    hwire metal2 $top_track($net) [tcl::mathfunc::min {*}$top_span($net)] [tcl::mathfunc::max {*}$top_span($net)]
+}
+
+# bottom channel: junctions and ladder nodes first, then the leg ends that drop to the switches
+set bottom_order {}
+foreach side {p n} {
+    foreach k {1 2 3 4 5 6 7 8 t} { lappend bottom_order j$side$k }
+    lappend bottom_order OUT[string toupper $side]
+    foreach k {2 3 4 5 6 7 8} { lappend bottom_order n$side$k }
+}
+lappend bottom_order vss
+foreach k {1 2 3 4 5 6 7 8 t} {
+    foreach side {p n} { lappend bottom_order [expr {$k in {1 2} ? "t$side$k" : "s$side$k"}] }
+}
+array set bottom_track {}
+set index 0
+foreach net $bottom_order {
+    set bottom_track($net) [expr {-3.0 - $index * $track_pitch}]
+    incr index
+}
+set channel_floor [expr {-3.0 - $index * $track_pitch}]
+array set bottom_span {}
+for {set i 0} {$i < $stripes} {incr i} {
+    set net $bottom_net($i)
+    set x [stripe_x $i]
+    set y $bottom_track($net)
+    vwire metal1 $x -1.0 $y
+    via 1 $x $y
+    lappend bottom_span($net) $x
+}
+
+# the dummies' two ends meet beside the array
+set x [expr {-2.0}]
+vwire metal1 $x $bottom_track(vss) $top_track(vss)
+via 1 $x $bottom_track(vss)
+via 1 $x $top_track(vss)
+hwire metal2 $top_track(vss) $x [stripe_x 0]
+lappend bottom_span(vss) $x
+
+# switch and trim row
+# Every device sits in the band of its bulk pin: the deep n-well whose p-well is VREFL, the VREFH
+# n-well, the substrate, the VDD n-well, and one n-well island per switch at its own vhigh.
+# Gates leave upward and sources and drains downward on metal2 stubs into the channel between two
+# bands, where every net has a metal3 track; a net on several tracks is joined by a metal4 link.
+set switch_topology {
+    MH   pfet_01v8      OUT    gh      VREFH  VREFH
+    ML   nfet_01v8_lvt  OUT    gl      VREFL  VSS
+    MMN  nfet_01v8_lvt  OUT    gm      VCM    VREFL
+    MMP  pfet_01v8_lvt  OUT    gmb     VCM    VREFH
+    MS1  pfet_01v8      vhigh  vddoff  VDD    vhigh
+    MS2  pfet_01v8      vhigh  VDD     VREFH  vhigh
+    MS3  pfet_01v8      vddoff VDD     vhigh  vhigh
+    MS4  nfet_01v8      vddoff VDD     VSS    VSS
+    MI1  pfet_01v8      upb    UP      VDD    VDD
+    MI2  nfet_01v8      upb    UP      VSS    VSS
+    MI3  pfet_01v8      dnb    DN      VDD    VDD
+    MI4  nfet_01v8      dnb    DN      VSS    VSS
+    MX1  nfet_01v8      x      upb     DN     VSS
+    MX2  pfet_01v8      x      UP      DN     VDD
+    MX3  nfet_01v8      x      UP      dnb    VSS
+    MX4  pfet_01v8      x      upb     dnb    VDD
+    MM1  pfet_01v8      mp     x       VDD    VDD
+    MM2  pfet_01v8      gm     gl      mp     VDD
+    MM3  nfet_01v8      gm     x       VSS    VSS
+    MM4  nfet_01v8      gm     gl      VSS    VSS
+    MB1  pfet_01v8      gmb    gm      vhigh  vhigh
+    MB2  nfet_01v8      gmb    gm      VSS    VSS
+    MH1  pfet_01v8      gh     UP      vhigh  vhigh
+    MH2  pfet_01v8      gh     dnb     vhigh  vhigh
+    MH3  pfet_01v8      gh     gmb     vhigh  vhigh
+    MH4  nfet_01v8      gh     gmb     hs1    VSS
+    MH5  nfet_01v8      hs1    dnb     hs2    VSS
+    MH6  nfet_01v8      hs2    UP      VSS    VSS
+    ML1  pfet_01v8      ls1    UP      VDD    VDD
+    ML2  pfet_01v8      ls2    dnb     ls1    VDD
+    ML3  pfet_01v8      gl     gm      ls2    VDD
+    ML4  nfet_01v8      gl     UP      VSS    VSS
+    ML5  nfet_01v8      gl     dnb     VSS    VSS
+    ML6  nfet_01v8      gl     gm      VSS    VSS
+}
+
+proc trim_topology {} {
+    set node {A n1 n2 n3 B}
+    set devices {}
+    set units {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set here [lindex $node $bit]
+        set next [lindex $node [expr {$bit + 1}]]
+        lappend devices [list M${bit}I1 TI1 pfet_01v8 tb$bit T$bit VDD VDD]
+        lappend devices [list M${bit}I2 TI2 nfet_01v8 tb$bit T$bit VSS VSS]
+        lappend devices [list M${bit}RN TRN nfet_01v8_lvt $here T$bit s$bit VREFL]
+        lappend devices [list M${bit}RP TRP pfet_01v8 $here tb$bit s$bit VREFH]
+        lappend devices [list M${bit}BN TBN nfet_01v8_lvt $here tb$bit $next VREFL]
+        lappend devices [list M${bit}BP TBP pfet_01v8 $here T$bit $next VREFH]
+        set chain [list s$bit]
+        for {set step 1} {$step < (1 << $bit)} {incr step} { lappend chain r${bit}_$step }
+        lappend chain $next
+        for {set step 0} {$step < (1 << $bit)} {incr step} {
+            lappend units [list [lindex $chain $step] [lindex $chain [expr {$step + 1}]]]
+        }
+    }
+    # steps in one small array with a dummy at each end; every other step is turned over
+    set resistors [list [list R_dummy0 VSS VSS]]
+    set index 0
+    foreach unit $units {
+        lassign $unit first second
+        if {$index % 2} { lassign [list $second $first] first second }
+        lappend resistors [list R$index $first $second]
+        incr index
+    }
+    lappend resistors [list R_dummy1 VSS VSS]
+    return [list $devices $resistors]
+}
+
+# a well fills as many bands as its devices need at the column's width; the switches' vhigh
+# islands and the trims' steps share the lowest band
+set wells {dnw vrefh sub vdd low}
+array set well_of_bulk {VREFL dnw VREFH vrefh VSS sub VDD vdd vhigh low}
+array set tap_net {dnw VREFL vrefh VREFH sub VSS vdd VDD switch,low vhigh trim,low VSS}
+array set fill_width {switch 22.0 trim 30.0}
+set globals {VREFH VREFL VCM VDD VSS}
+set device_gap 1.2
+set stub_width 0.2
+set row_pitch 0.8
+set global_width 2.0
+set link_pitch 0.9
+
+# devices of each column kind, by band: name type drain gate source width length fingers
+array set column_devices {}
+foreach {name type drain gate source bulk} $switch_topology {
+    lassign $size($name) width length fingers
+    lappend column_devices(switch,$well_of_bulk($bulk)) [list $name $type $drain $gate $source $width $length $fingers]
+}
+lassign [trim_topology] trim_devices trim_resistors
+foreach device $trim_devices {
+    lassign $device name key type drain gate source bulk
+    lassign $size($key) width length fingers
+    lappend column_devices(trim,$well_of_bulk($bulk)) [list $name $type $drain $gate $source $width $length $fingers]
+}
+foreach resistor $trim_resistors {
+    lassign $resistor name bottom top
+    lappend column_devices(trim,low) [list $name res $bottom {} $top 0.69 $trim_step_length 1]
+}
+
+# outline of each generated cell, measured once in a scratch cell
+array set outline {}
+proc generate {type width length fingers} {
+    set finger [expr {double($width) / $fingers}]
+    set name [generated_name]
+    if {$type eq "res"} {
+        magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 $name w 0.69 l $length guard 0
+    } else {
+        magic::gencell sky130::sky130_fd_pr__$type $name w $finger l $length nf $fingers guard 0
+    }
+    return $name
+}
+set generated_count 0
+proc generated_name {} {
+    global generated_count
+    incr generated_count
+    return device$generated_count
+}
+proc measure {type width length fingers} {
+    global outline
+    set key [list $type $width $length $fingers]
+    if {![info exists outline($key)]} {
+        load vl_scratch
+        box 0um 0um 0um 0um
+        select cell [generate $type $width $length $fingers]
+        lassign [box values] x1 y1 x2 y2
+        set outline($key) [list [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
+        load vl_ladder_core
+    }
+    return $outline($key)
+}
+
+# terminals of a device centred at (x, y): {net x y direction}
+proc terminals {type drain gate source width length fingers x y} {
+    if {$type eq "res"} {
+        set reach [expr {$length / 2.0 + 1.0}]
+        return [list [list $drain $x [expr {$y - $reach}] down] [list $source $x [expr {$y + $reach}] up]]
+    }
+    set finger [expr {double($width) / $fingers}]
+    set alternate [expr {$length < 0.25 && $fingers > 1}]
+    set pitch [expr {$alternate ? 0.48 : $length + 0.29}]
+    set result {}
+    for {set j 0} {$j <= $fingers} {incr j} {
+        set strip [expr {$x + ($j - $fingers / 2.0) * $pitch}]
+        lappend result [list [expr {$j % 2 ? $drain : $source}] $strip [expr {$y - $finger / 2.0 + 0.16}] down]
+    }
+    set best {}
+    for {set i 0} {$i < $fingers} {incr i} {
+        if {$alternate && $i % 2 == 0} continue
+        set centre [expr {$x + ($i + 0.5 - $fingers / 2.0) * $pitch}]
+        if {$best eq "" || abs($centre - $x) < abs($best - $x)} { set best $centre }
+    }
+    set lift [expr {[string match p* $type] ? 0.32 : 0.275}]
+    lappend result [list $gate $best [expr {$y + $finger / 2.0 + $lift}] up]
+    return $result
+}
+
+# gate bars: the top pads joined, and with alternating contacts the bottom pads too
+proc gate_bars {type width length fingers x y} {
+    if {$type eq "res"} return
+    set finger [expr {double($width) / $fingers}]
+    set alternate [expr {$length < 0.25 && $fingers > 1}]
+    set pitch [expr {$alternate ? 0.48 : $length + 0.29}]
+    set lift [expr {[string match p* $type] ? 0.32 : 0.275}]
+    set first [expr {$x + (0.5 - $fingers / 2.0) * $pitch}]
+    set last [expr {$x + ($fingers - 0.5 - $fingers / 2.0) * $pitch}]
+    set top [expr {$y + $finger / 2.0 + $lift}]
+    if {!$alternate} {
+        rect metal1 [expr {$first - 0.145}] [expr {$top - 0.115}] [expr {$last + 0.145}] [expr {$top + 0.115}]
+        return
+    }
+    set bottom [expr {$y - $finger / 2.0 - $lift}]
+    set join [expr {$x - $fingers / 2.0 * $pitch - 0.465}]
+    rect metal1 [expr {$join - 0.15}] [expr {$top - 0.115}] [expr {$last + 0.145}] [expr {$top + 0.115}]
+    rect metal1 [expr {$join - 0.15}] [expr {$bottom - 0.115}] [expr {$last - $pitch + 0.145}] [expr {$bottom + 0.115}]
+    rect metal1 [expr {$join - 0.15}] [expr {$bottom - 0.115}] [expr {$join + 0.15}] [expr {$top + 0.115}]
+}
+
+# first pass: place every column kind at x = 0 and collect its stubs
+set column_kinds {switch trim}
+array set band_height {}
+array set column_width {}
+array set placements {}
+array set well_bands {}
+foreach kind $column_kinds {
+    set width 0
+    foreach well $wells {
+        if {![info exists column_devices($kind,$well)]} continue
+        set x 2.5
+        set index 0
+        foreach device $column_devices($kind,$well) {
+            lassign $device name type drain gate source w l fingers
+            lassign [measure $type $w $l $fingers] across tall
+            set extra [expr {$l < 0.25 && $fingers > 1 ? 0.6 : 0.0}]
+            if {$type eq "res"} {
+                if {$x > 2.5} { set x [expr {$x - $device_gap + 0.48}] }
+            } elseif {$x > 2.5 && $x + $extra + $across > $fill_width($kind)} {
+                set width [expr {max($width, $x + 0.3)}]
+                set x 2.5
+                incr index
+            }
+            set band ${well}_$index
+            set x [expr {$x + $extra}]
+            lappend placements($kind,$band) [list $device [expr {$x + $across / 2.0}]]
+            set x [expr {$x + $across + $device_gap}]
+            if {![info exists band_height($band)]} { set band_height($band) 0 }
+            set band_height($band) [expr {max($band_height($band), $tall)}]
+            if {![info exists well_bands($well)] || $index >= $well_bands($well)} { set well_bands($well) [expr {$index + 1}] }
+        }
+        set width [expr {max($width, $x + 0.3)}]
+    }
+    set column_width($kind) $width
+}
+set bands {}
+foreach well $wells {
+    for {set index 0} {$index < $well_bands($well)} {incr index} { lappend bands ${well}_$index }
+}
+proc well_of {band} { return [lindex [split $band _] 0] }
+proc first_band {well} { return ${well}_0 }
+proc last_band {well} {
+    global well_bands
+    return ${well}_[expr {$well_bands($well) - 1}]
+}
+
+# columns under the array, the trimmed legs' trims beside their switches, P on the left
+proc switch_column {side k} {
+    set ladder [string toupper $side]
+    if {$k eq "t"} {
+        set map [list UP VSS DN VSS OUT s${side}t]
+    } elseif {$side eq "p"} {
+        set map [list UP UP$k DN DN$k OUT s$side$k]
+    } else {
+        set map [list UP DN$k DN UP$k OUT s$side$k]
+    }
+    return [list switch s$side$k $map]
+}
+proc trim_column {side k} {
+    set ladder [string toupper $side]
+    set map [list A s$side$k B t$side$k]
+    foreach bit {0 1 2 3} { lappend map T$bit T$k$ladder$bit }
+    return [list trim t$side$k $map]
+}
+set columns {}
+foreach k {t 8 7 6 5 4 3} { lappend columns [switch_column p $k] }
+foreach k {2 1} { lappend columns [switch_column p $k] [trim_column p $k] }
+foreach k {1 2} { lappend columns [trim_column n $k] [switch_column n $k] }
+foreach k {3 4 5 6 7 8 t} { lappend columns [switch_column n $k] }
+
+proc mapped {net prefix map} {
+    global globals
+    if {$net in $globals} { return $net }
+    foreach {port actual} $map {
+        if {$port eq $net} { return $actual }
+    }
+    return $prefix/$net
+}
+
+# stubs of one column at x = 0, band centres at y = 0: {net x y direction band}
+proc column_stubs {kind prefix map} {
+    global bands placements band_height tap_net
+    set stubs {}
+    foreach band $bands {
+        if {![info exists placements($kind,$band)]} continue
+        set top [expr {$band_height($band) / 2.0 + 0.1}]
+        set well [well_of $band]
+        set net [expr {[info exists tap_net($well)] ? $tap_net($well) : $tap_net($kind,$well)}]
+        lappend stubs [list [mapped $net $prefix $map] 1.25 $top up $band gate]
+        foreach placement $placements($kind,$band) {
+            lassign $placement device x
+            lassign $device name type drain gate source width length fingers
+            foreach terminal [terminals $type $drain $gate $source $width $length $fingers $x 0] {
+                lassign $terminal net tx ty direction
+                set pad [expr {$type eq "res" ? "res" : ($direction eq "up" ? "gate" : "sd")}]
+                lappend stubs [list [mapped $net $prefix $map] $tx $ty $direction $band $pad]
+            }
+        }
+    }
+    return $stubs
+}
+
+# tracks: every net that a band sends into a channel gets one there, globals across the whole row
+array set global_tracks {}
+array set local_count {}
+foreach column $columns {
+    lassign $column kind prefix map
+    array unset seen
+    foreach stub [column_stubs $kind $prefix $map] {
+        lassign $stub net x y direction band pad
+        set channel [expr {[lsearch $bands $band] + ($direction eq "down")}]
+        set seen($channel,$direction,$net) 1
+    }
+    array unset count
+    foreach key [array names seen] {
+        lassign [split $key ,] channel direction net
+        if {$net in $globals} {
+            lappend global_tracks($channel,$direction) $net
+        } else {
+            incr count($channel,$direction)
+        }
+    }
+    foreach key [array names count] {
+        if {![info exists local_count($key)] || $local_count($key) < $count($key)} { set local_count($key) $count($key) }
+    }
+}
+foreach key [array names global_tracks] { set global_tracks($key) [lsort -unique $global_tracks($key)] }
+
+# channel and band heights, top down from the array
+set external_nets {}
+foreach column $columns {
+    foreach {port net} [lindex $column 2] { lappend external_nets $net }
+}
+set connectors {}
+foreach net [lsort -unique $external_nets] {
+    if {[llength [lsearch -all $external_nets $net]] > 1 && $net ni $globals && ![string match UP* $net] && ![string match DN* $net]} {
+        lappend connectors $net
+    }
+}
+array set connector_y {}
+set y [expr {$channel_floor - 1.5}]
+foreach net $connectors {
+    set connector_y($net) $y
+    set y [expr {$y - $track_pitch}]
+}
+set row_top [expr {$y - 1.0}]
+array set slot_y {}
+array set band_centre {}
+set y $row_top
+for {set channel 0} {$channel <= [llength $bands]} {incr channel} {
+    set y [expr {$y - 0.8}]
+    foreach direction {down up} {
+        set key $channel,$direction
+        if {[info exists global_tracks($key)]} {
+            foreach net $global_tracks($key) {
+                set y [expr {$y - $global_width / 2.0 - 0.3}]
+                set slot_y($key,$net) $y
+                set y [expr {$y - $global_width / 2.0 - 0.3}]
+            }
+        }
+        if {[info exists local_count($key)]} {
+            for {set index 0} {$index < $local_count($key)} {incr index} {
+                set slot_y($key,$index) [expr {$y - 0.4}]
+                set y [expr {$y - $row_pitch}]
+            }
+        }
+    }
+    set y [expr {$y - 0.8}]
+    if {$channel < [llength $bands]} {
+        set band [lindex $bands $channel]
+        set band_top($band) $y
+        set band_centre($band) [expr {$y - 1.0 - $band_height($band) / 2.0}]
+        set y [expr {$y - 2.0 - $band_height($band)}]
+        set band_bottom($band) $y
+    }
+}
+set pin_nets {}
+foreach k {1 2 3 4 5 6 7 8} { lappend pin_nets UP$k DN$k }
+array set pin_y {}
+foreach net $pin_nets {
+    set y [expr {$y - $row_pitch}]
+    set pin_y($net) $y
+}
+set row_bottom [expr {$y - 1.5}]
+
+proc pad {kind x y} {
+    switch $kind {
+        sd {
+            rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+            rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+            square via1 $x $y 0.26
+        }
+        gate {
+            rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+            rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+            square via1 $x $y 0.26
+        }
+        res { via 1 $x $y }
+        track {
+            rect metal2 [expr {$x - 0.185}] [expr {$y - 0.16}] [expr {$x + 0.185}] [expr {$y + 0.16}]
+            square metal3 $x $y 0.4
+            square via2 $x $y 0.32
+        }
+        link {
+            square metal3 $x $y 0.5
+            square metal4 $x $y 0.5
+            square via3 $x $y 0.32
+        }
+    }
+}
+
+proc tap {band x1 y1 x2 y2} {
+    if {$band in {vrefh vdd vhigh}} {
+        set diffusion nsd
+        set contact nsc
+    } else {
+        set diffusion psd
+        set contact psc
+    }
+    rect $diffusion $x1 $y1 $x2 $y2
+    rect $contact [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect li $x1 $y1 $x2 $y2
+    rect mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+# per column: its local tracks, its links and their ends outside the row
+array set column_x {}
+array set column_links {}
+array set column_track {}
+set x 0
+set index 0
+foreach column $columns {
+    lassign $column kind prefix map
+    set stubs [column_stubs $kind $prefix $map]
+    array unset local
+    foreach stub $stubs {
+        lassign $stub net sx sy direction band
+        set channel [expr {[lsearch $bands $band] + ($direction eq "down")}]
+        if {$net ni $globals} { set local($channel,$direction,$net) 1 }
+    }
+    array unset used
+    foreach key [lsort [array names local]] {
+        lassign [split $key ,] channel direction net
+        set slot [expr {[info exists used($channel,$direction)] ? $used($channel,$direction) : 0}]
+        set used($channel,$direction) [expr {$slot + 1}]
+        set column_track($index,$channel,$direction,$net) $slot_y($channel,$direction,$slot)
+    }
+    array unset tracks
+    foreach key [array names column_track $index,*] {
+        lassign [split $key ,] - channel direction net
+        lappend tracks($net) $column_track($key)
+    }
+    foreach net $globals {
+        foreach key [array names slot_y *,$net] { lappend tracks($net) $slot_y($key) }
+    }
+    set links {}
+    foreach net [lsort [array names tracks]] {
+        set ends $tracks($net)
+        set outside [expr {[lsearch -exact [dict values $map] $net] >= 0}]
+        if {[llength $ends] > 1 || $outside} { lappend links $net }
+    }
+    set column_links($index) $links
+    set width [expr {max($column_width($kind), 2.5 + [llength $links] * $link_pitch)}]
+    set column_x($index) [list $x $width]
+    set x [expr {$x + $width}]
+    incr index
+}
+set row_width $x
+set row_x0 [expr {$centre - $row_width / 2.0}]
+set row_x1 [expr {$row_x0 + $row_width}]
+
+# draw the columns
+array set track_span {}
+array set connector_span {}
+array set pin_span {}
+set index 0
+foreach column $columns {
+    lassign $column kind prefix map
+    lassign $column_x($index) offset width
+    set x0 [expr {$row_x0 + $offset}]
+    foreach band $bands {
+        if {![info exists placements($kind,$band)]} continue
+        set cy $band_centre($band)
+        foreach placement $placements($kind,$band) {
+            lassign $placement device xr
+            lassign $device name type drain gate source w l fingers
+            lassign [measure $type $w $l $fingers] across tall
+            set cx [expr {$x0 + $xr}]
+            box [expr {$cx - $across / 2.0}]um [expr {$cy - $tall / 2.0}]um [expr {$cx - $across / 2.0}]um [expr {$cy - $tall / 2.0}]um
+            generate $type $w $l $fingers
+            gate_bars $type $w $l $fingers $cx $cy
+        }
+        tap [well_of $band] [expr {$x0 + 1.0}] [expr {$cy - $band_height($band) / 2.0 - 0.3}] [expr {$x0 + 1.5}] [expr {$cy + $band_height($band) / 2.0 + 0.3}]
+    }
+
+    # stubs into the channels
+    foreach stub [column_stubs $kind $prefix $map] {
+        lassign $stub net sx sy direction band kind_of_pad
+        set channel [expr {[lsearch $bands $band] + ($direction eq "down")}]
+        set ax [expr {$x0 + $sx}]
+        set ay [expr {$band_centre($band) + $sy}]
+        if {$net in $globals} {
+            set ty $slot_y($channel,$direction,$net)
+        } else {
+            set ty $column_track($index,$channel,$direction,$net)
+            lappend track_span($index,$ty) $ax
+        }
+        pad $kind_of_pad $ax $ay
+        vwire metal2 $ax $ay $ty $stub_width
+        pad track $ax $ty
+    }
+
+    # links
+    set link_x [expr {$x0 + 2.0}]
+    foreach net $column_links($index) {
+        set ends {}
+        foreach key [array names column_track $index,*,$net] { lappend ends $column_track($key) }
+        if {$net in $globals} {
+            foreach key [array names slot_y *,$net] { lappend ends $slot_y($key) }
+        }
+        foreach end $ends {
+            pad link $link_x $end
+            if {$net ni $globals} { lappend track_span($index,$end) $link_x }
+        }
+        if {[info exists bottom_track($net)]} {
+            lappend ends $bottom_track($net)
+            via 2 $link_x $bottom_track($net)
+            via 3 $link_x $bottom_track($net)
+            lappend bottom_span($net) $link_x
+        } elseif {[info exists connector_y($net)]} {
+            lappend ends $connector_y($net)
+            via 3 $link_x $connector_y($net)
+            lappend connector_span($net) $link_x
+        } elseif {[info exists pin_y($net)]} {
+            lappend ends $pin_y($net)
+            via 3 $link_x $pin_y($net)
+            lappend pin_span($net) $link_x
+        } elseif {[string match T* $net]} {
+            lappend ends [expr {$row_bottom + 0.5}]
+            square metal4 $link_x [expr {$row_bottom + 0.5}] 0.6
+            pin $net metal4 $link_x [expr {$row_bottom + 0.5}]
+        }
+        vwire metal4 $link_x [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]
+        set link_x [expr {$link_x + $link_pitch}]
+    }
+
+    # vhigh island
+    if {$kind eq "switch"} {
+        rect nwell [expr {$x0 + 0.7}] $band_bottom([last_band low]) [expr {$x0 + $width - 0.7}] $band_top([first_band low])
+    }
+    incr index
+}
+
+# local tracks
+foreach key [array names track_span] {
+    lassign [split $key ,] column y
+    hwire metal3 $y [tcl::mathfunc::min {*}$track_span($key)] [tcl::mathfunc::max {*}$track_span($key)]
+}
+
+# global straps, one per net and channel side, across the row
+foreach key [array names slot_y] {
+    lassign [split $key ,] channel direction net
+    if {$net in $globals} {
+        hwire metal3 $slot_y($key) [expr {$row_x0 - 1.0}] [expr {$row_x1 + 1.0}] $global_width
+    }
+}
+
+# switch outputs to their trims, digit inputs across both ladders
+foreach net [array names connector_span] {
+    hwire metal3 $connector_y($net) [tcl::mathfunc::min {*}$connector_span($net)] [tcl::mathfunc::max {*}$connector_span($net)]
+}
+foreach net [array names pin_span] {
+    set left [expr {min($row_x0 + 0.5, [tcl::mathfunc::min {*}$pin_span($net)])}]
+    hwire metal3 $pin_y($net) $left [tcl::mathfunc::max {*}$pin_span($net)]
+    pin $net metal3 $left $pin_y($net)
+}
+
+# array bottom tracks, now that the drops are known
+foreach net [array names bottom_span] {
+    hwire metal2 $bottom_track($net) [tcl::mathfunc::min {*}$bottom_span($net)] [tcl::mathfunc::max {*}$bottom_span($net)]
+}
+
+# the dummies' VSS down to the row's straps, left of every column
+set vss_top [lindex [lsort -real -decreasing [lmap key [array names slot_y *,VSS] {set slot_y($key)}]] 0]
+set x [expr {$row_x0 - 0.5}]
+hwire metal2 $bottom_track(vss) $x [stripe_x 0]
+via 2 $x $bottom_track(vss)
+via 3 $x $bottom_track(vss)
+pad link $x $vss_top
+vwire metal4 $x $bottom_track(vss) $vss_top
+
+# wells
+set ring 1.5
+set dnw_x0 [expr {$row_x0 - 1.0}]
+set dnw_x1 [expr {$row_x1 + 1.0}]
+set dnw_top $band_top([first_band dnw])
+set dnw_bottom $band_bottom([last_band dnw])
+rect dnwell $dnw_x0 $dnw_bottom $dnw_x1 $dnw_top
+rect nwell [expr {$dnw_x0 - $ring}] [expr {$dnw_top - 0.5}] [expr {$dnw_x1 + $ring}] [expr {$dnw_top + $ring}]
+rect nwell [expr {$dnw_x0 - $ring}] $band_bottom([last_band vrefh]) [expr {$dnw_x1 + $ring}] [expr {$dnw_bottom + 0.5}]
+rect nwell [expr {$dnw_x0 - $ring}] $dnw_bottom [expr {$dnw_x0 + 0.5}] $dnw_top
+rect nwell [expr {$dnw_x1 - 0.5}] $dnw_bottom [expr {$dnw_x1 + $ring}] $dnw_top
+rect nwell [expr {$row_x0 - 1.0}] $band_bottom([last_band vdd]) [expr {$row_x1 + 1.0}] $band_top([first_band vdd])
+
+# ports
+set middle [expr {($row_x0 + $row_x1) / 2.0}]
+foreach net $globals {
+    set key [lindex [lsort [array names slot_y *,$net]] 0]
+    pin $net metal3 $middle $slot_y($key)
+}
+foreach net {OUTP OUTN} {
+    pin $net metal2 [expr {[tcl::mathfunc::min {*}$bottom_span($net)] + 0.585}] $bottom_track($net)
+}
+
+select top cell
+gds write vl_ladder_core
+quit -noprompt
