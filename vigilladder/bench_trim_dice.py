@@ -12,7 +12,6 @@ from pathlib import Path
 from . import bench_linearity, ladder_network
 
 DICE = {"long": 1.01, "short": 0.99}
-<<<<<<< HEAD
 
 
 def test_die(text, scale):
@@ -33,17 +32,6 @@ def test_die(text, scale):
     if count != len(names) or len(names) < 2:
         raise ValueError(f"scaled {count} of the {len(names)} segment 1 leg resistors")
     return "\n".join(lines) + "\n"
-=======
-SEGMENT_ONE = re.compile(r"(?m)^(Xr[pn]1[ab][12] \S+ \S+ \S+ \S+ l=)(\S+)$")
-
-
-def test_die(core, scale):
-    """The ladder core with the resistors of both segment 1 legs scaled in length."""
-    text, count = SEGMENT_ONE.subn(lambda match: f"{match[1]}{float(match[2]) * scale:.3f}", core)
-    if count != 8:
-        raise ValueError(f"found {count} segment 1 leg resistors, not 8")
-    return text
->>>>>>> 91766d5 (Draw the ladder core in Magic: unit array, switch row and trims)
 
 
 def main():
