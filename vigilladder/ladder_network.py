@@ -164,7 +164,7 @@ class Die:
                         found[side][(k, number, level)].append(current / (pin[level] - volts[k]))
                         delivered[level] += current
                 for k, name in enumerate(ladder["series"]):
-                    current = topology.into(name, ladder["nodes"][k + 1], values)
+                    current = -topology.into(name, ladder["nodes"][k], values)
                     series[side][k].append(current / (volts[k] - volts[k + 1]))
             for level in draw:
                 draw[level].append((self.sources[level] - pin[level]) / SOURCE_OHM - delivered[level])
