@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 LEAVES := vl_switch3 vl_trim4 vl_vcm_buffer
 LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlist sim mc trim generated test clean layout
+.PHONY: all setup netlist sim mc crossings trim generated test clean layout
 
 include synth/Makefile.inc
 
@@ -53,6 +53,21 @@ sim: all
 mc: all
 	signoff sim $(CONFIG) linearity --corner $(CORNER) --samples $(SEEDS)
 	$(PYTHON) -m vigilladder.mc_table build/signoff/vigilladder.sim.linearity/spec/linearity $(CORNER) $(SEEDS)
+
+# each block's shortest bench once at the crossings of the operating range (outside CI)
+CROSSINGS := ss_1v62_85_rhigh ss_1v62_m40_rlow ff_1v62_85 tt_1v62_85 ff_1v98_85_rhigh sf_1v80_27 fs_1v80_27
+CROSSING_BENCHES := switch vcm_shunt vcm_loop linearity
+
+# one process a bench, because runs of one bench share its run folder
+crossings: all
+	@mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  samples=; [ $$bench = linearity ] && samples="--samples 2"; \
+	  ( for corner in $(CROSSINGS); do \
+	      signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner $$samples \
+	        >build/crossings/$$bench.$$corner.log 2>&1 || true; done ) & \
+	done; wait
+	$(PYTHON) scripts/crossings_table.py build/crossings
 
 trim:
 	@test -n "$(MEAS)" || { echo "usage: make trim MEAS=meas.csv" >&2; exit 2; }
