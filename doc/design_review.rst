@@ -153,3 +153,121 @@ Second review of the plan
      - A configuration of kind analog for vl_ladder_core, once it is drawn,
        holds these rows on its extracted netlist.
      - *later*: the rows stand in ``signoff/pending`` as not yet extracted.
+
+Review of the first cut and of the revised plan
+-----------------------------------------------
+
+The first cut was reviewed on its netlists and by simulation (C1 to C11), and
+the plan revised for those findings was read once more against the
+specification, the first cut's netlists and the kit's files (P1 to P4). Each
+row names the test or run of this project that covers the finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - C1
+     - critical
+     - Low-VT pfets on VREFH leak 156 to 777 nA a switch at fast, 85 C,
+       1.62 V, and VCM sits 183 mV high with its loop open.
+     - Standard-VT VREFH pfet, long low-VT VCM pfet, 5 nA budget per cell.
+     - FIGURE_C1
+   * - C2
+     - major
+     - The trim's off pfets leak at the VREFH level, so the code-8 trim reads
+       6,337 Ohm at VREFH against 7,158 at VREFL.
+     - Standard-VT trim pfets in the VREFH n-well.
+     - FIGURE_C2
+   * - C3
+     - major
+     - With the references up and VDD at 0 V, VREFH delivers 0.5 to 0.67 mA
+       into the dead VDD rail.
+     - The gates of the pfets on VREFH are driven from the higher of VDD and
+       VREFH, selected by a VDD-present signal.
+     - FIGURE_C3
+   * - C4
+     - major
+     - The VCM shunt falls to 11 nA on some seeds at ss_1v62_m40.
+     - The shunt has a standing current from its own mirror leg.
+     - FIGURE_C4
+   * - C5
+     - major
+     - One linearity sample costs 70 to 123 s of CPU against 20 s.
+     - Each die is solved on its resistor network, taken from operating
+       points of its transistors, with the model's agreement to full sweeps
+       judged by rows at every corner.
+     - FIGURE_C5
+   * - C6
+     - major
+     - The leaf schematics were written by a script as a grid of devices
+       joined by labels.
+     - The three .sch files are drawn by hand with wires; the writer is gone.
+     - FIGURE_C6
+   * - C7
+     - minor
+     - The production trim exits 0 for a die past its range, accepts 1e9 V
+       and an extra code 300.
+     - Exit 3 with a message for a die past the range, exit 2 for a voltage
+       outside +-1.2 V or an unknown code.
+     - ``tests/test_trim.py``: an out-of-range die
+       (``tests/cases/trim_out_of_range.csv``), an implausible voltage, an
+       unknown code and a missing code, each of which failed on the first
+       cut's trim; one hand-typed measurement of an ideal die
+       (``tests/cases/trim_ideal_typed.csv``, all codes 8).
+   * - C8
+     - minor
+     - The current bench's per-code VCM figures were recovery transients.
+     - VCM offset and current per code from DC operating points
+       (``vcm_codes`` bench); gear integration and 8 or 16 us holds at the
+       major transitions; a code's figures only when the two halves of its
+       window agree.
+     - FIGURE_C8
+   * - C9
+     - minor
+     - Start-up counted from VDD and passed while the shunt was still off.
+     - Start-up timed from the later of supply and references, with the
+       shunt's bias node judged too.
+     - FIGURE_C9
+   * - C10
+     - minor
+     - The recoder's kit cells ran without junction capacitance or leakage.
+     - The kit cells are simulated from their own layouts in the kit,
+       capacitance extracted by signoff.
+     - FIGURE_C10
+   * - C11
+     - minor
+     - The measurements that pick the worse of two values were tested in one
+       order only.
+     - Mirrored cases.
+     - ``tests/test_benches.py``: settling with the slow step rising and
+       with it falling (``test_sim_reports_the_slower_direction_in_either_order``);
+       FIGURE_C11
+   * - P1
+     - critical
+     - Pull-ups of the VREFH pfets' gates in the VDD n-well clamp those gates
+       near 0.6 V with VDD dead.
+     - Every pfet with a diffusion on those gates sits in a well of the
+       selected supply.
+     - FIGURE_P1
+   * - P2
+     - major
+     - The VREFL nfet (bulk VSS) drawn in the VREFL p-well would fail LVS.
+     - Wells assigned by each device's bulk pin.
+     - FIGURE_P2
+   * - P3
+     - major
+     - The device budget cannot buy the CPU budget.
+     - Fewer DC solutions: the network route of C5.
+     - FIGURE_P3
+   * - P4
+     - major
+     - linearity, noise, ladder and vcm_loop included the core's schematic
+       directly, so they could never run on the extracted core.
+     - vl_ladder_core is a listed cell with its layout key, and no deck
+       includes its schematic.
+     - FIGURE_P4
