@@ -134,6 +134,19 @@ first-cut switch):
      - 145 s
      - 8.7 s
 
+Network model on two-segment units
+----------------------------------
+
+When every unit was split into two 265 um segments for the layout, the
+linearity bench refused every die ("T1P ends at code 0 and leaves -505 LSB"),
+and ``linearity_check`` at tt_1v80_27 failed the same way. The network reader
+took a series unit's current from its first segment but signed it against the
+node at the unit's far end, which the first segment no longer touches, so
+every series conductance came out negative. The current is now signed at the
+node that the chain leaves. The check then read 0.00023 LSB between the model
+and the full sweeps at tt_1v80_27, 0.00021 at ss_1v62_m40 and 0.0021 at
+ff_1v98_85 (schematic core, first-cut switch, ``linearity_check``).
+
 Noise analysis without an input
 -------------------------------
 
