@@ -112,11 +112,27 @@ Two commands set up and run everything on a fresh machine:
     make sim CORNER=ss_1v62_m40   # whole macro on transistors; prints settling and supply current (tt_1v80_27 by default)
     make test                     # the test command: builds from source, runs pytest, the recoder bench and signoff run
 
-`make trim MEAS=meas.csv` is the production trim. The file holds the columns
-`code,volts` with the differential output at codes 0, 255 and both sides of
-31/32, 63/64, 95/96, 159/160, 191/192 and 223/224, every trim at 8, at 27 C and
-1.8 V. It prints a 4-bit code for each trimmed leg and exits with an error on a
-missing or garbled file.
+`make trim MEAS=meas.csv` is the production trim, run on the tester's
+measurement of each die at 27 C and 1.8 V with every trim at 8. The file is
+CSV with the header line `code,volts` and one line for each of the 14 codes
+0, 255, 31, 32, 63, 64, 95, 96, 159, 160, 191, 192, 223 and 224, in any order,
+each with the differential output V(OUTP) - V(OUTN) in volts:
+
+    code,volts
+    0,-1.195312
+    255,1.195312
+    31,-0.614062
+    ...
+
+It prints the measured and predicted DNL at each of the six transitions and
+then one line for each trimmed leg (`T1P = 9`), the code to set on its four
+TRIM pins. The exit status tells the test floor what to do with the die:
+
+| exit | message begins | meaning |
+| --- | --- | --- |
+| 0 | `dnl 31/32: ...` | trimmed; set the printed codes |
+| 2 | `trim: FILE, line N: ...` or `trim: FILE: ...` | the measurement cannot be used: a missing or unreadable file, a wrong header, a line that is not a code and a voltage, a voltage outside +-1.2 V, a code outside the 14 above, a code given twice or missing, or an output that does not rise from code 0 to 255. Measure the die again |
+| 3 | `trim: T1P ends at code 0 and leaves ... LSB at 63/64, ...` | the die is past the trim range: a leg's code sits at 0 or 15 and more than half a step of error is left at a transition it moves. Reject the die |
 
 The project needs the `signoff` command, which judges the benches against the
 specification's limits. Its last line is the verdict, and only SIGNOFF PASS is
