@@ -121,7 +121,7 @@ each with the differential output V(OUTP) - V(OUTN) in volts:
     code,volts
     0,-1.195312
     255,1.195312
-    31,-0.614062
+    31,-0.904688
     ...
 
 It prints the measured and predicted DNL at each of the six transitions and
