@@ -65,8 +65,51 @@ rbothup vddt bothup {rdrive}
 rbothdn vddt bothdn {rdrive}
 xboth bothup bothdn bothout bothh vcm bothl vddt 0 vl_switch3
 
+* reference leakage, each cell on its own VREFH source with its leg open
+.subckt leaky up dn vcm vrefl vdd
+vown own 0 {vrefh}
+xs up dn open own vcm vrefl vdd 0 vl_switch3
+.ends
+.subckt leakytrim vrefl vdd params: code=0 high=1
+vown own 0 {vrefh}
+vlevel level 0 {high*vrefh+(1-high)*vrefl}
+vt0 t0 0 {vdd*(code-2*floor(code/2))}
+vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vt3 t3 0 {vdd*floor(code/8)}
+xt level open t0 t1 t2 t3 own vrefl vdd 0 vl_trim4
+.ends
+xleakh vddt 0 vcm vrefl vddt leaky
+xleakl 0 vddt vcm vrefl vddt leaky
+xleakm 0 0 vcm vrefl vddt leaky
+xleakb vddt vddt vcm vrefl vddt leaky
+* the trim's leg held at the VREFH level and at the VREFL level; at VREFH its
+* leg source counts as drawn from VREFH too
+xleakth0 vrefl vddt leakytrim code=0 high=1
+xleakth15 vrefl vddt leakytrim code=15 high=1
+xleaktl0 vrefl vddt leakytrim code=0 high=0
+xleaktl15 vrefl vddt leakytrim code=15 high=0
+
+* references up with VDD at 0 V: one switch and its trim, every input low
+vdeadsrc deadsrc 0 0
+rdead deadsrc deadvdd 1k
+vdeadh deadhsrc 0 {vrefh}
+rdeadh deadhsrc deadh 1k
+vdeadl deadlsrc 0 {vrefl}
+rdeadl deadlsrc deadl 1k
+rdeadcm deadcm deadvdd 10k
+rdeadin deadvdd deadin {rdrive}
+xdeads deadin deadin deada deadh deadcm deadl deadvdd 0 vl_switch3
+xdeadt deada deadb deadin deadin deadin deadin deadh deadl deadvdd 0 vl_trim4
+xdeadra deadb deadrm 0 sky130_fd_pr__res_high_po_0p69 l=530
+xdeadrb deadrm deadcm 0 sky130_fd_pr__res_high_po_0p69 l=530
+
 .save v(vdd) i(vdd) v(vrefh) v(vrefl) v(vcm) v(sw) v(c0b) v(c8a) v(c8b) v(c15b) i(vr2)
 .save v(legt) v(xbbm.gh) v(xbbm.gl) v(xbbm.gm) v(xbbm.gmb) i(vddt) i(vbothh) v(ka) v(kb)
+.save i(v.xleakh.vown) i(v.xleakl.vown) i(v.xleakm.vown) i(v.xleakb.vown)
+.save i(v.xleakth0.vown) i(v.xleakth15.vown) i(v.xleaktl0.vown) i(v.xleaktl15.vown)
+.save i(v.xleakth0.vlevel) i(v.xleakth15.vlevel)
+.save i(vdeadh) v(deadvdd) v(deadh)
 
 .control
 set num_threads=1
@@ -98,6 +141,18 @@ meas tran on6 when hon=0 rise=1 from=700n to=800n
 meas tran idle avg i(vddt) from=950n to=1000n
 meas tran pathsidle avg i(vdd) from=950n to=1000n
 meas tran bothleak avg i(vbothh) from=950n to=1000n
+meas tran leakh avg i(v.xleakh.vown) from=950n to=1000n
+meas tran leakl avg i(v.xleakl.vown) from=950n to=1000n
+meas tran leakm avg i(v.xleakm.vown) from=950n to=1000n
+meas tran leakb avg i(v.xleakb.vown) from=950n to=1000n
+meas tran leakth0 avg i(v.xleakth0.vown) from=950n to=1000n
+meas tran levelth0 avg i(v.xleakth0.vlevel) from=950n to=1000n
+meas tran leakth15 avg i(v.xleakth15.vown) from=950n to=1000n
+meas tran levelth15 avg i(v.xleakth15.vlevel) from=950n to=1000n
+meas tran leaktl0 avg i(v.xleaktl0.vown) from=950n to=1000n
+meas tran leaktl15 avg i(v.xleaktl15.vown) from=950n to=1000n
+meas tran dead avg i(vdeadh) from=950n to=1000n
+meas tran deadrail avg v(deadvdd) from=950n to=1000n
 
 * a measure that fails leaves its gap at the negative start value
 let gaps = vector(6) * 0 - 1
@@ -128,6 +183,37 @@ end
 if bothleak < 0
   echo "both_set_leak_na = $&bothna"
 end
+
+* reference leakage: current delivered by each cell's own VREFH sources, worst
+* static state; a failed meas reads exactly 0
+let switchleak = vector(4)
+let switchleak[0] = -leakh
+let switchleak[1] = -leakl
+let switchleak[2] = -leakm
+let switchleak[3] = -leakb
+let trimleak = vector(4)
+let trimleak[0] = -leakth0 - levelth0
+let trimleak[1] = -leakth15 - levelth15
+let trimleak[2] = -leaktl0
+let trimleak[3] = -leaktl15
+let switchna = vecmax(switchleak) * 1e9
+let trimna = vecmax(trimleak) * 1e9
+let leakna = (switchna + trimna + abs(switchna - trimna)) / 2
+if vecmin(abs(switchleak)) > 0
+  if vecmin(abs(trimleak)) > 0
+    echo "switch_vrefh_leak_na = $&switchna"
+    echo "trim_vrefh_leak_na = $&trimna"
+    echo "vrefh_leak_na = $&leakna"
+  end
+end
+let deadua = -dead * 1e6
+let deadmv = deadrail * 1e3
+if dead < 0
+  echo "vrefh_dead_vdd_ua = $&deadua"
+  echo "dead_vdd_rail_mv = $&deadmv"
+end
+print switchleak trimleak gaps
+
 let supply = v(vdd)[0]
 set supplyv = "$&supply"
 
@@ -181,32 +267,49 @@ while k < 6
 end
 let r2 = abs($r2v)
 
-* every trim code at the VCM level, inputs clear
-alter vup dc = 0
-alter vdn dc = 0
+* every trim code at each level: VREFH, VREFL, then VCM
+let codes = vector(48) * 0 - 1
+let levelup = vector(3)
+let leveldn = vector(3)
+compose levelup values 1 0 0
+compose leveldn values 0 1 0
 alter vcm dc = 0.9
-let codes = vector(16) * 0 - 1
-let k = 0
-while k < 16
-  let value = $supplyv * (k - 2 * floor(k / 2))
-  alter vk0 dc = $&value
-  let value = $supplyv * (floor(k / 2) - 2 * floor(k / 4))
-  alter vk1 dc = $&value
-  let value = $supplyv * (floor(k / 4) - 2 * floor(k / 8))
-  alter vk2 dc = $&value
-  let value = $supplyv * floor(k / 8)
-  alter vk3 dc = $&value
-  destroy all
-  ac lin 1 1 1
-  let r = real(v(kb))
-  set rcodev = "$&r"
-  setplot const
-  let codes[k] = $rcodev
-  let k = k + 1
+let level = 0
+while level < 3
+  let value = levelup[level] * $supplyv
+  alter vup dc = $&value
+  let value = leveldn[level] * $supplyv
+  alter vdn dc = $&value
+  let k = 0
+  while k < 16
+    let value = $supplyv * (k - 2 * floor(k / 2))
+    alter vk0 dc = $&value
+    let value = $supplyv * (floor(k / 2) - 2 * floor(k / 4))
+    alter vk1 dc = $&value
+    let value = $supplyv * (floor(k / 4) - 2 * floor(k / 8))
+    alter vk2 dc = $&value
+    let value = $supplyv * floor(k / 8)
+    alter vk3 dc = $&value
+    destroy all
+    ac lin 1 1 1
+    let r = real(v(kb))
+    set rcodev = "$&r"
+    setplot const
+    let index = 16 * level + k
+    let codes[index] = $rcodev
+    let k = k + 1
+  end
+  let level = level + 1
 end
-let steps = codes[1,15] - codes[0,14]
-let stepmin = vecmin(steps)
-let stepmax = vecmax(steps)
+let stepsh = codes[1,15] - codes[0,14]
+let stepsl = codes[17,31] - codes[16,30]
+let stepsm = codes[33,47] - codes[32,46]
+let stepmin = vecmin(stepsh)
+let stepmin = (stepmin + vecmin(stepsl) - abs(stepmin - vecmin(stepsl))) / 2
+let stepmin = (stepmin + vecmin(stepsm) - abs(stepmin - vecmin(stepsm))) / 2
+let stepmax = vecmax(stepsh)
+let stepmax = (stepmax + vecmax(stepsl) + abs(stepmax - vecmax(stepsl))) / 2
+let stepmax = (stepmax + vecmax(stepsm) + abs(stepmax - vecmax(stepsm))) / 2
 
 * spread between levels per vcm column, worst over the four paths
 let worst = 0
