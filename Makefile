@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 LEAVES := vl_switch3 vl_trim4 vl_vcm_buffer
 LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlist sim mc crossings trim generated test clean layout
+.PHONY: all setup netlist schematics sim mc crossings trim generated test clean layout
 
 include synth/Makefile.inc
 
@@ -26,6 +26,16 @@ netlist: $(LEAF_NETLISTS)
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
+	@test -s $@
+
+# pictures of the leaves; xschem draws a PNG only through an X server, so a virtual one is started
+schematics: $(LEAVES:%=build/schematics/%.png)
+
+build/schematics/%.png: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xvfb-run -a -s '-screen 0 1920x1200x24' xschem --rcfile xschem/xschemrc \
+	  --tcl 'set dark_colorscheme 0; set undo_type memory' \
+	  --command 'xschem zoom_full; xschem print png $(abspath $@) 3200 1400; xschem exit closewindow force' $<
 	@test -s $@
 
 # ladder core layout, and the schematic that LVS holds it to

@@ -10,9 +10,6 @@ GENERATORS = {
     "scripts/gen_ladder_core.py": (["spice/vl_ladder_core.spice", "spice/vl_ladder_core_wires.spice", "benches/vl_binary_pair.spice"], True),
     "scripts/gen_stimulus.py": (["benches/sim_stimulus.spice", "benches/current_stimulus.spice"], False),
     "scripts/gen_trim_cases.py": (["tests/cases/trim_known.csv", "tests/cases/trim_opposite.csv"], False),
-    "scripts/xschem/gen_vl_switch3.py": (["xschem/vl_switch3.sch", "xschem/vl_switch3.sym"], False),
-    "scripts/xschem/gen_vl_trim4.py": (["xschem/vl_trim4.sch", "xschem/vl_trim4.sym"], False),
-    "scripts/xschem/gen_vl_vcm_buffer.py": (["xschem/vl_vcm_buffer.sch", "xschem/vl_vcm_buffer.sym"], False),
 }
 
 

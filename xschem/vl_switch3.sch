@@ -4,197 +4,304 @@ K {}
 V {}
 S {}
 E {}
-T {written by scripts/xschem/gen_vl_switch3.py} -400 -200 0 0 0.3 0.3 {}
-C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=UP}
-C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=DN}
-C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=OUT}
-C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=VREFH}
-C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=VCM}
-C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=VREFL}
-C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=VDD}
-C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=VSS}
-T {UP alone selects VREFH, DN alone VREFL, neither or both VCM} -400 -120 0 0 0.3 0.3 {}
-T {A direct change between VREFH and VREFL has no interlock of its own. The long channels of M14 and M29 make that gap} -400 -90 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.35 W=28 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=gh}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VREFH}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VREFH}
-T {about 190 Ohm at every corner, because its well at VREFH fixes VSG at 1.5 V} 60 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M2 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 170 0 0 {name=l5 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=gl}
-C {devices/lab_pin.sym} 20 230 0 0 {name=l7 sig_type=std_logic lab=VREFL}
-C {devices/lab_pin.sym} 20 200 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {about 170 Ohm at every corner, set between the VCM gate at ff and at ss} 60 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=M3 L=0.15 W=60 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 370 0 0 {name=l9 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l10 sig_type=std_logic lab=gm}
-C {devices/lab_pin.sym} 20 430 0 0 {name=l11 sig_type=std_logic lab=VCM}
-C {devices/lab_pin.sym} 20 400 0 0 {name=l12 sig_type=std_logic lab=VREFL}
-T {p-well at VREFL in deep n-well. Carries the VCM gate at tt and ff} 60 380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=M4 L=0.35 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l13 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l14 sig_type=std_logic lab=gmb}
-C {devices/lab_pin.sym} 20 570 0 0 {name=l15 sig_type=std_logic lab=VCM}
-C {devices/lab_pin.sym} 20 600 0 0 {name=l16 sig_type=std_logic lab=VREFH}
-T {n-well at VREFH. Wide because it carries the VCM gate at ss, -40 C, 1.62 V (about 200 Ohm)} 60 580 0 0 0.25 0.25 {}
-T {logic at L = 0.35 um and near minimum width for low leakage, except where noted} 800 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M5 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 30 0 0 {name=l17 sig_type=std_logic lab=dnb}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l18 sig_type=std_logic lab=DN}
-C {devices/lab_pin.sym} 820 -30 0 0 {name=l19 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 820 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M6 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 70 0 0 {name=l21 sig_type=std_logic lab=dnb}
-C {devices/lab_pin.sym} 780 100 0 0 {name=l22 sig_type=std_logic lab=DN}
-C {devices/lab_pin.sym} 820 130 0 0 {name=l23 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 100 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {x = UP xor DN: UP selects DN or dnb through transmission gates. UP and DN reach only gates and selected nodes, so no input can hold the other} 1000 -60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M7 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 30 0 0 {name=l25 sig_type=std_logic lab=upb}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l26 sig_type=std_logic lab=UP}
-C {devices/lab_pin.sym} 1020 -30 0 0 {name=l27 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1020 0 0 0 {name=l28 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=M8 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 70 0 0 {name=l29 sig_type=std_logic lab=upb}
-C {devices/lab_pin.sym} 980 100 0 0 {name=l30 sig_type=std_logic lab=UP}
-C {devices/lab_pin.sym} 1020 130 0 0 {name=l31 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1020 100 0 0 {name=l32 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M9 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l33 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l34 sig_type=std_logic lab=upb}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l35 sig_type=std_logic lab=DN}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 100 0 0 {name=M10 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 130 0 0 {name=l37 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1180 100 0 0 {name=l38 sig_type=std_logic lab=UP}
-C {devices/lab_pin.sym} 1220 70 0 0 {name=l39 sig_type=std_logic lab=DN}
-C {devices/lab_pin.sym} 1220 100 0 0 {name=l40 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M33 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -30 0 0 {name=l41 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1380 0 0 0 {name=l42 sig_type=std_logic lab=UP}
-C {devices/lab_pin.sym} 1420 30 0 0 {name=l43 sig_type=std_logic lab=dnb}
-C {devices/lab_pin.sym} 1420 0 0 0 {name=l44 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 100 0 0 {name=M34 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 130 0 0 {name=l45 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1380 100 0 0 {name=l46 sig_type=std_logic lab=upb}
-C {devices/lab_pin.sym} 1420 70 0 0 {name=l47 sig_type=std_logic lab=dnb}
-C {devices/lab_pin.sym} 1420 100 0 0 {name=l48 sig_type=std_logic lab=VDD}
-T {gh falls only once gmb is high, so the VCM gate is off before VREFH conducts} 800 260 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=M11 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 330 0 0 {name=l49 sig_type=std_logic lab=gh}
-C {devices/lab_pin.sym} 780 300 0 0 {name=l50 sig_type=std_logic lab=UP}
-C {devices/lab_pin.sym} 820 270 0 0 {name=l51 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 820 300 0 0 {name=l52 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=M12 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 330 0 0 {name=l53 sig_type=std_logic lab=gh}
-C {devices/lab_pin.sym} 880 300 0 0 {name=l54 sig_type=std_logic lab=dnb}
-C {devices/lab_pin.sym} 920 270 0 0 {name=l55 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 920 300 0 0 {name=l56 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=M13 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 330 0 0 {name=l57 sig_type=std_logic lab=gh}
-C {devices/lab_pin.sym} 980 300 0 0 {name=l58 sig_type=std_logic lab=gmb}
-C {devices/lab_pin.sym} 1020 270 0 0 {name=l59 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1020 300 0 0 {name=l60 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=M14 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 370 0 0 {name=l61 sig_type=std_logic lab=gh}
-C {devices/lab_pin.sym} 780 400 0 0 {name=l62 sig_type=std_logic lab=gmb}
-C {devices/lab_pin.sym} 820 430 0 0 {name=l63 sig_type=std_logic lab=ghs1}
-C {devices/lab_pin.sym} 820 400 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {long channel next to gh slows the turn-on of VREFH, also after a direct change from VREFL} 860 380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=M15 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 370 0 0 {name=l65 sig_type=std_logic lab=ghs1}
-C {devices/lab_pin.sym} 880 400 0 0 {name=l66 sig_type=std_logic lab=dnb}
-C {devices/lab_pin.sym} 920 430 0 0 {name=l67 sig_type=std_logic lab=ghs2}
-C {devices/lab_pin.sym} 920 400 0 0 {name=l68 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=M16 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 370 0 0 {name=l69 sig_type=std_logic lab=ghs2}
-C {devices/lab_pin.sym} 980 400 0 0 {name=l70 sig_type=std_logic lab=UP}
-C {devices/lab_pin.sym} 1020 430 0 0 {name=l71 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1020 400 0 0 {name=l72 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=M17 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 630 0 0 {name=l73 sig_type=std_logic lab=hon}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l74 sig_type=std_logic lab=gh}
-C {devices/lab_pin.sym} 820 570 0 0 {name=l75 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 820 600 0 0 {name=l76 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=M18 L=1.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 670 0 0 {name=l77 sig_type=std_logic lab=hon}
-C {devices/lab_pin.sym} 780 700 0 0 {name=l78 sig_type=std_logic lab=gh}
-C {devices/lab_pin.sym} 820 730 0 0 {name=l79 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 700 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {weak pull-down keeps hon high until gh has nearly turned the VREFH pfet off} 860 680 0 0 0.25 0.25 {}
-T {gm rises only once VREFH and VREFL are off and the inputs ask for VCM} 800 860 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 900 0 0 {name=M19 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 930 0 0 {name=l81 sig_type=std_logic lab=gms1}
-C {devices/lab_pin.sym} 780 900 0 0 {name=l82 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 820 870 0 0 {name=l83 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 820 900 0 0 {name=l84 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 900 900 0 0 {name=M20 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 930 0 0 {name=l85 sig_type=std_logic lab=gms2}
-C {devices/lab_pin.sym} 880 900 0 0 {name=l86 sig_type=std_logic lab=hon}
-C {devices/lab_pin.sym} 920 870 0 0 {name=l87 sig_type=std_logic lab=gms1}
-C {devices/lab_pin.sym} 920 900 0 0 {name=l88 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 900 0 0 {name=M21 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 930 0 0 {name=l89 sig_type=std_logic lab=gm}
-C {devices/lab_pin.sym} 980 900 0 0 {name=l90 sig_type=std_logic lab=gl}
-C {devices/lab_pin.sym} 1020 870 0 0 {name=l91 sig_type=std_logic lab=gms2}
-C {devices/lab_pin.sym} 1020 900 0 0 {name=l92 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=M22 L=0.35 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 970 0 0 {name=l93 sig_type=std_logic lab=gm}
-C {devices/lab_pin.sym} 780 1000 0 0 {name=l94 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 820 1030 0 0 {name=l95 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 1000 0 0 {name=l96 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=M23 L=0.35 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 970 0 0 {name=l97 sig_type=std_logic lab=gm}
-C {devices/lab_pin.sym} 880 1000 0 0 {name=l98 sig_type=std_logic lab=hon}
-C {devices/lab_pin.sym} 920 1030 0 0 {name=l99 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 1000 0 0 {name=l100 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=M24 L=0.35 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 970 0 0 {name=l101 sig_type=std_logic lab=gm}
-C {devices/lab_pin.sym} 980 1000 0 0 {name=l102 sig_type=std_logic lab=gl}
-C {devices/lab_pin.sym} 1020 1030 0 0 {name=l103 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1020 1000 0 0 {name=l104 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=M25 L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 930 0 0 {name=l105 sig_type=std_logic lab=gmb}
-C {devices/lab_pin.sym} 1180 900 0 0 {name=l106 sig_type=std_logic lab=gm}
-C {devices/lab_pin.sym} 1220 870 0 0 {name=l107 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1220 900 0 0 {name=l108 sig_type=std_logic lab=VDD}
-T {drives the 100 um VCM pfet} 1260 880 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=M26 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 970 0 0 {name=l109 sig_type=std_logic lab=gmb}
-C {devices/lab_pin.sym} 1180 1000 0 0 {name=l110 sig_type=std_logic lab=gm}
-C {devices/lab_pin.sym} 1220 1030 0 0 {name=l111 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1220 1000 0 0 {name=l112 sig_type=std_logic lab=VSS}
-T {gl rises only once gm is low, so the VCM gate is off before VREFL conducts} 800 1160 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=M27 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1230 0 0 {name=l113 sig_type=std_logic lab=gls1}
-C {devices/lab_pin.sym} 780 1200 0 0 {name=l114 sig_type=std_logic lab=UP}
-C {devices/lab_pin.sym} 820 1170 0 0 {name=l115 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 820 1200 0 0 {name=l116 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1200 0 0 {name=M28 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 1230 0 0 {name=l117 sig_type=std_logic lab=gls2}
-C {devices/lab_pin.sym} 880 1200 0 0 {name=l118 sig_type=std_logic lab=dnb}
-C {devices/lab_pin.sym} 920 1170 0 0 {name=l119 sig_type=std_logic lab=gls1}
-C {devices/lab_pin.sym} 920 1200 0 0 {name=l120 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1200 0 0 {name=M29 L=5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 1230 0 0 {name=l121 sig_type=std_logic lab=gl}
-C {devices/lab_pin.sym} 980 1200 0 0 {name=l122 sig_type=std_logic lab=gm}
-C {devices/lab_pin.sym} 1020 1170 0 0 {name=l123 sig_type=std_logic lab=gls2}
-C {devices/lab_pin.sym} 1020 1200 0 0 {name=l124 sig_type=std_logic lab=VDD}
-T {long channel next to gl holds VREFL off until the wide VCM pfet has turned off, because gm falls one stage before gmb rises} 1060 1180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1300 0 0 {name=M30 L=0.35 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1270 0 0 {name=l125 sig_type=std_logic lab=gl}
-C {devices/lab_pin.sym} 780 1300 0 0 {name=l126 sig_type=std_logic lab=UP}
-C {devices/lab_pin.sym} 820 1330 0 0 {name=l127 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 1300 0 0 {name=l128 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1300 0 0 {name=M31 L=0.35 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 1270 0 0 {name=l129 sig_type=std_logic lab=gl}
-C {devices/lab_pin.sym} 880 1300 0 0 {name=l130 sig_type=std_logic lab=dnb}
-C {devices/lab_pin.sym} 920 1330 0 0 {name=l131 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 1300 0 0 {name=l132 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1300 0 0 {name=M32 L=0.35 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 1270 0 0 {name=l133 sig_type=std_logic lab=gl}
-C {devices/lab_pin.sym} 980 1300 0 0 {name=l134 sig_type=std_logic lab=gm}
-C {devices/lab_pin.sym} 1020 1330 0 0 {name=l135 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1020 1300 0 0 {name=l136 sig_type=std_logic lab=VSS}
+T {vl_switch3: UP alone selects VREFH, DN alone VREFL, neither or both VCM.
+Logic at L = 0.35 um and near minimum width for low leakage, except where noted.} -1720 -700 0 0 0.3 0.3 {}
+T {input inverters} -1640 -360 0 0 0.25 0.25 {layer=8}
+T {x = UP xor DN} -1160 -360 0 0 0.25 0.25 {layer=8}
+T {gm = not (x or gl)} -660 -360 0 0 0.25 0.25 {layer=8}
+T {gl = DN and not UP and not gm} -180 -360 0 0 0.25 0.25 {layer=8}
+T {gmb = not gm} 520 -340 0 0 0.25 0.25 {layer=8}
+T {gh low = UP and not DN and not gm} 760 -340 0 0 0.25 0.25 {layer=8}
+T {supply selector: vhigh is VDD while VDD is up, VREFH while it is absent} 560 -660 0 0 0.25 0.25 {layer=8}
+T {level switches} 1540 -300 0 0 0.25 0.25 {layer=8}
+
+N -1720 -300 -120 -300 {lab=VDD}
+N -1720 300 820 300 {lab=VSS}
+C {devices/iopin.sym} -1720 -300 0 1 {name=p7 lab=VDD}
+C {devices/iopin.sym} -1720 300 0 1 {name=p8 lab=VSS}
+
+C {devices/ipin.sym} -1680 -90 0 0 {name=p1 lab=UP}
+N -1680 -90 -1620 -90 {lab=UP}
+N -1620 -240 -1620 60 {lab=UP}
+C {sky130_fd_pr/pfet_01v8.sym} -1600 -240 0 0 {name=MI1 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/nfet_01v8.sym} -1600 60 0 0 {name=MI2 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
+C {devices/lab_pin.sym} -1580 -240 0 1 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} -1580 60 0 1 {name=l2 lab=VSS}
+N -1580 -300 -1580 -270 {lab=VDD}
+N -1580 -210 -1580 30 {lab=upb}
+N -1580 90 -1580 300 {lab=VSS}
+N -1580 -90 -1500 -90 {lab=upb}
+C {devices/lab_pin.sym} -1500 -90 0 1 {name=l3 lab=upb}
+T {MI1 0.84/0.35
+twice the nfet width} -1570 -230 0 0 0.2 0.2 {}
+T {MI2 0.42/0.35
+minimum width} -1570 70 0 0 0.2 0.2 {}
+
+C {devices/ipin.sym} -1440 -10 0 0 {name=p2 lab=DN}
+N -1440 -10 -1380 -10 {lab=DN}
+N -1380 -240 -1380 60 {lab=DN}
+C {sky130_fd_pr/pfet_01v8.sym} -1360 -240 0 0 {name=MI3 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/nfet_01v8.sym} -1360 60 0 0 {name=MI4 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
+C {devices/lab_pin.sym} -1340 -240 0 1 {name=l4 lab=VDD}
+C {devices/lab_pin.sym} -1340 60 0 1 {name=l5 lab=VSS}
+N -1340 -300 -1340 -270 {lab=VDD}
+N -1340 -210 -1340 30 {lab=dnb}
+N -1340 90 -1340 300 {lab=VSS}
+N -1340 -90 -1260 -90 {lab=dnb}
+C {devices/lab_pin.sym} -1260 -90 0 1 {name=l6 lab=dnb}
+T {MI3 0.84/0.35
+twice the nfet width} -1330 -230 0 0 0.2 0.2 {}
+T {MI4 0.42/0.35
+minimum width} -1330 70 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} -1120 -180 0 0 {name=MX2 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/nfet_01v8.sym} -1120 -60 0 0 {name=MX1 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
+C {devices/lab_pin.sym} -1100 -180 0 1 {name=l7 lab=VDD}
+C {devices/lab_pin.sym} -1100 -60 0 1 {name=l8 lab=VSS}
+C {devices/lab_pin.sym} -1140 -180 0 0 {name=l9 lab=UP}
+C {devices/lab_pin.sym} -1140 -60 0 0 {name=l10 lab=upb}
+N -1100 -210 -1100 -240 {lab=DN}
+C {devices/lab_pin.sym} -1100 -240 0 1 {name=l11 lab=DN}
+N -1100 -30 -1100 0 {lab=DN}
+C {devices/lab_pin.sym} -1100 0 0 1 {name=l12 lab=DN}
+N -1100 -150 -1100 -90 {lab=x}
+T {MX2 0.84/0.35} -1090 -168 0 0 0.2 0.2 {}
+T {MX1 0.42/0.35
+passes DN while UP is low} -1090 -48 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} -880 -180 0 0 {name=MX4 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/nfet_01v8.sym} -880 -60 0 0 {name=MX3 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
+C {devices/lab_pin.sym} -860 -180 0 1 {name=l13 lab=VDD}
+C {devices/lab_pin.sym} -860 -60 0 1 {name=l14 lab=VSS}
+C {devices/lab_pin.sym} -900 -180 0 0 {name=l15 lab=upb}
+C {devices/lab_pin.sym} -900 -60 0 0 {name=l16 lab=UP}
+N -860 -210 -860 -240 {lab=dnb}
+C {devices/lab_pin.sym} -860 -240 0 1 {name=l17 lab=dnb}
+N -860 -30 -860 0 {lab=dnb}
+C {devices/lab_pin.sym} -860 0 0 1 {name=l18 lab=dnb}
+N -860 -150 -860 -120 {lab=x}
+N -860 -120 -860 -90 {lab=x}
+N -1100 -120 -680 -120 {lab=x}
+N -760 -120 -760 -150 {lab=x}
+C {devices/lab_pin.sym} -760 -150 0 1 {name=l75 lab=x}
+T {MX4 0.84/0.35} -850 -168 0 0 0.2 0.2 {}
+T {MX3 0.42/0.35
+passes dnb while UP is high} -850 -48 0 0 0.2 0.2 {}
+
+N -680 -240 -680 60 {lab=x}
+N -680 -240 -640 -240 {lab=x}
+N -680 60 -640 60 {lab=x}
+C {sky130_fd_pr/pfet_01v8.sym} -620 -240 0 0 {name=MM1 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8.sym} -620 -160 0 0 {name=MM2 L=4 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/nfet_01v8.sym} -620 60 0 0 {name=MM3 L=0.35 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/nfet_01v8.sym} -400 60 0 0 {name=MM4 L=0.35 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
+C {devices/lab_pin.sym} -600 -240 0 1 {name=l19 lab=VDD}
+C {devices/lab_pin.sym} -600 -160 0 1 {name=l20 lab=VDD}
+C {devices/lab_pin.sym} -600 60 0 1 {name=l21 lab=VSS}
+C {devices/lab_pin.sym} -380 60 0 1 {name=l22 lab=VSS}
+C {devices/lab_pin.sym} -640 -160 0 0 {name=l23 lab=gl}
+C {devices/lab_pin.sym} -420 60 0 0 {name=l24 lab=gl}
+N -600 -300 -600 -270 {lab=VDD}
+N -600 -210 -600 -190 {}
+N -600 -130 -600 30 {lab=gm}
+N -600 0 -380 0 {lab=gm}
+N -380 0 -380 30 {lab=gm}
+N -600 90 -600 300 {lab=VSS}
+N -380 90 -380 300 {lab=VSS}
+N -380 0 -300 0 {lab=gm}
+C {devices/lab_pin.sym} -300 0 0 1 {name=l25 lab=gm}
+T {MM1 1/0.35} -590 -230 0 0 0.2 0.2 {}
+T {MM2 0.42/4
+long: the VCM gate turns
+on late (break-before-make)} -590 -150 0 0 0.2 0.2 {}
+T {MM3 0.5/0.35
+turns the VCM gate
+off early} -590 70 0 0 0.2 0.2 {}
+T {MM4 0.5/0.35} -370 70 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} -140 -240 0 0 {name=ML1 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8.sym} -140 -160 0 0 {name=ML2 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8.sym} -140 -80 0 0 {name=ML3 L=5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/nfet_01v8.sym} -140 60 0 0 {name=ML4 L=0.35 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/nfet_01v8.sym} 80 60 0 0 {name=ML5 L=0.35 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/nfet_01v8.sym} 300 60 0 0 {name=ML6 L=0.35 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
+C {devices/lab_pin.sym} -120 -240 0 1 {name=l26 lab=VDD}
+C {devices/lab_pin.sym} -120 -160 0 1 {name=l27 lab=VDD}
+C {devices/lab_pin.sym} -120 -80 0 1 {name=l28 lab=VDD}
+C {devices/lab_pin.sym} -120 60 0 1 {name=l29 lab=VSS}
+C {devices/lab_pin.sym} 100 60 0 1 {name=l30 lab=VSS}
+C {devices/lab_pin.sym} 320 60 0 1 {name=l31 lab=VSS}
+C {devices/lab_pin.sym} -160 -240 0 0 {name=l32 lab=UP}
+C {devices/lab_pin.sym} -160 -160 0 0 {name=l33 lab=dnb}
+C {devices/lab_pin.sym} -160 -80 0 0 {name=l34 lab=gm}
+C {devices/lab_pin.sym} -160 60 0 0 {name=l35 lab=UP}
+C {devices/lab_pin.sym} 60 60 0 0 {name=l36 lab=dnb}
+C {devices/lab_pin.sym} 280 60 0 0 {name=l37 lab=gm}
+N -120 -300 -120 -270 {lab=VDD}
+N -120 -210 -120 -190 {}
+N -120 -130 -120 -110 {}
+N -120 -50 -120 30 {lab=gl}
+N -120 0 320 0 {lab=gl}
+N 100 0 100 30 {lab=gl}
+N 320 0 320 30 {lab=gl}
+N -120 90 -120 300 {lab=VSS}
+N 100 90 100 300 {lab=VSS}
+N 320 90 320 300 {lab=VSS}
+N 320 0 400 0 {lab=gl}
+C {devices/lab_pin.sym} 400 0 0 1 {name=l38 lab=gl}
+T {ML1 1/0.35} -110 -230 0 0 0.2 0.2 {}
+T {ML2 1/0.35} -110 -150 0 0 0.2 0.2 {}
+T {ML3 0.42/5
+long: the VREFL switch
+turns on late} -110 -70 0 0 0.2 0.2 {}
+T {ML4 0.5/0.35
+turns the VREFL
+switch off early} -110 70 0 0 0.2 0.2 {}
+T {ML5 0.5/0.35} 110 70 0 0 0.2 0.2 {}
+T {ML6 0.5/0.35} 330 70 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 620 -540 0 0 {name=MS3 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -440 0 0 {name=MS4 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8.sym} 880 -490 0 0 {name=MS1 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 -490 0 0 {name=MS2 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {devices/lab_pin.sym} 640 -540 0 1 {name=l39 lab=vhigh}
+C {devices/lab_pin.sym} 640 -440 0 1 {name=l40 lab=VSS}
+C {devices/lab_pin.sym} 900 -490 0 1 {name=l41 lab=vhigh}
+C {devices/lab_pin.sym} 1140 -490 0 1 {name=l42 lab=vhigh}
+C {devices/lab_pin.sym} 1100 -490 0 0 {name=l43 lab=VDD}
+N 600 -540 600 -440 {lab=VDD}
+N 540 -490 600 -490 {lab=VDD}
+C {devices/lab_pin.sym} 540 -490 0 0 {name=l44 lab=VDD}
+N 640 -510 640 -470 {lab=vddoff}
+N 640 -490 860 -490 {lab=vddoff}
+N 760 -490 760 -520 {lab=vddoff}
+C {devices/lab_pin.sym} 760 -520 0 1 {name=l74 lab=vddoff}
+N 640 -570 640 -600 {lab=vhigh}
+C {devices/lab_pin.sym} 640 -600 0 1 {name=l45 lab=vhigh}
+N 640 -410 640 -380 {lab=VSS}
+C {devices/lab_pin.sym} 640 -380 0 1 {name=l46 lab=VSS}
+N 900 -520 900 -560 {lab=VDD}
+C {devices/lab_pin.sym} 900 -560 0 1 {name=l47 lab=VDD}
+N 1140 -520 1140 -560 {lab=VREFH}
+C {devices/lab_pin.sym} 1140 -560 0 1 {name=l48 lab=VREFH}
+N 900 -460 900 -420 {lab=vhigh}
+N 1140 -460 1140 -420 {lab=vhigh}
+N 900 -420 1140 -420 {lab=vhigh}
+N 1020 -420 1020 -360 {lab=vhigh}
+N 580 -360 1340 -360 {lab=vhigh}
+C {devices/lab_pin.sym} 1340 -360 0 1 {name=l73 lab=vhigh}
+T {MS3 0.42/0.35
+minimum} 650 -530 0 0 0.2 0.2 {}
+T {MS4 0.42/0.35
+minimum} 650 -430 0 0 0.2 0.2 {}
+T {MS1 2/0.35
+charges the gh and gmb
+gates from VDD} 910 -480 0 0 0.2 0.2 {}
+T {MS2 1/0.35
+holds vhigh at VREFH
+while VDD is absent} 1150 -480 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 560 -240 0 0 {name=MB1 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/nfet_01v8.sym} 560 60 0 0 {name=MB2 L=0.35 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
+C {devices/lab_pin.sym} 580 -240 0 1 {name=l49 lab=vhigh}
+C {devices/lab_pin.sym} 580 60 0 1 {name=l50 lab=VSS}
+N 580 -360 580 -270 {lab=vhigh}
+N 580 -210 580 30 {lab=gmb}
+N 580 90 580 300 {lab=VSS}
+N 540 -240 540 60 {lab=gm}
+N 480 -90 540 -90 {lab=gm}
+C {devices/lab_pin.sym} 480 -90 0 0 {name=l51 lab=gm}
+N 580 -120 740 -120 {lab=gmb}
+N 740 -120 740 -60 {lab=gmb}
+N 740 -60 780 -60 {lab=gmb}
+N 660 -120 660 -150 {lab=gmb}
+C {devices/lab_pin.sym} 660 -150 0 1 {name=l71 lab=gmb}
+T {MB1 4/0.35
+turns the wide VCM
+pfet off fast} 590 -230 0 0 0.2 0.2 {}
+T {MB2 2/0.35} 590 70 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 800 -240 0 0 {name=MH1 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -240 0 0 {name=MH2 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -240 0 0 {name=MH3 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -60 0 0 {name=MH4 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/nfet_01v8.sym} 800 20 0 0 {name=MH5 L=0.35 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=MH6 L=0.35 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
+C {devices/lab_pin.sym} 820 -240 0 1 {name=l52 lab=vhigh}
+C {devices/lab_pin.sym} 1060 -240 0 1 {name=l53 lab=vhigh}
+C {devices/lab_pin.sym} 1300 -240 0 1 {name=l54 lab=vhigh}
+C {devices/lab_pin.sym} 820 -60 0 1 {name=l55 lab=VSS}
+C {devices/lab_pin.sym} 820 20 0 1 {name=l56 lab=VSS}
+C {devices/lab_pin.sym} 820 100 0 1 {name=l57 lab=VSS}
+C {devices/lab_pin.sym} 780 -240 0 0 {name=l58 lab=UP}
+C {devices/lab_pin.sym} 1020 -240 0 0 {name=l59 lab=dnb}
+C {devices/lab_pin.sym} 1260 -240 0 0 {name=l60 lab=gmb}
+C {devices/lab_pin.sym} 780 20 0 0 {name=l61 lab=dnb}
+C {devices/lab_pin.sym} 780 100 0 0 {name=l62 lab=UP}
+N 820 -360 820 -270 {lab=vhigh}
+N 1060 -360 1060 -270 {lab=vhigh}
+N 1300 -360 1300 -270 {lab=vhigh}
+N 820 -210 820 -180 {lab=gh}
+N 1060 -210 1060 -180 {lab=gh}
+N 1300 -210 1300 -180 {lab=gh}
+N 820 -180 1300 -180 {lab=gh}
+N 820 -180 820 -90 {lab=gh}
+N 820 -30 820 -10 {}
+N 820 50 820 70 {}
+N 820 130 820 300 {lab=VSS}
+N 1300 -180 1500 -180 {lab=gh}
+N 1500 -180 1500 -140 {lab=gh}
+N 1500 -140 1540 -140 {lab=gh}
+N 1400 -180 1400 -210 {lab=gh}
+C {devices/lab_pin.sym} 1400 -210 0 1 {name=l72 lab=gh}
+T {MH1 2/0.35
+turns the VREFH
+switch off fast} 830 -230 0 0 0.2 0.2 {}
+T {MH2 1/0.35} 1070 -230 0 0 0.2 0.2 {}
+T {MH3 1/0.35} 1310 -230 0 0 0.2 0.2 {}
+T {MH4 0.42/4
+long: the VREFH switch
+turns on late} 830 -50 0 0 0.2 0.2 {}
+T {MH5 1/0.35} 830 30 0 0 0.2 0.2 {}
+T {MH6 1/0.35} 830 110 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1560 -140 0 0 {name=MH L=0.35 W=28 nf=4 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 20 0 0 {name=ML L=0.15 W=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -140 0 0 {name=MMP L=1 W=300 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 20 0 0 {name=MMN L=0.15 W=60 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
+C {devices/lab_pin.sym} 1580 -140 0 1 {name=l63 lab=VREFH}
+C {devices/lab_pin.sym} 1580 20 0 1 {name=l64 lab=VSS}
+C {devices/lab_pin.sym} 1820 -140 0 1 {name=l65 lab=VREFH}
+C {devices/lab_pin.sym} 1820 20 0 1 {name=l66 lab=VREFL}
+C {devices/lab_pin.sym} 1540 20 0 0 {name=l67 lab=gl}
+C {devices/lab_pin.sym} 1780 -140 0 0 {name=l68 lab=gmb}
+C {devices/lab_pin.sym} 1780 20 0 0 {name=l69 lab=gm}
+N 1580 -110 1580 -60 {lab=OUT}
+N 1580 -60 1580 -10 {lab=OUT}
+N 1820 -110 1820 -60 {lab=OUT}
+N 1820 -60 1820 -10 {lab=OUT}
+N 1580 -60 2060 -60 {lab=OUT}
+C {devices/iopin.sym} 2060 -60 0 0 {name=p3 lab=OUT}
+N 1580 -170 1580 -220 {lab=VREFH}
+C {devices/iopin.sym} 1580 -220 0 0 {name=p4 lab=VREFH}
+N 1820 -170 1820 -220 {lab=VCM}
+C {devices/iopin.sym} 1820 -220 0 0 {name=p5 lab=VCM}
+N 1820 50 1820 100 {lab=VCM}
+C {devices/lab_pin.sym} 1820 100 0 1 {name=l70 lab=VCM}
+N 1580 50 1580 100 {lab=VREFL}
+C {devices/iopin.sym} 1580 100 0 0 {name=p6 lab=VREFL}
+T {MH 28/0.35, 4 fingers
+standard VT: VSG is 1.5 V
+when on, 0.12 V off bias at
+VDD = 1.62 V needs it} 1590 -130 0 0 0.2 0.2 {}
+T {ML 6/0.15, low VT
+small, to match
+the VCM gate} 1590 30 0 0 0.2 0.2 {}
+T {MMP 300/1, 10 fingers
+low VT in the VREFH well:
+carries VCM at ss, -40 C;
+L = 1 keeps its off leakage
+in budget at ff, 85 C, 1.62 V} 1830 -130 0 0 0.2 0.2 {}
+T {MMN 60/0.15, 8 fingers
+low VT, p-well at VREFL
+in deep n-well} 1830 30 0 0 0.2 0.2 {}

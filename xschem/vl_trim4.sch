@@ -4,202 +4,302 @@ K {}
 V {}
 S {}
 E {}
-T {written by scripts/xschem/gen_vl_trim4.py} -400 -200 0 0 0.3 0.3 {}
-C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=A}
-C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=B}
-C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=T0}
-C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=T1}
-C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=T2}
-C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=T3}
-C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=VREFH}
-C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=VREFL}
-C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=VDD}
-C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=VSS}
-T {Steered string. Bit i passes through 2^i units and one gate, or through its bypass gate, so four gates conduct at every code} -400 -120 0 0 0.3 0.3 {}
-T {bit 0} 0 260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M1 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 330 0 0 {name=l1 sig_type=std_logic lab=tb0}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l2 sig_type=std_logic lab=T0}
-C {devices/lab_pin.sym} 20 270 0 0 {name=l3 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 300 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {static drive, so a small inverter at L = 0.35 um for low leakage} 60 280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M2 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 370 0 0 {name=l5 sig_type=std_logic lab=tb0}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l6 sig_type=std_logic lab=T0}
-C {devices/lab_pin.sym} 20 430 0 0 {name=l7 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 400 0 0 {name=l8 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M3 L=0.15 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 570 0 0 {name=l9 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l10 sig_type=std_logic lab=T0}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l11 sig_type=std_logic lab=s0}
-C {devices/lab_pin.sym} 20 600 0 0 {name=l12 sig_type=std_logic lab=VREFL}
-T {four gates in series move the leg by under 200 Ohm from 27 C, 1.8 V to any corner. The 400 um pfet carries the VCM level at ss, the 100 um nfet VREFL} 60 580 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 600 0 0 {name=M4 L=0.35 W=400 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 630 0 0 {name=l13 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 280 600 0 0 {name=l14 sig_type=std_logic lab=tb0}
-C {devices/lab_pin.sym} 320 570 0 0 {name=l15 sig_type=std_logic lab=s0}
-C {devices/lab_pin.sym} 320 600 0 0 {name=l16 sig_type=std_logic lab=VREFH}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=M5 L=0.15 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 770 0 0 {name=l17 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l18 sig_type=std_logic lab=tb0}
-C {devices/lab_pin.sym} 20 830 0 0 {name=l19 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 20 800 0 0 {name=l20 sig_type=std_logic lab=VREFL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 800 0 0 {name=M6 L=0.35 W=400 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 830 0 0 {name=l21 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 280 800 0 0 {name=l22 sig_type=std_logic lab=T0}
-C {devices/lab_pin.sym} 320 770 0 0 {name=l23 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 320 800 0 0 {name=l24 sig_type=std_logic lab=VREFH}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 1100 0 0 {name=R1 L=1.0 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1070 0 0 {name=l25 sig_type=std_logic lab=s0}
-C {devices/lab_pin.sym} 0 1130 0 0 {name=l26 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} -20 1100 0 0 {name=l27 sig_type=std_logic lab=VSS}
-T {unit r, about 1 kOhm, 0.2% of 2R} 30 1080 0 0 0.25 0.25 {}
-T {bit 1} 800 260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=M7 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 330 0 0 {name=l28 sig_type=std_logic lab=tb1}
-C {devices/lab_pin.sym} 780 300 0 0 {name=l29 sig_type=std_logic lab=T1}
-C {devices/lab_pin.sym} 820 270 0 0 {name=l30 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 820 300 0 0 {name=l31 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=M8 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 370 0 0 {name=l32 sig_type=std_logic lab=tb1}
-C {devices/lab_pin.sym} 780 400 0 0 {name=l33 sig_type=std_logic lab=T1}
-C {devices/lab_pin.sym} 820 430 0 0 {name=l34 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 400 0 0 {name=l35 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 600 0 0 {name=M9 L=0.15 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 570 0 0 {name=l36 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l37 sig_type=std_logic lab=T1}
-C {devices/lab_pin.sym} 820 630 0 0 {name=l38 sig_type=std_logic lab=s1}
-C {devices/lab_pin.sym} 820 600 0 0 {name=l39 sig_type=std_logic lab=VREFL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 600 0 0 {name=M10 L=0.35 W=400 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1120 630 0 0 {name=l40 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 1080 600 0 0 {name=l41 sig_type=std_logic lab=tb1}
-C {devices/lab_pin.sym} 1120 570 0 0 {name=l42 sig_type=std_logic lab=s1}
-C {devices/lab_pin.sym} 1120 600 0 0 {name=l43 sig_type=std_logic lab=VREFH}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 800 0 0 {name=M11 L=0.15 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 770 0 0 {name=l44 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 780 800 0 0 {name=l45 sig_type=std_logic lab=tb1}
-C {devices/lab_pin.sym} 820 830 0 0 {name=l46 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 820 800 0 0 {name=l47 sig_type=std_logic lab=VREFL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 800 0 0 {name=M12 L=0.35 W=400 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1120 830 0 0 {name=l48 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 1080 800 0 0 {name=l49 sig_type=std_logic lab=T1}
-C {devices/lab_pin.sym} 1120 770 0 0 {name=l50 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 1120 800 0 0 {name=l51 sig_type=std_logic lab=VREFH}
-C {sky130_fd_pr/res_high_po_0p69.sym} 800 1100 0 0 {name=R2 L=1.0 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 1070 0 0 {name=l52 sig_type=std_logic lab=s1}
-C {devices/lab_pin.sym} 800 1130 0 0 {name=l53 sig_type=std_logic lab=r1_1}
-C {devices/lab_pin.sym} 780 1100 0 0 {name=l54 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 900 1100 0 0 {name=R3 L=1.0 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 1070 0 0 {name=l55 sig_type=std_logic lab=r1_1}
-C {devices/lab_pin.sym} 900 1130 0 0 {name=l56 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 880 1100 0 0 {name=l57 sig_type=std_logic lab=VSS}
-T {bit 2} 1600 260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=M13 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 330 0 0 {name=l58 sig_type=std_logic lab=tb2}
-C {devices/lab_pin.sym} 1580 300 0 0 {name=l59 sig_type=std_logic lab=T2}
-C {devices/lab_pin.sym} 1620 270 0 0 {name=l60 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1620 300 0 0 {name=l61 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=M14 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 370 0 0 {name=l62 sig_type=std_logic lab=tb2}
-C {devices/lab_pin.sym} 1580 400 0 0 {name=l63 sig_type=std_logic lab=T2}
-C {devices/lab_pin.sym} 1620 430 0 0 {name=l64 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1620 400 0 0 {name=l65 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 600 0 0 {name=M15 L=0.15 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1620 570 0 0 {name=l66 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 1580 600 0 0 {name=l67 sig_type=std_logic lab=T2}
-C {devices/lab_pin.sym} 1620 630 0 0 {name=l68 sig_type=std_logic lab=s2}
-C {devices/lab_pin.sym} 1620 600 0 0 {name=l69 sig_type=std_logic lab=VREFL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 600 0 0 {name=M16 L=0.35 W=400 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1920 630 0 0 {name=l70 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 1880 600 0 0 {name=l71 sig_type=std_logic lab=tb2}
-C {devices/lab_pin.sym} 1920 570 0 0 {name=l72 sig_type=std_logic lab=s2}
-C {devices/lab_pin.sym} 1920 600 0 0 {name=l73 sig_type=std_logic lab=VREFH}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 800 0 0 {name=M17 L=0.15 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1620 770 0 0 {name=l74 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 1580 800 0 0 {name=l75 sig_type=std_logic lab=tb2}
-C {devices/lab_pin.sym} 1620 830 0 0 {name=l76 sig_type=std_logic lab=n3}
-C {devices/lab_pin.sym} 1620 800 0 0 {name=l77 sig_type=std_logic lab=VREFL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 800 0 0 {name=M18 L=0.35 W=400 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1920 830 0 0 {name=l78 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 1880 800 0 0 {name=l79 sig_type=std_logic lab=T2}
-C {devices/lab_pin.sym} 1920 770 0 0 {name=l80 sig_type=std_logic lab=n3}
-C {devices/lab_pin.sym} 1920 800 0 0 {name=l81 sig_type=std_logic lab=VREFH}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1600 1100 0 0 {name=R4 L=1.0 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1600 1070 0 0 {name=l82 sig_type=std_logic lab=s2}
-C {devices/lab_pin.sym} 1600 1130 0 0 {name=l83 sig_type=std_logic lab=r2_1}
-C {devices/lab_pin.sym} 1580 1100 0 0 {name=l84 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1700 1100 0 0 {name=R5 L=1.0 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1700 1070 0 0 {name=l85 sig_type=std_logic lab=r2_1}
-C {devices/lab_pin.sym} 1700 1130 0 0 {name=l86 sig_type=std_logic lab=r2_2}
-C {devices/lab_pin.sym} 1680 1100 0 0 {name=l87 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1800 1100 0 0 {name=R6 L=1.0 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1800 1070 0 0 {name=l88 sig_type=std_logic lab=r2_2}
-C {devices/lab_pin.sym} 1800 1130 0 0 {name=l89 sig_type=std_logic lab=r2_3}
-C {devices/lab_pin.sym} 1780 1100 0 0 {name=l90 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1900 1100 0 0 {name=R7 L=1.0 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1900 1070 0 0 {name=l91 sig_type=std_logic lab=r2_3}
-C {devices/lab_pin.sym} 1900 1130 0 0 {name=l92 sig_type=std_logic lab=n3}
-C {devices/lab_pin.sym} 1880 1100 0 0 {name=l93 sig_type=std_logic lab=VSS}
-T {bit 3} 2400 260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 300 0 0 {name=M19 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 330 0 0 {name=l94 sig_type=std_logic lab=tb3}
-C {devices/lab_pin.sym} 2380 300 0 0 {name=l95 sig_type=std_logic lab=T3}
-C {devices/lab_pin.sym} 2420 270 0 0 {name=l96 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2420 300 0 0 {name=l97 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 400 0 0 {name=M20 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 370 0 0 {name=l98 sig_type=std_logic lab=tb3}
-C {devices/lab_pin.sym} 2380 400 0 0 {name=l99 sig_type=std_logic lab=T3}
-C {devices/lab_pin.sym} 2420 430 0 0 {name=l100 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2420 400 0 0 {name=l101 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 600 0 0 {name=M21 L=0.15 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2420 570 0 0 {name=l102 sig_type=std_logic lab=n3}
-C {devices/lab_pin.sym} 2380 600 0 0 {name=l103 sig_type=std_logic lab=T3}
-C {devices/lab_pin.sym} 2420 630 0 0 {name=l104 sig_type=std_logic lab=s3}
-C {devices/lab_pin.sym} 2420 600 0 0 {name=l105 sig_type=std_logic lab=VREFL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 600 0 0 {name=M22 L=0.35 W=400 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2720 630 0 0 {name=l106 sig_type=std_logic lab=n3}
-C {devices/lab_pin.sym} 2680 600 0 0 {name=l107 sig_type=std_logic lab=tb3}
-C {devices/lab_pin.sym} 2720 570 0 0 {name=l108 sig_type=std_logic lab=s3}
-C {devices/lab_pin.sym} 2720 600 0 0 {name=l109 sig_type=std_logic lab=VREFH}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 800 0 0 {name=M23 L=0.15 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2420 770 0 0 {name=l110 sig_type=std_logic lab=n3}
-C {devices/lab_pin.sym} 2380 800 0 0 {name=l111 sig_type=std_logic lab=tb3}
-C {devices/lab_pin.sym} 2420 830 0 0 {name=l112 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 2420 800 0 0 {name=l113 sig_type=std_logic lab=VREFL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 800 0 0 {name=M24 L=0.35 W=400 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2720 830 0 0 {name=l114 sig_type=std_logic lab=n3}
-C {devices/lab_pin.sym} 2680 800 0 0 {name=l115 sig_type=std_logic lab=T3}
-C {devices/lab_pin.sym} 2720 770 0 0 {name=l116 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 2720 800 0 0 {name=l117 sig_type=std_logic lab=VREFH}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2400 1100 0 0 {name=R8 L=1.0 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2400 1070 0 0 {name=l118 sig_type=std_logic lab=s3}
-C {devices/lab_pin.sym} 2400 1130 0 0 {name=l119 sig_type=std_logic lab=r3_1}
-C {devices/lab_pin.sym} 2380 1100 0 0 {name=l120 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2500 1100 0 0 {name=R9 L=1.0 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2500 1070 0 0 {name=l121 sig_type=std_logic lab=r3_1}
-C {devices/lab_pin.sym} 2500 1130 0 0 {name=l122 sig_type=std_logic lab=r3_2}
-C {devices/lab_pin.sym} 2480 1100 0 0 {name=l123 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2600 1100 0 0 {name=R10 L=1.0 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2600 1070 0 0 {name=l124 sig_type=std_logic lab=r3_2}
-C {devices/lab_pin.sym} 2600 1130 0 0 {name=l125 sig_type=std_logic lab=r3_3}
-C {devices/lab_pin.sym} 2580 1100 0 0 {name=l126 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2700 1100 0 0 {name=R11 L=1.0 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2700 1070 0 0 {name=l127 sig_type=std_logic lab=r3_3}
-C {devices/lab_pin.sym} 2700 1130 0 0 {name=l128 sig_type=std_logic lab=r3_4}
-C {devices/lab_pin.sym} 2680 1100 0 0 {name=l129 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2400 1300 0 0 {name=R12 L=1.0 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2400 1270 0 0 {name=l130 sig_type=std_logic lab=r3_4}
-C {devices/lab_pin.sym} 2400 1330 0 0 {name=l131 sig_type=std_logic lab=r3_5}
-C {devices/lab_pin.sym} 2380 1300 0 0 {name=l132 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2500 1300 0 0 {name=R13 L=1.0 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2500 1270 0 0 {name=l133 sig_type=std_logic lab=r3_5}
-C {devices/lab_pin.sym} 2500 1330 0 0 {name=l134 sig_type=std_logic lab=r3_6}
-C {devices/lab_pin.sym} 2480 1300 0 0 {name=l135 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2600 1300 0 0 {name=R14 L=1.0 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2600 1270 0 0 {name=l136 sig_type=std_logic lab=r3_6}
-C {devices/lab_pin.sym} 2600 1330 0 0 {name=l137 sig_type=std_logic lab=r3_7}
-C {devices/lab_pin.sym} 2580 1300 0 0 {name=l138 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2700 1300 0 0 {name=R15 L=1.0 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2700 1270 0 0 {name=l139 sig_type=std_logic lab=r3_7}
-C {devices/lab_pin.sym} 2700 1330 0 0 {name=l140 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 2680 1300 0 0 {name=l141 sig_type=std_logic lab=VSS}
+T {vl_trim4: bit b passes through its 2^b steps and one gate, or through its bypass gate,
+so four gates of equal size conduct at every code. T = 1 inserts the steps.} -200 -640 0 0 0.3 0.3 {}
+T {steps: res_high_po_0p69, L = 1 um, about 0.9 kOhm (0.18% of 2R at typical)} 3200 -520 0 0 0.25 0.25 {}
+
+C {devices/iopin.sym} -200 -460 0 1 {name=p7 lab=VREFH}
+C {devices/iopin.sym} -200 -420 0 1 {name=p8 lab=VREFL}
+N -200 620 3800 620 {lab=VDD}
+N -200 920 3800 920 {lab=VSS}
+C {devices/iopin.sym} -200 620 0 1 {name=p9 lab=VDD}
+C {devices/iopin.sym} -200 920 0 1 {name=p10 lab=VSS}
+C {devices/iopin.sym} -100 -300 0 1 {name=p1 lab=A}
+N -100 -300 620 -300 {lab=A}
+
+T {bit 0} 0 -380 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -220 0 0 {name=M0BN L=0.15 W=100 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -220 2 1 {name=M0BP L=0.35 W=400 nf=10 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {devices/lab_pin.sym} -20 -220 0 0 {name=l1 lab=tb0}
+C {devices/lab_pin.sym} 20 -220 0 1 {name=l2 lab=VREFL}
+C {devices/lab_pin.sym} 180 -220 0 0 {name=l3 lab=T0}
+C {devices/lab_pin.sym} 220 -220 0 1 {name=l4 lab=VREFH}
+N 20 -300 20 -250 {lab=A}
+N 220 -300 220 -250 {lab=A}
+N 20 -190 20 -160 {lab=n1}
+N 220 -190 220 -160 {lab=n1}
+N 20 -160 220 -160 {lab=n1}
+N 120 -160 120 500 {lab=n1}
+T {M0BN 100/0.15 x10
+low VT, p-well at VREFL} 30 -205 0 0 0.2 0.2 {}
+T {M0BP 400/0.35 x10
+standard VT: off with
+0.12 V of bias at VREFH} 230 -205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -220 0 0 {name=M0RN L=0.15 W=100 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -220 2 1 {name=M0RP L=0.35 W=400 nf=10 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {devices/lab_pin.sym} 380 -220 0 0 {name=l5 lab=T0}
+C {devices/lab_pin.sym} 420 -220 0 1 {name=l6 lab=VREFL}
+C {devices/lab_pin.sym} 580 -220 0 0 {name=l7 lab=tb0}
+C {devices/lab_pin.sym} 620 -220 0 1 {name=l8 lab=VREFH}
+N 420 -300 420 -250 {lab=A}
+N 620 -300 620 -250 {lab=A}
+N 420 -190 420 -160 {}
+N 620 -190 620 -160 {}
+N 420 -160 620 -160 {}
+N 520 -160 520 -130 {}
+T {M0RN 100/0.15 x10
+as M0BN} 430 -205 0 0 0.2 0.2 {}
+T {M0RP 400/0.35 x10
+as M0BP, so each bit puts
+one equal gate in the leg
+at either setting} 630 -205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 520 -100 2 1 {name=R0 L=1 model=res_high_po_0p69 spiceprefix=X mult=1 hide_texts=true}
+C {devices/lab_pin.sym} 500 -100 0 0 {name=l9 lab=VSS}
+T {R0} 535 -108 0 0 0.2 0.2 {}
+N 520 -70 520 500 {lab=n1}
+N 120 500 940 500 {lab=n1}
+C {sky130_fd_pr/pfet_01v8.sym} 300 680 0 0 {name=M0I1 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/nfet_01v8.sym} 300 840 0 0 {name=M0I2 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
+C {devices/lab_pin.sym} 320 680 0 1 {name=l10 lab=VDD}
+C {devices/lab_pin.sym} 320 840 0 1 {name=l11 lab=VSS}
+N 320 620 320 650 {lab=VDD}
+N 320 710 320 810 {lab=tb0}
+N 320 870 320 920 {lab=VSS}
+N 280 680 280 840 {lab=T0}
+N 200 760 280 760 {lab=T0}
+C {devices/ipin.sym} 200 760 0 0 {name=p3 lab=T0}
+N 320 760 400 760 {lab=tb0}
+C {devices/lab_pin.sym} 400 760 0 1 {name=l12 lab=tb0}
+T {M0I1 0.84/0.35
+M0I2 0.42/0.35
+static drive: small,
+long for low leakage} 420 790 0 0 0.2 0.2 {}
+
+T {bit 1} 1000 -380 0 0 0.25 0.25 {layer=8}
+N 940 500 940 -300 {lab=n1}
+N 940 -300 1620 -300 {lab=n1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -220 0 0 {name=M1BN L=0.15 W=100 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -220 2 1 {name=M1BP L=0.35 W=400 nf=10 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {devices/lab_pin.sym} 980 -220 0 0 {name=l13 lab=tb1}
+C {devices/lab_pin.sym} 1020 -220 0 1 {name=l14 lab=VREFL}
+C {devices/lab_pin.sym} 1180 -220 0 0 {name=l15 lab=T1}
+C {devices/lab_pin.sym} 1220 -220 0 1 {name=l16 lab=VREFH}
+N 1020 -300 1020 -250 {lab=n1}
+N 1220 -300 1220 -250 {lab=n1}
+N 1020 -190 1020 -160 {lab=n2}
+N 1220 -190 1220 -160 {lab=n2}
+N 1020 -160 1220 -160 {lab=n2}
+N 1120 -160 1120 500 {lab=n2}
+T {M1BN 100/0.15 x10
+as M0BN} 1030 -205 0 0 0.2 0.2 {}
+T {M1BP 400/0.35 x10
+as M0BP} 1230 -205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -220 0 0 {name=M1RN L=0.15 W=100 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -220 2 1 {name=M1RP L=0.35 W=400 nf=10 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {devices/lab_pin.sym} 1380 -220 0 0 {name=l17 lab=T1}
+C {devices/lab_pin.sym} 1420 -220 0 1 {name=l18 lab=VREFL}
+C {devices/lab_pin.sym} 1580 -220 0 0 {name=l19 lab=tb1}
+C {devices/lab_pin.sym} 1620 -220 0 1 {name=l20 lab=VREFH}
+N 1420 -300 1420 -250 {lab=n1}
+N 1620 -300 1620 -250 {lab=n1}
+N 1420 -190 1420 -160 {}
+N 1620 -190 1620 -160 {}
+N 1420 -160 1620 -160 {}
+N 1520 -160 1520 -130 {}
+T {M1RN 100/0.15 x10
+as M0BN} 1430 -205 0 0 0.2 0.2 {}
+T {M1RP 400/0.35 x10
+as M0BP} 1630 -205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1520 -100 0 0 {name=R1 L=1 model=res_high_po_0p69 spiceprefix=X mult=1 hide_texts=true}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1520 -20 2 1 {name=R2 L=1 model=res_high_po_0p69 spiceprefix=X mult=1 hide_texts=true}
+C {devices/lab_pin.sym} 1500 -100 0 0 {name=l21 lab=VSS}
+C {devices/lab_pin.sym} 1500 -20 0 0 {name=l22 lab=VSS}
+T {R1} 1535 -108 0 0 0.2 0.2 {}
+T {R2} 1535 -28 0 0 0.2 0.2 {}
+N 1520 -70 1520 -50 {}
+N 1520 10 1520 500 {lab=n2}
+N 1120 500 1940 500 {lab=n2}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 680 0 0 {name=M1I1 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 840 0 0 {name=M1I2 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
+C {devices/lab_pin.sym} 1320 680 0 1 {name=l23 lab=VDD}
+C {devices/lab_pin.sym} 1320 840 0 1 {name=l24 lab=VSS}
+N 1320 620 1320 650 {lab=VDD}
+N 1320 710 1320 810 {lab=tb1}
+N 1320 870 1320 920 {lab=VSS}
+N 1280 680 1280 840 {lab=T1}
+N 1200 760 1280 760 {lab=T1}
+C {devices/ipin.sym} 1200 760 0 0 {name=p4 lab=T1}
+N 1320 760 1400 760 {lab=tb1}
+C {devices/lab_pin.sym} 1400 760 0 1 {name=l25 lab=tb1}
+T {M1I1 0.84/0.35
+M1I2 0.42/0.35
+as bit 0} 1420 790 0 0 0.2 0.2 {}
+
+T {bit 2} 2000 -380 0 0 0.25 0.25 {layer=8}
+N 1940 500 1940 -300 {lab=n2}
+N 1940 -300 2620 -300 {lab=n2}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -220 0 0 {name=M2BN L=0.15 W=100 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -220 2 1 {name=M2BP L=0.35 W=400 nf=10 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {devices/lab_pin.sym} 1980 -220 0 0 {name=l26 lab=tb2}
+C {devices/lab_pin.sym} 2020 -220 0 1 {name=l27 lab=VREFL}
+C {devices/lab_pin.sym} 2180 -220 0 0 {name=l28 lab=T2}
+C {devices/lab_pin.sym} 2220 -220 0 1 {name=l29 lab=VREFH}
+N 2020 -300 2020 -250 {lab=n2}
+N 2220 -300 2220 -250 {lab=n2}
+N 2020 -190 2020 -160 {lab=n3}
+N 2220 -190 2220 -160 {lab=n3}
+N 2020 -160 2220 -160 {lab=n3}
+N 2120 -160 2120 500 {lab=n3}
+T {M2BN 100/0.15 x10
+as M0BN} 2030 -205 0 0 0.2 0.2 {}
+T {M2BP 400/0.35 x10
+as M0BP} 2230 -205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -220 0 0 {name=M2RN L=0.15 W=100 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -220 2 1 {name=M2RP L=0.35 W=400 nf=10 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {devices/lab_pin.sym} 2380 -220 0 0 {name=l30 lab=T2}
+C {devices/lab_pin.sym} 2420 -220 0 1 {name=l31 lab=VREFL}
+C {devices/lab_pin.sym} 2580 -220 0 0 {name=l32 lab=tb2}
+C {devices/lab_pin.sym} 2620 -220 0 1 {name=l33 lab=VREFH}
+N 2420 -300 2420 -250 {lab=n2}
+N 2620 -300 2620 -250 {lab=n2}
+N 2420 -190 2420 -160 {}
+N 2620 -190 2620 -160 {}
+N 2420 -160 2620 -160 {}
+N 2520 -160 2520 -130 {}
+T {M2RN 100/0.15 x10
+as M0BN} 2430 -205 0 0 0.2 0.2 {}
+T {M2RP 400/0.35 x10
+as M0BP} 2630 -205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2520 -100 0 0 {name=R3 L=1 model=res_high_po_0p69 spiceprefix=X mult=1 hide_texts=true}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2520 -20 2 1 {name=R4 L=1 model=res_high_po_0p69 spiceprefix=X mult=1 hide_texts=true}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2520 60 0 0 {name=R5 L=1 model=res_high_po_0p69 spiceprefix=X mult=1 hide_texts=true}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2520 140 2 1 {name=R6 L=1 model=res_high_po_0p69 spiceprefix=X mult=1 hide_texts=true}
+C {devices/lab_pin.sym} 2500 -100 0 0 {name=l34 lab=VSS}
+C {devices/lab_pin.sym} 2500 -20 0 0 {name=l35 lab=VSS}
+C {devices/lab_pin.sym} 2500 60 0 0 {name=l36 lab=VSS}
+C {devices/lab_pin.sym} 2500 140 0 0 {name=l37 lab=VSS}
+T {R3} 2535 -108 0 0 0.2 0.2 {}
+T {R4} 2535 -28 0 0 0.2 0.2 {}
+T {R5} 2535 52 0 0 0.2 0.2 {}
+T {R6} 2535 132 0 0 0.2 0.2 {}
+N 2520 -70 2520 -50 {}
+N 2520 10 2520 30 {}
+N 2520 90 2520 110 {}
+N 2520 170 2520 500 {lab=n3}
+N 2120 500 2940 500 {lab=n3}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 680 0 0 {name=M2I1 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 840 0 0 {name=M2I2 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
+C {devices/lab_pin.sym} 2320 680 0 1 {name=l38 lab=VDD}
+C {devices/lab_pin.sym} 2320 840 0 1 {name=l39 lab=VSS}
+N 2320 620 2320 650 {lab=VDD}
+N 2320 710 2320 810 {lab=tb2}
+N 2320 870 2320 920 {lab=VSS}
+N 2280 680 2280 840 {lab=T2}
+N 2200 760 2280 760 {lab=T2}
+C {devices/ipin.sym} 2200 760 0 0 {name=p5 lab=T2}
+N 2320 760 2400 760 {lab=tb2}
+C {devices/lab_pin.sym} 2400 760 0 1 {name=l40 lab=tb2}
+T {M2I1 0.84/0.35
+M2I2 0.42/0.35
+as bit 0} 2420 790 0 0 0.2 0.2 {}
+
+T {bit 3} 3000 -380 0 0 0.25 0.25 {layer=8}
+N 2940 500 2940 -300 {lab=n3}
+N 2940 -300 3620 -300 {lab=n3}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 -220 0 0 {name=M3BN L=0.15 W=100 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -220 2 1 {name=M3BP L=0.35 W=400 nf=10 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {devices/lab_pin.sym} 2980 -220 0 0 {name=l41 lab=tb3}
+C {devices/lab_pin.sym} 3020 -220 0 1 {name=l42 lab=VREFL}
+C {devices/lab_pin.sym} 3180 -220 0 0 {name=l43 lab=T3}
+C {devices/lab_pin.sym} 3220 -220 0 1 {name=l44 lab=VREFH}
+N 3020 -300 3020 -250 {lab=n3}
+N 3220 -300 3220 -250 {lab=n3}
+N 3020 -190 3020 -160 {lab=B}
+N 3220 -190 3220 -160 {lab=B}
+N 3020 -160 3220 -160 {lab=B}
+N 3120 -160 3120 500 {lab=B}
+T {M3BN 100/0.15 x10
+as M0BN} 3030 -205 0 0 0.2 0.2 {}
+T {M3BP 400/0.35 x10
+as M0BP} 3230 -205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 -220 0 0 {name=M3RN L=0.15 W=100 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -220 2 1 {name=M3RP L=0.35 W=400 nf=10 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {devices/lab_pin.sym} 3380 -220 0 0 {name=l45 lab=T3}
+C {devices/lab_pin.sym} 3420 -220 0 1 {name=l46 lab=VREFL}
+C {devices/lab_pin.sym} 3580 -220 0 0 {name=l47 lab=tb3}
+C {devices/lab_pin.sym} 3620 -220 0 1 {name=l48 lab=VREFH}
+N 3420 -300 3420 -250 {lab=n3}
+N 3620 -300 3620 -250 {lab=n3}
+N 3420 -190 3420 -160 {}
+N 3620 -190 3620 -160 {}
+N 3420 -160 3620 -160 {}
+N 3520 -160 3520 -130 {}
+T {M3RN 100/0.15 x10
+as M0BN} 3430 -205 0 0 0.2 0.2 {}
+T {M3RP 400/0.35 x10
+as M0BP} 3630 -205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3520 -100 0 0 {name=R7 L=1 model=res_high_po_0p69 spiceprefix=X mult=1 hide_texts=true}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3520 -20 2 1 {name=R8 L=1 model=res_high_po_0p69 spiceprefix=X mult=1 hide_texts=true}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3520 60 0 0 {name=R9 L=1 model=res_high_po_0p69 spiceprefix=X mult=1 hide_texts=true}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3520 140 2 1 {name=R10 L=1 model=res_high_po_0p69 spiceprefix=X mult=1 hide_texts=true}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3520 220 0 0 {name=R11 L=1 model=res_high_po_0p69 spiceprefix=X mult=1 hide_texts=true}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3520 300 2 1 {name=R12 L=1 model=res_high_po_0p69 spiceprefix=X mult=1 hide_texts=true}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3520 380 0 0 {name=R13 L=1 model=res_high_po_0p69 spiceprefix=X mult=1 hide_texts=true}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3520 460 2 1 {name=R14 L=1 model=res_high_po_0p69 spiceprefix=X mult=1 hide_texts=true}
+C {devices/lab_pin.sym} 3500 -100 0 0 {name=l49 lab=VSS}
+C {devices/lab_pin.sym} 3500 -20 0 0 {name=l50 lab=VSS}
+C {devices/lab_pin.sym} 3500 60 0 0 {name=l51 lab=VSS}
+C {devices/lab_pin.sym} 3500 140 0 0 {name=l52 lab=VSS}
+C {devices/lab_pin.sym} 3500 220 0 0 {name=l53 lab=VSS}
+C {devices/lab_pin.sym} 3500 300 0 0 {name=l54 lab=VSS}
+C {devices/lab_pin.sym} 3500 380 0 0 {name=l55 lab=VSS}
+C {devices/lab_pin.sym} 3500 460 0 0 {name=l56 lab=VSS}
+T {R7} 3535 -108 0 0 0.2 0.2 {}
+T {R8} 3535 -28 0 0 0.2 0.2 {}
+T {R9} 3535 52 0 0 0.2 0.2 {}
+T {R10} 3535 132 0 0 0.2 0.2 {}
+T {R11} 3535 212 0 0 0.2 0.2 {}
+T {R12} 3535 292 0 0 0.2 0.2 {}
+T {R13} 3535 372 0 0 0.2 0.2 {}
+T {R14} 3535 452 0 0 0.2 0.2 {}
+N 3520 -70 3520 -50 {}
+N 3520 10 3520 30 {}
+N 3520 90 3520 110 {}
+N 3520 170 3520 190 {}
+N 3520 250 3520 270 {}
+N 3520 330 3520 350 {}
+N 3520 410 3520 430 {}
+N 3520 490 3520 500 {lab=B}
+N 3120 500 3760 500 {lab=B}
+C {devices/iopin.sym} 3760 500 0 0 {name=p2 lab=B}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 680 0 0 {name=M3I1 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 840 0 0 {name=M3I2 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
+C {devices/lab_pin.sym} 3320 680 0 1 {name=l57 lab=VDD}
+C {devices/lab_pin.sym} 3320 840 0 1 {name=l58 lab=VSS}
+N 3320 620 3320 650 {lab=VDD}
+N 3320 710 3320 810 {lab=tb3}
+N 3320 870 3320 920 {lab=VSS}
+N 3280 680 3280 840 {lab=T3}
+N 3200 760 3280 760 {lab=T3}
+C {devices/ipin.sym} 3200 760 0 0 {name=p6 lab=T3}
+N 3320 760 3400 760 {lab=tb3}
+C {devices/lab_pin.sym} 3400 760 0 1 {name=l59 lab=tb3}
+T {M3I1 0.84/0.35
+M3I2 0.42/0.35
+as bit 0} 3420 790 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/res_high_po_0p69.sym} 3960 -100 0 0 {name=R_dummy0 L=1 model=res_high_po_0p69 spiceprefix=X mult=1 hide_texts=true}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3960 60 0 0 {name=R_dummy1 L=1 model=res_high_po_0p69 spiceprefix=X mult=1 hide_texts=true}
+C {devices/lab_pin.sym} 3940 -100 0 0 {name=l60 lab=VSS}
+C {devices/lab_pin.sym} 3940 60 0 0 {name=l61 lab=VSS}
+N 3960 -130 3960 -150 {lab=VSS}
+N 3960 -70 3960 -50 {lab=VSS}
+N 3960 30 3960 10 {lab=VSS}
+N 3960 90 3960 110 {lab=VSS}
+C {devices/lab_pin.sym} 3960 -150 0 1 {name=l62 lab=VSS}
+C {devices/lab_pin.sym} 3960 -50 0 1 {name=l63 lab=VSS}
+C {devices/lab_pin.sym} 3960 10 0 1 {name=l64 lab=VSS}
+C {devices/lab_pin.sym} 3960 110 0 1 {name=l65 lab=VSS}
+T {R_dummy0, R_dummy1
+dummies at the two ends
+of the step row, tied to VSS} 4000 140 0 0 0.2 0.2 {}
