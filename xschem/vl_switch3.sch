@@ -91,10 +91,10 @@ passes dnb while UP is high} -850 -48 0 0 0.2 0.2 {}
 N -680 -240 -680 60 {lab=x}
 N -680 -240 -640 -240 {lab=x}
 N -680 60 -640 60 {lab=x}
-C {sky130_fd_pr/pfet_01v8.sym} -620 -240 0 0 {name=MM1 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/pfet_01v8.sym} -620 -160 0 0 {name=MM2 L=4 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/nfet_01v8.sym} -620 60 0 0 {name=MM3 L=0.35 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/nfet_01v8.sym} -400 60 0 0 {name=MM4 L=0.35 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8.sym} -620 -240 0 0 {name=MM1 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8.sym} -620 -160 0 0 {name=MM2 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/nfet_01v8.sym} -620 60 0 0 {name=MM3 L=0.35 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/nfet_01v8.sym} -400 60 0 0 {name=MM4 L=0.35 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
 C {devices/lab_pin.sym} -600 -240 0 1 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} -600 -160 0 1 {name=l20 lab=VDD}
 C {devices/lab_pin.sym} -600 60 0 1 {name=l21 lab=VSS}
@@ -110,18 +110,20 @@ N -600 90 -600 300 {lab=VSS}
 N -380 90 -380 300 {lab=VSS}
 N -380 0 -300 0 {lab=gm}
 C {devices/lab_pin.sym} -300 0 0 1 {name=l25 lab=gm}
-T {MM1 1/0.35} -590 -230 0 0 0.2 0.2 {}
-T {MM2 0.42/4
-long: the VCM gate turns
-on late (break-before-make)} -590 -150 0 0 0.2 0.2 {}
-T {MM3 0.5/0.35
+T {MM1 2/0.35
+drives 240 um of
+VCM nfet gate} -590 -230 0 0 0.2 0.2 {}
+T {MM2 1/0.35
+VCM on within 20 ns
+at ss, -40 C} -590 -150 0 0 0.2 0.2 {}
+T {MM3 1/0.35
 turns the VCM gate
 off early} -590 70 0 0 0.2 0.2 {}
-T {MM4 0.5/0.35} -370 70 0 0 0.2 0.2 {}
+T {MM4 1/0.35} -370 70 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} -140 -240 0 0 {name=ML1 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/pfet_01v8.sym} -140 -160 0 0 {name=ML2 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/pfet_01v8.sym} -140 -80 0 0 {name=ML3 L=5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8.sym} -140 -80 0 0 {name=ML3 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/nfet_01v8.sym} -140 60 0 0 {name=ML4 L=0.35 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/nfet_01v8.sym} 80 60 0 0 {name=ML5 L=0.35 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/nfet_01v8.sym} 300 60 0 0 {name=ML6 L=0.35 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
@@ -151,9 +153,10 @@ N 320 0 400 0 {lab=gl}
 C {devices/lab_pin.sym} 400 0 0 1 {name=l38 lab=gl}
 T {ML1 1/0.35} -110 -230 0 0 0.2 0.2 {}
 T {ML2 1/0.35} -110 -150 0 0 0.2 0.2 {}
-T {ML3 0.42/5
+T {ML3 0.42/8
 long: the VREFL switch
-turns on late} -110 -70 0 0 0.2 0.2 {}
+turns on after the VCM
+pfet is off} -110 -70 0 0 0.2 0.2 {}
 T {ML4 0.5/0.35
 turns the VREFL
 switch off early} -110 70 0 0 0.2 0.2 {}
@@ -162,7 +165,7 @@ T {ML6 0.5/0.35} 330 70 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 620 -540 0 0 {name=MS3 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -440 0 0 {name=MS4 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/pfet_01v8.sym} 880 -490 0 0 {name=MS1 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8.sym} 880 -490 0 0 {name=MS1 L=0.35 W=20 nf=4 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/pfet_01v8.sym} 1120 -490 0 0 {name=MS2 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
 C {devices/lab_pin.sym} 640 -540 0 1 {name=l39 lab=vhigh}
 C {devices/lab_pin.sym} 640 -440 0 1 {name=l40 lab=VSS}
@@ -194,14 +197,14 @@ T {MS3 0.42/0.35
 minimum} 650 -530 0 0 0.2 0.2 {}
 T {MS4 0.42/0.35
 minimum} 650 -430 0 0 0.2 0.2 {}
-T {MS1 2/0.35
-charges the gh and gmb
-gates from VDD} 910 -480 0 0 0.2 0.2 {}
+T {MS1 20/0.35 x4
+holds vhigh while gmb
+charges the VCM pfet} 910 -480 0 0 0.2 0.2 {}
 T {MS2 1/0.35
 holds vhigh at VREFH
 while VDD is absent} 1150 -480 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 560 -240 0 0 {name=MB1 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -240 0 0 {name=MB1 L=0.35 W=12 nf=2 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/nfet_01v8.sym} 560 60 0 0 {name=MB2 L=0.35 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
 C {devices/lab_pin.sym} 580 -240 0 1 {name=l49 lab=vhigh}
 C {devices/lab_pin.sym} 580 60 0 1 {name=l50 lab=VSS}
@@ -216,9 +219,9 @@ N 740 -120 740 -60 {lab=gmb}
 N 740 -60 780 -60 {lab=gmb}
 N 660 -120 660 -150 {lab=gmb}
 C {devices/lab_pin.sym} 660 -150 0 1 {name=l71 lab=gmb}
-T {MB1 4/0.35
-turns the wide VCM
-pfet off fast} 590 -230 0 0 0.2 0.2 {}
+T {MB1 12/0.35 x2
+turns the VCM pfet
+(2.4 pF of gate) off fast} 590 -230 0 0 0.2 0.2 {}
 T {MB2 2/0.35} 590 70 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 800 -240 0 0 {name=MH1 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
@@ -265,10 +268,10 @@ turns on late} 830 -50 0 0 0.2 0.2 {}
 T {MH5 1/0.35} 830 30 0 0 0.2 0.2 {}
 T {MH6 1/0.35} 830 110 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1560 -140 0 0 {name=MH L=0.35 W=28 nf=4 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 20 0 0 {name=ML L=0.15 W=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -140 0 0 {name=MMP L=1 W=300 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 20 0 0 {name=MMN L=0.15 W=60 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 -140 0 0 {name=MH L=0.35 W=50 nf=8 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 20 0 0 {name=ML L=0.15 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -140 0 0 {name=MMP L=2 W=140 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 20 0 0 {name=MMN L=0.15 W=240 nf=24 mult=1 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
 C {devices/lab_pin.sym} 1580 -140 0 1 {name=l63 lab=VREFH}
 C {devices/lab_pin.sym} 1580 20 0 1 {name=l64 lab=VSS}
 C {devices/lab_pin.sym} 1820 -140 0 1 {name=l65 lab=VREFH}
@@ -290,18 +293,19 @@ N 1820 50 1820 100 {lab=VCM}
 C {devices/lab_pin.sym} 1820 100 0 1 {name=l70 lab=VCM}
 N 1580 50 1580 100 {lab=VREFL}
 C {devices/iopin.sym} 1580 100 0 0 {name=p6 lab=VREFL}
-T {MH 28/0.35, 4 fingers
-standard VT: VSG is 1.5 V
-when on, 0.12 V off bias at
-VDD = 1.62 V needs it} 1590 -130 0 0 0.2 0.2 {}
-T {ML 6/0.15, low VT
-small, to match
-the VCM gate} 1590 30 0 0 0.2 0.2 {}
-T {MMP 300/1, 10 fingers
-low VT in the VREFH well:
-carries VCM at ss, -40 C;
-L = 1 keeps its off leakage
-in budget at ff, 85 C, 1.62 V} 1830 -130 0 0 0.2 0.2 {}
-T {MMN 60/0.15, 8 fingers
-low VT, p-well at VREFL
-in deep n-well} 1830 30 0 0 0.2 0.2 {}
+T {MH 50/0.35, 8 fingers
+standard VT: 1.5 V of VSG
+when on, only 0.12 V of off
+bias at VDD = 1.62 V; set
+mid-range of the VCM path} 1590 -130 0 0 0.2 0.2 {}
+T {ML 5/0.15, low VT
+set mid-range of
+the VCM path} 1590 30 0 0 0.2 0.2 {}
+T {MMP 140/2, 10 fingers
+low VT in the VREFH well;
+L = 2 keeps its off leakage
+near 2.6 nA at ff, 85 C, 1.62 V} 1830 -130 0 0 0.2 0.2 {}
+T {MMN 240/0.15, 24 fingers
+low VT, p-well at VREFL in
+deep n-well; carries VCM at
+ss, -40 C (420 Ohm at 0.92 V)} 1830 30 0 0 0.2 0.2 {}
