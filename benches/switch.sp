@@ -65,30 +65,31 @@ rbothup vddt bothup {rdrive}
 rbothdn vddt bothdn {rdrive}
 xboth bothup bothdn bothout bothh vcm bothl vddt 0 vl_switch3
 
-* reference leakage, each cell on its own VREFH source with its leg open
+* reference leakage, each cell on its own VREFH source with its leg open or held
 .subckt leaky up dn vcm vrefl vdd
 vown own 0 {vrefh}
 xs up dn open own vcm vrefl vdd 0 vl_switch3
 .ends
-.subckt leakytrim vrefl vdd params: code=0 high=1
+.subckt leakytrim vrefl vdd params: code=0 level=0.3
 vown own 0 {vrefh}
-vlevel level 0 {high*vrefh+(1-high)*vrefl}
+vlevel held 0 {level}
 vt0 t0 0 {vdd*(code-2*floor(code/2))}
 vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vt3 t3 0 {vdd*floor(code/8)}
-xt level open t0 t1 t2 t3 own vrefl vdd 0 vl_trim4
+xt held open t0 t1 t2 t3 own vrefl vdd 0 vl_trim4
 .ends
 xleakh vddt 0 vcm vrefl vddt leaky
 xleakl 0 vddt vcm vrefl vddt leaky
 xleakm 0 0 vcm vrefl vddt leaky
 xleakb vddt vddt vcm vrefl vddt leaky
-* the trim's leg held at the VREFH level and at the VREFL level; at VREFH its
-* leg source counts as drawn from VREFH too
-xleakth0 vrefl vddt leakytrim code=0 high=1
-xleakth15 vrefl vddt leakytrim code=15 high=1
-xleaktl0 vrefl vddt leakytrim code=0 high=0
-xleaktl15 vrefl vddt leakytrim code=15 high=0
+* a leg held at the VREFH level is itself fed from VREFH, so its source counts too
+xleakth0 vrefl vddt leakytrim code=0 level={vrefh}
+xleakth15 vrefl vddt leakytrim code=15 level={vrefh}
+xleaktm0 vrefl vddt leakytrim code=0 level=0.9
+xleaktm15 vrefl vddt leakytrim code=15 level=0.9
+xleaktl0 vrefl vddt leakytrim code=0 level={vrefl}
+xleaktl15 vrefl vddt leakytrim code=15 level={vrefl}
 
 * references up with VDD at 0 V: one switch and its trim, every input low
 vdeadsrc deadsrc 0 0
@@ -108,8 +109,11 @@ xdeadrb deadrm deadcm 0 sky130_fd_pr__res_high_po_0p69 l=530
 .save v(legt) v(xbbm.gh) v(xbbm.gl) v(xbbm.gm) v(xbbm.gmb) i(vddt) i(vbothh) v(ka) v(kb)
 .save i(v.xleakh.vown) i(v.xleakl.vown) i(v.xleakm.vown) i(v.xleakb.vown)
 .save i(v.xleakth0.vown) i(v.xleakth15.vown) i(v.xleaktl0.vown) i(v.xleaktl15.vown)
-.save i(v.xleakth0.vlevel) i(v.xleakth15.vlevel)
-.save i(vdeadh) v(deadvdd) v(deadh)
+.save i(v.xleaktm0.vown) i(v.xleaktm15.vown) i(v.xleakth0.vlevel) i(v.xleakth15.vlevel)
+.save i(vdeadh) v(deadvdd) v(deadh) v(deadl) v(deadcm) v(deadin) v(deada) v(deadb)
+.save v(xdeads.upb) v(xdeads.dnb) v(xdeads.x) v(xdeads.gm) v(xdeads.gl) v(xdeads.vhigh)
+.save v(xdeads.vddoff) v(xdeads.gmb) v(xdeads.gh)
+.save v(xdeadt.tb0) v(xdeadt.tb1) v(xdeadt.tb2) v(xdeadt.tb3)
 
 .control
 set num_threads=1
@@ -149,10 +153,32 @@ meas tran leakth0 avg i(v.xleakth0.vown) from=950n to=1000n
 meas tran levelth0 avg i(v.xleakth0.vlevel) from=950n to=1000n
 meas tran leakth15 avg i(v.xleakth15.vown) from=950n to=1000n
 meas tran levelth15 avg i(v.xleakth15.vlevel) from=950n to=1000n
+meas tran leaktm0 avg i(v.xleaktm0.vown) from=950n to=1000n
+meas tran leaktm15 avg i(v.xleaktm15.vown) from=950n to=1000n
 meas tran leaktl0 avg i(v.xleaktl0.vown) from=950n to=1000n
 meas tran leaktl15 avg i(v.xleaktl15.vown) from=950n to=1000n
 meas tran dead avg i(vdeadh) from=950n to=1000n
 meas tran deadrail avg v(deadvdd) from=950n to=1000n
+let vddwell = v(xdeads.upb)
+foreach node v(xdeads.dnb) v(xdeads.x) v(xdeads.gm) v(xdeads.gl) v(deadin) v(xdeadt.tb0) v(xdeadt.tb1) v(xdeadt.tb2) v(xdeadt.tb3) v(deadvdd)
+  let vddwell = (vddwell + $node + abs(vddwell - $node)) / 2
+end
+let highwell = v(deadvdd)
+foreach node v(deadh) v(xdeads.vddoff) v(xdeads.gmb) v(xdeads.gh)
+  let highwell = (highwell + $node + abs(highwell - $node)) / 2
+end
+let refwell = (v(deada) + v(deadcm) + abs(v(deada) - v(deadcm))) / 2
+let refwell = (refwell + v(deadb) + abs(refwell - v(deadb))) / 2
+let pwell = (v(deada) + v(deadcm) - abs(v(deada) - v(deadcm))) / 2
+let pwell = (pwell + v(deadb) - abs(pwell - v(deadb))) / 2
+let fwdvdd = vddwell - v(deadvdd)
+let fwdhigh = highwell - v(xdeads.vhigh)
+let fwdref = refwell - v(deadh)
+let fwdpwell = v(deadl) - pwell
+meas tran fwdvddmax max fwdvdd from=950n to=1000n
+meas tran fwdhighmax max fwdhigh from=950n to=1000n
+meas tran fwdrefmax max fwdref from=950n to=1000n
+meas tran fwdpwellmax max fwdpwell from=950n to=1000n
 
 * a measure that fails leaves its gap at the negative start value
 let gaps = vector(6) * 0 - 1
@@ -191,11 +217,13 @@ let switchleak[0] = -leakh
 let switchleak[1] = -leakl
 let switchleak[2] = -leakm
 let switchleak[3] = -leakb
-let trimleak = vector(4)
+let trimleak = vector(6)
 let trimleak[0] = -leakth0 - levelth0
 let trimleak[1] = -leakth15 - levelth15
-let trimleak[2] = -leaktl0
-let trimleak[3] = -leaktl15
+let trimleak[2] = -leaktm0
+let trimleak[3] = -leaktm15
+let trimleak[4] = -leaktl0
+let trimleak[5] = -leaktl15
 let switchna = vecmax(switchleak) * 1e9
 let trimna = vecmax(trimleak) * 1e9
 let leakna = (switchna + trimna + abs(switchna - trimna)) / 2
@@ -212,7 +240,19 @@ if dead < 0
   echo "vrefh_dead_vdd_ua = $&deadua"
   echo "dead_vdd_rail_mv = $&deadmv"
 end
-print switchleak trimleak gaps
+
+* forward bias of the unpowered cells' junctions: p+ diffusions against the VDD, vhigh
+* and VREFH wells, and the VREFL p-well against its n+ diffusions
+let forward = vector(4)
+let forward[0] = fwdvddmax
+let forward[1] = fwdhighmax
+let forward[2] = fwdrefmax
+let forward[3] = fwdpwellmax
+let forwardmv = vecmax(forward) * 1e3
+if abs(fwdpwellmax) > 0
+  echo "dead_forward_bias_mv = $&forwardmv"
+end
+print switchleak trimleak gaps forward
 
 let supply = v(vdd)[0]
 set supplyv = "$&supply"
@@ -311,7 +351,17 @@ let stepmax = vecmax(stepsh)
 let stepmax = (stepmax + vecmax(stepsl) + abs(stepmax - vecmax(stepsl))) / 2
 let stepmax = (stepmax + vecmax(stepsm) + abs(stepmax - vecmax(stepsm))) / 2
 
-* spread between levels per vcm column, worst over the four paths
+* spread between levels at every trim code, vcm at 0.90
+let codehigh = codes[0,15]
+let codelow = codes[16,31]
+let codemid = codes[32,47]
+let top = (codehigh + codelow + abs(codehigh - codelow)) / 2
+let top = (top + codemid + abs(top - codemid)) / 2
+let bottom = (codehigh + codelow - abs(codehigh - codelow)) / 2
+let bottom = (bottom + codemid - abs(bottom - codemid)) / 2
+let codespread = vecmax(top - bottom)
+
+* spread between levels per vcm column, worst over the four paths and the code sweep
 let worst = 0
 let paths = 0
 foreach path rsw rc0 rc8 rc15
@@ -325,12 +375,24 @@ foreach path rsw rc0 rc8 rc15
   let bottom = (bottom + mid - abs(bottom - mid)) / 2
   let spread = vecmax(top - bottom)
   let worst = (worst + spread + abs(worst - spread)) / 2
-  if vecmin(data) > 10
+  if vecmin(data) > 1
     if vecmax(data) < 1e5
       let paths = paths + 1
     end
   end
 end
+
+let worst = (worst + codespread + abs(worst - codespread)) / 2
+
+* the switch alone, as in the legs without a trim
+let high = rsw[0]
+let low = rsw[1]
+let mid = rsw[2,4]
+let top = (high + low + abs(high - low)) / 2
+let top = (top + mid + abs(top - mid)) / 2
+let bottom = (high + low - abs(high - low)) / 2
+let bottom = (bottom + mid - abs(bottom - mid)) / 2
+let switchspread = vecmax(top - bottom)
 
 let ronh = rsw[0]
 let ronm = rsw[3]
@@ -344,6 +406,8 @@ let mismatch = 100 * worst / r2
 echo "ron_vrefh_ohm = $&ronh"
 echo "ron_vcm_ohm = $&ronm"
 echo "ron_vrefl_ohm = $&ronl"
+let ronmax = vecmax(rsw)
+echo "ron_max_ohm = $&ronmax"
 echo "trim8_ohm = $&trim8"
 echo "trim8_vrefh_ohm = $&trim8h"
 echo "trim8_vrefl_ohm = $&trim8l"
@@ -355,6 +419,8 @@ echo "both_set_ohm = $&bothset"
 if vecmin(codes) > 10
   echo "trim_step_min_ohm = $&stepmin"
   echo "trim_step_max_ohm = $&stepmax"
+  let codespreadpct = 100 * codespread / r2
+  echo "trim_level_spread_pct = $&codespreadpct"
 end
 print rsw rc0 rc8 rc15 rtrim8 codes
 
@@ -362,6 +428,8 @@ print rsw rc0 rc8 rc15 rtrim8 codes
 if paths = 4
   if r2 > 1e5
     echo "ron_mismatch_pct = $&mismatch"
+    let switchmismatch = 100 * switchspread / r2
+    echo "switch_mismatch_pct = $&switchmismatch"
   end
 end
 .endc
