@@ -308,4 +308,5 @@ near 2.6 nA at ff, 85 C, 1.62 V} 1830 -130 0 0 0.2 0.2 {}
 T {MMN 240/0.15, 24 fingers
 low VT, p-well at VREFL in
 deep n-well; carries VCM at
-ss, -40 C (420 Ohm at 0.92 V)} 1830 30 0 0 0.2 0.2 {}
+ss, -40 C, where the path
+reads 420 Ohm at 0.92 V} 1830 30 0 0 0.2 0.2 {}
