@@ -139,6 +139,10 @@ specification's limits. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. Rows, cells and faults that are not built or not met yet stand in
 `signoff/pending`, which `make test` prints.
 
+`make schematics` draws the three xschem leaves as PNG pictures in
+`build/schematics/`. xschem draws a PNG only through an X server, so this
+target needs `xvfb-run` (Debian's `xvfb` package), which CI does not install.
+
 Other tools used as installed: ngspice, xschem, Yosys (with read_slang),
 Icarus Verilog, and the sky130A PDK under `$PDK_ROOT`.
 
