@@ -91,10 +91,10 @@ passes dnb while UP is high} -850 -48 0 0 0.2 0.2 {}
 N -680 -240 -680 60 {lab=x}
 N -680 -240 -640 -240 {lab=x}
 N -680 60 -640 60 {lab=x}
-C {sky130_fd_pr/pfet_01v8.sym} -620 -240 0 0 {name=MM1 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8.sym} -620 -240 0 0 {name=MM1 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/pfet_01v8.sym} -620 -160 0 0 {name=MM2 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/nfet_01v8.sym} -620 60 0 0 {name=MM3 L=0.35 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/nfet_01v8.sym} -400 60 0 0 {name=MM4 L=0.35 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/nfet_01v8.sym} -620 60 0 0 {name=MM3 L=0.35 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/nfet_01v8.sym} -400 60 0 0 {name=MM4 L=0.35 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
 C {devices/lab_pin.sym} -600 -240 0 1 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} -600 -160 0 1 {name=l20 lab=VDD}
 C {devices/lab_pin.sym} -600 60 0 1 {name=l21 lab=VSS}
@@ -110,16 +110,14 @@ N -600 90 -600 300 {lab=VSS}
 N -380 90 -380 300 {lab=VSS}
 N -380 0 -300 0 {lab=gm}
 C {devices/lab_pin.sym} -300 0 0 1 {name=l25 lab=gm}
-T {MM1 2/0.35
-drives 240 um of
-VCM nfet gate} -590 -230 0 0 0.2 0.2 {}
+T {MM1 1/0.35} -590 -230 0 0 0.2 0.2 {}
 T {MM2 1/0.35
 VCM on within 20 ns
 at ss, -40 C} -590 -150 0 0 0.2 0.2 {}
-T {MM3 1/0.35
+T {MM3 0.5/0.35
 turns the VCM gate
 off early} -590 70 0 0 0.2 0.2 {}
-T {MM4 1/0.35} -370 70 0 0 0.2 0.2 {}
+T {MM4 0.5/0.35} -370 70 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} -140 -240 0 0 {name=ML1 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/pfet_01v8.sym} -140 -160 0 0 {name=ML2 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
