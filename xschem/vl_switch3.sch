@@ -292,9 +292,8 @@ C {devices/lab_pin.sym} 1820 100 0 1 {name=l70 lab=VCM}
 N 1580 50 1580 100 {lab=VREFL}
 C {devices/iopin.sym} 1580 100 0 0 {name=p6 lab=VREFL}
 T {MH 50/0.35, 8 fingers
-standard VT: 1.5 V of VSG
-when on, only 0.12 V of off
-bias at VDD = 1.62 V; set
+standard VT, as it has only
+0.12 V of off bias at 1.62 V;
 mid-range of the VCM path} 1590 -130 0 0 0.2 0.2 {}
 T {ML 5/0.15, low VT
 set mid-range of
