@@ -6,7 +6,7 @@ S {}
 E {}
 T {vl_trim4: bit b passes through its 2^b steps and one gate, or through its bypass gate,
 so four gates of equal size conduct at every code. T = 1 inserts the steps.} -200 -640 0 0 0.3 0.3 {}
-T {steps: res_high_po_0p69, L = 1 um, about 0.9 kOhm (0.18% of 2R at typical)} 3200 -520 0 0 0.25 0.25 {}
+T {steps: res_high_po_0p69, L = 1 um, about 1.0 kOhm (0.2% of 2R at typical)} 3200 -520 0 0 0.25 0.25 {}
 
 C {devices/iopin.sym} -200 -460 0 1 {name=p7 lab=VREFH}
 C {devices/iopin.sym} -200 -420 0 1 {name=p8 lab=VREFL}
