@@ -19,7 +19,7 @@ N -100 -300 620 -300 {lab=A}
 
 T {bit 0} 0 -380 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -220 0 0 {name=M0BN L=0.15 W=100 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -220 2 1 {name=M0BP L=0.35 W=400 nf=10 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -220 2 1 {name=M0BP L=0.5 W=800 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X hide_texts=true}
 C {devices/lab_pin.sym} -20 -220 0 0 {name=l1 lab=tb0}
 C {devices/lab_pin.sym} 20 -220 0 1 {name=l2 lab=VREFL}
 C {devices/lab_pin.sym} 180 -220 0 0 {name=l3 lab=T0}
@@ -32,11 +32,14 @@ N 20 -160 220 -160 {lab=n1}
 N 120 -160 120 500 {lab=n1}
 T {M0BN 100/0.15 x10
 low VT, p-well at VREFL} 30 -205 0 0 0.2 0.2 {}
-T {M0BP 400/0.35 x10
-standard VT: off with
-0.12 V of bias at VREFH} 230 -205 0 0 0.2 0.2 {}
+T {M0BP 800/0.5 x20
+low VT, as the VCM path: the
+width carries VCM at ss, -40 C;
+L = 0.5 keeps the off gate near
+240 kOhm with 0.12 V of off
+bias at VREFH (ff, 85 C, 1.62 V)} 230 -205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -220 0 0 {name=M0RN L=0.15 W=100 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -220 2 1 {name=M0RP L=0.35 W=400 nf=10 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -220 2 1 {name=M0RP L=0.5 W=800 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X hide_texts=true}
 C {devices/lab_pin.sym} 380 -220 0 0 {name=l5 lab=T0}
 C {devices/lab_pin.sym} 420 -220 0 1 {name=l6 lab=VREFL}
 C {devices/lab_pin.sym} 580 -220 0 0 {name=l7 lab=tb0}
@@ -49,7 +52,7 @@ N 420 -160 620 -160 {}
 N 520 -160 520 -130 {}
 T {M0RN 100/0.15 x10
 as M0BN} 430 -205 0 0 0.2 0.2 {}
-T {M0RP 400/0.35 x10
+T {M0RP 800/0.5 x20
 as M0BP, so each bit puts
 one equal gate in the leg
 at either setting} 630 -205 0 0 0.2 0.2 {}
@@ -79,7 +82,7 @@ T {bit 1} 1000 -380 0 0 0.25 0.25 {layer=8}
 N 940 500 940 -300 {lab=n1}
 N 940 -300 1620 -300 {lab=n1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -220 0 0 {name=M1BN L=0.15 W=100 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -220 2 1 {name=M1BP L=0.35 W=400 nf=10 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -220 2 1 {name=M1BP L=0.5 W=800 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X hide_texts=true}
 C {devices/lab_pin.sym} 980 -220 0 0 {name=l13 lab=tb1}
 C {devices/lab_pin.sym} 1020 -220 0 1 {name=l14 lab=VREFL}
 C {devices/lab_pin.sym} 1180 -220 0 0 {name=l15 lab=T1}
@@ -92,10 +95,10 @@ N 1020 -160 1220 -160 {lab=n2}
 N 1120 -160 1120 500 {lab=n2}
 T {M1BN 100/0.15 x10
 as M0BN} 1030 -205 0 0 0.2 0.2 {}
-T {M1BP 400/0.35 x10
+T {M1BP 800/0.5 x20
 as M0BP} 1230 -205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -220 0 0 {name=M1RN L=0.15 W=100 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -220 2 1 {name=M1RP L=0.35 W=400 nf=10 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -220 2 1 {name=M1RP L=0.5 W=800 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X hide_texts=true}
 C {devices/lab_pin.sym} 1380 -220 0 0 {name=l17 lab=T1}
 C {devices/lab_pin.sym} 1420 -220 0 1 {name=l18 lab=VREFL}
 C {devices/lab_pin.sym} 1580 -220 0 0 {name=l19 lab=tb1}
@@ -108,7 +111,7 @@ N 1420 -160 1620 -160 {}
 N 1520 -160 1520 -130 {}
 T {M1RN 100/0.15 x10
 as M0BN} 1430 -205 0 0 0.2 0.2 {}
-T {M1RP 400/0.35 x10
+T {M1RP 800/0.5 x20
 as M0BP} 1630 -205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1520 -100 0 0 {name=R1 L=1 model=res_high_po_0p69 spiceprefix=X mult=1 hide_texts=true}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1520 -20 2 1 {name=R2 L=1 model=res_high_po_0p69 spiceprefix=X mult=1 hide_texts=true}
@@ -139,7 +142,7 @@ T {bit 2} 2000 -380 0 0 0.25 0.25 {layer=8}
 N 1940 500 1940 -300 {lab=n2}
 N 1940 -300 2620 -300 {lab=n2}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -220 0 0 {name=M2BN L=0.15 W=100 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -220 2 1 {name=M2BP L=0.35 W=400 nf=10 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -220 2 1 {name=M2BP L=0.5 W=800 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X hide_texts=true}
 C {devices/lab_pin.sym} 1980 -220 0 0 {name=l26 lab=tb2}
 C {devices/lab_pin.sym} 2020 -220 0 1 {name=l27 lab=VREFL}
 C {devices/lab_pin.sym} 2180 -220 0 0 {name=l28 lab=T2}
@@ -152,10 +155,10 @@ N 2020 -160 2220 -160 {lab=n3}
 N 2120 -160 2120 500 {lab=n3}
 T {M2BN 100/0.15 x10
 as M0BN} 2030 -205 0 0 0.2 0.2 {}
-T {M2BP 400/0.35 x10
+T {M2BP 800/0.5 x20
 as M0BP} 2230 -205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -220 0 0 {name=M2RN L=0.15 W=100 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -220 2 1 {name=M2RP L=0.35 W=400 nf=10 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -220 2 1 {name=M2RP L=0.5 W=800 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X hide_texts=true}
 C {devices/lab_pin.sym} 2380 -220 0 0 {name=l30 lab=T2}
 C {devices/lab_pin.sym} 2420 -220 0 1 {name=l31 lab=VREFL}
 C {devices/lab_pin.sym} 2580 -220 0 0 {name=l32 lab=tb2}
@@ -168,7 +171,7 @@ N 2420 -160 2620 -160 {}
 N 2520 -160 2520 -130 {}
 T {M2RN 100/0.15 x10
 as M0BN} 2430 -205 0 0 0.2 0.2 {}
-T {M2RP 400/0.35 x10
+T {M2RP 800/0.5 x20
 as M0BP} 2630 -205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2520 -100 0 0 {name=R3 L=1 model=res_high_po_0p69 spiceprefix=X mult=1 hide_texts=true}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2520 -20 2 1 {name=R4 L=1 model=res_high_po_0p69 spiceprefix=X mult=1 hide_texts=true}
@@ -207,7 +210,7 @@ T {bit 3} 3000 -380 0 0 0.25 0.25 {layer=8}
 N 2940 500 2940 -300 {lab=n3}
 N 2940 -300 3620 -300 {lab=n3}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 -220 0 0 {name=M3BN L=0.15 W=100 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 -220 2 1 {name=M3BP L=0.35 W=400 nf=10 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -220 2 1 {name=M3BP L=0.5 W=800 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X hide_texts=true}
 C {devices/lab_pin.sym} 2980 -220 0 0 {name=l41 lab=tb3}
 C {devices/lab_pin.sym} 3020 -220 0 1 {name=l42 lab=VREFL}
 C {devices/lab_pin.sym} 3180 -220 0 0 {name=l43 lab=T3}
@@ -220,10 +223,10 @@ N 3020 -160 3220 -160 {lab=B}
 N 3120 -160 3120 500 {lab=B}
 T {M3BN 100/0.15 x10
 as M0BN} 3030 -205 0 0 0.2 0.2 {}
-T {M3BP 400/0.35 x10
+T {M3BP 800/0.5 x20
 as M0BP} 3230 -205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 -220 0 0 {name=M3RN L=0.15 W=100 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 -220 2 1 {name=M3RP L=0.35 W=400 nf=10 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 -220 2 1 {name=M3RP L=0.5 W=800 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X hide_texts=true}
 C {devices/lab_pin.sym} 3380 -220 0 0 {name=l45 lab=T3}
 C {devices/lab_pin.sym} 3420 -220 0 1 {name=l46 lab=VREFL}
 C {devices/lab_pin.sym} 3580 -220 0 0 {name=l47 lab=tb3}
@@ -236,7 +239,7 @@ N 3420 -160 3620 -160 {}
 N 3520 -160 3520 -130 {}
 T {M3RN 100/0.15 x10
 as M0BN} 3430 -205 0 0 0.2 0.2 {}
-T {M3RP 400/0.35 x10
+T {M3RP 800/0.5 x20
 as M0BP} 3630 -205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 3520 -100 0 0 {name=R7 L=1 model=res_high_po_0p69 spiceprefix=X mult=1 hide_texts=true}
 C {sky130_fd_pr/res_high_po_0p69.sym} 3520 -20 2 1 {name=R8 L=1 model=res_high_po_0p69 spiceprefix=X mult=1 hide_texts=true}
