@@ -33,11 +33,12 @@ N 120 -160 120 500 {lab=n1}
 T {M0BN 100/0.15 x10
 low VT, p-well at VREFL} 30 -205 0 0 0.2 0.2 {}
 T {M0BP 800/0.5 x20
-low VT, as the VCM path: the
-width carries VCM at ss, -40 C;
-L = 0.5 keeps the off gate near
-240 kOhm with 0.12 V of off
-bias at VREFH (ff, 85 C, 1.62 V)} 230 -205 0 0 0.2 0.2 {}
+low VT as the VCM path.
+W carries VCM at ss, -40 C.
+L keeps the off gate near
+240 kOhm at VREFH with
+0.12 V of off bias at ff,
+85 C, 1.62 V} 230 -205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -220 0 0 {name=M0RN L=0.15 W=100 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -220 2 1 {name=M0RP L=0.5 W=800 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X hide_texts=true}
 C {devices/lab_pin.sym} 380 -220 0 0 {name=l5 lab=T0}
