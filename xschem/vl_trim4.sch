@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {vl_trim4: bit b passes through its 2^b steps and one gate, or through its bypass gate,
-so four gates of equal size conduct at every code. T = 1 inserts the steps.} -200 -640 0 0 0.3 0.3 {}
+T {vl_trim4: bit b passes through its 2^b steps and one gate, or through its bypass gate
+of the same size, so the same four gate sizes conduct at every code. T = 1 inserts the steps.} -200 -640 0 0 0.3 0.3 {}
 T {steps: res_high_po_0p69, L = 1 um, about 1.0 kOhm (0.2% of 2R at typical)} 3200 -520 0 0 0.25 0.25 {}
 
 C {devices/iopin.sym} -200 -460 0 1 {name=p7 lab=VREFH}
@@ -19,7 +19,7 @@ N -100 -300 620 -300 {lab=A}
 
 T {bit 0} 0 -380 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -220 0 0 {name=M0BN L=0.15 W=100 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -220 2 1 {name=M0BP L=0.5 W=800 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -220 2 1 {name=M0BP L=0.35 W=800 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X hide_texts=true}
 C {devices/lab_pin.sym} -20 -220 0 0 {name=l1 lab=tb0}
 C {devices/lab_pin.sym} 20 -220 0 1 {name=l2 lab=VREFL}
 C {devices/lab_pin.sym} 180 -220 0 0 {name=l3 lab=T0}
@@ -32,15 +32,15 @@ N 20 -160 220 -160 {lab=n1}
 N 120 -160 120 500 {lab=n1}
 T {M0BN 100/0.15 x10
 low VT, p-well at VREFL} 30 -205 0 0 0.2 0.2 {}
-T {M0BP 800/0.5 x20
+T {M0BP 800/0.35 x20
 low VT as the VCM path.
 W carries VCM at ss, -40 C.
-L keeps the off gate near
-240 kOhm at VREFH with
-0.12 V of off bias at ff,
-85 C, 1.62 V} 230 -205 0 0 0.2 0.2 {}
+L is set per bit by the off
+bypass at VREFH (0.12 V of off
+bias at ff, 85 C, 1.62 V), which
+shunts the bit's steps} 230 -205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -220 0 0 {name=M0RN L=0.15 W=100 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -220 2 1 {name=M0RP L=0.5 W=800 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -220 2 1 {name=M0RP L=0.35 W=800 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X hide_texts=true}
 C {devices/lab_pin.sym} 380 -220 0 0 {name=l5 lab=T0}
 C {devices/lab_pin.sym} 420 -220 0 1 {name=l6 lab=VREFL}
 C {devices/lab_pin.sym} 580 -220 0 0 {name=l7 lab=tb0}
@@ -53,7 +53,7 @@ N 420 -160 620 -160 {}
 N 520 -160 520 -130 {}
 T {M0RN 100/0.15 x10
 as M0BN} 430 -205 0 0 0.2 0.2 {}
-T {M0RP 800/0.5 x20
+T {M0RP 800/0.35 x20
 as M0BP, so each bit puts
 one equal gate in the leg
 at either setting} 630 -205 0 0 0.2 0.2 {}
@@ -97,7 +97,8 @@ N 1120 -160 1120 500 {lab=n2}
 T {M1BN 100/0.15 x10
 as M0BN} 1030 -205 0 0 0.2 0.2 {}
 T {M1BP 800/0.5 x20
-as M0BP} 1230 -205 0 0 0.2 0.2 {}
+longer than bit 0, as the
+off gate shunts 2 steps} 1230 -205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -220 0 0 {name=M1RN L=0.15 W=100 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -220 2 1 {name=M1RP L=0.5 W=800 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X hide_texts=true}
 C {devices/lab_pin.sym} 1380 -220 0 0 {name=l17 lab=T1}
@@ -113,7 +114,7 @@ N 1520 -160 1520 -130 {}
 T {M1RN 100/0.15 x10
 as M0BN} 1430 -205 0 0 0.2 0.2 {}
 T {M1RP 800/0.5 x20
-as M0BP} 1630 -205 0 0 0.2 0.2 {}
+as M1BP} 1630 -205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1520 -100 0 0 {name=R1 L=1 model=res_high_po_0p69 spiceprefix=X mult=1 hide_texts=true}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1520 -20 2 1 {name=R2 L=1 model=res_high_po_0p69 spiceprefix=X mult=1 hide_texts=true}
 C {devices/lab_pin.sym} 1500 -100 0 0 {name=l21 lab=VSS}
@@ -157,7 +158,7 @@ N 2120 -160 2120 500 {lab=n3}
 T {M2BN 100/0.15 x10
 as M0BN} 2030 -205 0 0 0.2 0.2 {}
 T {M2BP 800/0.5 x20
-as M0BP} 2230 -205 0 0 0.2 0.2 {}
+as M1BP} 2230 -205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -220 0 0 {name=M2RN L=0.15 W=100 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -220 2 1 {name=M2RP L=0.5 W=800 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X hide_texts=true}
 C {devices/lab_pin.sym} 2380 -220 0 0 {name=l30 lab=T2}
@@ -173,7 +174,7 @@ N 2520 -160 2520 -130 {}
 T {M2RN 100/0.15 x10
 as M0BN} 2430 -205 0 0 0.2 0.2 {}
 T {M2RP 800/0.5 x20
-as M0BP} 2630 -205 0 0 0.2 0.2 {}
+as M1BP} 2630 -205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2520 -100 0 0 {name=R3 L=1 model=res_high_po_0p69 spiceprefix=X mult=1 hide_texts=true}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2520 -20 2 1 {name=R4 L=1 model=res_high_po_0p69 spiceprefix=X mult=1 hide_texts=true}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2520 60 0 0 {name=R5 L=1 model=res_high_po_0p69 spiceprefix=X mult=1 hide_texts=true}
@@ -211,7 +212,7 @@ T {bit 3} 3000 -380 0 0 0.25 0.25 {layer=8}
 N 2940 500 2940 -300 {lab=n3}
 N 2940 -300 3620 -300 {lab=n3}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 -220 0 0 {name=M3BN L=0.15 W=100 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -220 2 1 {name=M3BP L=0.5 W=800 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -220 2 1 {name=M3BP L=0.75 W=1000 nf=25 mult=1 model=pfet_01v8_lvt spiceprefix=X hide_texts=true}
 C {devices/lab_pin.sym} 2980 -220 0 0 {name=l41 lab=tb3}
 C {devices/lab_pin.sym} 3020 -220 0 1 {name=l42 lab=VREFL}
 C {devices/lab_pin.sym} 3180 -220 0 0 {name=l43 lab=T3}
@@ -224,10 +225,11 @@ N 3020 -160 3220 -160 {lab=B}
 N 3120 -160 3120 500 {lab=B}
 T {M3BN 100/0.15 x10
 as M0BN} 3030 -205 0 0 0.2 0.2 {}
-T {M3BP 800/0.5 x20
-as M0BP} 3230 -205 0 0 0.2 0.2 {}
+T {M3BP 1000/0.75 x25
+longer still across 8 steps,
+wider to hold the VCM level} 3230 -205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 -220 0 0 {name=M3RN L=0.15 W=100 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 -220 2 1 {name=M3RP L=0.5 W=800 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 -220 2 1 {name=M3RP L=0.75 W=1000 nf=25 mult=1 model=pfet_01v8_lvt spiceprefix=X hide_texts=true}
 C {devices/lab_pin.sym} 3380 -220 0 0 {name=l45 lab=T3}
 C {devices/lab_pin.sym} 3420 -220 0 1 {name=l46 lab=VREFL}
 C {devices/lab_pin.sym} 3580 -220 0 0 {name=l47 lab=tb3}
@@ -240,8 +242,8 @@ N 3420 -160 3620 -160 {}
 N 3520 -160 3520 -130 {}
 T {M3RN 100/0.15 x10
 as M0BN} 3430 -205 0 0 0.2 0.2 {}
-T {M3RP 800/0.5 x20
-as M0BP} 3630 -205 0 0 0.2 0.2 {}
+T {M3RP 1000/0.75 x25
+as M3BP} 3630 -205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 3520 -100 0 0 {name=R7 L=1 model=res_high_po_0p69 spiceprefix=X mult=1 hide_texts=true}
 C {sky130_fd_pr/res_high_po_0p69.sym} 3520 -20 2 1 {name=R8 L=1 model=res_high_po_0p69 spiceprefix=X mult=1 hide_texts=true}
 C {sky130_fd_pr/res_high_po_0p69.sym} 3520 60 0 0 {name=R9 L=1 model=res_high_po_0p69 spiceprefix=X mult=1 hide_texts=true}
