@@ -181,7 +181,8 @@ row names the test or run of this project that covers the finding.
      - major
      - The trim's off pfets leak at the VREFH level, so the code-8 trim reads
        6,337 Ohm at VREFH against 7,158 at VREFL.
-     - Standard-VT trim pfets in the VREFH n-well.
+     - Low-VT trim pfets in the VREFH n-well, each bit's pair as long as the
+       resistance it shunts needs (L = 0.35 um on bit 0 to 0.75 um on bit 3).
      - FIGURE_C2
    * - C3
      - major
