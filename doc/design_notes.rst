@@ -147,6 +147,89 @@ node that the chain leaves. The check then read 0.00023 LSB between the model
 and the full sweeps at tt_1v80_27, 0.00021 at ss_1v62_m40 and 0.0021 at
 ff_1v98_85 (schematic core, first-cut switch, ``linearity_check``).
 
+Switch re-cut for leakage and power order
+-----------------------------------------
+
+The re-cut vl_switch3 keeps 34 transistors. Its VREFH pfet is standard-VT,
+its VCM pfet low-VT and long, and the gates of the pfets on VREFH are driven
+from vhigh, which four devices select from VDD while VDD is present and from
+VREFH while it is absent. Figures below are ``switch`` bench runs
+(schematic).
+
+- Break-before-make was lost from VCM to VREFL: the VREFL nfet's gate rose
+  before the VCM pfet's 2.5 pF gate had turned off (-0.11 ns at tt_1v80_27,
+  -3.8 ns at ff_1v98_85 at 1.62 V), and the long gm pull-up made the gaps into
+  VCM 27 to 44.7 ns. The gm pull-up is now 1/0.35, the gmb driver 12/0.35 and
+  the gl pull-up 0.42/8; the gaps read 2.35 to 11.7 ns at every corner.
+- vhigh sagged from 1.62 V to 1.19 V while gmb charged the VCM pfet through
+  the 2/0.35 VDD selector, so the VREFH pfet turned on before the VCM pfet
+  was off (-8.2 ns, scratch deck of the switch at ff, 85 C, 1.62 V). The
+  selector is now 20/0.35; the gap there reads 2.35 ns.
+- The VCM pfet at 300/1 um leaked 17.1 nA from VREFH at ff_1v98_85 with VDD at
+  1.62 V (budget 5 nA). At 140/2 it leaks 2.56 nA, and the VCM nfet, now
+  240/0.15, carries the VCM level at the slow corner. The VREFH pfet (50/0.35)
+  and VREFL nfet (5/0.15) sit in the middle of the VCM path's spread, so the
+  switch alone matches within 0.031 to 0.049 % of 2R at every corner and
+  crossing.
+- With VDD at 0 V and the references up, VREFH delivers at most 2.6e-4 uA into
+  one switch and its trim. The bench ties VCM to the dead rail through
+  10 kOhm, so the n+ diffusions at VCM sit 0.30 V below the VREFL p-well. That
+  is a forward bias below conduction, and it stays open against the
+  architecture's "no forward-biased junction" (``dead_forward_bias_mv``).
+
+Trim gates at the VCM level
+---------------------------
+
+The first drawn trim used standard-VT pfets (400/0.35) beside low-VT nfets.
+At VCM at ss, -40 C, 1.62 V neither gate conducts well (the nfet has 0.72 V
+of gate drive with its p-well at VREFL), so the four conducting pairs added
+about 5.1 kOhm at the VCM level and switch_resistance_match read 0.96 % of 2R
+at ss_1v62_m40 and 1.28 % at the crossing ss_1v62_m40_rlow (``switch``,
+schematic). Low-VT pfets conduct at VCM, but at VREFH with VDD at 1.62 V an
+off bypass pfet has 0.12 V of off bias and shunts its bit's steps, most for
+bit 3. The attempts, as ``switch`` runs at the two binding crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Low-VT pfet, bits 0 / 1 / 2 / 3
+     - ss_1v62_m40_rlow
+     - ff_1v98_85_rhigh at 1.62 V
+   * - 1
+     - 600/0.5 on every bit
+     - 0.108 % (misses)
+     - not run (steps 780 to 889 Ohm at ff_1v98_85 at 1.62 V)
+   * - 2
+     - 400/0.5, nfet 200/0.15
+     - 0.103 % at ss_1v62_m40 (misses)
+     - not run
+   * - 3
+     - 800/0.5 on every bit
+     - 0.0919 %
+     - 0.0921 %, step from code 7 to 8 21 % short
+   * - 4
+     - 1000/0.6 on every bit
+     - 0.0966 %
+     - 0.0664 %
+   * - 5
+     - 600/0.35, 800/0.5, 800/0.5, 1000/0.75
+     - 0.0932 %
+     - 0.0604 %
+   * - 6
+     - 800/0.35, 800/0.5, 800/0.5, 1000/0.75
+     - 0.0912 %
+     - 0.0627 %, steps 1,119 to 1,195 Ohm
+
+Attempt 6 is kept: each bit's pair keeps one size, so the same four sizes
+conduct at every code, and the length follows the resistance the bit
+shunts. The code-8 trim's gates move the leg by under 200 Ohm from 27 C,
+1.8 V (budget 500 Ohm). The cost is VCM load: 1,830 um2 of conducting pfet
+gate per trim against 560 in the first cut, and the VCM loop's worst margin
+fell from 61.1 to 51.2 degrees at ff_1v98_85 (``vcm_loop``, schematic,
+before the buffer re-cut), above the 45 degree row but under the 60 degree
+target.
+
 Noise analysis without an input
 -------------------------------
 
