@@ -64,11 +64,12 @@ proc square {layer x y size} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# metal3 pads are exactly as tall as a metal3 track, so that pads side by side on a track leave no notch
 proc via {cut x y} {
     switch $cut {
         1 { square metal1 $x $y 0.5; square metal2 $x $y 0.5; square via1 $x $y 0.26 }
-        2 { square metal2 $x $y 0.6; square metal3 $x $y 0.6; square via2 $x $y 0.32 }
-        3 { square metal3 $x $y 0.6; square metal4 $x $y 0.6; square via3 $x $y 0.32 }
+        2 { square metal2 $x $y 0.6; hwire metal3 $y [expr {$x - 0.15}] [expr {$x + 0.15}] 0.4; square via2 $x $y 0.32 }
+        3 { hwire metal3 $y [expr {$x - 0.15}] [expr {$x + 0.15}] 0.4; square metal4 $x $y 0.6; square via3 $x $y 0.32 }
     }
 }
 
@@ -393,11 +394,13 @@ proc gate_bars {type width length fingers x y} {
     set first [expr {$x + (0.5 - $fingers / 2.0) * $pitch}]
     set last [expr {$x + ($fingers - 0.5 - $fingers / 2.0) * $pitch}]
     set top [expr {$y + $finger / 2.0 + $lift}]
+    set bottom [expr {$y - $finger / 2.0 - $lift}]
     if {!$alternate} {
+        # the unused bottom contacts are joined and grown downward, because a lone pad is under the metal1 area rule
         rect metal1 [expr {$first - 0.145}] [expr {$top - 0.115}] [expr {$last + 0.145}] [expr {$top + 0.115}]
+        rect metal1 [expr {$first - 0.145}] [expr {$bottom - 0.185}] [expr {$last + 0.145}] [expr {$bottom + 0.115}]
         return
     }
-    set bottom [expr {$y - $finger / 2.0 - $lift}]
     set join [expr {$x - $fingers / 2.0 * $pitch - 0.465}]
     rect metal1 [expr {$join - 0.15}] [expr {$top - 0.115}] [expr {$last + 0.145}] [expr {$top + 0.115}]
     rect metal1 [expr {$join - 0.15}] [expr {$bottom - 0.115}] [expr {$last - $pitch + 0.145}] [expr {$bottom + 0.115}]
@@ -423,7 +426,7 @@ foreach kind $column_kinds {
             if {$type eq "res"} {
                 if {$x > 2.5} { set x [expr {$x - $device_gap + 0.48}] }
             } elseif {$x > 2.5 && $x + $extra + $across > $fill_width($kind)} {
-                set width [expr {max($width, $x + 0.3)}]
+                set width [expr {max($width, $x + 1.3)}]
                 set x 2.5
                 incr index
             }
@@ -435,7 +438,7 @@ foreach kind $column_kinds {
             set band_height($band) [expr {max($band_height($band), $tall)}]
             if {![info exists well_bands($well)] || $index >= $well_bands($well)} { set well_bands($well) [expr {$index + 1}] }
         }
-        set width [expr {max($width, $x + 0.3)}]
+        set width [expr {max($width, $x + 1.3)}]
     }
     set column_width($kind) $width
 }
@@ -483,17 +486,24 @@ proc mapped {net prefix map} {
     return $prefix/$net
 }
 
+# every band of every column has its taps, even with no devices, because Magic's well tap check is local
+proc placed {kind band} {
+    global placements
+    return [expr {[info exists placements($kind,$band)] ? $placements($kind,$band) : {}}]
+}
+
 # stubs of one column at x = 0, band centres at y = 0: {net x y direction band}
 proc column_stubs {kind prefix map} {
-    global bands placements band_height tap_net
+    global bands placements band_height tap_net column_width
     set stubs {}
     foreach band $bands {
-        if {![info exists placements($kind,$band)]} continue
         set top [expr {$band_height($band) / 2.0 + 0.1}]
         set well [well_of $band]
         set net [expr {[info exists tap_net($well)] ? $tap_net($well) : $tap_net($kind,$well)}]
-        lappend stubs [list [mapped $net $prefix $map] 1.25 $top up $band gate]
-        foreach placement $placements($kind,$band) {
+        foreach tx [list 1.25 [expr {$column_width($kind) - 1.25}]] {
+            lappend stubs [list [mapped $net $prefix $map] $tx $top up $band gate]
+        }
+        foreach placement [placed $kind $band] {
             lassign $placement device x
             lassign $device name type drain gate source width length fingers
             foreach terminal [terminals $type $drain $gate $source $width $length $fingers $x 0] {
@@ -608,15 +618,15 @@ proc pad {kind x y} {
             square via2 $x $y 0.32
         }
         link {
-            square metal3 $x $y 0.5
+            hwire metal3 $y $x $x 0.4
             square metal4 $x $y 0.5
             square via3 $x $y 0.32
         }
     }
 }
 
-proc tap {band x1 y1 x2 y2} {
-    if {$band in {vrefh vdd vhigh}} {
+proc tap {net x1 y1 x2 y2} {
+    if {$net in {VREFH VDD} || [string match */vhigh $net]} {
         set diffusion nsd
         set contact nsc
     } else {
@@ -686,9 +696,8 @@ foreach column $columns {
     lassign $column_x($index) offset width
     set x0 [expr {$row_x0 + $offset}]
     foreach band $bands {
-        if {![info exists placements($kind,$band)]} continue
         set cy $band_centre($band)
-        foreach placement $placements($kind,$band) {
+        foreach placement [placed $kind $band] {
             lassign $placement device xr
             lassign $device name type drain gate source w l fingers
             lassign [measure $type $w $l $fingers] across tall
@@ -697,7 +706,11 @@ foreach column $columns {
             generate $type $w $l $fingers
             gate_bars $type $w $l $fingers $cx $cy
         }
-        tap [well_of $band] [expr {$x0 + 1.0}] [expr {$cy - $band_height($band) / 2.0 - 0.3}] [expr {$x0 + 1.5}] [expr {$cy + $band_height($band) / 2.0 + 0.3}]
+        set well [well_of $band]
+        set net [mapped [expr {[info exists tap_net($well)] ? $tap_net($well) : $tap_net($kind,$well)}] $prefix $map]
+        foreach tx [list 1.0 [expr {$column_width($kind) - 1.5}]] {
+            tap $net [expr {$x0 + $tx}] [expr {$cy - $band_height($band) / 2.0 - 0.3}] [expr {$x0 + $tx + 0.5}] [expr {$cy + $band_height($band) / 2.0 + 0.3}]
+        }
     }
 
     # stubs into the channels
@@ -761,7 +774,9 @@ foreach column $columns {
 # local tracks
 foreach key [array names track_span] {
     lassign [split $key ,] column y
-    hwire metal3 $y [tcl::mathfunc::min {*}$track_span($key)] [tcl::mathfunc::max {*}$track_span($key)]
+    set left [tcl::mathfunc::min {*}$track_span($key)]
+    set right [expr {max($left + 0.3, [tcl::mathfunc::max {*}$track_span($key)])}]
+    hwire metal3 $y $left $right 0.4
 }
 
 # global straps, one per net and channel side, across the row
@@ -774,11 +789,11 @@ foreach key [array names slot_y] {
 
 # switch outputs to their trims, digit inputs across both ladders
 foreach net [array names connector_span] {
-    hwire metal3 $connector_y($net) [tcl::mathfunc::min {*}$connector_span($net)] [tcl::mathfunc::max {*}$connector_span($net)]
+    hwire metal3 $connector_y($net) [tcl::mathfunc::min {*}$connector_span($net)] [tcl::mathfunc::max {*}$connector_span($net)] 0.4
 }
 foreach net [array names pin_span] {
     set left [expr {min($row_x0 + 0.5, [tcl::mathfunc::min {*}$pin_span($net)])}]
-    hwire metal3 $pin_y($net) $left [tcl::mathfunc::max {*}$pin_span($net)]
+    hwire metal3 $pin_y($net) $left [tcl::mathfunc::max {*}$pin_span($net)] 0.4
     pin $net metal3 $left $pin_y($net)
 }
 
@@ -797,16 +812,18 @@ pad link $x $vss_top
 vwire metal4 $x $bottom_track(vss) $vss_top
 
 # wells
+# The ring overlaps the deep n-well by 1.1 um inside, so the well reaches 1 um past the devices.
 set ring 1.5
-set dnw_x0 [expr {$row_x0 - 1.0}]
-set dnw_x1 [expr {$row_x1 + 1.0}]
-set dnw_top $band_top([first_band dnw])
-set dnw_bottom $band_bottom([last_band dnw])
+set inside 1.1
+set dnw_x0 [expr {$row_x0 - 1.5}]
+set dnw_x1 [expr {$row_x1 + 1.5}]
+set dnw_top [expr {$band_top([first_band dnw]) + 1.0}]
+set dnw_bottom [expr {$band_bottom([last_band dnw]) - 1.0}]
 rect dnwell $dnw_x0 $dnw_bottom $dnw_x1 $dnw_top
-rect nwell [expr {$dnw_x0 - $ring}] [expr {$dnw_top - 0.5}] [expr {$dnw_x1 + $ring}] [expr {$dnw_top + $ring}]
-rect nwell [expr {$dnw_x0 - $ring}] $band_bottom([last_band vrefh]) [expr {$dnw_x1 + $ring}] [expr {$dnw_bottom + 0.5}]
-rect nwell [expr {$dnw_x0 - $ring}] $dnw_bottom [expr {$dnw_x0 + 0.5}] $dnw_top
-rect nwell [expr {$dnw_x1 - 0.5}] $dnw_bottom [expr {$dnw_x1 + $ring}] $dnw_top
+rect nwell [expr {$dnw_x0 - $ring}] [expr {$dnw_top - $inside}] [expr {$dnw_x1 + $ring}] [expr {$dnw_top + $ring}]
+rect nwell [expr {$dnw_x0 - $ring}] $band_bottom([last_band vrefh]) [expr {$dnw_x1 + $ring}] [expr {$dnw_bottom + $inside}]
+rect nwell [expr {$dnw_x0 - $ring}] $dnw_bottom [expr {$dnw_x0 + $inside}] $dnw_top
+rect nwell [expr {$dnw_x1 - $inside}] $dnw_bottom [expr {$dnw_x1 + $ring}] $dnw_top
 rect nwell [expr {$row_x0 - 1.0}] $band_bottom([last_band vdd]) [expr {$row_x1 + 1.0}] $band_top([first_band vdd])
 
 # ports
