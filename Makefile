@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 LEAVES := vl_switch3 vl_trim4 vl_vcm_buffer
 LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlist sim mc trim generated test clean layout
+.PHONY: all setup netlist sim mc trim generated test clean layout layout-png
 
 include synth/Makefile.inc
 
@@ -43,6 +43,14 @@ build/layout/vl_ladder_core.spice: build/xschem/vl_switch3.spice build/xschem/vl
 	@mkdir -p $(@D)
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(filter build/xschem/%,$^) >$@
 	cat spice/vl_ladder_core.spice >>$@
+
+# a picture of the drawn core for the documents
+PYTHON_EXE ?= python3
+
+layout-png: doc/plots/vl_ladder_core_layout.png
+
+doc/plots/vl_ladder_core_layout.png: build/layout/vl_ladder_core.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@ 1400
 
 GENERATED := spice/vl_ladder_core.spice spice/vl_ladder_core_wires.spice benches/vl_binary_pair.spice benches/sim_stimulus.spice benches/current_stimulus.spice
 

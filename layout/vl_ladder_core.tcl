@@ -5,50 +5,6 @@ set series_length 265.07
 set stripe_pitch 1.17
 set track_pitch 0.7
 set track_width 0.3
-
-# device sizes: total W, L, fingers drawn (um)
-array set size {
-    MH   {28 0.35 4}
-    ML   {6 0.15 1}
-    MMN  {60 0.15 8}
-    MMP  {300 1 10}
-    MS1  {2 0.35 1}
-    MS2  {1 0.35 1}
-    MS3  {0.42 0.35 1}
-    MS4  {0.42 0.35 1}
-    MI1  {0.84 0.35 1}
-    MI2  {0.42 0.35 1}
-    MI3  {0.84 0.35 1}
-    MI4  {0.42 0.35 1}
-    MX1  {0.42 0.35 1}
-    MX2  {0.84 0.35 1}
-    MX3  {0.42 0.35 1}
-    MX4  {0.84 0.35 1}
-    MM1  {1 0.35 1}
-    MM2  {0.42 4 1}
-    MM3  {0.5 0.35 1}
-    MM4  {0.5 0.35 1}
-    MB1  {4 0.35 1}
-    MB2  {2 0.35 1}
-    MH1  {2 0.35 1}
-    MH2  {1 0.35 1}
-    MH3  {1 0.35 1}
-    MH4  {0.42 4 1}
-    MH5  {1 0.35 1}
-    MH6  {1 0.35 1}
-    ML1  {1 0.35 1}
-    ML2  {1 0.35 1}
-    ML3  {0.42 5 1}
-    ML4  {0.5 0.35 1}
-    ML5  {0.5 0.35 1}
-    ML6  {0.5 0.35 1}
-    TI1  {0.84 0.35 1}
-    TI2  {0.42 0.35 1}
-    TRN  {100 0.15 10}
-    TRP  {400 0.35 10}
-    TBN  {100 0.15 10}
-    TBP  {400 0.35 10}
-}
 set trim_step_length 1.0
 
 snap internal
@@ -227,41 +183,42 @@ lappend bottom_span(vss) $x
 # n-well, the substrate, the VDD n-well, and one n-well island per switch at its own vhigh.
 # Gates leave upward and sources and drains downward on metal2 stubs into the channel between two
 # bands, where every net has a metal3 track; a net on several tracks is joined by a metal4 link.
+# Columns: name, type, drain, gate, source, bulk, total W and L (um), fingers drawn.
 set switch_topology {
-    MH   pfet_01v8      OUT    gh      VREFH  VREFH
-    ML   nfet_01v8_lvt  OUT    gl      VREFL  VSS
-    MMN  nfet_01v8_lvt  OUT    gm      VCM    VREFL
-    MMP  pfet_01v8_lvt  OUT    gmb     VCM    VREFH
-    MS1  pfet_01v8      vhigh  vddoff  VDD    vhigh
-    MS2  pfet_01v8      vhigh  VDD     VREFH  vhigh
-    MS3  pfet_01v8      vddoff VDD     vhigh  vhigh
-    MS4  nfet_01v8      vddoff VDD     VSS    VSS
-    MI1  pfet_01v8      upb    UP      VDD    VDD
-    MI2  nfet_01v8      upb    UP      VSS    VSS
-    MI3  pfet_01v8      dnb    DN      VDD    VDD
-    MI4  nfet_01v8      dnb    DN      VSS    VSS
-    MX1  nfet_01v8      x      upb     DN     VSS
-    MX2  pfet_01v8      x      UP      DN     VDD
-    MX3  nfet_01v8      x      UP      dnb    VSS
-    MX4  pfet_01v8      x      upb     dnb    VDD
-    MM1  pfet_01v8      mp     x       VDD    VDD
-    MM2  pfet_01v8      gm     gl      mp     VDD
-    MM3  nfet_01v8      gm     x       VSS    VSS
-    MM4  nfet_01v8      gm     gl      VSS    VSS
-    MB1  pfet_01v8      gmb    gm      vhigh  vhigh
-    MB2  nfet_01v8      gmb    gm      VSS    VSS
-    MH1  pfet_01v8      gh     UP      vhigh  vhigh
-    MH2  pfet_01v8      gh     dnb     vhigh  vhigh
-    MH3  pfet_01v8      gh     gmb     vhigh  vhigh
-    MH4  nfet_01v8      gh     gmb     hs1    VSS
-    MH5  nfet_01v8      hs1    dnb     hs2    VSS
-    MH6  nfet_01v8      hs2    UP      VSS    VSS
-    ML1  pfet_01v8      ls1    UP      VDD    VDD
-    ML2  pfet_01v8      ls2    dnb     ls1    VDD
-    ML3  pfet_01v8      gl     gm      ls2    VDD
-    ML4  nfet_01v8      gl     UP      VSS    VSS
-    ML5  nfet_01v8      gl     dnb     VSS    VSS
-    ML6  nfet_01v8      gl     gm      VSS    VSS
+    MH    pfet_01v8      OUT     gh      VREFH   VREFH   28    0.35  4
+    ML    nfet_01v8_lvt  OUT     gl      VREFL   VSS     6     0.15  1
+    MMN   nfet_01v8_lvt  OUT     gm      VCM     VREFL   60    0.15  8
+    MMP   pfet_01v8_lvt  OUT     gmb     VCM     VREFH   300   1     10
+    MS1   pfet_01v8      vhigh   vddoff  VDD     vhigh   2     0.35  1
+    MS2   pfet_01v8      vhigh   VDD     VREFH   vhigh   1     0.35  1
+    MS3   pfet_01v8      vddoff  VDD     vhigh   vhigh   0.42  0.35  1
+    MS4   nfet_01v8      vddoff  VDD     VSS     VSS     0.42  0.35  1
+    MI1   pfet_01v8      upb     UP      VDD     VDD     0.84  0.35  1
+    MI2   nfet_01v8      upb     UP      VSS     VSS     0.42  0.35  1
+    MI3   pfet_01v8      dnb     DN      VDD     VDD     0.84  0.35  1
+    MI4   nfet_01v8      dnb     DN      VSS     VSS     0.42  0.35  1
+    MX1   nfet_01v8      x       upb     DN      VSS     0.42  0.35  1
+    MX2   pfet_01v8      x       UP      DN      VDD     0.84  0.35  1
+    MX3   nfet_01v8      x       UP      dnb     VSS     0.42  0.35  1
+    MX4   pfet_01v8      x       upb     dnb     VDD     0.84  0.35  1
+    MM1   pfet_01v8      mp      x       VDD     VDD     1     0.35  1
+    MM2   pfet_01v8      gm      gl      mp      VDD     0.42  4     1
+    MM3   nfet_01v8      gm      x       VSS     VSS     0.5   0.35  1
+    MM4   nfet_01v8      gm      gl      VSS     VSS     0.5   0.35  1
+    MB1   pfet_01v8      gmb     gm      vhigh   vhigh   4     0.35  1
+    MB2   nfet_01v8      gmb     gm      VSS     VSS     2     0.35  1
+    MH1   pfet_01v8      gh      UP      vhigh   vhigh   2     0.35  1
+    MH2   pfet_01v8      gh      dnb     vhigh   vhigh   1     0.35  1
+    MH3   pfet_01v8      gh      gmb     vhigh   vhigh   1     0.35  1
+    MH4   nfet_01v8      gh      gmb     hs1     VSS     0.42  4     1
+    MH5   nfet_01v8      hs1     dnb     hs2     VSS     1     0.35  1
+    MH6   nfet_01v8      hs2     UP      VSS     VSS     1     0.35  1
+    ML1   pfet_01v8      ls1     UP      VDD     VDD     1     0.35  1
+    ML2   pfet_01v8      ls2     dnb     ls1     VDD     1     0.35  1
+    ML3   pfet_01v8      gl      gm      ls2     VDD     0.42  5     1
+    ML4   nfet_01v8      gl      UP      VSS     VSS     0.5   0.35  1
+    ML5   nfet_01v8      gl      dnb     VSS     VSS     0.5   0.35  1
+    ML6   nfet_01v8      gl      gm      VSS     VSS     0.5   0.35  1
 }
 
 proc trim_topology {} {
@@ -271,12 +228,12 @@ proc trim_topology {} {
     for {set bit 0} {$bit < 4} {incr bit} {
         set here [lindex $node $bit]
         set next [lindex $node [expr {$bit + 1}]]
-        lappend devices [list M${bit}I1 TI1 pfet_01v8 tb$bit T$bit VDD VDD]
-        lappend devices [list M${bit}I2 TI2 nfet_01v8 tb$bit T$bit VSS VSS]
-        lappend devices [list M${bit}RN TRN nfet_01v8_lvt $here T$bit s$bit VREFL]
-        lappend devices [list M${bit}RP TRP pfet_01v8 $here tb$bit s$bit VREFH]
-        lappend devices [list M${bit}BN TBN nfet_01v8_lvt $here tb$bit $next VREFL]
-        lappend devices [list M${bit}BP TBP pfet_01v8 $here T$bit $next VREFH]
+        lappend devices [list M${bit}I1 pfet_01v8 tb$bit T$bit VDD VDD 0.84 0.35 1]
+        lappend devices [list M${bit}I2 nfet_01v8 tb$bit T$bit VSS VSS 0.42 0.35 1]
+        lappend devices [list M${bit}RN nfet_01v8_lvt $here T$bit s$bit VREFL 100 0.15 10]
+        lappend devices [list M${bit}RP pfet_01v8 $here tb$bit s$bit VREFH 400 0.35 10]
+        lappend devices [list M${bit}BN nfet_01v8_lvt $here tb$bit $next VREFL 100 0.15 10]
+        lappend devices [list M${bit}BP pfet_01v8 $here T$bit $next VREFH 400 0.35 10]
         set chain [list s$bit]
         for {set step 1} {$step < (1 << $bit)} {incr step} { lappend chain r${bit}_$step }
         lappend chain $next
@@ -312,14 +269,12 @@ set link_pitch 0.9
 
 # devices of each column kind, by band: name type drain gate source width length fingers
 array set column_devices {}
-foreach {name type drain gate source bulk} $switch_topology {
-    lassign $size($name) width length fingers
+foreach {name type drain gate source bulk width length fingers} $switch_topology {
     lappend column_devices(switch,$well_of_bulk($bulk)) [list $name $type $drain $gate $source $width $length $fingers]
 }
 lassign [trim_topology] trim_devices trim_resistors
 foreach device $trim_devices {
-    lassign $device name key type drain gate source bulk
-    lassign $size($key) width length fingers
+    lassign $device name type drain gate source bulk width length fingers
     lappend column_devices(trim,$well_of_bulk($bulk)) [list $name $type $drain $gate $source $width $length $fingers]
 }
 foreach resistor $trim_resistors {
