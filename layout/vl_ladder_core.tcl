@@ -4,7 +4,6 @@ set trimmed_length 260.74
 set series_length 265.07
 set stripe_pitch 1.17
 set track_pitch 0.7
-set track_width 0.3
 set trim_step_length 1.0
 
 snap internal
@@ -286,7 +285,7 @@ foreach resistor $trim_resistors {
 array set outline {}
 proc generate {type width length fingers} {
     set finger [expr {double($width) / $fingers}]
-    set name [generated_name]
+    set name device[incr ::generated_count]
     if {$type eq "res"} {
         magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 $name w 0.69 l $length guard 0
     } else {
@@ -295,11 +294,6 @@ proc generate {type width length fingers} {
     return $name
 }
 set generated_count 0
-proc generated_name {} {
-    global generated_count
-    incr generated_count
-    return device$generated_count
-}
 proc measure {type width length fingers} {
     global outline
     set key [list $type $width $length $fingers]
@@ -410,7 +404,6 @@ proc last_band {well} {
 
 # columns under the array, the trimmed legs' trims beside their switches, P on the left
 proc switch_column {side k} {
-    set ladder [string toupper $side]
     if {$k eq "t"} {
         set map [list UP VSS DN VSS OUT s${side}t]
     } elseif {$side eq "p"} {
