@@ -6,7 +6,10 @@ vrefh_src refh_src 0 {vrefh}
 rrefh refh_src vrefh 1k
 vrefl_src refl_src 0 {vrefl}
 rrefl refl_src vrefl 1k
-xbuffer vrefh vrefl vcm vdd 0 vl_vcm_buffer
+* VCM through more than the VCM buffer's low-frequency output resistance at
+* every corner (11.5 kOhm at ss_1v62_m40), so the row judges the drawn core alone
+vvcm vcm_src 0 {(vrefh + vrefl) / 2}
+rvcm vcm_src vcm 12k
 cvcm vcm 0 1p
 
 * code 0 until 2 us, 255 for a 30 us hold, then 0 for another
