@@ -184,11 +184,11 @@ lappend bottom_span(vss) $x
 # bands, where every net has a metal3 track; a net on several tracks is joined by a metal4 link.
 # Columns: name, type, drain, gate, source, bulk, total W and L (um), fingers drawn.
 set switch_topology {
-    MH    pfet_01v8      OUT     gh      VREFH   VREFH   28    0.35  4
-    ML    nfet_01v8_lvt  OUT     gl      VREFL   VSS     6     0.15  1
-    MMN   nfet_01v8_lvt  OUT     gm      VCM     VREFL   60    0.15  8
-    MMP   pfet_01v8_lvt  OUT     gmb     VCM     VREFH   300   1     10
-    MS1   pfet_01v8      vhigh   vddoff  VDD     vhigh   2     0.35  1
+    MH    pfet_01v8      OUT     gh      VREFH   VREFH   50    0.35  8
+    ML    nfet_01v8_lvt  OUT     gl      VREFL   VSS     5     0.15  1
+    MMN   nfet_01v8_lvt  OUT     gm      VCM     VREFL   240   0.15  24
+    MMP   pfet_01v8_lvt  OUT     gmb     VCM     VREFH   140   2     7
+    MS1   pfet_01v8      vhigh   vddoff  VDD     vhigh   20    0.35  4
     MS2   pfet_01v8      vhigh   VDD     VREFH   vhigh   1     0.35  1
     MS3   pfet_01v8      vddoff  VDD     vhigh   vhigh   0.42  0.35  1
     MS4   nfet_01v8      vddoff  VDD     VSS     VSS     0.42  0.35  1
@@ -200,11 +200,11 @@ set switch_topology {
     MX2   pfet_01v8      x       UP      DN      VDD     0.84  0.35  1
     MX3   nfet_01v8      x       UP      dnb     VSS     0.42  0.35  1
     MX4   pfet_01v8      x       upb     dnb     VDD     0.84  0.35  1
-    MM1   pfet_01v8      mp      x       VDD     VDD     1     0.35  1
-    MM2   pfet_01v8      gm      gl      mp      VDD     0.42  4     1
-    MM3   nfet_01v8      gm      x       VSS     VSS     0.5   0.35  1
-    MM4   nfet_01v8      gm      gl      VSS     VSS     0.5   0.35  1
-    MB1   pfet_01v8      gmb     gm      vhigh   vhigh   4     0.35  1
+    MM1   pfet_01v8      mp      x       VDD     VDD     2     0.35  1
+    MM2   pfet_01v8      gm      gl      mp      VDD     1     0.35  1
+    MM3   nfet_01v8      gm      x       VSS     VSS     1     0.35  1
+    MM4   nfet_01v8      gm      gl      VSS     VSS     1     0.35  1
+    MB1   pfet_01v8      gmb     gm      vhigh   vhigh   12    0.35  2
     MB2   nfet_01v8      gmb     gm      VSS     VSS     2     0.35  1
     MH1   pfet_01v8      gh      UP      vhigh   vhigh   2     0.35  1
     MH2   pfet_01v8      gh      dnb     vhigh   vhigh   1     0.35  1
@@ -214,7 +214,7 @@ set switch_topology {
     MH6   nfet_01v8      hs2     UP      VSS     VSS     1     0.35  1
     ML1   pfet_01v8      ls1     UP      VDD     VDD     1     0.35  1
     ML2   pfet_01v8      ls2     dnb     ls1     VDD     1     0.35  1
-    ML3   pfet_01v8      gl      gm      ls2     VDD     0.42  5     1
+    ML3   pfet_01v8      gl      gm      ls2     VDD     0.42  8     1
     ML4   nfet_01v8      gl      UP      VSS     VSS     0.5   0.35  1
     ML5   nfet_01v8      gl      dnb     VSS     VSS     0.5   0.35  1
     ML6   nfet_01v8      gl      gm      VSS     VSS     0.5   0.35  1
