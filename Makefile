@@ -52,7 +52,7 @@ layout-png: doc/plots/vl_ladder_core_layout.png
 doc/plots/vl_ladder_core_layout.png: build/layout/vl_ladder_core.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@ 1400
 
-GENERATED := spice/vl_ladder_core.spice spice/vl_ladder_core_wires.spice benches/vl_binary_pair.spice benches/sim_stimulus.spice benches/current_stimulus.spice
+GENERATED := spice/vl_ladder_core.spice benches/vl_binary_pair.spice benches/sim_stimulus.spice benches/current_stimulus.spice
 
 sim: all
 	signoff sim $(CONFIG) sim --corner $(CORNER)
@@ -68,7 +68,7 @@ trim:
 
 # generated sources are committed; regenerate and compare
 generated:
-	$(PYTHON) scripts/gen_ladder_core.py spice/vl_ladder_core.spice spice/vl_ladder_core_wires.spice benches/vl_binary_pair.spice
+	$(PYTHON) scripts/gen_ladder_core.py spice/vl_ladder_core.spice benches/vl_binary_pair.spice
 	$(PYTHON) scripts/gen_stimulus.py
 	$(PYTHON) scripts/gen_trim_cases.py
 

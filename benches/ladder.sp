@@ -1,5 +1,4 @@
 vigilladder ladder current against a complementary binary R-2R pair
-.include spice/vl_ladder_core_wires.spice
 .include benches/vl_binary_pair.spice
 .option sparse
 
@@ -17,7 +16,7 @@ vreflb buf_ls 0 {vrefl}
 rreflb buf_ls buf_l 1k
 xcore up1 up2 up3 up4 up5 up6 up7 up8 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
 + 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd
-+ vrefh_t vcm vrefl_t outp_t outn_t vdd 0 vl_ladder_core_wired
++ vrefh_t vcm vrefl_t outp_t outn_t vdd 0 vl_ladder_core
 
 * binary pair, its own references
 vrefhn refb_h 0 {vrefh}

@@ -1,5 +1,4 @@
 vigilladder differential output noise
-.include spice/vl_ladder_core_wires.spice
 .option sparse
 
 vdd vdd 0 {vdd}
@@ -10,7 +9,7 @@ rrefl refl_src vrefl 1k
 xbuffer vrefh vrefl vcm vdd 0 vl_vcm_buffer
 xcore up1 up2 up3 up4 up5 up6 up7 up8 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
 + 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd
-+ vrefh vcm vrefl outp outn vdd 0 vl_ladder_core_wired
++ vrefh vcm vrefl outp outn vdd 0 vl_ladder_core
 cloadp outp 0 2p
 cloadn outn 0 2p
 cvcm vcm 0 1p

@@ -1,6 +1,4 @@
 vcm loop gain with the ladder core attached
-.include ../spice/vl_ladder_core.spice
-.include ../spice/vl_ladder_core_wires.spice
 
 .subckt loop_case vcm vdd up1 up2 up3 up4 up5 up6 up7 up8 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
 vrefh_src refh_src 0 {vrefh}
@@ -12,7 +10,7 @@ vbufh vrefh refh_buf 0
 xbuf refh_buf vrefl vcm vdd_buf 0 vl_vcm_buffer
 xcore up1 up2 up3 up4 up5 up6 up7 up8 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
 + 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd
-+ vrefh vcm vrefl outp outn vdd 0 vl_ladder_core_wired
++ vrefh vcm vrefl outp outn vdd 0 vl_ladder_core
 coutp outp 0 2p
 coutn outn 0 2p
 * 1 pF outside plus 0.3 pF of wiring to the 18 switches

@@ -1,7 +1,6 @@
 * vigilladder: recoder, ladder core and VCM buffer
 
 .include build/recoder/vl_recoder.spice
-.include spice/vl_ladder_core_wires.spice
 
 .subckt vigilladder VDD VSS VREFH VREFL
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 UPDATE RESET_N
@@ -15,7 +14,7 @@ xrecoder CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 UPDATE RESET_N
 xcore UP1 UP2 UP3 UP4 UP5 UP6 UP7 UP8 DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8
 + TRIM_T1P0 TRIM_T1P1 TRIM_T1P2 TRIM_T1P3 TRIM_T1N0 TRIM_T1N1 TRIM_T1N2 TRIM_T1N3
 + TRIM_T2P0 TRIM_T2P1 TRIM_T2P2 TRIM_T2P3 TRIM_T2N0 TRIM_T2N1 TRIM_T2N2 TRIM_T2N3
-+ VREFH VCM VREFL OUTP OUTN VDD VSS vl_ladder_core_wired
++ VREFH VCM VREFL OUTP OUTN VDD VSS vl_ladder_core
 
 xbuffer VREFH VREFL VCM VDD VSS vl_vcm_buffer
 

@@ -7,7 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 GENERATORS = {
-    "scripts/gen_ladder_core.py": (["spice/vl_ladder_core.spice", "spice/vl_ladder_core_wires.spice", "benches/vl_binary_pair.spice"], True),
+    "scripts/gen_ladder_core.py": (["spice/vl_ladder_core.spice", "benches/vl_binary_pair.spice"], True),
     "scripts/gen_stimulus.py": (["benches/sim_stimulus.spice", "benches/current_stimulus.spice"], False),
     "scripts/gen_trim_cases.py": (["tests/cases/trim_known.csv", "tests/cases/trim_opposite.csv"], False),
     "scripts/xschem/gen_vl_switch3.py": (["xschem/vl_switch3.sch", "xschem/vl_switch3.sym"], False),
