@@ -11,7 +11,7 @@ LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 include synth/Makefile.inc
 
-all: setup netlist recoder
+all: setup netlist recoder layout
 
 # python packages that the measurements and tests import
 setup: build/.setup
