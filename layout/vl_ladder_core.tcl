@@ -48,26 +48,17 @@ proc pin {name layer x y} {
 # Each unit is two stripes mirrored about the array centre and joined at the top, so every unit,
 # and with it every leg, has its centroid at the centre. Slots count outward from the centre.
 set units {}
-foreach k {1 2 3 4 5 6 7 8} {
+foreach k {1 2 3 4 5 6 7 8 t} {
     foreach part {a b} {
         foreach side {p n} {
-            set node [expr {$k == 1 ? "OUT[string toupper $side]" : "n$side$k"}]
-            set leg [expr {$k <= 2 ? "t$side$k" : "s$side$k"}]
-            set length [expr {$k <= 2 ? $trimmed_length : $segment_length}]
+            set node [expr {$k eq "t" ? "n${side}8" : $k == 1 ? "OUT[string toupper $side]" : "n$side$k"}]
+            set leg [expr {$k in {1 2} ? "t$side$k" : "s$side$k"}]
+            set length [expr {$k in {1 2} ? $trimmed_length : $segment_length}]
             if {$part eq "a"} {
                 lappend units [list $leg m$side${k}a j$side$k $length]
             } else {
                 lappend units [list j$side$k m$side${k}b $node $length]
             }
-        }
-    }
-}
-foreach part {a b} {
-    foreach side {p n} {
-        if {$part eq "a"} {
-            lappend units [list s${side}t m${side}ta j${side}t $segment_length]
-        } else {
-            lappend units [list j${side}t m${side}tb n${side}8 $segment_length]
         }
     }
 }
