@@ -191,10 +191,10 @@ set switch_topology {
     MX2   pfet_01v8      x       UP      DN      VDD     0.84  0.35  1
     MX3   nfet_01v8      x       UP      dnb     VSS     0.42  0.35  1
     MX4   pfet_01v8      x       upb     dnb     VDD     0.84  0.35  1
-    MM1   pfet_01v8      mp      x       VDD     VDD     2     0.35  1
+    MM1   pfet_01v8      mp      x       VDD     VDD     1     0.35  1
     MM2   pfet_01v8      gm      gl      mp      VDD     1     0.35  1
-    MM3   nfet_01v8      gm      x       VSS     VSS     1     0.35  1
-    MM4   nfet_01v8      gm      gl      VSS     VSS     1     0.35  1
+    MM3   nfet_01v8      gm      x       VSS     VSS     0.5   0.35  1
+    MM4   nfet_01v8      gm      gl      VSS     VSS     0.5   0.35  1
     MB1   pfet_01v8      gmb     gm      vhigh   vhigh   12    0.35  2
     MB2   nfet_01v8      gmb     gm      VSS     VSS     2     0.35  1
     MH1   pfet_01v8      gh      UP      vhigh   vhigh   2     0.35  1
