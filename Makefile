@@ -7,11 +7,11 @@ export TMPDIR ?= /tmp
 LEAVES := vl_switch3 vl_trim4 vl_vcm_buffer
 LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlist schematics sim mc crossings trim generated test clean layout
+.PHONY: all setup netlist schematics sim mc crossings trim generated test clean layout layout-png
 
 include synth/Makefile.inc
 
-all: setup netlist recoder
+all: setup netlist recoder layout
 
 # python packages that the measurements and tests import
 setup: build/.setup
@@ -54,7 +54,15 @@ build/layout/vl_ladder_core.spice: build/xschem/vl_switch3.spice build/xschem/vl
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(filter build/xschem/%,$^) >$@
 	cat spice/vl_ladder_core.spice >>$@
 
-GENERATED := spice/vl_ladder_core.spice spice/vl_ladder_core_wires.spice benches/vl_binary_pair.spice benches/sim_stimulus.spice benches/current_stimulus.spice
+# a picture of the drawn core for the documents
+PYTHON_EXE ?= python3
+
+layout-png: doc/plots/vl_ladder_core_layout.png
+
+doc/plots/vl_ladder_core_layout.png: build/layout/vl_ladder_core.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@ 1400
+
+GENERATED := spice/vl_ladder_core.spice benches/vl_binary_pair.spice benches/sim_stimulus.spice benches/current_stimulus.spice
 
 sim: all
 	signoff sim $(CONFIG) sim --corner $(CORNER)
@@ -85,7 +93,7 @@ trim:
 
 # generated sources are committed; regenerate and compare
 generated:
-	$(PYTHON) scripts/gen_ladder_core.py spice/vl_ladder_core.spice spice/vl_ladder_core_wires.spice benches/vl_binary_pair.spice
+	$(PYTHON) scripts/gen_ladder_core.py spice/vl_ladder_core.spice benches/vl_binary_pair.spice
 	$(PYTHON) scripts/gen_stimulus.py
 	$(PYTHON) scripts/gen_trim_cases.py
 

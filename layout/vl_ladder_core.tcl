@@ -4,51 +4,6 @@ set trimmed_length 260.74
 set series_length 265.07
 set stripe_pitch 1.17
 set track_pitch 0.7
-set track_width 0.3
-
-# device sizes: total W, L, fingers drawn (um)
-array set size {
-    MH   {28 0.35 4}
-    ML   {6 0.15 1}
-    MMN  {60 0.15 8}
-    MMP  {300 1 10}
-    MS1  {2 0.35 1}
-    MS2  {1 0.35 1}
-    MS3  {0.42 0.35 1}
-    MS4  {0.42 0.35 1}
-    MI1  {0.84 0.35 1}
-    MI2  {0.42 0.35 1}
-    MI3  {0.84 0.35 1}
-    MI4  {0.42 0.35 1}
-    MX1  {0.42 0.35 1}
-    MX2  {0.84 0.35 1}
-    MX3  {0.42 0.35 1}
-    MX4  {0.84 0.35 1}
-    MM1  {1 0.35 1}
-    MM2  {0.42 4 1}
-    MM3  {0.5 0.35 1}
-    MM4  {0.5 0.35 1}
-    MB1  {4 0.35 1}
-    MB2  {2 0.35 1}
-    MH1  {2 0.35 1}
-    MH2  {1 0.35 1}
-    MH3  {1 0.35 1}
-    MH4  {0.42 4 1}
-    MH5  {1 0.35 1}
-    MH6  {1 0.35 1}
-    ML1  {1 0.35 1}
-    ML2  {1 0.35 1}
-    ML3  {0.42 5 1}
-    ML4  {0.5 0.35 1}
-    ML5  {0.5 0.35 1}
-    ML6  {0.5 0.35 1}
-    TI1  {0.84 0.35 1}
-    TI2  {0.42 0.35 1}
-    TRN  {100 0.15 10}
-    TRP  {400 0.35 10}
-    TBN  {100 0.15 10}
-    TBP  {400 0.35 10}
-}
 set trim_step_length 1.0
 
 snap internal
@@ -64,11 +19,12 @@ proc square {layer x y size} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# metal3 pads are exactly as tall as a metal3 track, so that pads side by side on a track leave no notch
 proc via {cut x y} {
     switch $cut {
         1 { square metal1 $x $y 0.5; square metal2 $x $y 0.5; square via1 $x $y 0.26 }
-        2 { square metal2 $x $y 0.6; square metal3 $x $y 0.6; square via2 $x $y 0.32 }
-        3 { square metal3 $x $y 0.6; square metal4 $x $y 0.6; square via3 $x $y 0.32 }
+        2 { square metal2 $x $y 0.6; hwire metal3 $y [expr {$x - 0.15}] [expr {$x + 0.15}] 0.4; square via2 $x $y 0.32 }
+        3 { hwire metal3 $y [expr {$x - 0.15}] [expr {$x + 0.15}] 0.4; square metal4 $x $y 0.6; square via3 $x $y 0.32 }
     }
 }
 
@@ -92,26 +48,17 @@ proc pin {name layer x y} {
 # Each unit is two stripes mirrored about the array centre and joined at the top, so every unit,
 # and with it every leg, has its centroid at the centre. Slots count outward from the centre.
 set units {}
-foreach k {1 2 3 4 5 6 7 8} {
+foreach k {1 2 3 4 5 6 7 8 t} {
     foreach part {a b} {
         foreach side {p n} {
-            set node [expr {$k == 1 ? "OUT[string toupper $side]" : "n$side$k"}]
-            set leg [expr {$k <= 2 ? "t$side$k" : "s$side$k"}]
-            set length [expr {$k <= 2 ? $trimmed_length : $segment_length}]
+            set node [expr {$k eq "t" ? "n${side}8" : $k == 1 ? "OUT[string toupper $side]" : "n$side$k"}]
+            set leg [expr {$k in {1 2} ? "t$side$k" : "s$side$k"}]
+            set length [expr {$k in {1 2} ? $trimmed_length : $segment_length}]
             if {$part eq "a"} {
                 lappend units [list $leg m$side${k}a j$side$k $length]
             } else {
                 lappend units [list j$side$k m$side${k}b $node $length]
             }
-        }
-    }
-}
-foreach part {a b} {
-    foreach side {p n} {
-        if {$part eq "a"} {
-            lappend units [list s${side}t m${side}ta j${side}t $segment_length]
-        } else {
-            lappend units [list j${side}t m${side}tb n${side}8 $segment_length]
         }
     }
 }
@@ -226,41 +173,42 @@ lappend bottom_span(vss) $x
 # n-well, the substrate, the VDD n-well, and one n-well island per switch at its own vhigh.
 # Gates leave upward and sources and drains downward on metal2 stubs into the channel between two
 # bands, where every net has a metal3 track; a net on several tracks is joined by a metal4 link.
+# Columns: name, type, drain, gate, source, bulk, total W and L (um), fingers drawn.
 set switch_topology {
-    MH   pfet_01v8      OUT    gh      VREFH  VREFH
-    ML   nfet_01v8_lvt  OUT    gl      VREFL  VSS
-    MMN  nfet_01v8_lvt  OUT    gm      VCM    VREFL
-    MMP  pfet_01v8_lvt  OUT    gmb     VCM    VREFH
-    MS1  pfet_01v8      vhigh  vddoff  VDD    vhigh
-    MS2  pfet_01v8      vhigh  VDD     VREFH  vhigh
-    MS3  pfet_01v8      vddoff VDD     vhigh  vhigh
-    MS4  nfet_01v8      vddoff VDD     VSS    VSS
-    MI1  pfet_01v8      upb    UP      VDD    VDD
-    MI2  nfet_01v8      upb    UP      VSS    VSS
-    MI3  pfet_01v8      dnb    DN      VDD    VDD
-    MI4  nfet_01v8      dnb    DN      VSS    VSS
-    MX1  nfet_01v8      x      upb     DN     VSS
-    MX2  pfet_01v8      x      UP      DN     VDD
-    MX3  nfet_01v8      x      UP      dnb    VSS
-    MX4  pfet_01v8      x      upb     dnb    VDD
-    MM1  pfet_01v8      mp     x       VDD    VDD
-    MM2  pfet_01v8      gm     gl      mp     VDD
-    MM3  nfet_01v8      gm     x       VSS    VSS
-    MM4  nfet_01v8      gm     gl      VSS    VSS
-    MB1  pfet_01v8      gmb    gm      vhigh  vhigh
-    MB2  nfet_01v8      gmb    gm      VSS    VSS
-    MH1  pfet_01v8      gh     UP      vhigh  vhigh
-    MH2  pfet_01v8      gh     dnb     vhigh  vhigh
-    MH3  pfet_01v8      gh     gmb     vhigh  vhigh
-    MH4  nfet_01v8      gh     gmb     hs1    VSS
-    MH5  nfet_01v8      hs1    dnb     hs2    VSS
-    MH6  nfet_01v8      hs2    UP      VSS    VSS
-    ML1  pfet_01v8      ls1    UP      VDD    VDD
-    ML2  pfet_01v8      ls2    dnb     ls1    VDD
-    ML3  pfet_01v8      gl     gm      ls2    VDD
-    ML4  nfet_01v8      gl     UP      VSS    VSS
-    ML5  nfet_01v8      gl     dnb     VSS    VSS
-    ML6  nfet_01v8      gl     gm      VSS    VSS
+    MH    pfet_01v8      OUT     gh      VREFH   VREFH   50    0.35  8
+    ML    nfet_01v8_lvt  OUT     gl      VREFL   VSS     5     0.15  1
+    MMN   nfet_01v8_lvt  OUT     gm      VCM     VREFL   240   0.15  24
+    MMP   pfet_01v8_lvt  OUT     gmb     VCM     VREFH   140   2     7
+    MS1   pfet_01v8      vhigh   vddoff  VDD     vhigh   20    0.35  4
+    MS2   pfet_01v8      vhigh   VDD     VREFH   vhigh   1     0.35  1
+    MS3   pfet_01v8      vddoff  VDD     vhigh   vhigh   0.42  0.35  1
+    MS4   nfet_01v8      vddoff  VDD     VSS     VSS     0.42  0.35  1
+    MI1   pfet_01v8      upb     UP      VDD     VDD     0.84  0.35  1
+    MI2   nfet_01v8      upb     UP      VSS     VSS     0.42  0.35  1
+    MI3   pfet_01v8      dnb     DN      VDD     VDD     0.84  0.35  1
+    MI4   nfet_01v8      dnb     DN      VSS     VSS     0.42  0.35  1
+    MX1   nfet_01v8      x       upb     DN      VSS     0.42  0.35  1
+    MX2   pfet_01v8      x       UP      DN      VDD     0.84  0.35  1
+    MX3   nfet_01v8      x       UP      dnb     VSS     0.42  0.35  1
+    MX4   pfet_01v8      x       upb     dnb     VDD     0.84  0.35  1
+    MM1   pfet_01v8      mp      x       VDD     VDD     1     0.35  1
+    MM2   pfet_01v8      gm      gl      mp      VDD     1     0.35  1
+    MM3   nfet_01v8      gm      x       VSS     VSS     0.5   0.35  1
+    MM4   nfet_01v8      gm      gl      VSS     VSS     0.5   0.35  1
+    MB1   pfet_01v8      gmb     gm      vhigh   vhigh   12    0.35  2
+    MB2   nfet_01v8      gmb     gm      VSS     VSS     2     0.35  1
+    MH1   pfet_01v8      gh      UP      vhigh   vhigh   2     0.35  1
+    MH2   pfet_01v8      gh      dnb     vhigh   vhigh   1     0.35  1
+    MH3   pfet_01v8      gh      gmb     vhigh   vhigh   1     0.35  1
+    MH4   nfet_01v8      gh      gmb     hs1     VSS     0.42  4     1
+    MH5   nfet_01v8      hs1     dnb     hs2     VSS     1     0.35  1
+    MH6   nfet_01v8      hs2     UP      VSS     VSS     1     0.35  1
+    ML1   pfet_01v8      ls1     UP      VDD     VDD     1     0.35  1
+    ML2   pfet_01v8      ls2     dnb     ls1     VDD     1     0.35  1
+    ML3   pfet_01v8      gl      gm      ls2     VDD     0.42  8     1
+    ML4   nfet_01v8      gl      UP      VSS     VSS     0.5   0.35  1
+    ML5   nfet_01v8      gl      dnb     VSS     VSS     0.5   0.35  1
+    ML6   nfet_01v8      gl      gm      VSS     VSS     0.5   0.35  1
 }
 
 proc trim_topology {} {
@@ -270,12 +218,12 @@ proc trim_topology {} {
     for {set bit 0} {$bit < 4} {incr bit} {
         set here [lindex $node $bit]
         set next [lindex $node [expr {$bit + 1}]]
-        lappend devices [list M${bit}I1 TI1 pfet_01v8 tb$bit T$bit VDD VDD]
-        lappend devices [list M${bit}I2 TI2 nfet_01v8 tb$bit T$bit VSS VSS]
-        lappend devices [list M${bit}RN TRN nfet_01v8_lvt $here T$bit s$bit VREFL]
-        lappend devices [list M${bit}RP TRP pfet_01v8 $here tb$bit s$bit VREFH]
-        lappend devices [list M${bit}BN TBN nfet_01v8_lvt $here tb$bit $next VREFL]
-        lappend devices [list M${bit}BP TBP pfet_01v8 $here T$bit $next VREFH]
+        lappend devices [list M${bit}I1 pfet_01v8 tb$bit T$bit VDD VDD 0.84 0.35 1]
+        lappend devices [list M${bit}I2 nfet_01v8 tb$bit T$bit VSS VSS 0.42 0.35 1]
+        lappend devices [list M${bit}RN nfet_01v8_lvt $here T$bit s$bit VREFL 100 0.15 10]
+        lappend devices [list M${bit}RP pfet_01v8 $here tb$bit s$bit VREFH 400 0.35 10]
+        lappend devices [list M${bit}BN nfet_01v8_lvt $here tb$bit $next VREFL 100 0.15 10]
+        lappend devices [list M${bit}BP pfet_01v8 $here T$bit $next VREFH 400 0.35 10]
         set chain [list s$bit]
         for {set step 1} {$step < (1 << $bit)} {incr step} { lappend chain r${bit}_$step }
         lappend chain $next
@@ -311,14 +259,12 @@ set link_pitch 0.9
 
 # devices of each column kind, by band: name type drain gate source width length fingers
 array set column_devices {}
-foreach {name type drain gate source bulk} $switch_topology {
-    lassign $size($name) width length fingers
+foreach {name type drain gate source bulk width length fingers} $switch_topology {
     lappend column_devices(switch,$well_of_bulk($bulk)) [list $name $type $drain $gate $source $width $length $fingers]
 }
 lassign [trim_topology] trim_devices trim_resistors
 foreach device $trim_devices {
-    lassign $device name key type drain gate source bulk
-    lassign $size($key) width length fingers
+    lassign $device name type drain gate source bulk width length fingers
     lappend column_devices(trim,$well_of_bulk($bulk)) [list $name $type $drain $gate $source $width $length $fingers]
 }
 foreach resistor $trim_resistors {
@@ -330,7 +276,7 @@ foreach resistor $trim_resistors {
 array set outline {}
 proc generate {type width length fingers} {
     set finger [expr {double($width) / $fingers}]
-    set name [generated_name]
+    set name device[incr ::generated_count]
     if {$type eq "res"} {
         magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 $name w 0.69 l $length guard 0
     } else {
@@ -339,11 +285,6 @@ proc generate {type width length fingers} {
     return $name
 }
 set generated_count 0
-proc generated_name {} {
-    global generated_count
-    incr generated_count
-    return device$generated_count
-}
 proc measure {type width length fingers} {
     global outline
     set key [list $type $width $length $fingers]
@@ -393,11 +334,13 @@ proc gate_bars {type width length fingers x y} {
     set first [expr {$x + (0.5 - $fingers / 2.0) * $pitch}]
     set last [expr {$x + ($fingers - 0.5 - $fingers / 2.0) * $pitch}]
     set top [expr {$y + $finger / 2.0 + $lift}]
+    set bottom [expr {$y - $finger / 2.0 - $lift}]
     if {!$alternate} {
+        # the unused bottom contacts are joined and grown downward, because a lone pad is under the metal1 area rule
         rect metal1 [expr {$first - 0.145}] [expr {$top - 0.115}] [expr {$last + 0.145}] [expr {$top + 0.115}]
+        rect metal1 [expr {$first - 0.145}] [expr {$bottom - 0.185}] [expr {$last + 0.145}] [expr {$bottom + 0.115}]
         return
     }
-    set bottom [expr {$y - $finger / 2.0 - $lift}]
     set join [expr {$x - $fingers / 2.0 * $pitch - 0.465}]
     rect metal1 [expr {$join - 0.15}] [expr {$top - 0.115}] [expr {$last + 0.145}] [expr {$top + 0.115}]
     rect metal1 [expr {$join - 0.15}] [expr {$bottom - 0.115}] [expr {$last - $pitch + 0.145}] [expr {$bottom + 0.115}]
@@ -423,7 +366,7 @@ foreach kind $column_kinds {
             if {$type eq "res"} {
                 if {$x > 2.5} { set x [expr {$x - $device_gap + 0.48}] }
             } elseif {$x > 2.5 && $x + $extra + $across > $fill_width($kind)} {
-                set width [expr {max($width, $x + 0.3)}]
+                set width [expr {max($width, $x + 1.3)}]
                 set x 2.5
                 incr index
             }
@@ -435,7 +378,7 @@ foreach kind $column_kinds {
             set band_height($band) [expr {max($band_height($band), $tall)}]
             if {![info exists well_bands($well)] || $index >= $well_bands($well)} { set well_bands($well) [expr {$index + 1}] }
         }
-        set width [expr {max($width, $x + 0.3)}]
+        set width [expr {max($width, $x + 1.3)}]
     }
     set column_width($kind) $width
 }
@@ -452,7 +395,6 @@ proc last_band {well} {
 
 # columns under the array, the trimmed legs' trims beside their switches, P on the left
 proc switch_column {side k} {
-    set ladder [string toupper $side]
     if {$k eq "t"} {
         set map [list UP VSS DN VSS OUT s${side}t]
     } elseif {$side eq "p"} {
@@ -483,17 +425,24 @@ proc mapped {net prefix map} {
     return $prefix/$net
 }
 
+# every band of every column has its taps, even with no devices, because Magic's well tap check is local
+proc placed {kind band} {
+    global placements
+    return [expr {[info exists placements($kind,$band)] ? $placements($kind,$band) : {}}]
+}
+
 # stubs of one column at x = 0, band centres at y = 0: {net x y direction band}
 proc column_stubs {kind prefix map} {
-    global bands placements band_height tap_net
+    global bands placements band_height tap_net column_width
     set stubs {}
     foreach band $bands {
-        if {![info exists placements($kind,$band)]} continue
         set top [expr {$band_height($band) / 2.0 + 0.1}]
         set well [well_of $band]
         set net [expr {[info exists tap_net($well)] ? $tap_net($well) : $tap_net($kind,$well)}]
-        lappend stubs [list [mapped $net $prefix $map] 1.25 $top up $band gate]
-        foreach placement $placements($kind,$band) {
+        foreach tx [list 1.25 [expr {$column_width($kind) - 1.25}]] {
+            lappend stubs [list [mapped $net $prefix $map] $tx $top up $band gate]
+        }
+        foreach placement [placed $kind $band] {
             lassign $placement device x
             lassign $device name type drain gate source width length fingers
             foreach terminal [terminals $type $drain $gate $source $width $length $fingers $x 0] {
@@ -608,15 +557,15 @@ proc pad {kind x y} {
             square via2 $x $y 0.32
         }
         link {
-            square metal3 $x $y 0.5
+            hwire metal3 $y $x $x 0.4
             square metal4 $x $y 0.5
             square via3 $x $y 0.32
         }
     }
 }
 
-proc tap {band x1 y1 x2 y2} {
-    if {$band in {vrefh vdd vhigh}} {
+proc tap {net x1 y1 x2 y2} {
+    if {$net in {VREFH VDD} || [string match */vhigh $net]} {
         set diffusion nsd
         set contact nsc
     } else {
@@ -686,9 +635,8 @@ foreach column $columns {
     lassign $column_x($index) offset width
     set x0 [expr {$row_x0 + $offset}]
     foreach band $bands {
-        if {![info exists placements($kind,$band)]} continue
         set cy $band_centre($band)
-        foreach placement $placements($kind,$band) {
+        foreach placement [placed $kind $band] {
             lassign $placement device xr
             lassign $device name type drain gate source w l fingers
             lassign [measure $type $w $l $fingers] across tall
@@ -697,7 +645,11 @@ foreach column $columns {
             generate $type $w $l $fingers
             gate_bars $type $w $l $fingers $cx $cy
         }
-        tap [well_of $band] [expr {$x0 + 1.0}] [expr {$cy - $band_height($band) / 2.0 - 0.3}] [expr {$x0 + 1.5}] [expr {$cy + $band_height($band) / 2.0 + 0.3}]
+        set well [well_of $band]
+        set net [mapped [expr {[info exists tap_net($well)] ? $tap_net($well) : $tap_net($kind,$well)}] $prefix $map]
+        foreach tx [list 1.0 [expr {$column_width($kind) - 1.5}]] {
+            tap $net [expr {$x0 + $tx}] [expr {$cy - $band_height($band) / 2.0 - 0.3}] [expr {$x0 + $tx + 0.5}] [expr {$cy + $band_height($band) / 2.0 + 0.3}]
+        }
     }
 
     # stubs into the channels
@@ -761,7 +713,9 @@ foreach column $columns {
 # local tracks
 foreach key [array names track_span] {
     lassign [split $key ,] column y
-    hwire metal3 $y [tcl::mathfunc::min {*}$track_span($key)] [tcl::mathfunc::max {*}$track_span($key)]
+    set left [tcl::mathfunc::min {*}$track_span($key)]
+    set right [expr {max($left + 0.3, [tcl::mathfunc::max {*}$track_span($key)])}]
+    hwire metal3 $y $left $right 0.4
 }
 
 # global straps, one per net and channel side, across the row
@@ -774,11 +728,11 @@ foreach key [array names slot_y] {
 
 # switch outputs to their trims, digit inputs across both ladders
 foreach net [array names connector_span] {
-    hwire metal3 $connector_y($net) [tcl::mathfunc::min {*}$connector_span($net)] [tcl::mathfunc::max {*}$connector_span($net)]
+    hwire metal3 $connector_y($net) [tcl::mathfunc::min {*}$connector_span($net)] [tcl::mathfunc::max {*}$connector_span($net)] 0.4
 }
 foreach net [array names pin_span] {
     set left [expr {min($row_x0 + 0.5, [tcl::mathfunc::min {*}$pin_span($net)])}]
-    hwire metal3 $pin_y($net) $left [tcl::mathfunc::max {*}$pin_span($net)]
+    hwire metal3 $pin_y($net) $left [tcl::mathfunc::max {*}$pin_span($net)] 0.4
     pin $net metal3 $left $pin_y($net)
 }
 
@@ -797,16 +751,18 @@ pad link $x $vss_top
 vwire metal4 $x $bottom_track(vss) $vss_top
 
 # wells
+# The ring overlaps the deep n-well by 1.1 um inside, so the well reaches 1 um past the devices.
 set ring 1.5
-set dnw_x0 [expr {$row_x0 - 1.0}]
-set dnw_x1 [expr {$row_x1 + 1.0}]
-set dnw_top $band_top([first_band dnw])
-set dnw_bottom $band_bottom([last_band dnw])
+set inside 1.1
+set dnw_x0 [expr {$row_x0 - 1.5}]
+set dnw_x1 [expr {$row_x1 + 1.5}]
+set dnw_top [expr {$band_top([first_band dnw]) + 1.0}]
+set dnw_bottom [expr {$band_bottom([last_band dnw]) - 1.0}]
 rect dnwell $dnw_x0 $dnw_bottom $dnw_x1 $dnw_top
-rect nwell [expr {$dnw_x0 - $ring}] [expr {$dnw_top - 0.5}] [expr {$dnw_x1 + $ring}] [expr {$dnw_top + $ring}]
-rect nwell [expr {$dnw_x0 - $ring}] $band_bottom([last_band vrefh]) [expr {$dnw_x1 + $ring}] [expr {$dnw_bottom + 0.5}]
-rect nwell [expr {$dnw_x0 - $ring}] $dnw_bottom [expr {$dnw_x0 + 0.5}] $dnw_top
-rect nwell [expr {$dnw_x1 - 0.5}] $dnw_bottom [expr {$dnw_x1 + $ring}] $dnw_top
+rect nwell [expr {$dnw_x0 - $ring}] [expr {$dnw_top - $inside}] [expr {$dnw_x1 + $ring}] [expr {$dnw_top + $ring}]
+rect nwell [expr {$dnw_x0 - $ring}] $band_bottom([last_band vrefh]) [expr {$dnw_x1 + $ring}] [expr {$dnw_bottom + $inside}]
+rect nwell [expr {$dnw_x0 - $ring}] $dnw_bottom [expr {$dnw_x0 + $inside}] $dnw_top
+rect nwell [expr {$dnw_x1 - $inside}] $dnw_bottom [expr {$dnw_x1 + $ring}] $dnw_top
 rect nwell [expr {$row_x0 - 1.0}] $band_bottom([last_band vdd]) [expr {$row_x1 + 1.0}] $band_top([first_band vdd])
 
 # ports
