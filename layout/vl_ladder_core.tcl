@@ -211,7 +211,11 @@ set switch_topology {
     ML6   nfet_01v8      gl      gm      VSS     VSS     0.5   0.35  1
 }
 
+# each bit's pfets grow longer with the steps that the off one shunts at VREFH
+set pfet_of_bit {{800 0.35 20} {800 0.5 20} {800 0.5 20} {1000 0.75 25}}
+
 proc trim_topology {} {
+    global pfet_of_bit
     set node {A n1 n2 n3 B}
     set devices {}
     set units {}
@@ -221,9 +225,10 @@ proc trim_topology {} {
         lappend devices [list M${bit}I1 pfet_01v8 tb$bit T$bit VDD VDD 0.84 0.35 1]
         lappend devices [list M${bit}I2 nfet_01v8 tb$bit T$bit VSS VSS 0.42 0.35 1]
         lappend devices [list M${bit}RN nfet_01v8_lvt $here T$bit s$bit VREFL 100 0.15 10]
-        lappend devices [list M${bit}RP pfet_01v8 $here tb$bit s$bit VREFH 400 0.35 10]
+        lassign [lindex $pfet_of_bit $bit] width length fingers
+        lappend devices [list M${bit}RP pfet_01v8_lvt $here tb$bit s$bit VREFH $width $length $fingers]
         lappend devices [list M${bit}BN nfet_01v8_lvt $here tb$bit $next VREFL 100 0.15 10]
-        lappend devices [list M${bit}BP pfet_01v8 $here T$bit $next VREFH 400 0.35 10]
+        lappend devices [list M${bit}BP pfet_01v8_lvt $here T$bit $next VREFH $width $length $fingers]
         set chain [list s$bit]
         for {set step 1} {$step < (1 << $bit)} {incr step} { lappend chain r${bit}_$step }
         lappend chain $next
