@@ -21,19 +21,25 @@ cvcm vcm 0 1.3p
 
 vdd vdd 0 {vdd}
 
-* digits: park, codes 0, 64, 127 and 128
+* digits: park, then codes 0, 42, 64, 85, 127, 128 and 170 as the recoder gives them
 xpark vcm_park vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 loop_case
 xc0 vcm_c0 vdd 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd loop_case
+xc42 vcm_c42 vdd 0 0 0 0 0 0 0 0 vdd 0 vdd 0 vdd 0 vdd vdd loop_case
 xc64 vcm_c64 vdd 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd loop_case
+xc85 vcm_c85 vdd 0 0 0 0 0 0 0 0 0 vdd 0 vdd 0 vdd 0 vdd loop_case
 xc127 vcm_c127 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd loop_case
 xc128 vcm_c128 vdd 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 0 loop_case
+xc170 vcm_c170 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 0 0 0 0 0 0 0 loop_case
 
 * current injection for the return ratio of the shunt M2
 ipark 0 vcm_park dc 0 ac 1
 ic0 0 vcm_c0 dc 0 ac 1
+ic42 0 vcm_c42 dc 0 ac 1
 ic64 0 vcm_c64 dc 0 ac 1
+ic85 0 vcm_c85 dc 0 ac 1
 ic127 0 vcm_c127 dc 0 ac 1
 ic128 0 vcm_c128 dc 0 ac 1
+ic170 0 vcm_c170 dc 0 ac 1
 
 .control
 set num_threads=1
@@ -41,73 +47,44 @@ op
 let offset = 1000 * (v(vcm_park) - (v(xpark.vrefh) + v(xpark.vrefl)) / 2)
 let supply = 1e6 * i(v.xpark.vbuf)
 let reference = 1e6 * i(v.xpark.vbufh)
-let gm_park = @m.xpark.xbuf.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gm_c0 = @m.xc0.xbuf.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gm_c64 = @m.xc64.xbuf.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gm_c127 = @m.xc127.xbuf.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gm_c128 = @m.xc128.xbuf.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]
 echo "vcm_offset_mv = $&offset"
 echo "ivdd_ua = $&supply"
 echo "iref_ua = $&reference"
 
-ac dec 10 10 100meg
+* shunt current and its degeneration resistance, read back in the ac run
+let shunt_min = 1
+foreach case park c0 c42 c64 c85 c127 c128 c170
+  let shunt_$case = @m.x$case.xbuf.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
+  let rs_$case = v(x$case.xbuf.s2) / shunt_$case
+  let shunt_min = min(shunt_min, shunt_$case)
+  let shunt_na = 1e9 * shunt_$case
+  let offset_mv = 1000 * (v(vcm_$case) - (v(x$case.vrefh) + v(x$case.vrefl)) / 2)
+  echo "$case: shunt $&shunt_na nA, offset $&offset_mv mV"
+end
+let shunt_min_na = 1e9 * shunt_min
+echo "shunt_min_na = $&shunt_min_na"
 
-* T = gm2 H / (Y - gm2 H), H = v(x) / v(vcm), Y the closed-loop admittance at vcm
-let shunt = op1.gm_park * v(xpark.xbuf.x) / v(vcm_park)
-let gain_park = shunt / (1 / v(vcm_park) - shunt)
-let mag_park = abs(gain_park)
-let phase_park = 180 / pi * cph(gain_park)
-meas ac unity_park when mag_park=1 fall=last
-meas ac lag_park find phase_park at=unity_park
-let margin_park = 180 + lag_park
-let low_park = mag_park[0]
-echo "park: gain $&low_park at 10 Hz, unity $&unity_park Hz, margin $&margin_park deg"
+ac dec 10 10 10meg
 
-let shunt = op1.gm_c0 * v(xc0.xbuf.x) / v(vcm_c0)
-let gain_c0 = shunt / (1 / v(vcm_c0) - shunt)
-let mag_c0 = abs(gain_c0)
-let phase_c0 = 180 / pi * cph(gain_c0)
-meas ac unity_c0 when mag_c0=1 fall=last
-meas ac lag_c0 find phase_c0 at=unity_c0
-let margin_c0 = 180 + lag_c0
-let low_c0 = mag_c0[0]
-echo "c0: gain $&low_c0 at 10 Hz, unity $&unity_c0 Hz, margin $&margin_c0 deg"
-
-let shunt = op1.gm_c64 * v(xc64.xbuf.x) / v(vcm_c64)
-let gain_c64 = shunt / (1 / v(vcm_c64) - shunt)
-let mag_c64 = abs(gain_c64)
-let phase_c64 = 180 / pi * cph(gain_c64)
-meas ac unity_c64 when mag_c64=1 fall=last
-meas ac lag_c64 find phase_c64 at=unity_c64
-let margin_c64 = 180 + lag_c64
-let low_c64 = mag_c64[0]
-echo "c64: gain $&low_c64 at 10 Hz, unity $&unity_c64 Hz, margin $&margin_c64 deg"
-
-let shunt = op1.gm_c127 * v(xc127.xbuf.x) / v(vcm_c127)
-let gain_c127 = shunt / (1 / v(vcm_c127) - shunt)
-let mag_c127 = abs(gain_c127)
-let phase_c127 = 180 / pi * cph(gain_c127)
-meas ac unity_c127 when mag_c127=1 fall=last
-meas ac lag_c127 find phase_c127 at=unity_c127
-let margin_c127 = 180 + lag_c127
-let low_c127 = mag_c127[0]
-echo "c127: gain $&low_c127 at 10 Hz, unity $&unity_c127 Hz, margin $&margin_c127 deg"
-
-let shunt = op1.gm_c128 * v(xc128.xbuf.x) / v(vcm_c128)
-let gain_c128 = shunt / (1 / v(vcm_c128) - shunt)
-let mag_c128 = abs(gain_c128)
-let phase_c128 = 180 / pi * cph(gain_c128)
-meas ac unity_c128 when mag_c128=1 fall=last
-meas ac lag_c128 find phase_c128 at=unity_c128
-let margin_c128 = 180 + lag_c128
-let low_c128 = mag_c128[0]
-echo "c128: gain $&low_c128 at 10 Hz, unity $&unity_c128 Hz, margin $&margin_c128 deg"
-
-let worst = margin_park
-let worst = min(worst, margin_c0)
-let worst = min(worst, margin_c64)
-let worst = min(worst, margin_c127)
-let worst = min(worst, margin_c128)
+* M2 and its source resistor form one transconductor, so its ac current is read from the resistor.
+* With unit current injected at vcm, T = i(M2) / (1 - i(M2)).
+let worst = 180
+let gain_min = 1e9
+foreach case park c0 c42 c64 c85 c127 c128 c170
+  let returned = v(x$case.xbuf.s2) / op1.rs_$case
+  let gain = returned / (1 - returned)
+  let mag = abs(gain)
+  let phase = 180 / pi * cph(gain)
+  meas ac unity when mag=1 fall=last
+  meas ac lag find phase at=unity
+  let margin = 180 + lag
+  let low = 20 * log10(mag[0])
+  echo "$case: gain $&low dB at 10 Hz, unity $&unity Hz, margin $&margin deg"
+  let worst = min(worst, margin)
+  let gain_min = min(gain_min, low)
+  unlet unity lag
+end
 echo "phase_margin_deg = $&worst"
+echo "dc_loop_gain_db = $&gain_min"
 .endc
 .end

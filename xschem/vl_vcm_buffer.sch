@@ -4,104 +4,176 @@ K {}
 V {}
 S {}
 E {}
-T {written by scripts/xschem/gen_vl_vcm_buffer.py} -400 -200 0 0 0.3 0.3 {}
-C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=VREFH}
-C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=VREFL}
-C {devices/opin.sym} -400 80 0 0 {name=p3 lab=VCM}
-C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=VDD}
-C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 -600 0 0 {name=RD1 L=353.0 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 -630 0 0 {name=l1 sig_type=std_logic lab=VREFH}
-C {devices/lab_pin.sym} 0 -570 0 0 {name=l2 sig_type=std_logic lab=DH}
-C {devices/lab_pin.sym} -20 -600 0 0 {name=l3 sig_type=std_logic lab=VSS}
-T {upper half drawn short, so MID sits high by the replica current times 1 MOhm. DH near 1.45 V gates the clamp} 30 -620 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 100 -600 0 0 {name=RD2 L=3467.0 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 100 -630 0 0 {name=l4 sig_type=std_logic lab=DH}
-C {devices/lab_pin.sym} 100 -570 0 0 {name=l5 sig_type=std_logic lab=MID}
-C {devices/lab_pin.sym} 80 -600 0 0 {name=l6 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 200 -600 0 0 {name=RD3 L=2330.0 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 -630 0 0 {name=l7 sig_type=std_logic lab=MID}
-C {devices/lab_pin.sym} 200 -570 0 0 {name=l8 sig_type=std_logic lab=DL}
-C {devices/lab_pin.sym} 180 -600 0 0 {name=l9 sig_type=std_logic lab=VSS}
-T {lower half, 4 MOhm in all} 230 -620 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 300 -600 0 0 {name=RD4 L=2330.0 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 300 -630 0 0 {name=l10 sig_type=std_logic lab=DL}
-C {devices/lab_pin.sym} 300 -570 0 0 {name=l11 sig_type=std_logic lab=VREFL}
-C {devices/lab_pin.sym} 280 -600 0 0 {name=l12 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 500 -600 0 0 {name=RB1 L=4240.0 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 500 -630 0 0 {name=l13 sig_type=std_logic lab=VREFH}
-C {devices/lab_pin.sym} 500 -570 0 0 {name=l14 sig_type=std_logic lab=RB}
-C {devices/lab_pin.sym} 480 -600 0 0 {name=l15 sig_type=std_logic lab=VSS}
-T {4 MOhm from VREFH, about 0.25 uA into MNB} 530 -620 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 600 -600 0 0 {name=RB2 L=4240.0 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 -630 0 0 {name=l16 sig_type=std_logic lab=RB}
-C {devices/lab_pin.sym} 600 -570 0 0 {name=l17 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 580 -600 0 0 {name=l18 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MNB L=16.0 W=28 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -330 0 0 {name=l19 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l20 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 20 -270 0 0 {name=l21 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 -300 0 0 {name=l22 sig_type=std_logic lab=VSS}
-T {mirror L=16 against DIBL in weak inversion} 60 -320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=MNR L=16.0 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -330 0 0 {name=l23 sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} 280 -300 0 0 {name=l24 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 320 -270 0 0 {name=l25 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 320 -300 0 0 {name=l26 sig_type=std_logic lab=VSS}
-T {replica sink, a quarter of MNB} 360 -320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=MNS L=16.0 W=84 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -330 0 0 {name=l27 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 580 -300 0 0 {name=l28 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 620 -270 0 0 {name=l29 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 620 -300 0 0 {name=l30 sig_type=std_logic lab=VSS}
-T {follower sink, one replica current per M1 finger} 660 -320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=MNP L=16.0 W=21 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 -330 0 0 {name=l31 sig_type=std_logic lab=PC}
-C {devices/lab_pin.sym} 880 -300 0 0 {name=l32 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 920 -270 0 0 {name=l33 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 -300 0 0 {name=l34 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -500 0 0 {name=MNC L=1.0 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 -530 0 0 {name=l35 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 880 -500 0 0 {name=l36 sig_type=std_logic lab=MID}
-C {devices/lab_pin.sym} 920 -470 0 0 {name=l37 sig_type=std_logic lab=PC}
-C {devices/lab_pin.sym} 920 -500 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {cascode holds MNP near the drain voltage of MNB, so the source current tracks the sinks} 960 -520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPB L=2.0 W=42 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l39 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l40 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l41 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l42 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPS L=2.0 W=203 nf=29 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l43 sig_type=std_logic lab=VCM}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l44 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 320 -30 0 0 {name=l45 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 0 0 0 {name=l46 sig_type=std_logic lab=VDD}
-T {29/6 of MPB: the follower current plus 2.5 units for M2, which must stay on at ss with mismatch} 360 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MR L=2.0 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 330 0 0 {name=l47 sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l48 sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} 20 270 0 0 {name=l49 sig_type=std_logic lab=MID}
-C {devices/lab_pin.sym} 20 300 0 0 {name=l50 sig_type=std_logic lab=MID}
-T {replica, 14 um2 keeps 2 sigma of the pair near 6 mV} 60 280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 300 0 0 {name=M1 L=2.0 W=84 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 330 0 0 {name=l51 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 280 300 0 0 {name=l52 sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} 320 270 0 0 {name=l53 sig_type=std_logic lab=VCM}
-C {devices/lab_pin.sym} 320 300 0 0 {name=l54 sig_type=std_logic lab=VCM}
-T {follower, replica fingers at the replica's current density} 360 280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M2 L=6.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 570 0 0 {name=l55 sig_type=std_logic lab=VCM}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l56 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l57 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 600 0 0 {name=l58 sig_type=std_logic lab=VSS}
-T {moderate inversion: about 2 uS with CX gives a 16 kHz crossover, and it still sinks uA at start-up} 60 580 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MC L=1.0 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 570 0 0 {name=l59 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 280 600 0 0 {name=l60 sig_type=std_logic lab=DH}
-C {devices/lab_pin.sym} 320 630 0 0 {name=l61 sig_type=std_logic lab=VCM}
-C {devices/lab_pin.sym} 320 600 0 0 {name=l62 sig_type=std_logic lab=VSS}
-T {start-up clamp, pulls VCM to DH less a threshold and is off near the midpoint} 360 580 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 600 0 0 {name=CX model=cap_mim_m3_1 W=90.0 L=90.0 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 570 0 0 {name=l63 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 600 630 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {dominant pole at X, sized for the 47 pF that the park state puts on VCM} 630 580 0 0 0.25 0.25 {}
+T {reference divider, 4 MOhm} -560 -840 0 0 0.3 0.3 {}
+T {bias from VREFH} -260 -840 0 0 0.3 0.3 {}
+T {source legs, blocked by MK while VDD is off} 120 -840 0 0 0.3 0.3 {}
+T {replica and follower} 60 -460 0 0 0.3 0.3 {}
+T {shunt} 480 -160 0 0 0.3 0.3 {}
+T {nfet mirror, 7/16 um fingers} -240 440 0 0 0.3 0.3 {}
+C {devices/ipin.sym} -600 -760 0 0 {name=p1 lab=VREFH}
+C {devices/ipin.sym} -600 -100 0 0 {name=p2 lab=VREFL}
+C {devices/opin.sym} 900 -200 0 0 {name=p3 lab=VCM}
+C {devices/iopin.sym} -60 -800 0 0 {name=p4 lab=VDD}
+C {devices/iopin.sym} -600 400 0 0 {name=p5 lab=VSS}
+N -600 -760 -400 -760 {lab=VREFH}
+N -400 -760 -200 -760 {lab=VREFH}
+N -400 -760 -400 -680 {lab=VREFH}
+N -200 -760 -200 -680 {lab=VREFH}
+N -400 -620 -400 -585 {lab=DH}
+N -400 -585 -400 -550 {lab=DH}
+N -400 -585 -440 -585 {lab=DH}
+N -400 -490 -400 -400 {lab=MID}
+N -400 -400 -400 -330 {lab=MID}
+N -400 -400 100 -400 {lab=MID}
+N 100 -400 100 -330 {lab=MID}
+N -400 -270 -400 -200 {lab=DL}
+N -400 -140 -400 -100 {lab=VREFL}
+N -600 -100 -400 -100 {lab=VREFL}
+N -200 -620 -200 -550 {lab=RB}
+N -200 -490 -200 240 {lab=NB}
+N -200 240 -200 270 {lab=NB}
+N -240 300 -240 240 {lab=NB}
+N -240 240 -200 240 {lab=NB}
+N -60 -800 -60 -720 {lab=VDD}
+N -60 -720 300 -720 {lab=VDD}
+N 300 -720 500 -720 {lab=VDD}
+N -60 -720 -60 -680 {lab=VDD}
+N 300 -720 300 -680 {lab=VDD}
+N 500 -720 500 -680 {lab=VDD}
+N -60 -620 -60 -600 {lab=PB}
+N -100 -650 -100 -600 {lab=PB}
+N -100 -600 -60 -600 {lab=PB}
+N -60 -600 -60 70 {lab=PB}
+N -60 130 -60 270 {lab=PC}
+N 300 -620 300 -560 {lab=Y}
+N 500 -620 500 -560 {lab=Y}
+N 300 -560 500 -560 {lab=Y}
+N 500 -560 700 -560 {lab=Y}
+N 700 -560 700 -510 {lab=Y}
+N 700 -450 700 -400 {lab=VCM}
+N 700 -400 700 -200 {lab=VCM}
+N 700 -200 700 -100 {lab=VCM}
+N 300 -400 700 -400 {lab=VCM}
+N 300 -400 300 -330 {lab=VCM}
+N 700 -200 820 -200 {lab=VCM}
+N 820 -200 900 -200 {lab=VCM}
+N 820 -270 820 -200 {lab=VCM}
+N 500 -100 700 -100 {lab=VCM}
+N 500 -100 500 -30 {lab=VCM}
+N 60 -300 60 -240 {lab=VG}
+N 60 -240 100 -240 {lab=VG}
+N 100 -270 100 -240 {lab=VG}
+N 100 -240 100 270 {lab=VG}
+N 100 -240 200 -240 {lab=VG}
+N 200 -240 200 -300 {lab=VG}
+N 200 -300 260 -300 {lab=VG}
+N 300 -270 300 0 {lab=X}
+N 300 0 300 80 {lab=X}
+N 300 80 300 270 {lab=X}
+N 300 0 460 0 {lab=X}
+N 300 80 400 80 {lab=X}
+N 400 80 400 120 {lab=X}
+N 500 30 500 90 {lab=S2}
+N -600 400 -200 400 {lab=VSS}
+N -200 400 -60 400 {lab=VSS}
+N -60 400 100 400 {lab=VSS}
+N 100 400 300 400 {lab=VSS}
+N 300 400 400 400 {lab=VSS}
+N 400 400 500 400 {lab=VSS}
+N -200 330 -200 400 {lab=VSS}
+N -60 330 -60 400 {lab=VSS}
+N 100 330 100 400 {lab=VSS}
+N 300 330 300 400 {lab=VSS}
+N 400 180 400 400 {lab=VSS}
+N 500 150 500 400 {lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} -400 -650 0 0 {name=RD1 L=353 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -420 -650 0 0 {name=l1 sig_type=std_logic lab=VSS}
+T {short top piece, taps DH for the clamp} -380 -670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} -400 -520 0 0 {name=RD2 L=3661 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -420 -520 0 0 {name=l2 sig_type=std_logic lab=VSS}
+T {upper half 213 um short, so MID sits} -380 -540 0 0 0.2 0.2 {}
+T {32 mV high before the replica loads it} -380 -520 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -440 -585 0 0 {name=l3 sig_type=std_logic lab=DH}
+C {sky130_fd_pr/res_high_po_0p69.sym} -400 -300 0 0 {name=RD3 L=2233 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -420 -300 0 0 {name=l4 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} -400 -170 0 0 {name=RD4 L=2233 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -420 -170 0 0 {name=l5 sig_type=std_logic lab=VSS}
+T {tap Thevenin 1 MOhm} -380 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} -200 -650 0 0 {name=RB1 L=8480 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -220 -650 0 0 {name=l6 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} -200 -520 0 0 {name=RB2 L=8480 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -220 -520 0 0 {name=l7 sig_type=std_logic lab=VSS}
+T {8 MOhm: 110 nA at ss, 150 nA at ff} -180 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -220 300 0 0 {name=MNB L=16 W=28 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -200 300 2 0 {name=l8 sig_type=std_logic lab=VSS}
+T {4 fingers, unit u is one finger} -330 340 0 0 0.2 0.2 {}
+T {L=16 against DIBL in weak inversion} -330 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -80 300 0 0 {name=MNP L=16 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -100 300 0 0 {name=l9 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} -60 300 2 0 {name=l10 sig_type=std_logic lab=VSS}
+T {2u into the pfet mirror} -50 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -80 100 0 0 {name=MNC L=1 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -100 100 0 0 {name=l11 sig_type=std_logic lab=MID}
+C {devices/lab_pin.sym} -60 100 2 0 {name=l12 sig_type=std_logic lab=VSS}
+T {cascode holds MNP near the} -50 60 0 0 0.2 0.2 {}
+T {drain voltage of the other sinks} -50 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -80 -650 0 0 {name=MPB L=2 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -60 -650 2 0 {name=l13 sig_type=std_logic lab=VDD}
+T {2 fingers of 7/2 um carry 2u} -40 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 280 -650 0 0 {name=MPF L=2 W=56 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 260 -650 0 0 {name=l14 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 300 -650 2 0 {name=l15 sig_type=std_logic lab=VDD}
+T {follower leg, 8u, matches MNS} 320 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 -650 0 0 {name=MPH L=2 W=112 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 460 -650 0 0 {name=l16 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 500 -650 2 0 {name=l17 sig_type=std_logic lab=VDD}
+T {shunt leg, 16u: M2 keeps 0.3 uA at ss} 520 -640 0 0 0.2 0.2 {}
+T {against 0.1 uA drawn by the ladders} 520 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 -480 0 0 {name=MK L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 660 -480 0 0 {name=l18 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 700 -480 2 0 {name=l19 sig_type=std_logic lab=VSS}
+T {nfet blocker, off with VDD at 0 V, so the} 720 -530 0 0 0.2 0.2 {}
+T {source drains never see VCM above VDD} 720 -510 0 0 0.2 0.2 {}
+T {4/0.5 um: 30 mV drop at ss} 720 -490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -300 0 0 {name=MR L=4 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 100 -300 2 0 {name=l20 sig_type=std_logic lab=MID}
+T {replica, one u; 28 um2 for offset} 120 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -300 0 0 {name=M1 L=4 W=56 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 300 -300 2 0 {name=l21 sig_type=std_logic lab=VCM}
+T {follower, 8 replica fingers at 8u} 320 -350 0 0 0.2 0.2 {}
+T {L=4 keeps DIBL off the offset} 320 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 80 300 0 0 {name=MNR L=16 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 60 300 0 0 {name=l22 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 100 300 2 0 {name=l23 sig_type=std_logic lab=VSS}
+T {replica sink, u} 110 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 280 300 0 0 {name=MNS L=16 W=56 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 260 300 0 0 {name=l24 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 300 300 2 0 {name=l25 sig_type=std_logic lab=VSS}
+T {follower sink, 8u} 310 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 0 0 0 {name=M2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 500 0 2 0 {name=l26 sig_type=std_logic lab=VSS}
+T {wide, so X stays low enough} 520 -20 0 0 0.2 0.2 {}
+T {to keep M1 saturated} 520 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 500 120 0 0 {name=RS L=1000 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 480 120 0 0 {name=l27 sig_type=std_logic lab=VSS}
+T {460 kOhm degeneration cuts the shunt's} 520 100 0 0 0.2 0.2 {}
+T {transconductance fivefold at its 0.3 to 0.6 uA} 520 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 150 0 0 {name=CX model=cap_mim_m3_1 W=120 L=120 MF=1 spiceprefix=X}
+T {dominant pole at X for the} 330 200 0 0 0.2 0.2 {}
+T {47 pF that park puts on VCM} 330 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=MC L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -330 0 0 {name=l28 sig_type=std_logic lab=VREFH}
+C {devices/lab_pin.sym} 780 -300 0 0 {name=l29 sig_type=std_logic lab=DH}
+C {devices/lab_pin.sym} 820 -300 2 0 {name=l30 sig_type=std_logic lab=VSS}
+T {start-up clamp from VREFH: pulls VCM to DH} 840 -360 0 0 0.2 0.2 {}
+T {less a threshold, off near the midpoint} 840 -340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 100 -400 0 0 {name=l40 sig_type=std_logic lab=MID}
+C {devices/lab_pin.sym} -200 240 0 0 {name=l41 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} -60 -600 0 0 {name=l42 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 100 -240 0 0 {name=l43 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 300 0 0 0 {name=l44 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 500 -560 0 0 {name=l45 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 500 90 0 0 {name=l46 sig_type=std_logic lab=S2}
+C {devices/lab_pin.sym} -200 -550 0 0 {name=l47 sig_type=std_logic lab=RB}
+C {devices/lab_pin.sym} -400 -200 0 0 {name=l48 sig_type=std_logic lab=DL}
+C {devices/lab_pin.sym} -60 270 0 0 {name=l49 sig_type=std_logic lab=PC}
