@@ -28,9 +28,9 @@ cvcm vcm 0 1p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vcm) v(vrefh) v(vrefl) v(vdd) v(xdut.up1) v(xdut.dn1) i(vrefh) i(vrefl)
+save v(vcm) v(vrefh) v(vrefl) v(vdd) v(vdd_src) v(refh_src) v(refl_src) v(xdut.xbuffer.x) v(xdut.up1) v(xdut.dn1) i(vrefh) i(vrefl)
 tran 50n 120u
-wrdata startup_supply_first.txt v(vcm) v(vrefh) v(vrefl) v(vdd)
+wrdata startup_supply_first.txt v(vcm) v(vrefh) v(vrefl) v(vdd_src) v(refh_src) v(refl_src) v(xdut.xbuffer.x) i(vrefh)
 let final_supply = v(vdd)[length(v(vdd)) - 1]
 setplot const
 let supply = tran1.final_supply
@@ -38,7 +38,7 @@ alterparam t_supply=21u
 alterparam t_refs=1u
 reset
 tran 50n 120u
-wrdata startup_references_first.txt v(vcm) v(vrefh) v(vrefl) v(vdd)
+wrdata startup_references_first.txt v(vcm) v(vrefh) v(vrefl) v(vdd_src) v(refh_src) v(refl_src) v(xdut.xbuffer.x) i(vrefh)
 * supplies and references up from the start, RESET_N high, one flop pair at (1, 1)
 alterparam supply_start=$&const.supply
 alterparam refs_start=1

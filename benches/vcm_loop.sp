@@ -1,6 +1,5 @@
 vcm loop gain with the ladder core attached
-.include ../spice/vl_ladder_core.spice
-.include ../spice/vl_ladder_core_wires.spice
+.include spice/vl_ladder_core_wires.spice
 
 .subckt loop_case vcm vdd up1 up2 up3 up4 up5 up6 up7 up8 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
 vrefh_src refh_src 0 {vrefh}
@@ -54,12 +53,12 @@ echo "iref_ua = $&reference"
 * shunt current and its degeneration resistance, read back in the ac run
 let shunt_min = 1
 foreach case park c0 c42 c64 c85 c127 c128 c170
-  let shunt_$case = @m.x$case.xbuf.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
-  let rs_$case = v(x$case.xbuf.s2) / shunt_$case
-  let shunt_min = min(shunt_min, shunt_$case)
-  let shunt_na = 1e9 * shunt_$case
-  let offset_mv = 1000 * (v(vcm_$case) - (v(x$case.vrefh) + v(x$case.vrefl)) / 2)
-  echo "$case: shunt $&shunt_na nA, offset $&offset_mv mV"
+  let shunt_{$case} = @m.x{$case}.xbuf.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
+  let rs_{$case} = v(x{$case}.xbuf.s2) / shunt_{$case}
+  let shunt_min = min(shunt_min, shunt_{$case})
+  let shunt_na = 1e9 * shunt_{$case}
+  let offset_mv = 1000 * (v(vcm_{$case}) - (v(x{$case}.vrefh) + v(x{$case}.vrefl)) / 2)
+  echo "{$case}: shunt $&shunt_na nA, offset $&offset_mv mV"
 end
 let shunt_min_na = 1e9 * shunt_min
 echo "shunt_min_na = $&shunt_min_na"
@@ -71,7 +70,7 @@ ac dec 10 10 10meg
 let worst = 180
 let gain_min = 1e9
 foreach case park c0 c42 c64 c85 c127 c128 c170
-  let returned = v(x$case.xbuf.s2) / op1.rs_$case
+  let returned = v(x{$case}.xbuf.s2) / op1.rs_{$case}
   let gain = returned / (1 - returned)
   let mag = abs(gain)
   let phase = 180 / pi * cph(gain)
@@ -79,7 +78,7 @@ foreach case park c0 c42 c64 c85 c127 c128 c170
   meas ac lag find phase at=unity
   let margin = 180 + lag
   let low = 20 * log10(mag[0])
-  echo "$case: gain $&low dB at 10 Hz, unity $&unity Hz, margin $&margin deg"
+  echo "{$case}: gain $&low dB at 10 Hz, unity $&unity Hz, margin $&margin deg"
   let worst = min(worst, margin)
   let gain_min = min(gain_min, low)
   unlet unity lag

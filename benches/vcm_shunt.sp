@@ -1,5 +1,5 @@
 vcm shunt current against the ladders' dc draw from vcm
-.include ../spice/vl_ladder_core.spice
+.include spice/vl_ladder_core_wires.spice
 
 .subckt shunt_case vdd up1 up2 up3 up4 up5 up6 up7 up8 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
 vrefh_src refh_src 0 {vrefh}
@@ -11,7 +11,7 @@ xbuf vrefh vrefl vcm vdd 0 vl_vcm_buffer
 vprobe vcm vcm_core 0
 xcore up1 up2 up3 up4 up5 up6 up7 up8 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
 + 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd
-+ vrefh vcm_core vrefl outp outn vdd 0 vl_ladder_core
++ vrefh vcm_core vrefl outp outn vdd 0 vl_ladder_core_wired
 .ends
 
 vdd vdd 0 {vdd}
@@ -29,14 +29,14 @@ op
 let shunt_min = 1
 let ladder_max = 0
 foreach case park c42 c85 c170 c213
-  let shunt = @m.x$case.xbuf.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
-  let ladder = abs(i(v.x$case.vprobe))
+  let shunt = @m.x{$case}.xbuf.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
+  let ladder = abs(i(v.x{$case}.vprobe))
   let shunt_min = min(shunt_min, shunt)
   let ladder_max = max(ladder_max, ladder)
   let shunt_na = 1e9 * shunt
-  let ladder_na = 1e9 * i(v.x$case.vprobe)
-  let offset_mv = 1000 * (v(x$case.vcm) - (v(x$case.vrefh) + v(x$case.vrefl)) / 2)
-  echo "$case: shunt $&shunt_na nA, ladders draw $&ladder_na nA, offset $&offset_mv mV"
+  let ladder_na = 1e9 * i(v.x{$case}.vprobe)
+  let offset_mv = 1000 * (v(x{$case}.vcm) - (v(x{$case}.vrefh) + v(x{$case}.vrefl)) / 2)
+  echo "{$case}: shunt $&shunt_na nA, ladders draw $&ladder_na nA, offset $&offset_mv mV"
 end
 let shunt_min_na = 1e9 * shunt_min
 let ladder_max_na = 1e9 * ladder_max

@@ -65,30 +65,73 @@ def test_sim_needs_every_update_edge():
         bench_sim.figures(record, VDD, VREFH, VREFL)
 
 
-def startup_record(final_offset, tau=5e-6):
+def startup_record(supply_first=True, tau=5e-6, bias_tau=2e-6, final_offset=0.0, dead_current=1e-6):
     time = np.linspace(0, 120e-6, 24001)
-    supply = np.clip((time - 1e-6) / 10e-6, 0, 1) * VDD
-    refs = np.clip((time - 21e-6) / 10e-6, 0, 1)
+    supply_at, refs_at = (1e-6, 21e-6) if supply_first else (21e-6, 1e-6)
+    supply = np.clip((time - supply_at) / 10e-6, 0, 1) * VDD
+    refs = np.clip((time - refs_at) / 10e-6, 0, 1)
     vrefh, vrefl = refs * VREFH, refs * VREFL
     midpoint = (vrefh + vrefl) / 2
-    vcm = np.where(time < 31e-6, 0.0, midpoint + final_offset - (0.9 + final_offset) * np.exp(-(time - 31e-6) / tau))
-    return {"time": time, "v(vcm)": vcm, "v(vrefh)": vrefh, "v(vrefl)": vrefl, "v(vdd)": supply}
+    after = np.clip(time - 31e-6, 0, None)
+    vcm = np.where(time < 31e-6, 0.0, midpoint + final_offset - (0.9 + final_offset) * np.exp(-after / tau))
+    bias = np.where(time < 31e-6, 0.0, 0.6 * (1 - np.exp(-after / bias_tau)))
+    dead = (supply == 0) & (refs == 1)
+    current = np.where(dead, dead_current, 2.5e-6)
+    return {"time": time, "v(vcm)": vcm, "v(vrefh)": vrefh, "v(vrefl)": vrefl, "v(vdd_src)": supply,
+            "v(refh_src)": vrefh, "v(refl_src)": vrefl, "v(xdut.xbuffer.x)": bias, "i(vrefh)": -current}
 
 
-def test_startup_counts_from_the_supply_ramp():
-    settled = bench_startup.vcm_settling(startup_record(0.0), VDD)
-    # supply ramp ends at 11 us, VCM starts at 31 us and needs 5 us * ln(0.9 / 0.02)
-    assert settled == pytest.approx(20e-6 + 5e-6 * math.log(0.9 / 0.02), abs=0.1e-6)
+def test_startup_counts_from_the_later_ramp():
+    # both ramps end by 31 us; VCM needs 5 us * ln(0.9 / 0.02) there, the bias 2 us * ln(0.6 / 0.02)
+    for supply_first in (True, False):
+        settled = bench_startup.startup_time(startup_record(supply_first))
+        assert settled == pytest.approx(5e-6 * math.log(0.9 / 0.02), abs=0.1e-6)
+
+
+def test_startup_waits_for_the_shunt_bias():
+    settled = bench_startup.startup_time(startup_record(tau=1e-6, bias_tau=6e-6))
+    assert settled == pytest.approx(6e-6 * math.log(0.6 / 0.02), abs=0.1e-6)
+
+
+def test_startup_takes_the_slower_order_with_supply_first_slow():
+    records = [startup_record(True, tau=8e-6), startup_record(False, tau=3e-6)]
+    assert bench_startup.slowest_startup(records) == pytest.approx(8e-6 * math.log(0.9 / 0.02), abs=0.1e-6)
+
+
+def test_startup_takes_the_slower_order_with_references_first_slow():
+    records = [startup_record(True, tau=3e-6), startup_record(False, tau=8e-6)]
+    assert bench_startup.slowest_startup(records) == pytest.approx(8e-6 * math.log(0.9 / 0.02), abs=0.1e-6)
 
 
 def test_buffer_that_never_starts_gives_no_figure():
-    record = startup_record(0.0)
+    record = startup_record()
     record["v(vcm)"] = np.zeros_like(record["time"])
-    assert bench_startup.vcm_settling(record, VDD) is None
+    assert bench_startup.startup_time(record) is None
+    assert bench_startup.slowest_startup([startup_record(), record]) is None
 
 
 def test_vcm_off_the_midpoint_gives_no_figure():
-    assert bench_startup.vcm_settling(startup_record(0.03), VDD) is None
+    assert bench_startup.startup_time(startup_record(final_offset=0.03)) is None
+
+
+def test_bias_that_settles_too_late_to_be_seen_gives_no_figure():
+    record = startup_record()
+    late = record["time"] > 100e-6
+    record["v(xdut.xbuffer.x)"][late] = 0.8
+    assert bench_startup.startup_time(record) is None
+
+
+def test_dead_supply_current_of_the_references_first_run():
+    record = startup_record(False, dead_current=37e-6)
+    assert bench_startup.dead_supply_current(record) == pytest.approx(37e-6)
+    assert bench_startup.dead_supply_current(startup_record(True)) is None
+
+
+def test_startup_record_missing_the_bias_fails():
+    record = startup_record()
+    del record["v(xdut.xbuffer.x)"]
+    with pytest.raises(KeyError):
+        bench_startup.startup_time(record)
 
 
 def ladder_record(ternary, binary, flip=False, codes=256):

@@ -1,4 +1,4 @@
-"""Figures of the startup bench: VCM settling against the reference midpoint."""
+"""Figures of the startup bench: VCM and the shunt's bias settling, and the reference current with VDD held at 0 V."""
 
 import os
 import sys
@@ -10,23 +10,63 @@ from . import waveform
 
 BAND = 20e-3
 CASES = ("supply_first", "references_first")
+SOURCES = ("v(vdd_src)", "v(refh_src)", "v(refl_src)")
+BIAS = "v(xdut.xbuffer.x)"
 
 
-def vcm_settling(record, vdd):
-    """Time from the end of the supply ramp until VCM stays within BAND of (VREFH + VREFL) / 2, or None."""
-    time = record["time"]
-    supply = record["v(vdd)"]
-    ramped = np.nonzero(supply >= 0.999 * vdd)[0]
-    if not len(ramped):
-        raise ValueError("the supply never reaches its level")
-    start = time[ramped[0]]
-    error = record["v(vcm)"] - (record["v(vrefh)"] + record["v(vrefl)"]) / 2
+def ramp_end(time, source):
+    """First time a ramped source is within 0.1% of its final value."""
+    final = source[-1]
+    if final <= 0:
+        raise ValueError("a ramped source ends at or below 0 V")
+    reached = np.nonzero(np.abs(source - final) <= 1e-3 * final)[0]
+    return float(time[reached[0]])
+
+
+def last_exit(time, error, start):
+    """Time after start at which the error last leaves the band, 0 if it never does, None if it ends outside."""
     outside = np.nonzero((np.abs(error) > BAND) & (time >= start))[0]
-    if len(outside) and outside[-1] == len(time) - 1:
-        return None
     if not len(outside):
         return 0.0
+    if outside[-1] == len(time) - 1:
+        return None
     return float(time[outside[-1] + 1] - start)
+
+
+def startup_time(record):
+    """Time from the end of the later ramp until VCM is within BAND of the reference midpoint and the shunt's bias
+    within BAND of its final value, both staying there; None when either never settles or settles too late to be
+    seen holding for waveform.MIN_HOLD."""
+    time = record["time"]
+    start = max(ramp_end(time, record[name]) for name in SOURCES)
+    midpoint = (record["v(vrefh)"] + record["v(vrefl)"]) / 2
+    vcm = last_exit(time, record["v(vcm)"] - midpoint, start)
+    bias = last_exit(time, record[BIAS] - record[BIAS][-1], start)
+    if vcm is None or bias is None:
+        return None
+    settled = max(vcm, bias)
+    if time[-1] - start - settled < waveform.MIN_HOLD:
+        return None
+    return settled
+
+
+def slowest_startup(records):
+    """Start-up time of the slower order, or None when either order gives no figure."""
+    times = [startup_time(record) for record in records]
+    if any(value is None for value in times):
+        return None
+    return max(times)
+
+
+def dead_supply_current(record):
+    """Peak current delivered by VREFH while the VDD source is at 0 V and both reference sources are up, or None."""
+    time = record["time"]
+    held = np.abs(record["v(vdd_src)"]) <= 1e-6
+    for name in ("v(refh_src)", "v(refl_src)"):
+        held &= time >= ramp_end(time, record[name])
+    if not held.any():
+        return None
+    return float(np.max(-record["i(vrefh)"][held]))
 
 
 def forced_pair_current(record, vdd):
@@ -40,16 +80,24 @@ def forced_pair_current(record, vdd):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    times = {}
-    for case in CASES:
-        settled = vcm_settling(waveform.read_wrdata(folder / f"startup_{case}.txt"), vdd)
+    records = {case: waveform.read_wrdata(folder / f"startup_{case}.txt") for case in CASES}
+
+    for case, record in records.items():
+        settled = startup_time(record)
         if settled is None:
-            print(f"VCM never stays within {BAND * 1e3:.0f} mV of the midpoint with the {case.replace('_', ' ')}", file=sys.stderr)
-            continue
-        times[case] = settled
-        print(f"vcm_settle_{case}_us = {settled * 1e6:.6g}")
-    if len(times) == len(CASES):
-        print(f"vcm_settle_us = {max(times.values()) * 1e6:.6g}")
+            print(f"VCM or the shunt's bias never settles with the {case.replace('_', ' ')}", file=sys.stderr)
+        else:
+            print(f"vcm_settle_{case}_us = {settled * 1e6:.6g}")
+    slowest = slowest_startup(records.values())
+    if slowest is not None:
+        print(f"vcm_settle_us = {slowest * 1e6:.6g}")
+
+    dead = dead_supply_current(records["references_first"])
+    if dead is None:
+        print("the references-first run never holds VDD at 0 V with the references up", file=sys.stderr)
+    else:
+        print(f"vrefh_peak_ua_dead_vdd = {dead * 1e6:.6g}")
+
     peak = forced_pair_current(waveform.read_wrdata(folder / "startup_forced.txt"), vdd)
     if peak is None:
         print("the forced flop pair did not hold up and down both set, so no reference current is given", file=sys.stderr)
