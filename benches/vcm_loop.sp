@@ -14,8 +14,8 @@ xcore up1 up2 up3 up4 up5 up6 up7 up8 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
 + vrefh vcm vrefl outp outn vdd 0 vl_ladder_core_wired
 coutp outp 0 2p
 coutn outn 0 2p
-* 1 pF outside plus 0.3 pF of wiring to the 18 switches
-cvcm vcm 0 1.3p
+* outside load
+cvcm vcm 0 1p
 .ends
 
 vdd vdd 0 {vdd}

@@ -89,10 +89,10 @@ N 500 150 500 400 {lab=VSS}
 C {sky130_fd_pr/res_high_po_0p69.sym} -400 -650 0 0 {name=RD1 L=353 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -420 -650 0 0 {name=l1 sig_type=std_logic lab=VSS}
 T {short top piece, taps DH for the clamp} -380 -670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} -400 -520 0 0 {name=RD2 L=3661 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} -400 -520 0 0 {name=RD2 L=3708 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -420 -520 0 0 {name=l2 sig_type=std_logic lab=VSS}
-T {upper half 213 um short, so MID sits} -380 -540 0 0 0.2 0.2 {}
-T {32 mV high before the replica loads it} -380 -520 0 0 0.2 0.2 {}
+T {upper half 405 um short, so MID sits} -380 -540 0 0 0.2 0.2 {}
+T {28 mV high before the replica loads it} -380 -520 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -440 -585 0 0 {name=l3 sig_type=std_logic lab=DH}
 C {sky130_fd_pr/res_high_po_0p69.sym} -400 -300 0 0 {name=RD3 L=2233 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -420 -300 0 0 {name=l4 sig_type=std_logic lab=VSS}
@@ -124,17 +124,17 @@ C {sky130_fd_pr/pfet_01v8.sym} 280 -650 0 0 {name=MPF L=2 W=56 nf=8 mult=1 ad="'
 C {devices/lab_pin.sym} 260 -650 0 0 {name=l14 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 300 -650 2 0 {name=l15 sig_type=std_logic lab=VDD}
 T {follower leg, 8u, matches MNS} 320 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 -650 0 0 {name=MPH L=2 W=112 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 480 -650 0 0 {name=MPH L=2 W=126 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 460 -650 0 0 {name=l16 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 500 -650 2 0 {name=l17 sig_type=std_logic lab=VDD}
-T {shunt leg, 16u: M2 keeps 0.3 uA at ss} 520 -640 0 0 0.2 0.2 {}
-T {against 0.1 uA drawn by the ladders} 520 -620 0 0 0.2 0.2 {}
+T {shunt leg, 18u: M2 keeps 0.4 uA at ss} 520 -640 0 0 0.2 0.2 {}
+T {against 0.06 uA drawn by the ladders} 520 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 -480 0 0 {name=MK L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 660 -480 0 0 {name=l18 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 700 -480 2 0 {name=l19 sig_type=std_logic lab=VSS}
 T {nfet blocker, off with VDD at 0 V, so the} 720 -530 0 0 0.2 0.2 {}
 T {source drains never see VCM above VDD} 720 -510 0 0 0.2 0.2 {}
-T {4/0.5 um: 30 mV drop at ss} 720 -490 0 0 0.2 0.2 {}
+T {4/0.5 um: 15 mV drop at ss} 720 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -300 0 0 {name=MR L=4 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 100 -300 2 0 {name=l20 sig_type=std_logic lab=MID}
 T {replica, one u; 28 um2 for offset} 120 -350 0 0 0.2 0.2 {}
@@ -156,8 +156,8 @@ T {wide, so X stays low enough} 520 -20 0 0 0.2 0.2 {}
 T {to keep M1 saturated} 520 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 500 120 0 0 {name=RS L=1000 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 480 120 0 0 {name=l27 sig_type=std_logic lab=VSS}
-T {460 kOhm degeneration cuts the shunt's} 520 100 0 0 0.2 0.2 {}
-T {transconductance fivefold at its 0.3 to 0.6 uA} 520 120 0 0 0.2 0.2 {}
+T {460 kOhm degeneration holds the shunt's} 520 100 0 0 0.2 0.2 {}
+T {transconductance near 2 uS at 0.4 to 0.7 uA} 520 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 150 0 0 {name=CX model=cap_mim_m3_1 W=120 L=120 MF=1 spiceprefix=X}
 T {dominant pole at X for the} 330 200 0 0 0.2 0.2 {}
 T {47 pF that park puts on VCM} 330 220 0 0 0.2 0.2 {}
