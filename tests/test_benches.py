@@ -127,6 +127,16 @@ def test_dead_supply_current_of_the_references_first_run():
     assert bench_startup.dead_supply_current(startup_record(True)) is None
 
 
+def test_dead_supply_current_leaves_out_the_ramp_charge():
+    record = startup_record(False, dead_current=2e-6)
+    time = record["time"]
+    charge = (time >= 11e-6) & (time < 11.5e-6)
+    record["i(vrefh)"][charge] = -40e-6
+    assert bench_startup.dead_supply_current(record) == pytest.approx(2e-6)
+    record["i(vrefh)"][(time > 18e-6) & (time < 19e-6)] = -6e-6
+    assert bench_startup.dead_supply_current(record) == pytest.approx(6e-6)
+
+
 def test_startup_record_missing_the_bias_fails():
     record = startup_record()
     del record["v(xdut.xbuffer.x)"]

@@ -12,6 +12,7 @@ BAND = 20e-3
 CASES = ("supply_first", "references_first")
 SOURCES = ("v(vdd_src)", "v(refh_src)", "v(refl_src)")
 BIAS = "v(xdut.xbuffer.x)"
+SETTLE = 1e-6
 
 
 def ramp_end(time, source):
@@ -62,8 +63,9 @@ def dead_supply_current(record):
     """Peak current delivered by VREFH while the VDD source is at 0 V and both reference sources are up, or None."""
     time = record["time"]
     held = np.abs(record["v(vdd_src)"]) <= 1e-6
+    # the ramp charges VCM and the VREFH wells through the 1 kOhm source (about 60 ns), so the hold is judged from 1 us on
     for name in ("v(refh_src)", "v(refl_src)"):
-        held &= time >= ramp_end(time, record[name])
+        held &= time >= ramp_end(time, record[name]) + SETTLE
     if not held.any():
         return None
     return float(np.max(-record["i(vrefh)"][held]))

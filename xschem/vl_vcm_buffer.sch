@@ -84,8 +84,9 @@ N -200 330 -200 400 {lab=VSS}
 N -60 330 -60 400 {lab=VSS}
 N 100 330 100 400 {lab=VSS}
 N 300 330 300 400 {lab=VSS}
+N 500 150 500 190 {lab=S3}
 N 400 180 400 400 {lab=VSS}
-N 500 150 500 400 {lab=VSS}
+N 500 250 500 400 {lab=VSS}
 C {sky130_fd_pr/res_high_po_0p69.sym} -400 -650 0 0 {name=RD1 L=353 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -420 -650 0 0 {name=l1 sig_type=std_logic lab=VSS}
 T {short top piece, taps DH for the clamp} -380 -670 0 0 0.2 0.2 {}
@@ -104,11 +105,11 @@ C {devices/lab_pin.sym} -220 -650 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p69.sym} -200 -520 0 0 {name=RB2 L=8480 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -220 -520 0 0 {name=l7 sig_type=std_logic lab=VSS}
 T {8 MOhm: 110 nA at ss, 150 nA at ff} -180 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -220 300 0 0 {name=MNB L=16 W=28 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -220 300 0 0 {name=MNB L=8 W=14 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -200 300 2 0 {name=l8 sig_type=std_logic lab=VSS}
 T {4 fingers, unit u is one finger} -330 340 0 0 0.2 0.2 {}
 T {L=16 against DIBL in weak inversion} -330 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -80 300 0 0 {name=MNP L=16 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -80 300 0 0 {name=MNP L=8 W=7 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -100 300 0 0 {name=l9 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} -60 300 2 0 {name=l10 sig_type=std_logic lab=VSS}
 T {2u into the pfet mirror} -50 320 0 0 0.2 0.2 {}
@@ -117,14 +118,14 @@ C {devices/lab_pin.sym} -100 100 0 0 {name=l11 sig_type=std_logic lab=MID}
 C {devices/lab_pin.sym} -60 100 2 0 {name=l12 sig_type=std_logic lab=VSS}
 T {cascode holds MNP near the} -50 60 0 0 0.2 0.2 {}
 T {drain voltage of the other sinks} -50 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -80 -650 0 0 {name=MPB L=2 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -80 -650 0 0 {name=MPB L=1 W=7 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -60 -650 2 0 {name=l13 sig_type=std_logic lab=VDD}
 T {2 fingers of 7/2 um carry 2u} -40 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 280 -650 0 0 {name=MPF L=2 W=56 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 280 -650 0 0 {name=MPF L=1 W=28 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 -650 0 0 {name=l14 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 300 -650 2 0 {name=l15 sig_type=std_logic lab=VDD}
 T {follower leg, 8u, matches MNS} 320 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 -650 0 0 {name=MPH L=2 W=126 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 480 -650 0 0 {name=MPH L=1 W=63 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 460 -650 0 0 {name=l16 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 500 -650 2 0 {name=l17 sig_type=std_logic lab=VDD}
 T {shunt leg, 18u: M2 keeps 0.4 uA at ss} 520 -640 0 0 0.2 0.2 {}
@@ -142,11 +143,11 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -300 0 0 {name=M1 L=4 W=56 nf=8 mult=1 ad
 C {devices/lab_pin.sym} 300 -300 2 0 {name=l21 sig_type=std_logic lab=VCM}
 T {follower, 8 replica fingers at 8u} 320 -350 0 0 0.2 0.2 {}
 T {L=4 keeps DIBL off the offset} 320 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 80 300 0 0 {name=MNR L=16 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 80 300 0 0 {name=MNR L=8 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 60 300 0 0 {name=l22 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 100 300 2 0 {name=l23 sig_type=std_logic lab=VSS}
 T {replica sink, u} 110 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 280 300 0 0 {name=MNS L=16 W=56 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 280 300 0 0 {name=MNS L=8 W=28 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 300 0 0 {name=l24 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 300 300 2 0 {name=l25 sig_type=std_logic lab=VSS}
 T {follower sink, 8u} 310 320 0 0 0.2 0.2 {}
@@ -158,7 +159,7 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 500 120 0 0 {name=RS L=1000 model=res_high
 C {devices/lab_pin.sym} 480 120 0 0 {name=l27 sig_type=std_logic lab=VSS}
 T {460 kOhm degeneration holds the shunt's} 520 100 0 0 0.2 0.2 {}
 T {transconductance near 2 uS at 0.4 to 0.7 uA} 520 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 150 0 0 {name=CX model=cap_mim_m3_1 W=120 L=120 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 150 0 0 {name=CX model=cap_mim_m3_1 W=87 L=87 MF=1 spiceprefix=X}
 T {dominant pole at X for the} 330 200 0 0 0.2 0.2 {}
 T {47 pF that park puts on VCM} 330 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=MC L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -177,3 +178,23 @@ C {devices/lab_pin.sym} 500 90 0 0 {name=l46 sig_type=std_logic lab=S2}
 C {devices/lab_pin.sym} -200 -550 0 0 {name=l47 sig_type=std_logic lab=RB}
 C {devices/lab_pin.sym} -400 -200 0 0 {name=l48 sig_type=std_logic lab=DL}
 C {devices/lab_pin.sym} -60 270 0 0 {name=l49 sig_type=std_logic lab=PC}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=MXC L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 70 0 0 {name=l50 sig_type=std_logic lab=VREFH}
+C {devices/lab_pin.sym} 180 100 0 0 {name=l51 sig_type=std_logic lab=MID}
+C {devices/lab_pin.sym} 220 100 2 0 {name=l52 sig_type=std_logic lab=VSS}
+N 220 130 300 130 {lab=X}
+T {holds X near 0.4 V while VCM} 120 150 0 0 0.2 0.2 {}
+T {is low, off in operation} 120 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 220 0 0 {name=MS2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 460 220 0 0 {name=l54 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 500 220 2 0 {name=l55 sig_type=std_logic lab=VSS}
+T {off with VDD at 0 V, so the shunt} 520 210 0 0 0.2 0.2 {}
+T {draws nothing from VCM; 5 mV at ss} 520 230 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 500 190 0 0 {name=l56 sig_type=std_logic lab=S3}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 120 0 0 {name=MD L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 900 90 2 0 {name=l57 sig_type=std_logic lab=S2}
+C {devices/lab_pin.sym} 860 120 0 0 {name=l58 sig_type=std_logic lab=S2}
+C {devices/lab_pin.sym} 900 120 2 0 {name=l59 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 900 150 2 0 {name=l60 sig_type=std_logic lab=S3}
+T {bypasses RS past its working drop, so} 920 100 0 0 0.2 0.2 {}
+T {a VCM held high is pulled down fast} 920 120 0 0 0.2 0.2 {}
