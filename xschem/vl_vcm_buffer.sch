@@ -9,7 +9,7 @@ T {bias from VREFH} -260 -840 0 0 0.3 0.3 {}
 T {source legs, blocked by MK while VDD is off} 120 -840 0 0 0.3 0.3 {}
 T {replica and follower} 60 -460 0 0 0.3 0.3 {}
 T {shunt} 480 -160 0 0 0.3 0.3 {}
-T {nfet mirror, 7/16 um fingers} -240 440 0 0 0.3 0.3 {}
+T {nfet mirror, 3.5/8 um fingers} -240 440 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -600 -760 0 0 {name=p1 lab=VREFH}
 C {devices/ipin.sym} -600 -100 0 0 {name=p2 lab=VREFL}
 C {devices/opin.sym} 900 -200 0 0 {name=p3 lab=VCM}
@@ -72,7 +72,7 @@ N 300 0 300 80 {lab=X}
 N 300 80 300 270 {lab=X}
 N 300 0 460 0 {lab=X}
 N 300 80 400 80 {lab=X}
-N 400 80 400 120 {lab=X}
+N 400 140 400 160 {lab=XZ}
 N 500 30 500 90 {lab=S2}
 N -600 400 -200 400 {lab=VSS}
 N -200 400 -60 400 {lab=VSS}
@@ -85,7 +85,7 @@ N -60 330 -60 400 {lab=VSS}
 N 100 330 100 400 {lab=VSS}
 N 300 330 300 400 {lab=VSS}
 N 500 150 500 190 {lab=S3}
-N 400 180 400 400 {lab=VSS}
+N 400 220 400 400 {lab=VSS}
 N 500 250 500 400 {lab=VSS}
 C {sky130_fd_pr/res_high_po_0p69.sym} -400 -650 0 0 {name=RD1 L=353 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -420 -650 0 0 {name=l1 sig_type=std_logic lab=VSS}
@@ -108,7 +108,7 @@ T {8 MOhm: 110 nA at ss, 150 nA at ff} -180 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -220 300 0 0 {name=MNB L=8 W=14 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -200 300 2 0 {name=l8 sig_type=std_logic lab=VSS}
 T {4 fingers, unit u is one finger} -330 340 0 0 0.2 0.2 {}
-T {L=16 against DIBL in weak inversion} -330 360 0 0 0.2 0.2 {}
+T {L=8: DIBL against the gate that RB charges} -330 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -80 300 0 0 {name=MNP L=8 W=7 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -100 300 0 0 {name=l9 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} -60 300 2 0 {name=l10 sig_type=std_logic lab=VSS}
@@ -120,7 +120,7 @@ T {cascode holds MNP near the} -50 60 0 0 0.2 0.2 {}
 T {drain voltage of the other sinks} -50 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -80 -650 0 0 {name=MPB L=1 W=7 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -60 -650 2 0 {name=l13 sig_type=std_logic lab=VDD}
-T {2 fingers of 7/2 um carry 2u} -40 -640 0 0 0.2 0.2 {}
+T {2 fingers of 3.5/1 um carry 2u} -40 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 280 -650 0 0 {name=MPF L=1 W=28 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 -650 0 0 {name=l14 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 300 -650 2 0 {name=l15 sig_type=std_logic lab=VDD}
@@ -151,7 +151,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 280 300 0 0 {name=MNS L=8 W=28 nf=8 mult=1 ad="'i
 C {devices/lab_pin.sym} 260 300 0 0 {name=l24 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 300 300 2 0 {name=l25 sig_type=std_logic lab=VSS}
 T {follower sink, 8u} 310 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 0 0 0 {name=M2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 0 0 0 {name=M2 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 500 0 2 0 {name=l26 sig_type=std_logic lab=VSS}
 T {wide, so X stays low enough} 520 -20 0 0 0.2 0.2 {}
 T {to keep M1 saturated} 520 0 0 0 0.2 0.2 {}
@@ -159,9 +159,10 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 500 120 0 0 {name=RS L=1000 model=res_high
 C {devices/lab_pin.sym} 480 120 0 0 {name=l27 sig_type=std_logic lab=VSS}
 T {460 kOhm degeneration holds the shunt's} 520 100 0 0 0.2 0.2 {}
 T {transconductance near 2 uS at 0.4 to 0.7 uA} 520 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 150 0 0 {name=CX model=cap_mim_m3_1 W=87 L=87 MF=1 spiceprefix=X}
-T {dominant pole at X for the} 330 200 0 0 0.2 0.2 {}
-T {47 pF that park puts on VCM} 330 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 190 0 0 {name=CX model=cap_mim_m3_1 W=71 L=71 MF=1 spiceprefix=X}
+T {CX 10 pF: dominant pole at X} 120 210 0 0 0.2 0.2 {}
+T {RZ 250 kOhm: zero near 60 kHz lifts the} 120 230
+T {margin at park, and X follows M1 at once} 120 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=MC L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -330 0 0 {name=l28 sig_type=std_logic lab=VREFH}
 C {devices/lab_pin.sym} 780 -300 0 0 {name=l29 sig_type=std_logic lab=DH}
@@ -191,10 +192,12 @@ C {devices/lab_pin.sym} 500 220 2 0 {name=l55 sig_type=std_logic lab=VSS}
 T {off with VDD at 0 V, so the shunt} 520 210 0 0 0.2 0.2 {}
 T {draws nothing from VCM; 5 mV at ss} 520 230 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 500 190 0 0 {name=l56 sig_type=std_logic lab=S3}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 120 0 0 {name=MD L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 120 0 0 {name=MD L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 90 2 0 {name=l57 sig_type=std_logic lab=S2}
 C {devices/lab_pin.sym} 860 120 0 0 {name=l58 sig_type=std_logic lab=S2}
 C {devices/lab_pin.sym} 900 120 2 0 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 900 150 2 0 {name=l60 sig_type=std_logic lab=S3}
 T {bypasses RS past its working drop, so} 920 100 0 0 0.2 0.2 {}
 T {a VCM held high is pulled down fast} 920 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 110 0 0 {name=RZ L=531 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 380 110 0 0 {name=l61 sig_type=std_logic lab=VSS}
