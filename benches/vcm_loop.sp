@@ -50,7 +50,7 @@ echo "vcm_offset_mv = $&offset"
 echo "ivdd_ua = $&supply"
 echo "iref_ua = $&reference"
 
-* shunt current and its degeneration resistance, read back in the ac run
+* shunt current and the resistance under its source, read back in the ac run
 let shunt_min = 1
 foreach case park c0 c42 c64 c85 c127 c128 c170
   let shunt_{$case} = @m.x{$case}.xbuf.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
@@ -65,7 +65,8 @@ echo "shunt_min_na = $&shunt_min_na"
 
 ac dec 10 10 10meg
 
-* M2 and its source resistor form one transconductor, so its ac current is read from the resistor.
+* M2 and the resistance under its source form one transconductor, so its ac current is read across that
+* resistance, taken from the operating point (the bypass MD is off there).
 * With unit current injected at vcm, T = i(M2) / (1 - i(M2)).
 let worst = 180
 let gain_min = 1e9
