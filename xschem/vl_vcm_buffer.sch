@@ -121,14 +121,14 @@ T {drain voltage of the other sinks} -50 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -80 -650 0 0 {name=MPB L=1 W=7 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -60 -650 2 0 {name=l13 sig_type=std_logic lab=VDD}
 T {2 fingers of 3.5/1 um carry 2u} -40 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 280 -650 0 0 {name=MPF L=1 W=28 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 280 -650 0 0 {name=MPF L=1 W=42 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 -650 0 0 {name=l14 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 300 -650 2 0 {name=l15 sig_type=std_logic lab=VDD}
-T {follower leg, 8u, matches MNS} 320 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 -650 0 0 {name=MPH L=1 W=63 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {follower leg, 12u, matches MNS} 320 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 -650 0 0 {name=MPH L=1 W=56 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 460 -650 0 0 {name=l16 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 500 -650 2 0 {name=l17 sig_type=std_logic lab=VDD}
-T {shunt leg, 18u: M2 keeps 0.4 uA at ss} 520 -640 0 0 0.2 0.2 {}
+T {shunt leg, 16u: M2 keeps 0.35 uA at ss} 520 -640 0 0 0.2 0.2 {}
 T {against 0.06 uA drawn by the ladders} 520 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 -480 0 0 {name=MK L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 660 -480 0 0 {name=l18 sig_type=std_logic lab=VDD}
@@ -139,18 +139,18 @@ T {4/0.5 um: 15 mV drop at ss} 720 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -300 0 0 {name=MR L=4 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 100 -300 2 0 {name=l20 sig_type=std_logic lab=MID}
 T {replica, one u; 28 um2 for offset} 120 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -300 0 0 {name=M1 L=4 W=56 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -300 0 0 {name=M1 L=4 W=84 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 300 -300 2 0 {name=l21 sig_type=std_logic lab=VCM}
-T {follower, 8 replica fingers at 8u} 320 -350 0 0 0.2 0.2 {}
+T {follower, 12 replica fingers at 12u} 320 -350 0 0 0.2 0.2 {}
 T {L=4 keeps DIBL off the offset} 320 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 80 300 0 0 {name=MNR L=8 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 60 300 0 0 {name=l22 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 100 300 2 0 {name=l23 sig_type=std_logic lab=VSS}
 T {replica sink, u} 110 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 280 300 0 0 {name=MNS L=8 W=28 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 280 300 0 0 {name=MNS L=8 W=42 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 300 0 0 {name=l24 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 300 300 2 0 {name=l25 sig_type=std_logic lab=VSS}
-T {follower sink, 8u} 310 320 0 0 0.2 0.2 {}
+T {follower sink, 12u, slews X after start-up} 310 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 0 0 0 {name=M2 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 500 0 2 0 {name=l26 sig_type=std_logic lab=VSS}
 T {wide, so X stays low enough} 520 -20 0 0 0.2 0.2 {}
