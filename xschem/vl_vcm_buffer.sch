@@ -161,7 +161,7 @@ T {460 kOhm degeneration holds the shunt's} 520 100 0 0 0.2 0.2 {}
 T {transconductance near 2 uS at 0.4 to 0.7 uA} 520 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 190 0 0 {name=CX model=cap_mim_m3_1 W=71 L=71 MF=1 spiceprefix=X}
 T {CX 10 pF: dominant pole at X} 120 210 0 0 0.2 0.2 {}
-T {RZ 250 kOhm: zero near 60 kHz lifts the} 120 230
+T {RZ 350 kOhm: zero near 45 kHz lifts the} 120 230
 T {margin at park, and X follows M1 at once} 120 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=MC L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -330 0 0 {name=l28 sig_type=std_logic lab=VREFH}
@@ -199,5 +199,5 @@ C {devices/lab_pin.sym} 900 120 2 0 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 900 150 2 0 {name=l60 sig_type=std_logic lab=S3}
 T {bypasses RS past its working drop, so} 920 100 0 0 0.2 0.2 {}
 T {a VCM held high is pulled down fast} 920 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 400 110 0 0 {name=RZ L=531 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 110 0 0 {name=RZ L=743 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 380 110 0 0 {name=l61 sig_type=std_logic lab=VSS}
