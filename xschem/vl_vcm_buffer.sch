@@ -129,7 +129,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 480 -650 0 0 {name=MPH L=1 W=56 nf=16 mult=1 ad="
 C {devices/lab_pin.sym} 460 -650 0 0 {name=l16 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 500 -650 2 0 {name=l17 sig_type=std_logic lab=VDD}
 T {shunt leg, 16u: M2 keeps 0.35 uA at ss} 520 -640 0 0 0.2 0.2 {}
-T {against 0.06 uA drawn by the ladders} 520 -620 0 0 0.2 0.2 {}
+T {against at most 0.08 uA drawn by the ladders} 520 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 -480 0 0 {name=MK L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 660 -480 0 0 {name=l18 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 700 -480 2 0 {name=l19 sig_type=std_logic lab=VSS}
@@ -158,10 +158,10 @@ T {to keep M1 saturated} 520 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 500 120 0 0 {name=RS L=1000 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 480 120 0 0 {name=l27 sig_type=std_logic lab=VSS}
 T {460 kOhm degeneration holds the shunt's} 520 100 0 0 0.2 0.2 {}
-T {transconductance near 2 uS at 0.4 to 0.7 uA} 520 120 0 0 0.2 0.2 {}
+T {transconductance near 2 uS at 0.35 to 0.7 uA} 520 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 190 0 0 {name=CX model=cap_mim_m3_1 W=71 L=71 MF=1 spiceprefix=X}
 T {CX 10 pF: dominant pole at X} 120 210 0 0 0.2 0.2 {}
-T {RZ 350 kOhm: zero near 45 kHz lifts the} 120 230
+T {RZ 350 kOhm: zero near 45 kHz lifts the} 120 230 0 0 0.2 0.2 {}
 T {margin at park, and X follows M1 at once} 120 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=MC L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -330 0 0 {name=l28 sig_type=std_logic lab=VREFH}
@@ -190,7 +190,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 480 220 0 0 {name=MS2 L=0.5 W=1 nf=1 mult=1 ad="'
 C {devices/lab_pin.sym} 460 220 0 0 {name=l54 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 500 220 2 0 {name=l55 sig_type=std_logic lab=VSS}
 T {off with VDD at 0 V, so the shunt} 520 210 0 0 0.2 0.2 {}
-T {draws nothing from VCM; 5 mV at ss} 520 230 0 0 0.2 0.2 {}
+T {draws nothing from VCM; a few mV in use} 520 230 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 500 190 0 0 {name=l56 sig_type=std_logic lab=S3}
 C {sky130_fd_pr/nfet_01v8.sym} 880 120 0 0 {name=MD L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 90 2 0 {name=l57 sig_type=std_logic lab=S2}
