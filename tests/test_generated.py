@@ -12,7 +12,6 @@ GENERATORS = {
     "scripts/gen_trim_cases.py": (["tests/cases/trim_known.csv", "tests/cases/trim_opposite.csv"], False),
     "scripts/xschem/gen_vl_switch3.py": (["xschem/vl_switch3.sch", "xschem/vl_switch3.sym"], False),
     "scripts/xschem/gen_vl_trim4.py": (["xschem/vl_trim4.sch", "xschem/vl_trim4.sym"], False),
-    "scripts/xschem/gen_vl_vcm_buffer.py": (["xschem/vl_vcm_buffer.sch", "xschem/vl_vcm_buffer.sym"], False),
 }
 
 

@@ -84,7 +84,7 @@ and the CPU time of one linearity sample (about 70 s on one core against a
 | --- | --- | --- |
 | vl_switch3 | xschem leaf, typed out by `scripts/xschem/gen_vl_switch3.py` | `xschem/vl_switch3.sch` |
 | vl_trim4 | xschem leaf, typed out by `scripts/xschem/gen_vl_trim4.py` | `xschem/vl_trim4.sch` |
-| vl_vcm_buffer | xschem leaf, typed out by `scripts/xschem/gen_vl_vcm_buffer.py` | `xschem/vl_vcm_buffer.sch` |
+| vl_vcm_buffer | xschem leaf, drawn by hand | `xschem/vl_vcm_buffer.sch` |
 | vl_ladder_core | SPICE, typed out by `scripts/gen_ladder_core.py` | `spice/vl_ladder_core.spice` |
 | vl_recoder | SystemVerilog, mapped by Yosys onto sky130_fd_sc_hd | `rtl/vl_recoder.sv` |
 | vigilladder | SPICE top, hand-written | `spice/vigilladder.spice` |
