@@ -212,7 +212,7 @@ set switch_topology {
 }
 
 # each bit's pfets grow longer with the steps that the off one shunts at VREFH
-set pfet_of_bit {{800 0.35 20} {800 0.5 20} {800 0.5 20} {1000 0.75 25}}
+set pfet_of_bit {{800 0.35 16} {800 0.5 16} {800 0.5 16} {1000 0.75 20}}
 
 proc trim_topology {} {
     global pfet_of_bit
@@ -254,7 +254,7 @@ proc trim_topology {} {
 set wells {dnw vrefh sub vdd low}
 array set well_of_bulk {VREFL dnw VREFH vrefh VSS sub VDD vdd vhigh low}
 array set tap_net {dnw VREFL vrefh VREFH sub VSS vdd VDD switch,low vhigh trim,low VSS}
-array set fill_width {switch 22.0 trim 30.0}
+array set fill_width {switch 22.0 trim 32.5}
 set globals {VREFH VREFL VCM VDD VSS}
 set device_gap 1.2
 set stub_width 0.2
@@ -652,8 +652,9 @@ foreach column $columns {
         }
         set well [well_of $band]
         set net [mapped [expr {[info exists tap_net($well)] ? $tap_net($well) : $tap_net($kind,$well)}] $prefix $map]
-        foreach tx [list 1.0 [expr {$column_width($kind) - 1.5}]] {
-            tap $net [expr {$x0 + $tx}] [expr {$cy - $band_height($band) / 2.0 - 0.3}] [expr {$x0 + $tx + 0.5}] [expr {$cy + $band_height($band) / 2.0 + 0.3}]
+        # the taps reach 0.75 um into the column, so that the middle of a 33 um trim column stays within the latch-up distance
+        foreach tx [list 1.0 [expr {$column_width($kind) - 1.75}]] {
+            tap $net [expr {$x0 + $tx}] [expr {$cy - $band_height($band) / 2.0 - 0.3}] [expr {$x0 + $tx + 0.75}] [expr {$cy + $band_height($band) / 2.0 + 0.3}]
         }
     }
 
