@@ -178,7 +178,7 @@ set switch_topology {
     MH    pfet_01v8      OUT     gh      VREFH   VREFH   50    0.35  8
     ML    nfet_01v8_lvt  OUT     gl      VREFL   VSS     5     0.15  1
     MMN   nfet_01v8_lvt  OUT     gm      VCM     VREFL   240   0.15  24
-    MMP   pfet_01v8_lvt  OUT     gmb     VCM     VREFH   140   2     7
+    MMP   pfet_01v8_lvt  OUT     gmb     VCM     VREFH   140   2     5
     MS1   pfet_01v8      vhigh   vddoff  VDD     vhigh   20    0.35  4
     MS2   pfet_01v8      vhigh   VDD     VREFH   vhigh   1     0.35  1
     MS3   pfet_01v8      vddoff  VDD     vhigh   vhigh   0.42  0.35  1
@@ -254,7 +254,7 @@ proc trim_topology {} {
 set wells {dnw vrefh sub vdd low}
 array set well_of_bulk {VREFL dnw VREFH vrefh VSS sub VDD vdd vhigh low}
 array set tap_net {dnw VREFL vrefh VREFH sub VSS vdd VDD switch,low vhigh trim,low VSS}
-array set fill_width {switch 22.0 trim 32.5}
+array set fill_width {switch 17.0 trim 32.5}
 set globals {VREFH VREFL VCM VDD VSS}
 set device_gap 1.2
 set stub_width 0.2
