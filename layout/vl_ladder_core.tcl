@@ -509,10 +509,29 @@ array set band_centre {}
 set y $row_top
 for {set channel 0} {$channel <= [llength $bands]} {incr channel} {
     set y [expr {$y - 0.8}]
+
+    # One net strapped on both sides of a channel gets a single strap between the two groups of
+    # local tracks. Only one, so that no stub from above runs past a stub from below.
+    set shared {}
+    if {[info exists global_tracks($channel,down)] && [info exists global_tracks($channel,up)]} {
+        foreach net $global_tracks($channel,down) {
+            if {$net in $global_tracks($channel,up)} {
+                set shared $net
+                break
+            }
+        }
+    }
     foreach direction {down up} {
         set key $channel,$direction
+        if {$direction eq "up" && $shared ne ""} {
+            set y [expr {$y - $global_width / 2.0 - 0.3}]
+            set slot_y($channel,down,$shared) $y
+            set slot_y($channel,up,$shared) $y
+            set y [expr {$y - $global_width / 2.0 - 0.3}]
+        }
         if {[info exists global_tracks($key)]} {
             foreach net $global_tracks($key) {
+                if {$net eq $shared} continue
                 set y [expr {$y - $global_width / 2.0 - 0.3}]
                 set slot_y($key,$net) $y
                 set y [expr {$y - $global_width / 2.0 - 0.3}]
@@ -632,6 +651,7 @@ set row_x1 [expr {$row_x0 + $row_width}]
 
 # draw the columns
 array set track_span {}
+array set strap_pads {}
 array set connector_span {}
 array set pin_span {}
 set index 0
@@ -666,6 +686,7 @@ foreach column $columns {
         set ay [expr {$band_centre($band) + $sy}]
         if {$net in $globals} {
             set ty $slot_y($channel,$direction,$net)
+            lappend strap_pads($ty) $ax
         } else {
             set ty $column_track($index,$channel,$direction,$net)
             lappend track_span($index,$ty) $ax
@@ -722,6 +743,17 @@ foreach key [array names track_span] {
     set left [tcl::mathfunc::min {*}$track_span($key)]
     set right [expr {max($left + 0.3, [tcl::mathfunc::max {*}$track_span($key)])}]
     hwire metal3 $y $left $right 0.4
+}
+
+# A shared strap takes stubs from above and below, and two of them can land closer than the
+# metal2 spacing. Pads on one strap that close are joined, since no other stub fits between them.
+foreach y [array names strap_pads] {
+    set xs [lsort -real $strap_pads($y)]
+    foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
+        if {$right - $left > 0.0 && $right - $left < 0.85} {
+            rect metal2 [expr {$left - 0.185}] [expr {$y - 0.16}] [expr {$right + 0.185}] [expr {$y + 0.16}]
+        }
+    }
 }
 
 # global straps, one per net and channel side, across the row
