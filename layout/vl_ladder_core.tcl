@@ -258,7 +258,7 @@ array set fill_width {switch 17.0 trim 32.5}
 set globals {VREFH VREFL VCM VDD VSS}
 set device_gap 1.2
 set stub_width 0.2
-set row_pitch 0.8
+set row_pitch 0.7
 set global_width 2.0
 set link_pitch 0.9
 
