@@ -756,7 +756,7 @@ foreach y [array names strap_pads] {
     }
 }
 
-# global straps, one per net and channel side, across the row
+# global straps across the row
 foreach key [array names slot_y] {
     lassign [split $key ,] channel direction net
     if {$net in $globals} {
