@@ -178,7 +178,7 @@ set switch_topology {
     MH    pfet_01v8      OUT     gh      VREFH   VREFH   50    0.35  8
     ML    nfet_01v8_lvt  OUT     gl      VREFL   VSS     5     0.15  1
     MMN   nfet_01v8_lvt  OUT     gm      VCM     VREFL   240   0.15  24
-    MMP   pfet_01v8_lvt  OUT     gmb     VCM     VREFH   140   2     7
+    MMP   pfet_01v8_lvt  OUT     gmb     VCM     VREFH   140   2     5
     MS1   pfet_01v8      vhigh   vddoff  VDD     vhigh   20    0.35  4
     MS2   pfet_01v8      vhigh   VDD     VREFH   vhigh   1     0.35  1
     MS3   pfet_01v8      vddoff  VDD     vhigh   vhigh   0.42  0.35  1
@@ -212,7 +212,7 @@ set switch_topology {
 }
 
 # each bit's pfets grow longer with the steps that the off one shunts at VREFH
-set pfet_of_bit {{800 0.35 20} {800 0.5 20} {800 0.5 20} {1000 0.75 25}}
+set pfet_of_bit {{800 0.35 16} {800 0.5 16} {800 0.5 16} {1000 0.75 20}}
 
 proc trim_topology {} {
     global pfet_of_bit
@@ -254,11 +254,11 @@ proc trim_topology {} {
 set wells {dnw vrefh sub vdd low}
 array set well_of_bulk {VREFL dnw VREFH vrefh VSS sub VDD vdd vhigh low}
 array set tap_net {dnw VREFL vrefh VREFH sub VSS vdd VDD switch,low vhigh trim,low VSS}
-array set fill_width {switch 22.0 trim 30.0}
+array set fill_width {switch 17.0 trim 32.5}
 set globals {VREFH VREFL VCM VDD VSS}
 set device_gap 1.2
 set stub_width 0.2
-set row_pitch 0.8
+set row_pitch 0.7
 set global_width 2.0
 set link_pitch 0.9
 
@@ -509,10 +509,29 @@ array set band_centre {}
 set y $row_top
 for {set channel 0} {$channel <= [llength $bands]} {incr channel} {
     set y [expr {$y - 0.8}]
+
+    # One net strapped on both sides of a channel gets a single strap between the two groups of
+    # local tracks. Only one, so that no stub from above runs past a stub from below.
+    set shared {}
+    if {[info exists global_tracks($channel,down)] && [info exists global_tracks($channel,up)]} {
+        foreach net $global_tracks($channel,down) {
+            if {$net in $global_tracks($channel,up)} {
+                set shared $net
+                break
+            }
+        }
+    }
     foreach direction {down up} {
         set key $channel,$direction
+        if {$direction eq "up" && $shared ne ""} {
+            set y [expr {$y - $global_width / 2.0 - 0.3}]
+            set slot_y($channel,down,$shared) $y
+            set slot_y($channel,up,$shared) $y
+            set y [expr {$y - $global_width / 2.0 - 0.3}]
+        }
         if {[info exists global_tracks($key)]} {
             foreach net $global_tracks($key) {
+                if {$net eq $shared} continue
                 set y [expr {$y - $global_width / 2.0 - 0.3}]
                 set slot_y($key,$net) $y
                 set y [expr {$y - $global_width / 2.0 - 0.3}]
@@ -632,6 +651,7 @@ set row_x1 [expr {$row_x0 + $row_width}]
 
 # draw the columns
 array set track_span {}
+array set strap_pads {}
 array set connector_span {}
 array set pin_span {}
 set index 0
@@ -652,8 +672,9 @@ foreach column $columns {
         }
         set well [well_of $band]
         set net [mapped [expr {[info exists tap_net($well)] ? $tap_net($well) : $tap_net($kind,$well)}] $prefix $map]
-        foreach tx [list 1.0 [expr {$column_width($kind) - 1.5}]] {
-            tap $net [expr {$x0 + $tx}] [expr {$cy - $band_height($band) / 2.0 - 0.3}] [expr {$x0 + $tx + 0.5}] [expr {$cy + $band_height($band) / 2.0 + 0.3}]
+        # the taps reach 0.75 um into the column, so that the middle of a 33 um trim column stays within the latch-up distance
+        foreach tx [list 1.0 [expr {$column_width($kind) - 1.75}]] {
+            tap $net [expr {$x0 + $tx}] [expr {$cy - $band_height($band) / 2.0 - 0.3}] [expr {$x0 + $tx + 0.75}] [expr {$cy + $band_height($band) / 2.0 + 0.3}]
         }
     }
 
@@ -665,6 +686,7 @@ foreach column $columns {
         set ay [expr {$band_centre($band) + $sy}]
         if {$net in $globals} {
             set ty $slot_y($channel,$direction,$net)
+            lappend strap_pads($ty) $ax
         } else {
             set ty $column_track($index,$channel,$direction,$net)
             lappend track_span($index,$ty) $ax
@@ -723,7 +745,18 @@ foreach key [array names track_span] {
     hwire metal3 $y $left $right 0.4
 }
 
-# global straps, one per net and channel side, across the row
+# A shared strap takes stubs from above and below, and two of them can land closer than the
+# metal2 spacing. Pads on one strap that close are joined, since no other stub fits between them.
+foreach y [array names strap_pads] {
+    set xs [lsort -real $strap_pads($y)]
+    foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
+        if {$right - $left > 0.0 && $right - $left < 0.85} {
+            rect metal2 [expr {$left - 0.185}] [expr {$y - 0.16}] [expr {$right + 0.185}] [expr {$y + 0.16}]
+        }
+    }
+}
+
+# global straps across the row
 foreach key [array names slot_y] {
     lassign [split $key ,] channel direction net
     if {$net in $globals} {
