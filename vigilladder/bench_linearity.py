@@ -27,7 +27,7 @@ TRIM_PINS = [f"t{segment}{side}{bit}" for segment in (1, 2) for side in "pn" for
 DECK = """* linearity of vl_ladder_core
 .include {header}
 .include {netlist}
-.option sparse reltol=1e-5
+.option klu reltol=1e-5
 vdd vdd 0 {vdd}
 vrefh refh_src 0 {vrefh}
 rrefh refh_src vrefh 1k
