@@ -230,6 +230,84 @@ fell from 61.1 to 51.2 degrees at ff_1v98_85 (``vcm_loop``, schematic,
 before the buffer re-cut), above the 45 degree row but under the 60 degree
 target.
 
+VCM buffer re-cut
+-----------------
+
+The shunt M2 now carries a standing current from its own mirror leg, and an
+nfet gated by VDD sits in series with it. Failures met on the way, each from
+schematic runs with the first-cut switch unless noted:
+
+- The loop and shunt decks named each case as ``x$case.xbuf`` inside a
+  ``foreach``. ngspice reads the dot as part of the variable's name, so every
+  reference expanded to ``m.x`` and the decks printed their initial values
+  (180 degrees, 1e9 dB). The case name is now written ``{$case}``.
+- VCM sat 9.6 mV above the midpoint at ss_1v62_m40, because the follower M1
+  runs at 0.2 V of source-drain voltage against its replica's 0.6 V. The
+  divider's upper half is 47 um longer, which centres the offset over the
+  corners (+6.2 mV at ss, -4.5 mV at ff at code 42).
+- Timed from the later ramp and judged on the shunt's bias X as well as VCM,
+  start-up gave no figure with the supply first at tt_1v80_27: the bias node
+  charged 14 pF of long gates through 8 MOhm, and then VCM overshot while M1
+  charged 29 pF of CX. The mirrors now have a quarter of the gate area, CX is
+  10 pF behind a 350 kOhm zero resistor, and a low-VT nfet from VREFH holds X
+  near 0.4 V while VCM is low (10 pA in operation at ff_1v98_85). A start-up
+  clamp into VCM was tried and dropped, because it sourced 144 nA from VREFH
+  in operation at ff_1v98_85. Returning CX to VCM cut the margin to 20
+  degrees at ff_1v98_85.
+- With the first-cut switch, VCM was held at VREFH while VDD was off, and the
+  shunt drew up to 5.1 uA from VREFH. The nfet gated by VDD now blocks the
+  shunt while VDD is off, and a diode across the shunt's degeneration lets it
+  sink several uA when VCM comes up high.
+- The first shunt deck put each code on its own buffer and core, so under
+  mismatch every code was a different die (least ratio 3.55). One instance
+  now takes every code in turn through ``alterparam``.
+- At ff_1v98_85 with VDD at 1.62 V the first-cut switches leaked 2.4 uA into
+  VCM, which sat 198 to 362 mV high with the loop open. The re-cut switch
+  removes that leakage; the row vcm_phase_margin_low_supply holds it.
+
+Figures of the re-cut with the first-cut switch (schematic): phase margin
+67.9, 77.8 and 66.6 degrees at tt_1v80_27, ss_1v62_m40 and ff_1v98_85
+(``vcm_loop``), least DC loop gain 15.9 dB, buffer supply 0.94, 0.78 and
+1.14 uA, least shunt ratio over 40 seeds 4.33 at ss_1v62_m40 (``vcm_shunt``,
+samples 40), start-up 40.6, 42.2 and 37.4 us in the slower order
+(``startup``). The figures with the re-cut switch and the extracted core are
+in the README.
+
+Drawn ladder core
+-----------------
+
+The core is drawn by ``layout/vl_ladder_core.tcl`` in Magic. Failures met in
+``signoff run signoff/vl_ladder_core.toml --only drc,lvs``:
+
+- The tap procedure chose the tap type by the band's name, so the switches'
+  vhigh islands got p-taps in their n-wells (1,900 markers). The tap type now
+  follows the tap's net.
+- One tap per band at a column's left edge left devices up to 20 um from a tap
+  (latch-up rules LU.2, LU.2.1, LU.3). Every band has a tap at both edges. In
+  a trim column wider than about 32.5 um the middle still fails LU.3, which
+  bounds the trim column's width.
+- The n-well ring overlapped the deep n-well by 0.5 um against 1.03 um. The
+  deep n-well now reaches 1 um past its band.
+- The kit generator draws a gate contact at both ends of each finger, and the
+  lone bottom pads were under metal1's minimum area (928 markers). The bottom
+  pads are joined by a bar.
+- Metal3 notches and small metal3 areas at pads on 0.3 um tracks (met3.2,
+  met3.6). Tracks are 0.4 um wide, and every pad is as tall as its track.
+- The redrawn switch schematic changed eleven sizes under the drawn row, and
+  the trim's pfets became low-VT 800 to 1000 um. The script's device table
+  follows the schematics; LVS compares sizes within 1 %.
+- core_step first drove VCM from the VCM buffer's schematic, so signoff
+  judged core_settling on the schematic only. VCM is now fed through 12 kOhm,
+  more than the buffer's low-frequency output resistance at every corner
+  (7.2, 9.0 and 11.5 kOhm at ff, tt and ss); the settling figures agree with
+  the buffer's within 0.2 ns.
+- The first drawing measured 0.393 mm2, and 0.528 mm2 once the trims' pfets
+  grew, against the architecture's 0.08 mm2. Wider trim columns with 50 um
+  fingers, narrower switch columns, shared straps and a 0.7 um track pitch
+  bring it to 0.406 mm2. The row under the array (478 um wide, five 51 um
+  VREFH bands for the trims that run through every column) sets the area. It
+  stays open in ``signoff/pending``.
+
 Noise analysis without an input
 -------------------------------
 
