@@ -176,39 +176,57 @@ row names the test or run of this project that covers the finding.
      - Low-VT pfets on VREFH leak 156 to 777 nA a switch at fast, 85 C,
        1.62 V, and VCM sits 183 mV high with its loop open.
      - Standard-VT VREFH pfet, long low-VT VCM pfet, 5 nA budget per cell.
-     - FIGURE_C1
+     - ``switch`` at every corner at 1.62 V (rows switch_reference_leakage,
+       at most 5 nA, and switch_resistance_match_low_supply); ``vcm_loop``
+       at 1.62 V (row vcm_phase_margin_low_supply); ``sim`` at 1.62 V (row
+       function_low_supply). At ff_1v98_85 with VDD at 1.62 V the switch
+       leaks 2.56 nA (schematic) and ``sim`` reads 0.167 LSB (schematic core).
    * - C2
      - major
      - The trim's off pfets leak at the VREFH level, so the code-8 trim reads
        6,337 Ohm at VREFH against 7,158 at VREFL.
      - Low-VT trim pfets in the VREFH n-well, each bit's pair as long as the
        resistance it shunts needs (L = 0.35 um on bit 0 to 0.75 um on bit 3).
-     - FIGURE_C2
+     - ``switch`` steps the trim through all 16 codes at each of the three
+       levels (rows switch_resistance_match and its low-supply row); at
+       ff_1v98_85 with VDD at 1.62 V the steps read 859.6 to 903.8 Ohm and
+       the level spread 0.054 % of 2R (schematic). The attempts are in the
+       design notes, "Trim gates at the VCM level".
    * - C3
      - major
      - With the references up and VDD at 0 V, VREFH delivers 0.5 to 0.67 mA
        into the dead VDD rail.
      - The gates of the pfets on VREFH are driven from the higher of VDD and
        VREFH, selected by a VDD-present signal.
-     - FIGURE_C3
+     - ``switch`` with VDD at 0 V (row switch_dead_supply_current, at most
+       5 uA: 2.6e-4 uA, schematic); ``startup`` in the references-first
+       order with VDD held at 0 V (row vrefh_current_dead_supply, at most
+       5 uA).
    * - C4
      - major
      - The VCM shunt falls to 11 nA on some seeds at ss_1v62_m40.
      - The shunt has a standing current from its own mirror leg.
-     - FIGURE_C4
+     - ``vcm_shunt`` over 40 seeds at ss_1v62_m40 (row vcm_shunt_ratio, at
+       least 3); ``vcm_loop`` adds codes 42, 85 and 170 and prints
+       shunt_min_na and dc_loop_gain_db.
    * - C5
      - major
      - One linearity sample costs 70 to 123 s of CPU against 20 s.
      - Each die is solved on its resistor network, taken from operating
        points of its transistors, with the model's agreement to full sweeps
        judged by rows at every corner.
-     - FIGURE_C5
+     - ``linearity_check`` at every corner (rows linearity_model_curve and
+       linearity_model_inl, at most 0.005 LSB; linearity_model_curve_mismatch
+       on two seeds at tt_1v80_27); the CPU benchmark in the design notes,
+       "Linearity sweep time"; the timed CI run in the README.
    * - C6
      - major
      - The leaf schematics were written by a script as a grid of devices
        joined by labels.
      - The three .sch files are drawn by hand with wires; the writer is gone.
-     - FIGURE_C6
+     - ``make schematics`` renders the three leaves with xschem
+       (``build/schematics/``); the picture goes into the datasheet of the
+       next step.
    * - C7
      - minor
      - The production trim exits 0 for a die past its range, accepts 1e9 V
@@ -227,19 +245,27 @@ row names the test or run of this project that covers the finding.
        (``vcm_codes`` bench); gear integration and 8 or 16 us holds at the
        major transitions; a code's figures only when the two halves of its
        window agree.
-     - FIGURE_C8
+     - ``current`` (``tests/test_benches.py``: a code whose window halves
+       disagree gives no figure, the peak code in either order);
+       ``vcm_codes`` (VCM offset and current at all 256 codes from operating
+       points: -1.03 mV and 8.24 nA at tt_1v80_27, schematic, first-cut
+       switch).
    * - C9
      - minor
      - Start-up counted from VDD and passed while the shunt was still off.
      - Start-up timed from the later of supply and references, with the
        shunt's bias node judged too.
-     - FIGURE_C9
+     - ``startup`` (``tests/test_benches.py``: the figure counts from the
+       later ramp, waits for the shunt's bias, and a bias that settles too
+       late gives no figure).
    * - C10
      - minor
      - The recoder's kit cells ran without junction capacitance or leakage.
      - The kit cells are simulated from their own layouts in the kit,
        capacitance extracted by signoff.
-     - FIGURE_C10
+     - Every whole-macro bench (``sim``, ``current``, ``startup``) simulates
+       the recoder's kit cells from the netlists that signoff extracts from
+       the kit's own layouts.
    * - C11
      - minor
      - The measurements that pick the worse of two values were tested in one
@@ -247,28 +273,40 @@ row names the test or run of this project that covers the finding.
      - Mirrored cases.
      - ``tests/test_benches.py``: settling with the slow step rising and
        with it falling (``test_sim_reports_the_slower_direction_in_either_order``);
-       FIGURE_C11
+       start-up with the slow case supply-first and with it references-first
+       (``test_startup_takes_the_slower_order_with_supply_first_slow`` and
+       ``..._references_first_slow``).
    * - P1
      - critical
      - Pull-ups of the VREFH pfets' gates in the VDD n-well clamp those gates
        near 0.6 V with VDD dead.
      - Every pfet with a diffusion on those gates sits in a well of the
        selected supply.
-     - FIGURE_P1
+     - ``switch`` with VDD at 0 V, which also prints the largest forward bias
+       of any junction (``dead_forward_bias_mv``); ``startup``'s
+       references-first reference current; the LVS of the drawn switch row in
+       ``signoff run signoff/vl_ladder_core.toml``. The VCM-side diffusions
+       sit 0.30 V forward of the VREFL p-well with VDD at 0 V, below
+       conduction; that stays open in ``signoff/pending``.
    * - P2
      - major
      - The VREFL nfet (bulk VSS) drawn in the VREFL p-well would fail LVS.
      - Wells assigned by each device's bulk pin.
-     - FIGURE_P2
+     - LVS of the drawn core in ``signoff run signoff/vl_ladder_core.toml``
+       (876 devices matched); the planted layout fault
+       ``tests/faults/layout_no_deep_nwell.patch`` leaves out the deep n-well,
+       and LVS catches it.
    * - P3
      - major
      - The device budget cannot buy the CPU budget.
      - Fewer DC solutions: the network route of C5.
-     - FIGURE_P3
+     - As C5.
    * - P4
      - major
      - linearity, noise, ladder and vcm_loop included the core's schematic
        directly, so they could never run on the extracted core.
      - vl_ladder_core is a listed cell with its layout key, and no deck
        includes its schematic.
-     - FIGURE_P4
+     - Each run's ``cells.spice`` in ``build/signoff/`` holds
+       "vl_ladder_core, extracted by Magic"; no deck includes the core's
+       schematic.
