@@ -1,5 +1,5 @@
 vl_ladder_core full-scale step, codes 0 and 255
-.option sparse
+.option klu
 
 vdd vdd 0 {vdd}
 vrefh_src refh_src 0 {vrefh}

@@ -1,4 +1,5 @@
 vigilladder whole macro, every code held until its static current settles
+.option klu
 .include spice/vigilladder.spice
 .include benches/current_stimulus.spice
 * gear integration: trapezoidal rings on I(VDD) between time points

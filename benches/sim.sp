@@ -1,4 +1,5 @@
 vigilladder whole macro, stepped code pattern
+.option klu
 .include spice/vigilladder.spice
 .include benches/sim_stimulus.spice
 

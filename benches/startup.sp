@@ -1,4 +1,5 @@
 vigilladder start-up from the park state, both orders of supply and references
+.option klu
 .include spice/vigilladder.spice
 
 .param t_supply=1u t_refs=21u ramp=10u supply_start=0 refs_start=0 reset_level=0 forced=0

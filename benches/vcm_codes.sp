@@ -1,5 +1,5 @@
 vigilladder VCM offset and VCM current at every code, from DC operating points
-.option sparse
+.option klu
 
 vdd vdd 0 {vdd}
 vrefh refh_src 0 {vrefh}
