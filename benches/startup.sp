@@ -22,8 +22,8 @@ cloadn outn 0 2p
 cvcm vcm 0 1p
 
 * leg 1's up and down flops, forced to 1 only in the third run
-.ic v(xdut.xrecoder.xup1.a_1108_47#)={forced} v(xdut.xrecoder.xup1.a_1283_21#)=0 v(xdut.up1)={forced}
-.ic v(xdut.xrecoder.xdn1.a_1108_47#)={forced} v(xdut.xrecoder.xdn1.a_1283_21#)=0 v(xdut.dn1)={forced}
+.ic v(xdut.xrecoder.xup1.a_1108_47)={forced} v(xdut.xrecoder.xup1.a_1283_21)=0 v(xdut.up1)={forced}
+.ic v(xdut.xrecoder.xdn1.a_1108_47)={forced} v(xdut.xrecoder.xdn1.a_1283_21)=0 v(xdut.dn1)={forced}
 
 .control
 set num_threads=1
