@@ -11,7 +11,7 @@ LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 include synth/Makefile.inc
 
-all: setup netlist recoder layout
+all: setup netlist recoder layout build/extracted/vl_ladder_core_merged.spice
 
 # python packages that the measurements and tests import
 setup: build/.setup
@@ -56,6 +56,11 @@ build/layout/vl_ladder_core.spice: build/xschem/vl_switch3.spice build/xschem/vl
 
 # a picture of the drawn core for the documents
 PYTHON_EXE ?= python3
+
+# Magic's extraction of the core with each transistor's fingers merged, which the benches simulate
+build/extracted/vl_ladder_core_merged.spice: build/layout/vl_ladder_core.gds build/layout/vl_ladder_core.spice scripts/merge_fingers.py
+	signoff extract signoff/vl_ladder_core.toml vl_ladder_core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/vl_ladder_core.spice $@
 
 layout-png: doc/plots/vl_ladder_core_layout.png
 
