@@ -85,12 +85,37 @@ and the CPU time of one linearity sample (about 70 s on one core against a
 | vl_switch3 | xschem leaf, drawn by hand | `xschem/vl_switch3.sch` |
 | vl_trim4 | xschem leaf, drawn by hand | `xschem/vl_trim4.sch` |
 | vl_vcm_buffer | xschem leaf, drawn by hand | `xschem/vl_vcm_buffer.sch` |
-| vl_ladder_core | SPICE, typed out by `scripts/gen_ladder_core.py` | `spice/vl_ladder_core.spice` |
+| vl_ladder_core | SPICE above the leaves, typed out by `scripts/gen_ladder_core.py`; drawn by `layout/vl_ladder_core.tcl` in Magic | `spice/vl_ladder_core.spice` |
 | vl_recoder | SystemVerilog, mapped by Yosys onto sky130_fd_sc_hd | `rtl/vl_recoder.sv` |
 | vigilladder | SPICE top, hand-written | `spice/vigilladder.spice` |
 
 The recoder's gate netlist is built from source (`synth/`) and simulated on
-the kit's transistors in every whole-macro bench.
+the kit's transistors, its cells extracted from the kit's own layouts, in
+every whole-macro bench. Every bench that uses the ladder core simulates its
+extracted layout: `make all` draws the core, signoff's Magic extraction gives
+its netlist with the wiring capacitance, and `scripts/merge_fingers.py` joins
+the fingers of each transistor into one device, as in the schematic, which
+cuts the simulation time by about 2.8 times.
+
+## Layout of the ladder core
+
+![vl_ladder_core](doc/plots/vl_ladder_core_layout.png)
+
+`layout/vl_ladder_core.tcl` draws the core in Magic with the kit's own device
+generators (`make layout`, picture by `make layout-png`). Every 250 kOhm unit
+is two 265 um segments of res_high_po, and the segments of both ladders lie
+in one array, P and N interleaved and mirrored about its centre, with the
+trimmed legs nearest the centre and a VSS dummy at each end. The 18 switches
+sit in a row under their legs and the four trims beside the trimmed legs'
+switches. Each well strip runs the length of the row and holds the devices
+whose bulk pin it carries: the VREFL p-well in one deep n-well, the VREFH
+n-well, the substrate, the VDD n-well and one vhigh island per switch.
+
+`signoff run signoff/vl_ladder_core.toml` judges the drawn core alone (DRC in
+KLayout and Magic, LVS in netgen against the schematics, capacitance
+extraction and the locked row core_settling). The core measures 0.406 mm2,
+five times the architecture's 0.08 mm2, because the switch and trim row is
+478 um wide under a 120 um array; that stays open in `signoff/pending`.
 
 ## Ports
 
@@ -143,8 +168,8 @@ signed off. Rows, cells and faults that are not built or not met yet stand in
 `build/schematics/`. xschem draws a PNG only through an X server, so this
 target needs `xvfb-run` (Debian's `xvfb` package), which CI does not install.
 
-Other tools used as installed: ngspice, xschem, Yosys (with read_slang),
-Icarus Verilog, and the sky130A PDK under `$PDK_ROOT`.
+Other tools used as installed: ngspice, xschem, Magic, netgen, KLayout,
+Yosys (with read_slang), Icarus Verilog, and the sky130A PDK under `$PDK_ROOT`.
 
 ## Continuous integration
 
