@@ -308,6 +308,45 @@ The core is drawn by ``layout/vl_ladder_core.tcl`` in Magic. Failures met in
   VREFH bands for the trims that run through every column) sets the area. It
   stays open in ``signoff/pending``.
 
+Simulation time on the extracted core
+-------------------------------------
+
+Magic extracts every finger of a transistor as a device of its own, so the
+extracted core held 2,433 transistors against the schematic's 708, with 5,853
+wiring capacitors. On it a whole-macro ``sim`` run took 13.6 CPU-minutes at
+tt_1v80_27 (schematic core about 4), an operating point 2 s, and
+``linearity_check`` 7.6 CPU-minutes a seed. Two changes, each checked to give
+the same figures to every printed digit:
+
+- KLU (``.option klu``) for the whole-macro transients and the DC decks: one
+  operating point of the extracted core fell from 2.0 to 0.5 s, a ``sim`` run
+  from 13.6 to 7.2 CPU-minutes. ``.noise`` keeps the default solver.
+- ``scripts/merge_fingers.py`` joins the fingers of each transistor of
+  Magic's netlist into one device with the summed width, areas and
+  perimeters and nf fingers, as the schematic draws them, and the benches
+  simulate that netlist (signoff's ``extracted`` key, which holds it to the
+  schematic by LVS). ``linearity_check`` fell from 1,366 to 480 CPU-seconds
+  for three seeds at tt_1v80_27.
+
+On the unmerged netlist the network model missed the full sweeps by 0.0031
+LSB at tt_1v80_27 and by 0.0066 LSB on one seed (``linearity_check``), against
+0.0002 LSB on the merged one; the cause was not found. On the merged netlist
+one seed at ff_1v98_85 still reads 0.0069 LSB (0.0034 on the other, 0.0021
+without mismatch), over the 0.005 LSB of linearity_model_curve_mismatch,
+which runs at tt_1v80_27 only. The miss stays listed in ``signoff/pending``.
+At 0.007 LSB the model's error is under 2 % of the DNL and INL limits.
+
+The VCM loop deck held its eight loads as eight copies of the buffer and the
+core, and each ngspice process grew to 4.7 GB on the extracted core; one run
+was killed for memory while other benches ran. One die now takes the eight
+loads in turn through ``alterparam``, which also keeps one seed's mismatch
+for every load, and needs 0.56 GB with the same figures.
+
+The start-up bench forces leg 1's flops through ``.ic`` on two inner nodes of
+the kit's flop. Their names in the kit's SPICE end in ``#``, which the
+netlist that signoff extracts from the kit's layout drops, and ngspice
+stopped with a syntax error. The bench now names them as extracted.
+
 Noise analysis without an input
 -------------------------------
 
