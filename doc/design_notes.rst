@@ -115,8 +115,11 @@ seeds at tt_1v80_27. The first check at tt_1v80_27 on two seeds read at most
 
 CPU time of one sample, measured with ``/usr/bin/time`` over ``signoff sim
 signoff/vigilladder.toml linearity --corner C --samples 2`` and halved, on
-the 8-core machine while three other simulation jobs ran (schematic core,
-first-cut switch):
+the 8-core machine while three other simulation jobs ran (first two
+columns: schematic core, first-cut switch); the last column is one die of the
+bench's command run alone with signoff's ngspice settings on the extracted
+core with its fingers merged and the re-cut switch and trim, without
+signoff's own set-up of the run:
 
 .. list-table::
    :header-rows: 1
@@ -124,15 +127,19 @@ first-cut switch):
    * - Corner
      - Full sweeps (first cut)
      - Network from operating points
+     - Network, extracted core
    * - tt_1v80_27
      - 125 s
      - 7.1 s
+     - 5.2 s
    * - ss_1v62_m40
      - 255 s
      - 12.2 s
+     - 9.6 s
    * - ff_1v98_85
      - 145 s
      - 8.7 s
+     - 7.0 s
 
 Network model on two-segment units
 ----------------------------------
