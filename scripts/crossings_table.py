@@ -25,7 +25,11 @@ def main(folder):
             print(f"   * - {crossing}\n     - {bench}\n     - {name}\n     - {figure}\n     - {status}")
         if "SIGNOFF ERROR" in log.read_text() or not any(rows(log)):
             found = True
-            print(f"   * - {crossing}\n     - {bench}\n     - (none)\n     - no row printed, see {log.name}\n     - not run")
+            figures = [line.split(": ", 1)[1] for line in log.read_text().splitlines() if line.startswith(f"{bench} {crossing}: ")]
+            if figures:
+                print(f"   * - {crossing}\n     - {bench}\n     - (no row here)\n     - {figures[0]}\n     - figures only")
+            else:
+                print(f"   * - {crossing}\n     - {bench}\n     - (none)\n     - nothing printed, see {log.name}\n     - not run")
     if not found:
         sys.exit(f"no crossing logs in {folder}")
 
