@@ -162,8 +162,8 @@ T {460 kOhm degeneration holds the shunt's} 520 100 0 0 0.2 0.2 {}
 T {transconductance near 2 uS at 0.35 to 0.7 uA} 520 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 190 0 0 {name=CX model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 T {CX 5 pF: dominant pole at X, small so X slews fast} 120 210 0 0 0.2 0.2 {}
-T {RZ 1.4 MOhm: zero near 23 kHz lifts the} 120 230 0 0 0.2 0.2 {}
-T {margin at park, and X follows M1 at once} 120 250 0 0 0.2 0.2 {}
+T {RZ 2.1 MOhm: zero near 15 kHz damps the} 120 230 0 0 0.2 0.2 {}
+T {135 pF of the core on VCM, X follows M1 at once} 120 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=MC L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -430 0 0 {name=l28 sig_type=std_logic lab=VREFH}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -400 0 0 {name=MCS L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -206,5 +206,5 @@ C {devices/lab_pin.sym} 900 120 2 0 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 900 150 2 0 {name=l60 sig_type=std_logic lab=S3}
 T {bypasses RS past its working drop, so} 920 100 0 0 0.2 0.2 {}
 T {a VCM held high is pulled down fast} 920 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 400 110 0 0 {name=RZ L=2972 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 110 0 0 {name=RZ L=4458 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 380 110 0 0 {name=l61 sig_type=std_logic lab=VSS}
