@@ -164,7 +164,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 190 0 0 {name=CX model=cap_mim_m3_1 W=50 L
 T {CX 5 pF: dominant pole at X, small so X slews fast} 120 210 0 0 0.2 0.2 {}
 T {RZ 2.1 MOhm: zero near 15 kHz damps the} 120 230 0 0 0.2 0.2 {}
 T {135 pF of the core on VCM, X follows M1 at once} 120 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=MC L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=MC L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -430 0 0 {name=l28 sig_type=std_logic lab=VREFH}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -400 0 0 {name=MCS L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l62 sig_type=std_logic lab=VDD}
@@ -175,7 +175,8 @@ T {adds no VREFH current on a dead supply} 840 -430 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 780 -300 0 0 {name=l29 sig_type=std_logic lab=DH}
 C {devices/lab_pin.sym} 820 -300 2 0 {name=l30 sig_type=std_logic lab=VSS}
 T {start-up clamp from VREFH: pulls VCM to DH} 840 -360 0 0 0.2 0.2 {}
-T {less a threshold, off near the midpoint} 840 -340 0 0 0.2 0.2 {}
+T {less a threshold, nearly off at the midpoint} 840 -340 0 0 0.2 0.2 {}
+T {4/1 um keeps up with the ramp into 135 pF, 41 nA in use at ff} 840 -320 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 100 -400 0 0 {name=l40 sig_type=std_logic lab=MID}
 C {devices/lab_pin.sym} -200 240 0 0 {name=l41 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} -60 -600 0 0 {name=l42 sig_type=std_logic lab=PB}
