@@ -280,6 +280,26 @@ samples 40), start-up 40.6, 42.2 and 37.4 us in the slower order
 (``startup``). The figures with the re-cut switch and the extracted core are
 in the README.
 
+VCM start-up on the extracted core
+----------------------------------
+
+With the re-cut switch and the extracted core, ``startup`` gave no figure at
+tt_1v80_27: VCM reached the midpoint, but the shunt's bias X rang and had not
+settled 120 us after the ramps. The extracted core puts about 135 pF on VCM
+(from VCM's slope against the net current into it in the supply-first start),
+not the 48 pF of the schematic estimate, which moved the loop's second pole
+down; the margin at tt_1v80_27 had fallen to 46.3 degrees. CX is now 5 pF and
+RZ 2.1 MOhm (zero near 15 kHz), which damps X. The start-up clamp MC is 4/1 um,
+so VCM keeps up with the reference ramp at ff_1v98_85 (51.0 us before), and a
+low-VT nfet gated by VDD in series with it stops it charging VCM from VREFH
+while VDD is off (5.44 uA from VREFH before, against the 5 uA row). A higher
+divider tap for the X clamp (VCM 50 to 56 us late) and a 3.3 pF CX (53 us) were
+tried and dropped. ``startup`` then reads 44.4, 40.3 and 40.7 us at
+tt_1v80_27, ss_1v62_m40 and ff_1v98_85 with the supply first, 4.39 uA from
+VREFH with VDD held at 0 V at tt_1v80_27, and ``vcm_loop`` 48.3, 47.3 and 59.4
+degrees (schematic buffer, extracted core). The margins at tt and ss are thin
+against the 45 degree row and under the 60 degree target.
+
 Drawn ladder core
 -----------------
 
