@@ -1,6 +1,6 @@
 vigilladder ladder current against a complementary binary R-2R pair
 .include benches/vl_binary_pair.spice
-.option klu
+.option sparse
 
 vdd vdd 0 {vdd}
 
