@@ -374,6 +374,492 @@ the kit's flop. Their names in the kit's SPICE end in ``#``, which the
 netlist that signoff extracts from the kit's layout drops, and ngspice
 stopped with a syntax error. The bench now names them as extracted.
 
+Crossings of the operating range
+--------------------------------
+
+Each block's shortest bench ran once at the crossings of the operating range
+(``make crossings``, configuration ``signoff/crossings/crossings.toml``, which
+adds the seven crossings to the project's three corners), with the rows of the
+project's configuration judged at each. The table below is the output of
+``scripts/crossings_table.py`` over those runs. The ``switch`` runs are the
+final switch and trim (schematic). The ``linearity`` and ``vcm_shunt`` runs
+simulate the extracted core with the VCM buffer before its start-up re-cut,
+whose changes (a smaller CX, a larger RZ and a wider start-up clamp) carry no
+DC current in operation except the clamp's 41 nA into the shunt at
+ff_1v98_85. The ``vcm_loop`` runs are the final buffer; with the buffer before
+its start-up re-cut the crossing fs_1v80_27 read 43.9 degrees, under the 45
+degree row, and the re-cut lifted it to 48.6. ``linearity`` ran two seeds and
+``vcm_shunt`` forty at each crossing. Every row met at every crossing, so no
+crossing is kept as a row of its own; the thinnest are the VCM loop (47.0
+degrees at ss_1v62_m40_rlow, 48.6 at fs_1v80_27 and 49.6 at sf_1v80_27, against
+45), switch_resistance_match at ss_1v62_m40_rlow (0.091 % of 2R against
+0.1 %) and the VCM shunt ratio there (4.11 against 3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 22 34 20
+
+   * - Crossing
+     - Bench
+     - Row
+     - Figure
+     - Status
+   * - ff_1v62_85
+     - linearity
+     - dnl_trimmed
+     - 0.0947674 LSB (at most 0.5) at ff_1v62_85 sample 1; 2 values from 0.093181 to 0.094767
+     - met on the schematic
+   * - ff_1v62_85
+     - linearity
+     - inl_trimmed
+     - 0.279965 LSB (at most 1) at ff_1v62_85 sample 1; 2 values from 0.27046 to 0.27997
+     - met on the schematic
+   * - ff_1v62_85
+     - linearity
+     - dnl_untrimmed_stretch
+     - 0.111477 LSB (at most 0.5) at ff_1v62_85 sample 2; 2 values from 0.095552 to 0.11148
+     - met on the schematic
+   * - ff_1v98_85_rhigh
+     - linearity
+     - dnl_trimmed
+     - 0.0715164 LSB (at most 0.5) at ff_1v98_85_rhigh sample 1; 2 values from 0.07016 to 0.071516
+     - met on the schematic
+   * - ff_1v98_85_rhigh
+     - linearity
+     - inl_trimmed
+     - 0.220118 LSB (at most 1) at ff_1v98_85_rhigh sample 1; 2 values from 0.21194 to 0.22012
+     - met on the schematic
+   * - ff_1v98_85_rhigh
+     - linearity
+     - dnl_untrimmed_stretch
+     - 0.128477 LSB (at most 0.5) at ff_1v98_85_rhigh sample 2; 2 values from 0.071516 to 0.12848
+     - met on the schematic
+   * - fs_1v80_27
+     - linearity
+     - dnl_trimmed
+     - 0.0847517 LSB (at most 0.5) at fs_1v80_27 sample 1; 2 values from 0.083649 to 0.084752
+     - met on the schematic
+   * - fs_1v80_27
+     - linearity
+     - inl_trimmed
+     - 0.249133 LSB (at most 1) at fs_1v80_27 sample 1; 2 values from 0.24619 to 0.24913
+     - met on the schematic
+   * - fs_1v80_27
+     - linearity
+     - dnl_untrimmed_stretch
+     - 0.111285 LSB (at most 0.5) at fs_1v80_27 sample 2; 2 values from 0.085574 to 0.11128
+     - met on the schematic
+   * - sf_1v80_27
+     - linearity
+     - dnl_trimmed
+     - 0.0847873 LSB (at most 0.5) at sf_1v80_27 sample 1; 2 values from 0.083705 to 0.084787
+     - met on the schematic
+   * - sf_1v80_27
+     - linearity
+     - inl_trimmed
+     - 0.249283 LSB (at most 1) at sf_1v80_27 sample 1; 2 values from 0.24689 to 0.24928
+     - met on the schematic
+   * - sf_1v80_27
+     - linearity
+     - dnl_untrimmed_stretch
+     - 0.111091 LSB (at most 0.5) at sf_1v80_27 sample 2; 2 values from 0.085641 to 0.11109
+     - met on the schematic
+   * - ss_1v62_85_rhigh
+     - linearity
+     - dnl_trimmed
+     - 0.0736506 LSB (at most 0.5) at ss_1v62_85_rhigh sample 1; 2 values from 0.072697 to 0.073651
+     - met on the schematic
+   * - ss_1v62_85_rhigh
+     - linearity
+     - inl_trimmed
+     - 0.221228 LSB (at most 1) at ss_1v62_85_rhigh sample 2; 2 values from 0.22113 to 0.22123
+     - met on the schematic
+   * - ss_1v62_85_rhigh
+     - linearity
+     - dnl_untrimmed_stretch
+     - 0.117902 LSB (at most 0.5) at ss_1v62_85_rhigh sample 2; 2 values from 0.074038 to 0.1179
+     - met on the schematic
+   * - ss_1v62_m40_rlow
+     - linearity
+     - dnl_trimmed
+     - 0.104054 LSB (at most 0.5) at ss_1v62_m40_rlow sample 1; 2 values from 0.10251 to 0.10405
+     - met on the schematic
+   * - ss_1v62_m40_rlow
+     - linearity
+     - inl_trimmed
+     - 0.307661 LSB (at most 1) at ss_1v62_m40_rlow sample 1; 2 values from 0.29627 to 0.30766
+     - met on the schematic
+   * - ss_1v62_m40_rlow
+     - linearity
+     - dnl_untrimmed_stretch
+     - 0.104903 LSB (at most 0.5) at ss_1v62_m40_rlow sample 1; 2 values from 0.10281 to 0.1049
+     - met on the schematic
+   * - tt_1v62_85
+     - linearity
+     - dnl_trimmed
+     - 0.0820879 LSB (at most 0.5) at tt_1v62_85 sample 1; 2 values from 0.080923 to 0.082088
+     - met on the schematic
+   * - tt_1v62_85
+     - linearity
+     - inl_trimmed
+     - 0.240608 LSB (at most 1) at tt_1v62_85 sample 1; 2 values from 0.23651 to 0.24061
+     - met on the schematic
+   * - tt_1v62_85
+     - linearity
+     - dnl_untrimmed_stretch
+     - 0.11701 LSB (at most 0.5) at tt_1v62_85 sample 2; 2 values from 0.082846 to 0.11701
+     - met on the schematic
+   * - ff_1v62_85
+     - switch
+     - switch_resistance_match
+     - 0.0540145 % of 2R (at most 0.1) at ff_1v62_85
+     - met on the schematic
+   * - ff_1v62_85
+     - switch
+     - switch_resistance_match_low_supply
+     - 0.0540145 % of 2R (at most 0.1) at ff_1v62_85 vdd=1.62
+     - met on the schematic
+   * - ff_1v62_85
+     - switch
+     - switch_alone_resistance_match
+     - 0.0479148 % of 2R (at most 0.1) at ff_1v62_85
+     - met on the schematic
+   * - ff_1v62_85
+     - switch
+     - switch_reference_leakage
+     - 2.55576 nA (at most 5) at ff_1v62_85 vdd=1.62
+     - met on the schematic
+   * - ff_1v62_85
+     - switch
+     - switch_dead_supply_current
+     - 0.000115697 uA (at most 5) at ff_1v62_85
+     - met on the schematic
+   * - ff_1v62_85
+     - switch
+     - switch_break_before_make_min
+     - 2.4827 ns (at least 1) at ff_1v62_85
+     - met on the schematic
+   * - ff_1v62_85
+     - switch
+     - switch_break_before_make_max
+     - 8.6899 ns (at most 20) at ff_1v62_85
+     - met on the schematic
+   * - ff_1v98_85_rhigh
+     - switch
+     - switch_resistance_match
+     - 0.0313451 % of 2R (at most 0.1) at ff_1v98_85_rhigh
+     - met on the schematic
+   * - ff_1v98_85_rhigh
+     - switch
+     - switch_resistance_match_low_supply
+     - 0.0627418 % of 2R (at most 0.1) at ff_1v98_85_rhigh vdd=1.62
+     - met on the schematic
+   * - ff_1v98_85_rhigh
+     - switch
+     - switch_alone_resistance_match
+     - 0.0313451 % of 2R (at most 0.1) at ff_1v98_85_rhigh
+     - met on the schematic
+   * - ff_1v98_85_rhigh
+     - switch
+     - switch_reference_leakage
+     - 2.55576 nA (at most 5) at ff_1v98_85_rhigh vdd=1.62
+     - met on the schematic
+   * - ff_1v98_85_rhigh
+     - switch
+     - switch_dead_supply_current
+     - 0.000115666 uA (at most 5) at ff_1v98_85_rhigh
+     - met on the schematic
+   * - ff_1v98_85_rhigh
+     - switch
+     - switch_break_before_make_min
+     - 2.9533 ns (at least 1) at ff_1v98_85_rhigh
+     - met on the schematic
+   * - ff_1v98_85_rhigh
+     - switch
+     - switch_break_before_make_max
+     - 5.0735 ns (at most 20) at ff_1v98_85_rhigh
+     - met on the schematic
+   * - fs_1v80_27
+     - switch
+     - switch_resistance_match
+     - 0.0397709 % of 2R (at most 0.1) at fs_1v80_27
+     - met on the schematic
+   * - fs_1v80_27
+     - switch
+     - switch_resistance_match_low_supply
+     - 0.0337242 % of 2R (at most 0.1) at fs_1v80_27 vdd=1.62
+     - met on the schematic
+   * - fs_1v80_27
+     - switch
+     - switch_alone_resistance_match
+     - 0.0397709 % of 2R (at most 0.1) at fs_1v80_27
+     - met on the schematic
+   * - fs_1v80_27
+     - switch
+     - switch_reference_leakage
+     - 0.22795 nA (at most 5) at fs_1v80_27 vdd=1.62
+     - met on the schematic
+   * - fs_1v80_27
+     - switch
+     - switch_dead_supply_current
+     - 3.60112e-05 uA (at most 5) at fs_1v80_27
+     - met on the schematic
+   * - fs_1v80_27
+     - switch
+     - switch_break_before_make_min
+     - 3.2554 ns (at least 1) at fs_1v80_27
+     - met on the schematic
+   * - fs_1v80_27
+     - switch
+     - switch_break_before_make_max
+     - 6.6707 ns (at most 20) at fs_1v80_27
+     - met on the schematic
+   * - sf_1v80_27
+     - switch
+     - switch_resistance_match
+     - 0.044749 % of 2R (at most 0.1) at sf_1v80_27
+     - met on the schematic
+   * - sf_1v80_27
+     - switch
+     - switch_resistance_match_low_supply
+     - 0.0418093 % of 2R (at most 0.1) at sf_1v80_27 vdd=1.62
+     - met on the schematic
+   * - sf_1v80_27
+     - switch
+     - switch_alone_resistance_match
+     - 0.044749 % of 2R (at most 0.1) at sf_1v80_27
+     - met on the schematic
+   * - sf_1v80_27
+     - switch
+     - switch_reference_leakage
+     - 0.0197776 nA (at most 5) at sf_1v80_27 vdd=1.62
+     - met on the schematic
+   * - sf_1v80_27
+     - switch
+     - switch_dead_supply_current
+     - 3.82191e-05 uA (at most 5) at sf_1v80_27
+     - met on the schematic
+   * - sf_1v80_27
+     - switch
+     - switch_break_before_make_min
+     - 3.5464 ns (at least 1) at sf_1v80_27
+     - met on the schematic
+   * - sf_1v80_27
+     - switch
+     - switch_break_before_make_max
+     - 7.9689 ns (at most 20) at sf_1v80_27
+     - met on the schematic
+   * - ss_1v62_85_rhigh
+     - switch
+     - switch_resistance_match
+     - 0.0421034 % of 2R (at most 0.1) at ss_1v62_85_rhigh
+     - met on the schematic
+   * - ss_1v62_85_rhigh
+     - switch
+     - switch_resistance_match_low_supply
+     - 0.0421034 % of 2R (at most 0.1) at ss_1v62_85_rhigh vdd=1.62
+     - met on the schematic
+   * - ss_1v62_85_rhigh
+     - switch
+     - switch_alone_resistance_match
+     - 0.0421034 % of 2R (at most 0.1) at ss_1v62_85_rhigh
+     - met on the schematic
+   * - ss_1v62_85_rhigh
+     - switch
+     - switch_reference_leakage
+     - 0.272886 nA (at most 5) at ss_1v62_85_rhigh vdd=1.62
+     - met on the schematic
+   * - ss_1v62_85_rhigh
+     - switch
+     - switch_dead_supply_current
+     - 0.000100362 uA (at most 5) at ss_1v62_85_rhigh
+     - met on the schematic
+   * - ss_1v62_85_rhigh
+     - switch
+     - switch_break_before_make_min
+     - 3.7635 ns (at least 1) at ss_1v62_85_rhigh
+     - met on the schematic
+   * - ss_1v62_85_rhigh
+     - switch
+     - switch_break_before_make_max
+     - 10.3002 ns (at most 20) at ss_1v62_85_rhigh
+     - met on the schematic
+   * - ss_1v62_m40_rlow
+     - switch
+     - switch_resistance_match
+     - 0.0912281 % of 2R (at most 0.1) at ss_1v62_m40_rlow
+     - met on the schematic
+   * - ss_1v62_m40_rlow
+     - switch
+     - switch_resistance_match_low_supply
+     - 0.0912281 % of 2R (at most 0.1) at ss_1v62_m40_rlow vdd=1.62
+     - met on the schematic
+   * - ss_1v62_m40_rlow
+     - switch
+     - switch_alone_resistance_match
+     - 0.0494128 % of 2R (at most 0.1) at ss_1v62_m40_rlow
+     - met on the schematic
+   * - ss_1v62_m40_rlow
+     - switch
+     - switch_reference_leakage
+     - 0.0192001 nA (at most 5) at ss_1v62_m40_rlow vdd=1.62
+     - met on the schematic
+   * - ss_1v62_m40_rlow
+     - switch
+     - switch_dead_supply_current
+     - 3.06886e-05 uA (at most 5) at ss_1v62_m40_rlow
+     - met on the schematic
+   * - ss_1v62_m40_rlow
+     - switch
+     - switch_break_before_make_min
+     - 3.2005 ns (at least 1) at ss_1v62_m40_rlow
+     - met on the schematic
+   * - ss_1v62_m40_rlow
+     - switch
+     - switch_break_before_make_max
+     - 12.3357 ns (at most 20) at ss_1v62_m40_rlow
+     - met on the schematic
+   * - tt_1v62_85
+     - switch
+     - switch_resistance_match
+     - 0.044865 % of 2R (at most 0.1) at tt_1v62_85
+     - met on the schematic
+   * - tt_1v62_85
+     - switch
+     - switch_resistance_match_low_supply
+     - 0.044865 % of 2R (at most 0.1) at tt_1v62_85 vdd=1.62
+     - met on the schematic
+   * - tt_1v62_85
+     - switch
+     - switch_alone_resistance_match
+     - 0.044865 % of 2R (at most 0.1) at tt_1v62_85
+     - met on the schematic
+   * - tt_1v62_85
+     - switch
+     - switch_reference_leakage
+     - 0.398293 nA (at most 5) at tt_1v62_85 vdd=1.62
+     - met on the schematic
+   * - tt_1v62_85
+     - switch
+     - switch_dead_supply_current
+     - 0.000105829 uA (at most 5) at tt_1v62_85
+     - met on the schematic
+   * - tt_1v62_85
+     - switch
+     - switch_break_before_make_min
+     - 3.0327 ns (at least 1) at tt_1v62_85
+     - met on the schematic
+   * - tt_1v62_85
+     - switch
+     - switch_break_before_make_max
+     - 9.0333 ns (at most 20) at tt_1v62_85
+     - met on the schematic
+   * - ff_1v62_85
+     - vcm_loop
+     - vcm_phase_margin
+     - 59.0259 deg (at least 45) at ff_1v62_85
+     - met on the schematic
+   * - ff_1v62_85
+     - vcm_loop
+     - vcm_phase_margin_low_supply
+     - 59.0259 deg (at least 45) at ff_1v62_85 vdd=1.62
+     - met on the schematic
+   * - ff_1v98_85_rhigh
+     - vcm_loop
+     - vcm_phase_margin
+     - 64.6008 deg (at least 45) at ff_1v98_85_rhigh
+     - met on the schematic
+   * - ff_1v98_85_rhigh
+     - vcm_loop
+     - vcm_phase_margin_low_supply
+     - 63.691 deg (at least 45) at ff_1v98_85_rhigh vdd=1.62
+     - met on the schematic
+   * - fs_1v80_27
+     - vcm_loop
+     - vcm_phase_margin
+     - 48.5917 deg (at least 45) at fs_1v80_27
+     - met on the schematic
+   * - fs_1v80_27
+     - vcm_loop
+     - vcm_phase_margin_low_supply
+     - 48.6632 deg (at least 45) at fs_1v80_27 vdd=1.62
+     - met on the schematic
+   * - sf_1v80_27
+     - vcm_loop
+     - vcm_phase_margin
+     - 49.6894 deg (at least 45) at sf_1v80_27
+     - met on the schematic
+   * - sf_1v80_27
+     - vcm_loop
+     - vcm_phase_margin_low_supply
+     - 49.5667 deg (at least 45) at sf_1v80_27 vdd=1.62
+     - met on the schematic
+   * - ss_1v62_85_rhigh
+     - vcm_loop
+     - vcm_phase_margin
+     - 53.6947 deg (at least 45) at ss_1v62_85_rhigh
+     - met on the schematic
+   * - ss_1v62_85_rhigh
+     - vcm_loop
+     - vcm_phase_margin_low_supply
+     - 53.6947 deg (at least 45) at ss_1v62_85_rhigh vdd=1.62
+     - met on the schematic
+   * - ss_1v62_m40_rlow
+     - vcm_loop
+     - vcm_phase_margin
+     - 47.0474 deg (at least 45) at ss_1v62_m40_rlow
+     - met on the schematic
+   * - ss_1v62_m40_rlow
+     - vcm_loop
+     - vcm_phase_margin_low_supply
+     - 47.0474 deg (at least 45) at ss_1v62_m40_rlow vdd=1.62
+     - met on the schematic
+   * - tt_1v62_85
+     - vcm_loop
+     - vcm_phase_margin
+     - 56.1882 deg (at least 45) at tt_1v62_85
+     - met on the schematic
+   * - tt_1v62_85
+     - vcm_loop
+     - vcm_phase_margin_low_supply
+     - 56.1882 deg (at least 45) at tt_1v62_85 vdd=1.62
+     - met on the schematic
+   * - ff_1v62_85
+     - vcm_shunt
+     - vcm_shunt_ratio
+     - 5.37233 ratio (at least 3) at ff_1v62_85 sample 33; 40 values from 5.3723 to 12.567
+     - met on the schematic
+   * - ff_1v98_85_rhigh
+     - vcm_shunt
+     - vcm_shunt_ratio
+     - 5.8677 ratio (at least 3) at ff_1v98_85_rhigh sample 33; 40 values from 5.8677 to 14.361
+     - met on the schematic
+   * - fs_1v80_27
+     - vcm_shunt
+     - vcm_shunt_ratio
+     - 9.24243 ratio (at least 3) at fs_1v80_27 sample 3; 40 values from 9.2424 to 483.31
+     - met on the schematic
+   * - sf_1v80_27
+     - vcm_shunt
+     - vcm_shunt_ratio
+     - 7.49764 ratio (at least 3) at sf_1v80_27 sample 25; 40 values from 7.4976 to 67.301
+     - met on the schematic
+   * - ss_1v62_85_rhigh
+     - vcm_shunt
+     - vcm_shunt_ratio
+     - 9.63907 ratio (at least 3) at ss_1v62_85_rhigh sample 25; 40 values from 9.6391 to 221.26
+     - met on the schematic
+   * - ss_1v62_m40_rlow
+     - vcm_shunt
+     - vcm_shunt_ratio
+     - 4.11286 ratio (at least 3) at ss_1v62_m40_rlow sample 3; 40 values from 4.1129 to 53.178
+     - met on the schematic
+   * - tt_1v62_85
+     - vcm_shunt
+     - vcm_shunt_ratio
+     - 7.26343 ratio (at least 3) at tt_1v62_85 sample 25; 40 values from 7.2634 to 38.824
+     - met on the schematic
+
 Noise analysis without an input
 -------------------------------
 

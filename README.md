@@ -31,52 +31,65 @@ With VREFH = 1.5 V and VREFL = 0.3 V one LSB is 9.375 mV and full scale is
 
 ## Results
 
-Every figure below comes from the schematic: the leaf cells netlisted by
-xschem, the ladder core and top in SPICE with estimated wire loads, and the
-recoder's gate netlist on the kit's transistors. Nothing is drawn or extracted
-yet, so none of them is an extracted figure. Unless noted, the run is the full
-`signoff run signoff/vigilladder.toml` of 2026-12-25, which `make test` repeats;
-the trim dice come from `signoff sim signoff/vigilladder.toml trim_dice --corner C`
-at each corner on the same day, and the timed CI run below gave the same figures.
+Every figure below comes from `make test` on a clean clone on 2026-12-25
+(the timed CI run below), whose `signoff run` simulates the ladder core from
+its extracted layout (Magic, capacitance only, each transistor's fingers
+merged) with the VCM buffer's and the switch cells' schematics around it and
+the recoder's gate netlist on the kit's cells extracted from their own
+layouts. signoff prints these rows as met "on the schematic", because the VCM
+buffer has no layout; the ladder core in them is the extracted one. The core
+alone is signed off on its extracted layout by `signoff run
+signoff/vl_ladder_core.toml`. The linearity figures are model figures: each
+die's resistor network is taken from operating points of its transistors and
+solved at every code (design notes, "Linearity sweep time"), and the rows
+linearity_model_curve and linearity_model_inl hold that network within
+0.0021 LSB of full transistor sweeps at every corner.
 
 | figure | value | limit | corner | source | run |
 | --- | --- | --- | --- | --- | --- |
-| pattern error against the endpoint line | 0.150 LSB | 0.5 (typical), 1.0 (corners) | tt_1v80_27 (0.137 ss, 0.167 ff) | schematic | `sim` |
-| full-scale settling to 0.5 LSB | 3.65 us | 5 us | ss_1v62_m40 (3.33 tt, 2.96 ff) | schematic | `sim` |
-| average current over all 256 codes | 3.61 uA | 8 uA (stretch 5 uA) | tt_1v80_27 | schematic | `current` |
-| ladder current against a binary pair | 28.2 % | 60 % | tt_1v80_27 | schematic | `ladder` |
-| differential output noise, 1 Hz to 1 MHz | 61.3 uV rms | 150 uV rms | ff_1v98_85 (56.7 tt, 50.3 ss) | schematic | `noise` |
-| DNL after trim, 40 seeds | 0.095 LSB | 0.5 LSB | ff_1v98_85, seed 33 | schematic | `linearity` |
-| INL after trim, 40 seeds | 0.289 LSB | 1.0 LSB | ff_1v98_85, seed 31 | schematic | `linearity` |
-| DNL before trim, 40 seeds (stretch) | 0.095 LSB | 0.5 LSB | ff_1v98_85, seed 33 | schematic | `linearity` |
-| switch level mismatch | 0.038 % of 2R | 0.1 % | ss_1v62_m40 | schematic | `switch` |
-| VCM loop phase margin, worst load | 70.0 deg | 45 deg | ff_1v98_85 (73.3 tt, 78.5 ss) | schematic | `vcm_loop` |
-| VCM start-up to 20 mV of the midpoint | 44.4 us | 50 us | ss_1v62_m40 (41.2 tt, 35.9 ff) | schematic | `startup` |
-| test dice, segment 1 legs 1% long or short, DNL after trim | 0.094 LSB (0.62 before) | 0.5 LSB | ff_1v98_85 (0.084 tt, 0.078 ss) | schematic | `trim_dice` |
+| pattern error against the endpoint line | 0.150 LSB | 0.5 (typical), 1.0 (corners) | tt_1v80_27 (0.136 ss, 0.167 ff; 0.166 at ff with VDD 1.62 V) | extracted core | `sim` |
+| full-scale settling to 0.5 LSB | 3.81 us | 5 us | ss_1v62_m40 (3.46 tt, 3.08 ff) | extracted core | `sim` |
+| core alone, full-scale settling | 3.81 us | 5 us | ss_1v62_m40 (3.46 tt, 3.08 ff) | extracted core | `core_step` |
+| average current over all 256 codes | 3.31 uA | 8 uA (stretch 5 uA) | tt_1v80_27 | extracted core | `current` |
+| ladder current against a binary pair | 28.2 % | 60 % | tt_1v80_27 | extracted core | `ladder` |
+| differential output noise, 1 Hz to 1 MHz | 61.1 uV rms | 150 uV rms | ff_1v98_85 (56.5 tt, 50.1 ss) | extracted core | `noise` |
+| DNL after trim, 40 seeds | 0.095 LSB | 0.5 LSB | ff_1v98_85, seed 13 | model of the extracted core | `linearity` |
+| INL after trim, 40 seeds | 0.291 LSB | 1.0 LSB | ff_1v98_85, seed 17 | model of the extracted core | `linearity` |
+| DNL before trim, 40 seeds (stretch) | 0.119 LSB | 0.5 LSB | ss_1v62_m40, seed 35 | model of the extracted core | `linearity` |
+| test dice, segment 1 legs 1 % long or short, DNL after trim | 0.094 LSB (0.61 to 0.64 before) | 0.5 LSB | ff_1v98_85 (0.084 tt, 0.077 ss) | model of the extracted core | `trim_dice` |
+| switch level mismatch, switch and trim | 0.068 % of 2R | 0.1 % | ss_1v62_m40 (0.054 ff at 1.62 V) | schematic | `switch` |
+| leakage from VREFH per switch or trim cell | 2.56 nA | 5 nA | ff_1v98_85 at 1.62 V | schematic | `switch` |
+| VREFH current into a switch with VDD at 0 V | 1.2e-4 uA | 5 uA | ff_1v98_85 | schematic | `switch` |
+| break-before-make gap | 2.94 to 12.1 ns | 1 to 20 ns | ff_1v98_85, ss_1v62_m40 | schematic | `switch` |
+| VCM loop phase margin, worst load | 47.3 deg | 45 deg | ss_1v62_m40 (48.3 tt, 59.4 ff) | extracted core | `vcm_loop` |
+| VCM shunt current against the ladders' VCM current, 40 seeds | 4.32 | at least 3 | ss_1v62_m40, seed 3 | extracted core | `vcm_shunt` |
+| VCM start-up to 20 mV of the midpoint, slower order | 44.4 us | 50 us | tt_1v80_27 (40.3 ss, 40.7 ff) | extracted core | `startup` |
+| VREFH current with VDD held at 0 V | 4.39 uA | 5 uA | tt_1v80_27 (3.18 ss, 2.07 ff) | extracted core | `startup` |
 
-Further figures of the same runs: idle current 2.46 uA at tt_1v80_27 with the
-sim pattern held; VCM within -1.0, +9.7 and -9.4 mV of the midpoint at the park
-state (tt, ss, ff) and at most 14.3 mV off over all codes at tt_1v80_27, where
-the ladders draw at most 92 nA from VCM; VCM buffer supply 1.07 uA at
-tt_1v80_27 (1.29 uA at ff_1v98_85); with RESET_N high and one leg's flops forced
-to up and down both set, the references deliver at most 3.2 uA (no path from
-VREFH to VREFL).
+The ladder current comes from `signoff sim signoff/vigilladder.toml ladder
+--corner tt_1v80_27` on the same commit, because the first timed run lost
+that bench's operating point under KLU (design notes). The idle current with
+the sim pattern held is 2.13 to 2.63 uA. The crossings of the operating range
+(slow at 85 C with high resistance, slow and cold with low resistance, fast
+and hot at 1.62 V, typical and hot at 1.62 V, fast with high resistance, sf
+and fs) ran once outside CI (`make crossings`); their table is in the design
+notes, and every row met there.
+
+`make mc SEEDS=40` prints the 40-seed mismatch set at tt_1v80_27 (model of the
+extracted core): the worst DNL before trim is 0.095 LSB (seed 34) and after
+trim 0.086 LSB (seed 28), the worst INL 0.276 and 0.263 LSB.
 
 ![settling](doc/plots/settling.png)
 ![DNL after trim](doc/plots/dnl_trimmed.png)
 
-The plots are drawn by `scripts/plot_results.py` (matplotlib) from the run
-folders of that full run: the 0 to 255 step of `sim` at each corner, and the
-trimmed DNL of seed 1 of `linearity` at each corner. Both are schematic
-figures. The DNL is largest at both ends of the scale, where the
-code-dependent ladder current moves the references most through their 1 kOhm.
+The two plots are from the first cut's schematic runs and are drawn by
+`scripts/plot_results.py`; they are not redrawn for the extracted core.
 
 The rows still open, with their reasons, stand in `signoff/pending`: the Python
-model, the recoder's sign-off bench and flow, the drawn and extracted ladder core
-(the specification binds DNL, INL, settling and noise on the extracted ladder,
-so the schematic figures above do not close those rows), the planted faults,
-and the CPU time of one linearity sample (about 70 s on one core against a
-20 s budget).
+model, the recoder's sign-off bench and flow, the planted faults on the VCM
+buffer and the logic, the core's area, the 0.3 V forward bias of the VREFL
+p-well with VDD absent, and the network model's miss on one seed at
+ff_1v98_85.
 
 ## Blocks
 
