@@ -109,9 +109,9 @@ First review of the plan
      - The CPU budget left out the model's samples and the long transient.
      - Circuit faults aim at the switch and vcm_loop benches; the whole CI
        run is timed.
-     - The timed CI run in the README: 1,868 s on 8 cores, most of it the 120
-       linearity samples (about 70 s each on one core, over the 20 s budget,
-       listed as open).
+     - The timed CI run in the README. The first cut's run took 1,868 s on 8
+       cores, most of it the 120 linearity samples at about 70 s each; the
+       network route of C5 brought a sample to 5 to 10 s.
 
 Second review of the plan
 -------------------------
