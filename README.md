@@ -66,9 +66,7 @@ linearity_model_curve and linearity_model_inl hold that network within
 | VCM start-up to 20 mV of the midpoint, slower order | 44.4 us | 50 us | tt_1v80_27 (40.3 ss, 40.7 ff) | extracted core | `startup` |
 | VREFH current with VDD held at 0 V | 4.39 uA | 5 uA | tt_1v80_27 (3.18 ss, 2.07 ff) | extracted core | `startup` |
 
-The ladder current comes from `signoff sim signoff/vigilladder.toml ladder
---corner tt_1v80_27` on the same commit, because the first timed run lost
-that bench's operating point under KLU (design notes). The idle current with
+The idle current with
 the sim pattern held is 2.13 to 2.63 uA. The crossings of the operating range
 (slow at 85 C with high resistance, slow and cold with low resistance, fast
 and hot at 1.62 V, typical and hot at 1.62 V, fast with high resistance, sf
@@ -187,12 +185,15 @@ Yosys (with read_slang), Icarus Verilog, and the sky130A PDK under `$PDK_ROOT`.
 ## Continuous integration
 
 `.ci/run` checks the tools, installs what is missing, and calls `make test`.
-One whole run on a clean clone (8 cores, empty HOME, 2026-12-25) took 1,868 s
-(31.1 minutes) and ended SIGNOFF OPEN, with every failing item on the pending
-list. Its figures equal those in the table above. The 120 linearity samples
-take most of that time, at about 70 s each on one core. A 2-core machine was
-not tried. By the same count it would need about 95 minutes, inside the
-120-minute limit.
+One whole run on a clean clone of commit 2ef1b0f (8 cores, empty HOME,
+2026-12-25) took 1,491 s (24.9 minutes) and 119.5 CPU-minutes (7,045 s user,
+125 s system). It ended SIGNOFF OPEN for `signoff/vigilladder.toml`, with
+every failing item on the pending list, and SIGNOFF PASS for
+`signoff/vl_ladder_core.toml`. The longest single run is the `current` bench,
+about 18 CPU-minutes on one core. A 2-core machine was not tried; by the
+CPU-minutes it would need about 60 to 70 minutes, inside the 120-minute
+limit. A first run of the same day failed on the `ladder` bench, which lost
+its operating point under KLU; the bench went back to the default solver.
 
 ## Documents
 
