@@ -347,7 +347,10 @@ the same figures to every printed digit:
 
 - KLU (``.option klu``) for the whole-macro transients and the DC decks: one
   operating point of the extracted core fell from 2.0 to 0.5 s, a ``sim`` run
-  from 13.6 to 7.2 CPU-minutes. ``.noise`` keeps the default solver.
+  from 13.6 to 7.2 CPU-minutes. ``.noise`` keeps the default solver. The
+  ``ladder`` bench lost the binary pair's operating point under KLU at code
+  13 (singular matrix at its reference node) in the first timed CI run, and
+  went back to the default solver (28.2 % at tt_1v80_27, 6 CPU-minutes).
 - ``scripts/merge_fingers.py`` joins the fingers of each transistor of
   Magic's netlist into one device with the summed width, areas and
   perimeters and nf fingers, as the schematic draws them, and the benches
