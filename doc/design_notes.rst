@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and
-the fix taken. Figures come from schematic simulations at the corner named.
+Each entry is a failure met while building the first cut or closing its
+corners and drawing the ladder core, with its cause and the fix taken. Each
+figure names its bench and corner and whether the core was the schematic or
+the extracted layout.
 
 Simulation time of the whole macro
 ----------------------------------
@@ -68,8 +70,11 @@ The current bench was meant to print the VCM buffer's output current at each
 code (finding R3). ngspice's ``.probe`` inserts its measuring source only on
 instances of the top level and ignored ``xdut.xbuffer``. A probe source
 inside the macro would be an ideal element between blocks, so the bench
-prints VCM's offset from the reference midpoint at every code instead, which
-sets the DC current that the ladders draw from VCM.
+printed VCM's offset from the reference midpoint at every code instead. Held
+for 4 us a code, those figures were recovery transients (finding C8). The
+per-code VCM offset and current now come from DC operating points of the
+buffer and the core in the ``vcm_codes`` bench, whose zero-volt probe sits
+between the buffer and the core on the bench, outside any block.
 
 Linearity sweep time
 --------------------
