@@ -248,8 +248,9 @@ row names the test or run of this project that covers the finding.
      - ``current`` (``tests/test_benches.py``: a code whose window halves
        disagree gives no figure, the peak code in either order);
        ``vcm_codes`` (VCM offset and current at all 256 codes from operating
-       points: -1.03 mV and 8.24 nA at tt_1v80_27, schematic, first-cut
-       switch).
+       points: at most 1.60 mV and 12.4 nA at tt_1v80_27, extracted core,
+       ``signoff sim signoff/vigilladder.toml vcm_codes --corner tt_1v80_27``;
+       no row uses this bench, so CI does not run it).
    * - C9
      - minor
      - Start-up counted from VDD and passed while the shunt was still off.

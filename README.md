@@ -67,7 +67,11 @@ linearity_model_curve and linearity_model_inl hold that network within
 | VREFH current with VDD held at 0 V | 4.39 uA | 5 uA | tt_1v80_27 (3.18 ss, 2.07 ff) | extracted core | `startup` |
 
 The idle current with
-the sim pattern held is 2.13 to 2.63 uA. The crossings of the operating range
+the sim pattern held is 2.13 to 2.63 uA. Over all 256 codes VCM stays within
+1.60 mV of the reference midpoint and the ladders draw at most 12.4 nA from it
+at tt_1v80_27 (extracted core, `signoff sim signoff/vigilladder.toml vcm_codes
+--corner tt_1v80_27` on the same commit; no row uses that bench, so CI does not
+run it). The crossings of the operating range
 (slow at 85 C with high resistance, slow and cold with low resistance, fast
 and hot at 1.62 V, typical and hot at 1.62 V, fast with high resistance, sf
 and fs) ran once outside CI (`make crossings`); their table is in the design
