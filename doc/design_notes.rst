@@ -397,7 +397,10 @@ DC current in operation except the clamp's 41 nA into the shunt at
 ff_1v98_85. The ``vcm_loop`` runs are the final buffer; with the buffer before
 its start-up re-cut the crossing fs_1v80_27 read 43.9 degrees, under the 45
 degree row, and the re-cut lifted it to 48.6. ``linearity`` ran two seeds and
-``vcm_shunt`` forty at each crossing. Every row met at every crossing, so no
+``vcm_shunt`` forty at each crossing. The drawn core's own bench
+(``core_step`` of ``signoff/vl_ladder_core.toml``) was not run at the
+crossings; its settling at the slow crossings is covered only by ``sim`` at
+the three corners and by the linearity runs above, which do not time it. Every row met at every crossing, so no
 crossing is kept as a row of its own; the thinnest are the VCM loop (47.0
 degrees at ss_1v62_m40_rlow, 48.6 at fs_1v80_27 and 49.6 at sf_1v80_27, against
 45), switch_resistance_match at ss_1v62_m40_rlow (0.091 % of 2R against
