@@ -30,6 +30,22 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vcm) v(vrefh) v(vrefl) v(vdd) v(vdd_src) v(refh_src) v(refl_src) v(xdut.xbuffer.x) v(xdut.up1) v(xdut.dn1) i(vrefh) i(vrefl)
+* diffusions on the VCM side: the buffer's nodes in M1's well and the VDD well, and every net of the core
+* (extracted names) with a diffusion in the VREFL p-well or a low-VT pfet's VREFH n-well
+save v(xdut.xbuffer.y)
+save v(xdut.xcore.sp1) v(xdut.xcore.sp2) v(xdut.xcore.sp3) v(xdut.xcore.sp4) v(xdut.xcore.sp5) v(xdut.xcore.sp6)
++ v(xdut.xcore.sp7) v(xdut.xcore.sp8) v(xdut.xcore.spt)
+save v(xdut.xcore.sn1) v(xdut.xcore.sn2) v(xdut.xcore.sn3) v(xdut.xcore.sn4) v(xdut.xcore.sn5) v(xdut.xcore.sn6)
++ v(xdut.xcore.sn7) v(xdut.xcore.sn8) v(xdut.xcore.snt)
+save v(xdut.xcore.tp1) v(xdut.xcore.tp2) v(xdut.xcore.tn1) v(xdut.xcore.tn2)
+save v(xdut.xcore.xtp1_net1) v(xdut.xcore.xtp1_net2) v(xdut.xcore.xtp1_net3) v(xdut.xcore.xtp1_net4)
++ v(xdut.xcore.xtp1_net6) v(xdut.xcore.xtp1_net7) v(xdut.xcore.xtp1_net11)
+save v(xdut.xcore.xtp2_net1) v(xdut.xcore.xtp2_net2) v(xdut.xcore.xtp2_net3) v(xdut.xcore.xtp2_net4)
++ v(xdut.xcore.xtp2_net6) v(xdut.xcore.xtp2_net7) v(xdut.xcore.xtp2_net11)
+save v(xdut.xcore.xtn1_net1) v(xdut.xcore.xtn1_net2) v(xdut.xcore.xtn1_net3) v(xdut.xcore.xtn1_net4)
++ v(xdut.xcore.xtn1_net6) v(xdut.xcore.xtn1_net7) v(xdut.xcore.xtn1_net11)
+save v(xdut.xcore.xtn2_net1) v(xdut.xcore.xtn2_net2) v(xdut.xcore.xtn2_net3) v(xdut.xcore.xtn2_net4)
++ v(xdut.xcore.xtn2_net6) v(xdut.xcore.xtn2_net7) v(xdut.xcore.xtn2_net11)
 tran 50n 120u
 wrdata startup_supply_first.txt v(vcm) v(vrefh) v(vrefl) v(vdd_src) v(refh_src) v(refl_src) v(xdut.xbuffer.x) i(vrefh)
 let final_supply = v(vdd)[length(v(vdd)) - 1]
@@ -40,6 +56,21 @@ alterparam t_refs=1u
 reset
 tran 50n 120u
 wrdata startup_references_first.txt v(vcm) v(vrefh) v(vrefl) v(vdd_src) v(refh_src) v(refl_src) v(xdut.xbuffer.x) i(vrefh)
+wrdata startup_dead_junctions.txt v(vdd_src) v(refh_src) v(refl_src) v(vdd) v(vrefh) v(vrefl) v(vcm)
++ v(xdut.xbuffer.x) v(xdut.xbuffer.y)
++ v(xdut.xcore.sp1) v(xdut.xcore.sp2) v(xdut.xcore.sp3) v(xdut.xcore.sp4) v(xdut.xcore.sp5) v(xdut.xcore.sp6)
++ v(xdut.xcore.sp7) v(xdut.xcore.sp8) v(xdut.xcore.spt)
++ v(xdut.xcore.sn1) v(xdut.xcore.sn2) v(xdut.xcore.sn3) v(xdut.xcore.sn4) v(xdut.xcore.sn5) v(xdut.xcore.sn6)
++ v(xdut.xcore.sn7) v(xdut.xcore.sn8) v(xdut.xcore.snt)
++ v(xdut.xcore.tp1) v(xdut.xcore.tp2) v(xdut.xcore.tn1) v(xdut.xcore.tn2)
++ v(xdut.xcore.xtp1_net1) v(xdut.xcore.xtp1_net2) v(xdut.xcore.xtp1_net3) v(xdut.xcore.xtp1_net4)
++ v(xdut.xcore.xtp1_net6) v(xdut.xcore.xtp1_net7) v(xdut.xcore.xtp1_net11)
++ v(xdut.xcore.xtp2_net1) v(xdut.xcore.xtp2_net2) v(xdut.xcore.xtp2_net3) v(xdut.xcore.xtp2_net4)
++ v(xdut.xcore.xtp2_net6) v(xdut.xcore.xtp2_net7) v(xdut.xcore.xtp2_net11)
++ v(xdut.xcore.xtn1_net1) v(xdut.xcore.xtn1_net2) v(xdut.xcore.xtn1_net3) v(xdut.xcore.xtn1_net4)
++ v(xdut.xcore.xtn1_net6) v(xdut.xcore.xtn1_net7) v(xdut.xcore.xtn1_net11)
++ v(xdut.xcore.xtn2_net1) v(xdut.xcore.xtn2_net2) v(xdut.xcore.xtn2_net3) v(xdut.xcore.xtn2_net4)
++ v(xdut.xcore.xtn2_net6) v(xdut.xcore.xtn2_net7) v(xdut.xcore.xtn2_net11)
 * supplies and references up from the start, RESET_N high, one flop pair at (1, 1)
 alterparam supply_start=$&const.supply
 alterparam refs_start=1

@@ -137,6 +137,40 @@ def test_dead_supply_current_leaves_out_the_ramp_charge():
     assert bench_startup.dead_supply_current(record) == pytest.approx(6e-6)
 
 
+def dead_junction_record(vcm=0.6, leg=0.75, drain=0.4, legs_drain=0.0):
+    record = startup_record(False)
+    refs = record["v(refh_src)"] / VREFH
+    record["v(vdd)"] = record["v(vdd_src)"]
+    record["v(vcm)"] = refs * vcm
+    record["v(xdut.xbuffer.x)"] = refs * drain
+    record["v(xdut.xbuffer.y)"] = refs * legs_drain
+    record["v(xdut.xcore.sp1)"] = refs * leg
+    record["v(xdut.xcore.xtp1_net1)"] = refs * leg
+    return record
+
+
+def test_dead_forward_bias_of_a_reverse_biased_hold():
+    bias, group = bench_startup.dead_forward_bias(dead_junction_record(legs_drain=-0.01))
+    assert bias == pytest.approx(-0.01)
+    assert group == "source legs' drain in the VDD well"
+
+
+def test_dead_forward_bias_finds_each_junction():
+    cases = [
+        (dict(vcm=0.0, drain=0.0), 0.3, "n+ in the VREFL p-well"),
+        (dict(leg=0.25), 0.05, "n+ in the VREFL p-well"),
+        (dict(leg=1.6), 0.1, "p+ in the VREFH n-well"),
+        (dict(drain=0.7), 0.1, "M1 drain in its VCM well"),
+        (dict(legs_drain=0.025), 0.025, "source legs' drain in the VDD well"),
+    ]
+    for changes, expected, junction in cases:
+        bias, group = bench_startup.dead_forward_bias(dead_junction_record(**changes))
+        assert bias == pytest.approx(expected)
+        assert group == junction
+    assert bench_startup.dead_forward_bias(startup_record(True) | {
+        "v(vdd)": np.zeros(24001), "v(xdut.xbuffer.y)": np.zeros(24001), "v(xdut.xcore.sp1)": np.zeros(24001)}) is None
+
+
 def test_startup_record_missing_the_bias_fails():
     record = startup_record()
     del record["v(xdut.xbuffer.x)"]

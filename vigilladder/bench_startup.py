@@ -59,16 +59,51 @@ def slowest_startup(records):
     return max(times)
 
 
-def dead_supply_current(record):
-    """Peak current delivered by VREFH while the VDD source is at 0 V and both reference sources are up, or None."""
+def dead_hold(record):
+    """Samples at which the VDD source is at 0 V and both reference sources have settled."""
     time = record["time"]
     held = np.abs(record["v(vdd_src)"]) <= 1e-6
-    # the ramp charges VCM and the VREFH wells through the 1 kOhm source (about 60 ns), so the hold is judged from 1 us on
     for name in ("v(refh_src)", "v(refl_src)"):
         held &= time >= ramp_end(time, record[name]) + SETTLE
+    return held
+
+
+def dead_supply_current(record):
+    """Peak current delivered by VREFH while the VDD source is at 0 V and both reference sources are up, or None."""
+    # the ramp charges VCM and the VREFH wells through the 1 kOhm source (about 60 ns), so the hold is judged from 1 us on
+    held = dead_hold(record)
     if not held.any():
         return None
     return float(np.max(-record["i(vrefh)"][held]))
+
+
+def dead_junctions(record):
+    """Forward bias of each junction on the VCM side, one array over time per junction group."""
+    vrefh = record["v(vrefh)"]
+    vrefl = record["v(vrefl)"]
+    vcm = record["v(vcm)"]
+    core = [value for name, value in record.items() if name.startswith("v(xdut.xcore.")]
+    if not core:
+        raise ValueError("the record holds none of the core's nets")
+    nets = np.vstack([vcm] + core)
+    return {
+        "n+ in the VREFL p-well": np.max(vrefl - nets, axis=0),
+        "p+ in the VREFH n-well": np.max(nets - vrefh, axis=0),
+        "VREFL p-well in the VREFH deep n-well": vrefl - vrefh,
+        "VCM n+ on the substrate": -vcm,
+        "M1 drain in its VCM well": record["v(xdut.xbuffer.x)"] - vcm,
+        "source legs' drain in the VDD well": record["v(xdut.xbuffer.y)"] - record["v(vdd)"],
+    }
+
+
+def dead_forward_bias(record):
+    """Largest forward bias of any VCM-side junction while VDD is held at 0 V, and that junction, or None."""
+    held = dead_hold(record)
+    if not held.any():
+        return None
+    worst = {group: float(np.max(bias[held])) for group, bias in dead_junctions(record).items()}
+    group = max(worst, key=worst.get)
+    return worst[group], group
 
 
 def forced_pair_current(record, vdd):
@@ -99,6 +134,14 @@ def main():
         print("the references-first run never holds VDD at 0 V with the references up", file=sys.stderr)
     else:
         print(f"vrefh_peak_ua_dead_vdd = {dead * 1e6:.6g}")
+
+    forward = dead_forward_bias(waveform.read_wrdata(folder / "startup_dead_junctions.txt"))
+    if forward is None:
+        print("the references-first run never holds VDD at 0 V with the references up", file=sys.stderr)
+    else:
+        bias, group = forward
+        print(f"dead_forward_bias_mv = {bias * 1e3:.6g}")
+        print(f"worst junction with VDD at 0 V: {group}", file=sys.stderr)
 
     peak = forced_pair_current(waveform.read_wrdata(folder / "startup_forced.txt"), vdd)
     if peak is None:
