@@ -209,3 +209,32 @@ T {bypasses RS past its working drop, so} 920 100 0 0 0.2 0.2 {}
 T {a VCM held high is pulled down fast} 920 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 400 110 0 0 {name=RZ L=4458 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 380 110 0 0 {name=l61 sig_type=std_logic lab=VSS}
+T {VDD-off detector from VREFH, holds Y at VSS} 1420 -840 0 0 0.3 0.3 {}
+N 1500 -780 1500 -750 {lab=VREFH}
+N 1500 -690 1500 -660 {lab=VDDOFF}
+N 1500 -660 1500 -630 {lab=VDDOFF}
+N 1500 -660 1940 -660 {lab=VDDOFF}
+N 1940 -660 1940 -600 {lab=VDDOFF}
+N 1500 -570 1500 -540 {lab=VSS}
+N 1980 -630 1980 -690 {lab=Y}
+N 1980 -570 1980 -540 {lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 -720 0 0 {name=MOP L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -780 2 0 {name=l65 sig_type=std_logic lab=VREFH}
+C {devices/lab_pin.sym} 1460 -720 0 0 {name=l66 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1500 -720 2 0 {name=l67 sig_type=std_logic lab=VREFH}
+T {0.42/4 um in its own VREFH well, on while VDD is off;} 1580 -760 0 0 0.2 0.2 {}
+T {0.12 V off bias at VDD = 1.62 V leaves a few pA} 1580 -740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1500 -660 0 0 {name=l68 sig_type=std_logic lab=VDDOFF}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 -600 0 0 {name=MON L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 -600 0 0 {name=l69 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1500 -600 2 0 {name=l70 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1500 -540 2 0 {name=l71 sig_type=std_logic lab=VSS}
+T {0.42/1 um outpulls MOP once VDD} 1580 -620 0 0 0.2 0.2 {}
+T {passes one threshold} 1580 -600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 -600 0 0 {name=MYD L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 -690 2 0 {name=l72 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 1980 -600 2 0 {name=l73 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1980 -540 2 0 {name=l74 sig_type=std_logic lab=VSS}
+T {0.42/1 um sinks MK's leakage from VCM, so} 2100 -640 0 0 0.2 0.2 {}
+T {the source legs' drains never forward-bias} 2100 -620 0 0 0.2 0.2 {}
+T {into the dead VDD well; off in use} 2100 -600 0 0 0.2 0.2 {}
