@@ -242,7 +242,8 @@ if dead < 0
 end
 
 * forward bias of the unpowered cells' junctions: p+ diffusions against the VDD, vhigh
-* and VREFH wells, and the VREFL p-well against its n+ diffusions
+* and VREFH wells, and the VREFL p-well against its n+ diffusions. VCM is tied to the dead
+* rail here, lower than the macro holds it (startup prints the macro's own figure).
 let forward = vector(4)
 let forward[0] = fwdvddmax
 let forward[1] = fwdhighmax
@@ -250,7 +251,7 @@ let forward[2] = fwdrefmax
 let forward[3] = fwdpwellmax
 let forwardmv = vecmax(forward) * 1e3
 if abs(fwdpwellmax) > 0
-  echo "dead_forward_bias_mv = $&forwardmv"
+  echo "dead_forward_bias_tied_vcm_mv = $&forwardmv"
 end
 print switchleak trimleak gaps forward
 
