@@ -184,10 +184,30 @@ VREFH while it is absent. Figures below are ``switch`` bench runs
   switch alone matches within 0.031 to 0.049 % of 2R at every corner and
   crossing.
 - With VDD at 0 V and the references up, VREFH delivers at most 2.6e-4 uA into
-  one switch and its trim. The bench ties VCM to the dead rail through
-  10 kOhm, so the n+ diffusions at VCM sit 0.30 V below the VREFL p-well. That
-  is a forward bias below conduction, and it stays open against the
-  architecture's "no forward-biased junction" (``dead_forward_bias_mv``).
+  one switch and its trim. The switch bench ties VCM to the dead rail through
+  10 kOhm, so its n+ diffusions at VCM sit 0.30 V below the VREFL p-well
+  (``dead_forward_bias_tied_vcm_mv``). The macro does not hold VCM there; see
+  "Junctions with VDD off" below.
+
+Junctions with VDD off
+----------------------
+
+``startup`` now prints the worst forward bias over every VCM-side junction of
+the core and the buffer while VDD is held at 0 V in the references-first run
+(``dead_forward_bias_mv``). In the macro VCM does not fall to 0 V: the VREFH
+pfets' leakage lifts the legs to 0.64 to 0.86 V, and the follower M1 lets VCM
+down only to about one VSG above its gate, so VCM sits at 0.60 V and the
+n+ diffusions in the VREFL p-well are 0.30 V reverse-biased at every corner.
+The one forward-biased junction was Y, the drain of the source legs MPF and
+MPH in the VDD n-well. MK (low-VT, gate at the dead VDD) leaked from VCM into
+Y, which rose 12.2, 8.8 and 25.1 mV above the dead rail at tt_1v80_27,
+ss_1v62_m40 and ff_1v98_85. A VDD-off detector powered from VREFH (MOP 0.42/4
+in its own VREFH well, MON 0.42/1) now drives MYD, which holds Y at VSS while
+VDD is off; the worst forward bias reads -0.0007, -0.0005 and 0.0007 mV
+(``startup``, extracted core and schematic buffer). A clamp of VCM to VREFL,
+the first idea, would have forward-biased M1's drain X into its VCM well by
+up to 0.15 V, and was not drawn. VREFH's current with VDD off, the start-up
+time, the loop margin and the shunt ratio did not change.
 
 Trim gates at the VCM level
 ---------------------------

@@ -283,12 +283,11 @@ row names the test or run of this project that covers the finding.
        near 0.6 V with VDD dead.
      - Every pfet with a diffusion on those gates sits in a well of the
        selected supply.
-     - ``switch`` with VDD at 0 V, which also prints the largest forward bias
-       of any junction (``dead_forward_bias_mv``); ``startup``'s
-       references-first reference current; the LVS of the drawn switch row in
-       ``signoff run signoff/vl_ladder_core.toml``. The VCM-side diffusions
-       sit 0.30 V forward of the VREFL p-well with VDD at 0 V, below
-       conduction; that stays open in ``signoff/pending``.
+     - ``switch`` with VDD at 0 V; ``startup``'s references-first run, with
+       rows on the reference current and on the worst forward bias of any
+       VCM-side junction of the macro (``dead_supply_forward_bias``); the
+       LVS of the drawn switch row in ``signoff run
+       signoff/vl_ladder_core.toml``.
    * - P2
      - major
      - The VREFL nfet (bulk VSS) drawn in the VREFL p-well would fail LVS.
