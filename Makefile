@@ -89,7 +89,11 @@ crossings: all
 	  ( for corner in $(CROSSINGS); do \
 	      signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner $$samples \
 	        >build/crossings/$$bench.$$corner.log 2>&1 || true; done ) & \
-	done; wait
+	done; \
+	( for corner in $(CROSSINGS); do \
+	    signoff sim signoff/crossings/core_crossings.toml core_step --corner $$corner \
+	      >build/crossings/core_step.$$corner.log 2>&1 || true; done ) & \
+	wait
 	$(PYTHON) scripts/crossings_table.py build/crossings
 
 trim:
