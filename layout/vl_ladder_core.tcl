@@ -168,7 +168,7 @@ via 1 $x $top_track(vss)
 hwire metal2 $top_track(vss) $x [stripe_x 0]
 lappend bottom_span(vss) $x
 
-# switch and trim row
+# switch row and trim blocks
 # Every device sits in the band of its bulk pin: the deep n-well whose p-well is VREFL, the VREFH
 # n-well, the substrate, the VDD n-well, and one n-well island per switch at its own vhigh.
 # Gates leave upward and sources and drains downward on metal2 stubs into the channel between two
@@ -352,12 +352,13 @@ proc gate_bars {type width length fingers x y} {
     rect metal1 [expr {$join - 0.15}] [expr {$bottom - 0.115}] [expr {$join + 0.15}] [expr {$top + 0.115}]
 }
 
-# first pass: place every column kind at x = 0 and collect its stubs
+# first pass: place every column kind at x = 0, each kind in bands of its own
 set column_kinds {switch trim}
 array set band_height {}
 array set column_width {}
 array set placements {}
 array set well_bands {}
+array set kind_bands {}
 foreach kind $column_kinds {
     set width 0
     foreach well $wells {
@@ -379,26 +380,26 @@ foreach kind $column_kinds {
             set x [expr {$x + $extra}]
             lappend placements($kind,$band) [list $device [expr {$x + $across / 2.0}]]
             set x [expr {$x + $across + $device_gap}]
-            if {![info exists band_height($band)]} { set band_height($band) 0 }
-            set band_height($band) [expr {max($band_height($band), $tall)}]
-            if {![info exists well_bands($well)] || $index >= $well_bands($well)} { set well_bands($well) [expr {$index + 1}] }
+            if {![info exists band_height($kind,$band)]} { set band_height($kind,$band) 0 }
+            set band_height($kind,$band) [expr {max($band_height($kind,$band), $tall)}]
+            set well_bands($kind,$well) [expr {$index + 1}]
         }
         set width [expr {max($width, $x + 1.3)}]
     }
     set column_width($kind) $width
-}
-set bands {}
-foreach well $wells {
-    for {set index 0} {$index < $well_bands($well)} {incr index} { lappend bands ${well}_$index }
+    set kind_bands($kind) {}
+    foreach well $wells {
+        for {set index 0} {$index < $well_bands($kind,$well)} {incr index} { lappend kind_bands($kind) ${well}_$index }
+    }
 }
 proc well_of {band} { return [lindex [split $band _] 0] }
 proc first_band {well} { return ${well}_0 }
-proc last_band {well} {
+proc last_band {kind well} {
     global well_bands
-    return ${well}_[expr {$well_bands($well) - 1}]
+    return ${well}_[expr {$well_bands($kind,$well) - 1}]
 }
 
-# columns under the array, the trimmed legs' trims beside their switches, P on the left
+# the switches under the array, P on the left, and each side's trims in a block beside the array
 proc switch_column {side k} {
     if {$k eq "t"} {
         set map [list UP VSS DN VSS OUT s${side}t]
@@ -416,10 +417,20 @@ proc trim_column {side k} {
     return [list trim t$side$k $map]
 }
 set columns {}
-foreach k {t 8 7 6 5 4 3} { lappend columns [switch_column p $k] }
-foreach k {2 1} { lappend columns [switch_column p $k] [trim_column p $k] }
-foreach k {1 2} { lappend columns [trim_column n $k] [switch_column n $k] }
-foreach k {3 4 5 6 7 8 t} { lappend columns [switch_column n $k] }
+foreach k {t 8 7 6 5 4 3 2 1} { lappend columns [switch_column p $k] }
+foreach k {1 2 3 4 5 6 7 8 t} { lappend columns [switch_column n $k] }
+foreach k {2 1} { lappend columns [trim_column p $k] }
+foreach k {1 2} { lappend columns [trim_column n $k] }
+
+set blocks {row trims_p trims_n}
+array set block_kind {row switch trims_p trim trims_n trim}
+array set block_of {}
+set index 0
+foreach column $columns {
+    lassign $column kind prefix
+    set block_of($index) [expr {$kind eq "trim" ? "trims_[string index $prefix 1]" : "row"}]
+    incr index
+}
 
 proc mapped {net prefix map} {
     global globals
@@ -438,10 +449,10 @@ proc placed {kind band} {
 
 # stubs of one column at x = 0, band centres at y = 0: {net x y direction band}
 proc column_stubs {kind prefix map} {
-    global bands placements band_height tap_net column_width
+    global kind_bands placements band_height tap_net column_width
     set stubs {}
-    foreach band $bands {
-        set top [expr {$band_height($band) / 2.0 + 0.1}]
+    foreach band $kind_bands($kind) {
+        set top [expr {$band_height($kind,$band) / 2.0 + 0.1}]
         set well [well_of $band]
         set net [expr {[info exists tap_net($well)] ? $tap_net($well) : $tap_net($kind,$well)}]
         foreach tx [list 1.25 [expr {$column_width($kind) - 1.25}]] {
@@ -460,33 +471,36 @@ proc column_stubs {kind prefix map} {
     return $stubs
 }
 
-# tracks: every net that a band sends into a channel gets one there, globals across the whole row
+# tracks: every net that a band sends into a channel gets one there, globals across the whole block
 array set global_tracks {}
 array set local_count {}
+set index 0
 foreach column $columns {
     lassign $column kind prefix map
+    set block $block_of($index)
     array unset seen
     foreach stub [column_stubs $kind $prefix $map] {
         lassign $stub net x y direction band pad
-        set channel [expr {[lsearch $bands $band] + ($direction eq "down")}]
+        set channel [expr {[lsearch $kind_bands($kind) $band] + ($direction eq "down")}]
         set seen($channel,$direction,$net) 1
     }
     array unset count
     foreach key [array names seen] {
         lassign [split $key ,] channel direction net
         if {$net in $globals} {
-            lappend global_tracks($channel,$direction) $net
+            lappend global_tracks($block,$channel,$direction) $net
         } else {
-            incr count($channel,$direction)
+            incr count($block,$channel,$direction)
         }
     }
     foreach key [array names count] {
         if {![info exists local_count($key)] || $local_count($key) < $count($key)} { set local_count($key) $count($key) }
     }
+    incr index
 }
 foreach key [array names global_tracks] { set global_tracks($key) [lsort -unique $global_tracks($key)] }
 
-# channel and band heights, top down from the array
+# connectors between the switches and the trims, under the array
 set external_nets {}
 foreach column $columns {
     foreach {port net} [lindex $column 2] { lappend external_nets $net }
@@ -504,55 +518,72 @@ foreach net $connectors {
     set y [expr {$y - $track_pitch}]
 }
 set row_top [expr {$y - 1.0}]
-array set slot_y {}
-array set band_centre {}
-set y $row_top
-for {set channel 0} {$channel <= [llength $bands]} {incr channel} {
-    set y [expr {$y - 0.8}]
 
-    # One net strapped on both sides of a channel gets a single strap between the two groups of
-    # local tracks. Only one, so that no stub from above runs past a stub from below.
-    set shared {}
-    if {[info exists global_tracks($channel,down)] && [info exists global_tracks($channel,up)]} {
-        foreach net $global_tracks($channel,down) {
-            if {$net in $global_tracks($channel,up)} {
-                set shared $net
-                break
+# channel and band heights of one block, top down from its upper edge, which give its lower edge
+proc stack {block top} {
+    global block_kind kind_bands band_height global_tracks local_count global_width row_pitch
+    global slot_y band_top band_centre band_bottom
+    set kind $block_kind($block)
+    set bands $kind_bands($kind)
+    set y $top
+    for {set channel 0} {$channel <= [llength $bands]} {incr channel} {
+        set y [expr {$y - 0.8}]
+
+        # One net strapped on both sides of a channel gets a single strap between the two groups of
+        # local tracks. Only one, so that no stub from above runs past a stub from below.
+        set shared {}
+        set down $block,$channel,down
+        set up $block,$channel,up
+        if {[info exists global_tracks($down)] && [info exists global_tracks($up)]} {
+            foreach net $global_tracks($down) {
+                if {$net in $global_tracks($up)} {
+                    set shared $net
+                    break
+                }
             }
         }
-    }
-    foreach direction {down up} {
-        set key $channel,$direction
-        if {$direction eq "up" && $shared ne ""} {
-            set y [expr {$y - $global_width / 2.0 - 0.3}]
-            set slot_y($channel,down,$shared) $y
-            set slot_y($channel,up,$shared) $y
-            set y [expr {$y - $global_width / 2.0 - 0.3}]
-        }
-        if {[info exists global_tracks($key)]} {
-            foreach net $global_tracks($key) {
-                if {$net eq $shared} continue
+        foreach direction {down up} {
+            set key $block,$channel,$direction
+            if {$direction eq "up" && $shared ne ""} {
                 set y [expr {$y - $global_width / 2.0 - 0.3}]
-                set slot_y($key,$net) $y
+                set slot_y($down,$shared) $y
+                set slot_y($up,$shared) $y
                 set y [expr {$y - $global_width / 2.0 - 0.3}]
             }
-        }
-        if {[info exists local_count($key)]} {
-            for {set index 0} {$index < $local_count($key)} {incr index} {
-                set slot_y($key,$index) [expr {$y - 0.4}]
-                set y [expr {$y - $row_pitch}]
+            if {[info exists global_tracks($key)]} {
+                foreach net $global_tracks($key) {
+                    if {$net eq $shared} continue
+                    set y [expr {$y - $global_width / 2.0 - 0.3}]
+                    set slot_y($key,$net) $y
+                    set y [expr {$y - $global_width / 2.0 - 0.3}]
+                }
+            }
+            if {[info exists local_count($key)]} {
+                for {set index 0} {$index < $local_count($key)} {incr index} {
+                    set slot_y($key,$index) [expr {$y - 0.4}]
+                    set y [expr {$y - $row_pitch}]
+                }
             }
         }
+        set y [expr {$y - 0.8}]
+        if {$channel < [llength $bands]} {
+            set band [lindex $bands $channel]
+            set band_top($block,$band) $y
+            set band_centre($block,$band) [expr {$y - 1.0 - $band_height($kind,$band) / 2.0}]
+            set y [expr {$y - 2.0 - $band_height($kind,$band)}]
+            set band_bottom($block,$band) $y
+        }
     }
-    set y [expr {$y - 0.8}]
-    if {$channel < [llength $bands]} {
-        set band [lindex $bands $channel]
-        set band_top($band) $y
-        set band_centre($band) [expr {$y - 1.0 - $band_height($band) / 2.0}]
-        set y [expr {$y - 2.0 - $band_height($band)}]
-        set band_bottom($band) $y
-    }
+    return $y
 }
+
+array set slot_y {}
+array set band_top {}
+array set band_centre {}
+array set band_bottom {}
+array set block_top {}
+set block_top(row) $row_top
+set y [stack row $row_top]
 set pin_nets {}
 foreach k {1 2 3 4 5 6 7 8} { lappend pin_nets UP$k DN$k }
 array set pin_y {}
@@ -561,6 +592,14 @@ foreach net $pin_nets {
     set pin_y($net) $y
 }
 set row_bottom [expr {$y - 1.5}]
+
+# the trim blocks stand just above the array's bottom channel
+set trim_floor -2.0
+set trim_height [expr {-[stack trims_p 0.0]}]
+foreach block {trims_p trims_n} {
+    set block_top($block) [expr {$trim_floor + $trim_height}]
+    stack $block $block_top($block)
+}
 
 proc pad {kind x y} {
     switch $kind {
@@ -603,19 +642,20 @@ proc tap {net x1 y1 x2 y2} {
     rect metal1 $x1 $y1 $x2 $y2
 }
 
-# per column: its local tracks, its links and their ends outside the row
+# per column: its local tracks, its links and their ends outside its block
 array set column_x {}
 array set column_links {}
 array set column_track {}
-set x 0
+array set block_width {}
 set index 0
 foreach column $columns {
     lassign $column kind prefix map
+    set block $block_of($index)
     set stubs [column_stubs $kind $prefix $map]
     array unset local
     foreach stub $stubs {
         lassign $stub net sx sy direction band
-        set channel [expr {[lsearch $bands $band] + ($direction eq "down")}]
+        set channel [expr {[lsearch $kind_bands($kind) $band] + ($direction eq "down")}]
         if {$net ni $globals} { set local($channel,$direction,$net) 1 }
     }
     array unset used
@@ -623,7 +663,7 @@ foreach column $columns {
         lassign [split $key ,] channel direction net
         set slot [expr {[info exists used($channel,$direction)] ? $used($channel,$direction) : 0}]
         set used($channel,$direction) [expr {$slot + 1}]
-        set column_track($index,$channel,$direction,$net) $slot_y($channel,$direction,$slot)
+        set column_track($index,$channel,$direction,$net) $slot_y($block,$channel,$direction,$slot)
     }
     array unset tracks
     foreach key [array names column_track $index,*] {
@@ -631,7 +671,7 @@ foreach column $columns {
         lappend tracks($net) $column_track($key)
     }
     foreach net $globals {
-        foreach key [array names slot_y *,$net] { lappend tracks($net) $slot_y($key) }
+        foreach key [array names slot_y $block,*,$net] { lappend tracks($net) $slot_y($key) }
     }
     set links {}
     foreach net [lsort [array names tracks]] {
@@ -641,13 +681,59 @@ foreach column $columns {
     }
     set column_links($index) $links
     set width [expr {max($column_width($kind), 2.5 + [llength $links] * $link_pitch)}]
-    set column_x($index) [list $x $width]
-    set x [expr {$x + $width}]
+    if {![info exists block_width($block)]} { set block_width($block) 0 }
+    set column_x($index) [list $block_width($block) $width]
+    set block_width($block) [expr {$block_width($block) + $width}]
     incr index
 }
-set row_width $x
+set row_width $block_width(row)
 set row_x0 [expr {$centre - $row_width / 2.0}]
 set row_x1 [expr {$row_x0 + $row_width}]
+
+# links that leave a column for the array, as offsets from its block's edge
+proc rising_links {index} {
+    global column_links column_x bottom_track connector_y link_pitch
+    set offset [lindex $column_x($index) 0]
+    set result {}
+    set position 0
+    foreach net $column_links($index) {
+        if {[info exists bottom_track($net)] || [info exists connector_y($net)]} {
+            lappend result [expr {$offset + 2.0 + $position * $link_pitch}]
+        }
+        incr position
+    }
+    return $result
+}
+set rising {}
+foreach index [array names block_of] {
+    if {$block_of($index) ne "row"} continue
+    foreach x [rising_links $index] { lappend rising [expr {$row_x0 + $x}] }
+}
+
+# The trim blocks start with their well rings 3 um from the dummy stripes' VSS wires, and slide
+# outward until none of their links to the array runs within a link pitch of a switch's link.
+array set block_x0 {}
+array set block_x1 {}
+set block_x0(row) $row_x0
+set block_x0(trims_p) [expr {-2.0 - 6.0 - $block_width(trims_p)}]
+set block_x0(trims_n) [expr {[stripe_x $last] + 2.0 + 6.0}]
+foreach block {trims_p trims_n} side {-1 1} {
+    set own {}
+    foreach index [array names block_of] {
+        if {$block_of($index) eq $block} { lappend own {*}[rising_links $index] }
+    }
+    for {set step 0} {$step < 200} {incr step} {
+        set clash 0
+        foreach x $own {
+            foreach other $rising {
+                if {abs($block_x0($block) + $x - $other) < $link_pitch} { set clash 1 }
+            }
+        }
+        if {!$clash} break
+        set block_x0($block) [expr {$block_x0($block) + $side * 0.1}]
+    }
+}
+foreach block $blocks { set block_x1($block) [expr {$block_x0($block) + $block_width($block)}] }
 
 # draw the columns
 array set track_span {}
@@ -658,9 +744,10 @@ set index 0
 foreach column $columns {
     lassign $column kind prefix map
     lassign $column_x($index) offset width
-    set x0 [expr {$row_x0 + $offset}]
-    foreach band $bands {
-        set cy $band_centre($band)
+    set block $block_of($index)
+    set x0 [expr {$block_x0($block) + $offset}]
+    foreach band $kind_bands($kind) {
+        set cy $band_centre($block,$band)
         foreach placement [placed $kind $band] {
             lassign $placement device xr
             lassign $device name type drain gate source w l fingers
@@ -672,21 +759,22 @@ foreach column $columns {
         }
         set well [well_of $band]
         set net [mapped [expr {[info exists tap_net($well)] ? $tap_net($well) : $tap_net($kind,$well)}] $prefix $map]
+        set half [expr {$band_height($kind,$band) / 2.0}]
         # the taps reach 0.75 um into the column, so that the middle of a 33 um trim column stays within the latch-up distance
         foreach tx [list 1.0 [expr {$column_width($kind) - 1.75}]] {
-            tap $net [expr {$x0 + $tx}] [expr {$cy - $band_height($band) / 2.0 - 0.3}] [expr {$x0 + $tx + 0.75}] [expr {$cy + $band_height($band) / 2.0 + 0.3}]
+            tap $net [expr {$x0 + $tx}] [expr {$cy - $half - 0.3}] [expr {$x0 + $tx + 0.75}] [expr {$cy + $half + 0.3}]
         }
     }
 
     # stubs into the channels
     foreach stub [column_stubs $kind $prefix $map] {
         lassign $stub net sx sy direction band kind_of_pad
-        set channel [expr {[lsearch $bands $band] + ($direction eq "down")}]
+        set channel [expr {[lsearch $kind_bands($kind) $band] + ($direction eq "down")}]
         set ax [expr {$x0 + $sx}]
-        set ay [expr {$band_centre($band) + $sy}]
+        set ay [expr {$band_centre($block,$band) + $sy}]
         if {$net in $globals} {
-            set ty $slot_y($channel,$direction,$net)
-            lappend strap_pads($ty) $ax
+            set ty $slot_y($block,$channel,$direction,$net)
+            lappend strap_pads($block,$ty) $ax
         } else {
             set ty $column_track($index,$channel,$direction,$net)
             lappend track_span($index,$ty) $ax
@@ -702,7 +790,7 @@ foreach column $columns {
         set ends {}
         foreach key [array names column_track $index,*,$net] { lappend ends $column_track($key) }
         if {$net in $globals} {
-            foreach key [array names slot_y *,$net] { lappend ends $slot_y($key) }
+            foreach key [array names slot_y $block,*,$net] { lappend ends $slot_y($key) }
         }
         foreach end $ends {
             pad link $link_x $end
@@ -722,9 +810,10 @@ foreach column $columns {
             via 3 $link_x $pin_y($net)
             lappend pin_span($net) $link_x
         } elseif {[string match T* $net]} {
-            lappend ends [expr {$row_bottom + 0.5}]
-            square metal4 $link_x [expr {$row_bottom + 0.5}] 0.6
-            pin $net metal4 $link_x [expr {$row_bottom + 0.5}]
+            set edge [expr {$block_top($block) + 0.5}]
+            lappend ends $edge
+            square metal4 $link_x $edge 0.6
+            pin $net metal4 $link_x $edge
         }
         vwire metal4 $link_x [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]
         set link_x [expr {$link_x + $link_pitch}]
@@ -732,7 +821,7 @@ foreach column $columns {
 
     # vhigh island
     if {$kind eq "switch"} {
-        rect nwell [expr {$x0 + 0.7}] $band_bottom([last_band low]) [expr {$x0 + $width - 0.7}] $band_top([first_band low])
+        rect nwell [expr {$x0 + 0.7}] $band_bottom($block,[last_band switch low]) [expr {$x0 + $width - 0.7}] $band_top($block,[first_band low])
     }
     incr index
 }
@@ -747,8 +836,9 @@ foreach key [array names track_span] {
 
 # A shared strap takes stubs from above and below, and two of them can land closer than the
 # metal2 spacing. Pads on one strap that close are joined, since no other stub fits between them.
-foreach y [array names strap_pads] {
-    set xs [lsort -real $strap_pads($y)]
+foreach key [array names strap_pads] {
+    lassign [split $key ,] block y
+    set xs [lsort -real $strap_pads($key)]
     foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
         if {$right - $left > 0.0 && $right - $left < 0.85} {
             rect metal2 [expr {$left - 0.185}] [expr {$y - 0.16}] [expr {$right + 0.185}] [expr {$y + 0.16}]
@@ -756,11 +846,35 @@ foreach y [array names strap_pads] {
     }
 }
 
-# global straps across the row
+# global straps across each block
 foreach key [array names slot_y] {
-    lassign [split $key ,] channel direction net
+    lassign [split $key ,] block channel direction net
     if {$net in $globals} {
-        hwire metal3 $slot_y($key) [expr {$row_x0 - 1.0}] [expr {$row_x1 + 1.0}] $global_width
+        hwire metal3 $slot_y($key) [expr {$block_x0($block) - 1.0}] [expr {$block_x1($block) + 1.0}] $global_width
+    }
+}
+
+# The trims' supplies come down outside the row's ends, one metal4 strap a net, from the lowest
+# strap of the net in the trim block to its highest in the row. The row's links leave no room inside.
+set drop_pitch 2.0
+set drop_width 1.2
+foreach block {trims_p trims_n} side {-1 1} {
+    set start [expr {$side < 0 ? $row_x0 - 2.0 : $row_x1 + 2.0}]
+    set trim_end [expr {$side < 0 ? $block_x0($block) - 1.0 : $block_x1($block) + 1.0}]
+    set row_end [expr {$side < 0 ? $row_x0 - 1.0 : $row_x1 + 1.0}]
+    set drops 0
+    foreach net $globals {
+        set keys [array names slot_y $block,*,$net]
+        if {$keys eq ""} continue
+        set x [expr {$start + $side * $drops * $drop_pitch}]
+        set from [tcl::mathfunc::min {*}[lmap key $keys {set slot_y($key)}]]
+        set to [tcl::mathfunc::max {*}[lmap key [array names slot_y row,*,$net] {set slot_y($key)}]]
+        hwire metal3 $from $trim_end $x $global_width
+        hwire metal3 $to $row_end $x $global_width
+        via 3 $x $from
+        via 3 $x $to
+        vwire metal4 $x $from $to $drop_width
+        incr drops
     }
 }
 
@@ -780,7 +894,7 @@ foreach net [array names bottom_span] {
 }
 
 # the dummies' VSS down to the row's straps, left of every column
-set vss_top [lindex [lsort -real -decreasing [lmap key [array names slot_y *,VSS] {set slot_y($key)}]] 0]
+set vss_top [lindex [lsort -real -decreasing [lmap key [array names slot_y row,*,VSS] {set slot_y($key)}]] 0]
 set x [expr {$row_x0 - 0.5}]
 hwire metal2 $bottom_track(vss) $x [stripe_x 0]
 via 2 $x $bottom_track(vss)
@@ -792,21 +906,24 @@ vwire metal4 $x $bottom_track(vss) $vss_top
 # The ring overlaps the deep n-well by 1.1 um inside, so the well reaches 1 um past the devices.
 set ring 1.5
 set inside 1.1
-set dnw_x0 [expr {$row_x0 - 1.5}]
-set dnw_x1 [expr {$row_x1 + 1.5}]
-set dnw_top [expr {$band_top([first_band dnw]) + 1.0}]
-set dnw_bottom [expr {$band_bottom([last_band dnw]) - 1.0}]
-rect dnwell $dnw_x0 $dnw_bottom $dnw_x1 $dnw_top
-rect nwell [expr {$dnw_x0 - $ring}] [expr {$dnw_top - $inside}] [expr {$dnw_x1 + $ring}] [expr {$dnw_top + $ring}]
-rect nwell [expr {$dnw_x0 - $ring}] $band_bottom([last_band vrefh]) [expr {$dnw_x1 + $ring}] [expr {$dnw_bottom + $inside}]
-rect nwell [expr {$dnw_x0 - $ring}] $dnw_bottom [expr {$dnw_x0 + $inside}] $dnw_top
-rect nwell [expr {$dnw_x1 - $inside}] $dnw_bottom [expr {$dnw_x1 + $ring}] $dnw_top
-rect nwell [expr {$row_x0 - 1.0}] $band_bottom([last_band vdd]) [expr {$row_x1 + 1.0}] $band_top([first_band vdd])
+foreach block $blocks {
+    set kind $block_kind($block)
+    set dnw_x0 [expr {$block_x0($block) - 1.5}]
+    set dnw_x1 [expr {$block_x1($block) + 1.5}]
+    set dnw_top [expr {$band_top($block,[first_band dnw]) + 1.0}]
+    set dnw_bottom [expr {$band_bottom($block,[last_band $kind dnw]) - 1.0}]
+    rect dnwell $dnw_x0 $dnw_bottom $dnw_x1 $dnw_top
+    rect nwell [expr {$dnw_x0 - $ring}] [expr {$dnw_top - $inside}] [expr {$dnw_x1 + $ring}] [expr {$dnw_top + $ring}]
+    rect nwell [expr {$dnw_x0 - $ring}] $band_bottom($block,[last_band $kind vrefh]) [expr {$dnw_x1 + $ring}] [expr {$dnw_bottom + $inside}]
+    rect nwell [expr {$dnw_x0 - $ring}] $dnw_bottom [expr {$dnw_x0 + $inside}] $dnw_top
+    rect nwell [expr {$dnw_x1 - $inside}] $dnw_bottom [expr {$dnw_x1 + $ring}] $dnw_top
+    rect nwell [expr {$block_x0($block) - 1.0}] $band_bottom($block,[last_band $kind vdd]) [expr {$block_x1($block) + 1.0}] $band_top($block,[first_band vdd])
+}
 
 # ports
 set middle [expr {($row_x0 + $row_x1) / 2.0}]
 foreach net $globals {
-    set key [lindex [lsort [array names slot_y *,$net]] 0]
+    set key [lindex [lsort [array names slot_y row,*,$net]] 0]
     pin $net metal3 $middle $slot_y($key)
 }
 foreach net {OUTP OUTN} {
