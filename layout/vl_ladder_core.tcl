@@ -259,7 +259,11 @@ set globals {VREFH VREFL VCM VDD VSS}
 set device_gap 1.2
 set stub_width 0.2
 set row_pitch 0.7
-set global_width 2.0
+# Only the straps that carry the ladder's current are 2 um wide. The trims' straps carry no current,
+# and the row's VDD and VSS only the drivers' switching current.
+proc strap_width {block net} {
+    return [expr {$block eq "row" && $net in {VREFH VREFL VCM} ? 2.0 : 0.6}]
+}
 set link_pitch 0.9
 
 # devices of each column kind, by band: name type drain gate source width length fingers
@@ -521,7 +525,7 @@ set row_top [expr {$y - 1.0}]
 
 # channel and band heights of one block, top down from its upper edge, which give its lower edge
 proc stack {block top} {
-    global block_kind kind_bands band_height global_tracks local_count global_width row_pitch
+    global block_kind kind_bands band_height global_tracks local_count row_pitch
     global slot_y band_top band_centre band_bottom
     set kind $block_kind($block)
     set bands $kind_bands($kind)
@@ -545,17 +549,19 @@ proc stack {block top} {
         foreach direction {down up} {
             set key $block,$channel,$direction
             if {$direction eq "up" && $shared ne ""} {
-                set y [expr {$y - $global_width / 2.0 - 0.3}]
+                set half [expr {[strap_width $block $shared] / 2.0}]
+                set y [expr {$y - $half - 0.3}]
                 set slot_y($down,$shared) $y
                 set slot_y($up,$shared) $y
-                set y [expr {$y - $global_width / 2.0 - 0.3}]
+                set y [expr {$y - $half - 0.3}]
             }
             if {[info exists global_tracks($key)]} {
                 foreach net $global_tracks($key) {
                     if {$net eq $shared} continue
-                    set y [expr {$y - $global_width / 2.0 - 0.3}]
+                    set half [expr {[strap_width $block $net] / 2.0}]
+                    set y [expr {$y - $half - 0.3}]
                     set slot_y($key,$net) $y
-                    set y [expr {$y - $global_width / 2.0 - 0.3}]
+                    set y [expr {$y - $half - 0.3}]
                 }
             }
             if {[info exists local_count($key)]} {
@@ -850,14 +856,14 @@ foreach key [array names strap_pads] {
 foreach key [array names slot_y] {
     lassign [split $key ,] block channel direction net
     if {$net in $globals} {
-        hwire metal3 $slot_y($key) [expr {$block_x0($block) - 1.0}] [expr {$block_x1($block) + 1.0}] $global_width
+        hwire metal3 $slot_y($key) [expr {$block_x0($block) - 1.0}] [expr {$block_x1($block) + 1.0}] [strap_width $block $net]
     }
 }
 
 # The trims' supplies come down outside the row's ends, one metal4 strap a net, from the lowest
 # strap of the net in the trim block to its highest in the row. The row's links leave no room inside.
-set drop_pitch 2.0
-set drop_width 1.2
+set drop_pitch 1.2
+set drop_width 0.6
 foreach block {trims_p trims_n} side {-1 1} {
     set start [expr {$side < 0 ? $row_x0 - 2.0 : $row_x1 + 2.0}]
     set trim_end [expr {$side < 0 ? $block_x0($block) - 1.0 : $block_x1($block) + 1.0}]
@@ -869,8 +875,8 @@ foreach block {trims_p trims_n} side {-1 1} {
         set x [expr {$start + $side * $drops * $drop_pitch}]
         set from [tcl::mathfunc::min {*}[lmap key $keys {set slot_y($key)}]]
         set to [tcl::mathfunc::max {*}[lmap key [array names slot_y row,*,$net] {set slot_y($key)}]]
-        hwire metal3 $from $trim_end $x $global_width
-        hwire metal3 $to $row_end $x $global_width
+        hwire metal3 $from $trim_end $x [strap_width $block $net]
+        hwire metal3 $to $row_end $x [strap_width row $net]
         via 3 $x $from
         via 3 $x $to
         vwire metal4 $x $from $to $drop_width
