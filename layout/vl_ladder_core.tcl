@@ -211,8 +211,9 @@ set switch_topology {
     ML6   nfet_01v8      gl      gm      VSS     VSS     0.5   0.35  1
 }
 
-# each bit's pfets grow longer with the steps that the off one shunts at VREFH
-set pfet_of_bit {{800 0.35 16} {800 0.5 16} {800 0.5 16} {1000 0.75 20}}
+# Each bit's pfets grow longer with the steps that the off one shunts at VREFH. Bits 1 and 2 are
+# drawn in 50 um fingers, not the schematic's 40 um, because only then do two fit a band.
+set pfet_of_bit {{800 0.35 20} {800 0.5 16} {800 0.5 16} {1000 0.75 25}}
 
 proc trim_topology {} {
     global pfet_of_bit
