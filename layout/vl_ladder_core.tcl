@@ -600,8 +600,9 @@ foreach net $pin_nets {
 }
 set row_bottom [expr {$y - 1.5}]
 
-# the trim blocks stand just above the array's bottom channel
-set trim_floor -2.0
+# The trim blocks stand on the array's VSS track. The junction and ladder node tracks above it stay
+# within the array, and only VSS and the leg ends below it run out to the switches and trims.
+set trim_floor [expr {$bottom_track(vss) + 1.5}]
 set trim_height [expr {-[stack trims_p 0.0]}]
 foreach block {trims_p trims_n} {
     set block_top($block) [expr {$trim_floor + $trim_height}]
