@@ -452,6 +452,11 @@ proc placed {kind band} {
     return [expr {[info exists placements($kind,$band)] ? $placements($kind,$band) : {}}]
 }
 
+# the nodes inside a bit's chain of steps join two neighbouring steps directly, with no track
+proc step_node {type net} {
+    return [expr {$type eq "res" && [string match r*_* $net]}]
+}
+
 # stubs of one column at x = 0, band centres at y = 0: {net x y direction band}
 proc column_stubs {kind prefix map} {
     global kind_bands placements band_height tap_net column_width
@@ -468,6 +473,7 @@ proc column_stubs {kind prefix map} {
             lassign $device name type drain gate source width length fingers
             foreach terminal [terminals $type $drain $gate $source $width $length $fingers $x 0] {
                 lassign $terminal net tx ty direction
+                if {[step_node $type $net]} continue
                 set pad [expr {$type eq "res" ? "res" : ($direction eq "up" ? "gate" : "sd")}]
                 lappend stubs [list [mapped $net $prefix $map] $tx $ty $direction $band $pad]
             }
@@ -756,6 +762,7 @@ foreach column $columns {
     set x0 [expr {$block_x0($block) + $offset}]
     foreach band $kind_bands($kind) {
         set cy $band_centre($block,$band)
+        array unset step_ends
         foreach placement [placed $kind $band] {
             lassign $placement device xr
             lassign $device name type drain gate source w l fingers
@@ -764,6 +771,14 @@ foreach column $columns {
             box [expr {$cx - $across / 2.0}]um [expr {$cy - $tall / 2.0}]um [expr {$cx - $across / 2.0}]um [expr {$cy - $tall / 2.0}]um
             generate $type $w $l $fingers
             gate_bars $type $w $l $fingers $cx $cy
+            foreach terminal [terminals $type $drain $gate $source $w $l $fingers $cx $cy] {
+                lassign $terminal net tx ty
+                if {[step_node $type $net]} { lappend step_ends($net) $tx $ty }
+            }
+        }
+        foreach net [array names step_ends] {
+            lassign $step_ends($net) xa ya xb
+            hwire metal1 $ya $xa $xb
         }
         set well [well_of $band]
         set net [mapped [expr {[info exists tap_net($well)] ? $tap_net($well) : $tap_net($kind,$well)}] $prefix $map]
