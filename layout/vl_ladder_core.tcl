@@ -877,19 +877,25 @@ foreach key [array names slot_y] {
     }
 }
 
-# The trims' supplies come down outside the row's ends, one metal4 strap a net, from the lowest
-# strap of the net in the trim block to its highest in the row. The row's links leave no room inside.
-set drop_pitch 1.2
+# The trims' supplies come down on one metal4 strap a net, from the lowest strap of the net in the
+# trim block to its highest in the row. Inside the row only the 1.75 um before a column's first link
+# is free of metal4, so two nets a side use the outer columns' free edges and two pass outside.
 set drop_width 0.6
+set row_columns [lmap index [lsort -integer [array names block_of]] {expr {$block_of($index) eq "row" ? $index : [continue]}}]
+set first_gap [expr {$row_x0 + 0.8}]
+set second_gap [expr {$row_x0 + [lindex $column_x([lindex $row_columns 1]) 0] + 0.8}]
+set last_gap [expr {$row_x0 + [lindex $column_x([lindex $row_columns end]) 0] + 0.8}]
+array set drop_places [list \
+    trims_p [list $first_gap $second_gap [expr {$row_x0 - 1.6}] [expr {$row_x0 - 2.8}]] \
+    trims_n [list $last_gap [expr {$row_x1 + 0.8}] [expr {$row_x1 + 2.0}] [expr {$row_x1 + 3.2}]]]
 foreach block {trims_p trims_n} side {-1 1} {
-    set start [expr {$side < 0 ? $row_x0 - 2.0 : $row_x1 + 2.0}]
     set trim_end [expr {$side < 0 ? $block_x0($block) - 1.0 : $block_x1($block) + 1.0}]
     set row_end [expr {$side < 0 ? $row_x0 - 1.0 : $row_x1 + 1.0}]
     set drops 0
     foreach net $globals {
         set keys [array names slot_y $block,*,$net]
         if {$keys eq ""} continue
-        set x [expr {$start + $side * $drops * $drop_pitch}]
+        set x [lindex $drop_places($block) $drops]
         set from [tcl::mathfunc::min {*}[lmap key $keys {set slot_y($key)}]]
         set to [tcl::mathfunc::max {*}[lmap key [array names slot_y row,*,$net] {set slot_y($key)}]]
         hwire metal3 $from $trim_end $x [strap_width $block $net]
