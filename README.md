@@ -121,16 +121,19 @@ generators (`make layout`, picture by `make layout-png`). Every 250 kOhm unit
 is two 265 um segments of res_high_po, and the segments of both ladders lie
 in one array, P and N interleaved and mirrored about its centre, with the
 trimmed legs nearest the centre and a VSS dummy at each end. The 18 switches
-sit in a row under their legs and the four trims beside the trimmed legs'
-switches. Each well strip runs the length of the row and holds the devices
-whose bulk pin it carries: the VREFL p-well in one deep n-well, the VREFH
-n-well, the substrate, the VDD n-well and one vhigh island per switch.
+sit in a row under their legs, and the four trims stand in two blocks beside
+the array, P on the left and N on the right, with the trimmed legs' own trims
+nearest the array. In the row and in each trim block every well strip runs the
+block's length and holds the devices whose bulk pin it carries: the VREFL
+p-well in a deep n-well, the VREFH n-well, the substrate, the VDD n-well and,
+in the row, one vhigh island per switch.
 
 `signoff run signoff/vl_ladder_core.toml` judges the drawn core alone (DRC in
 KLayout and Magic, LVS in netgen against the schematics, capacitance
-extraction and the locked row core_settling). The core measures 0.406 mm2,
-five times the architecture's 0.08 mm2, because the switch and trim row is
-478 um wide under a 120 um array; that stays open in `signoff/pending`.
+extraction and the locked row core_settling). The core measures 0.197 mm2,
+about 2.5 times the architecture's 0.08 mm2, because the switch row is 341 um
+wide under a 120 um array and the trims' pfets need five tall VREFH bands.
+This stays open in `signoff/pending`.
 
 ## Ports
 
