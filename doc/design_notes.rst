@@ -354,11 +354,34 @@ The core is drawn by ``layout/vl_ladder_core.tcl`` in Magic. Failures met in
   (7.2, 9.0 and 11.5 kOhm at ff, tt and ss); the settling figures agree with
   the buffer's within 0.2 ns.
 - The first drawing measured 0.393 mm2, and 0.528 mm2 once the trims' pfets
-  grew, against the architecture's 0.08 mm2. Wider trim columns with 50 um
-  fingers, narrower switch columns, shared straps and a 0.7 um track pitch
-  bring it to 0.406 mm2. The row under the array (478 um wide, five 51 um
-  VREFH bands for the trims that run through every column) sets the area. It
-  stays open in ``signoff/pending``.
+  grew, against the architecture's 0.08 mm2. Three attempts to shrink it are
+  recorded (``signoff run signoff/vl_ladder_core.toml --only drc,lvs`` after
+  each step, area from ``vl_ladder_core.area_um2``):
+
+  1. Wider trim columns with 50 um fingers, narrower switch columns, shared
+     straps and a 0.7 um track pitch: 0.406 mm2. The row under the array
+     (478 um wide, five 51 um VREFH bands for the trims running through all
+     22 columns) set the area.
+  2. The four trims moved out of the row into two blocks beside the array,
+     each with its own wells and straps: 0.238 mm2. The first run failed
+     metal4 spacing where the trims' dropping links ran 0.2 um beside a
+     switch column's rising links; each block now slides outward until its
+     links are a link pitch clear.
+  3. 0.6 um straps for the nets that carry no ladder current, the trim's bit 0
+     and bit 3 pfets in the schematic's 40 um fingers, the trim blocks
+     standing on the array's VSS track, neighbouring trim steps joined in
+     metal1, and supply drops in free metal4 at the row's edge: 0.197 mm2.
+
+  The full run then passes (DRC clean, LVS 876 devices, 28,980 fF of wiring,
+  core_settling 3.454, 3.800 and 3.075 us at tt_1v80_27, ss_1v62_m40 and
+  ff_1v98_85, extracted). The width is the 18 switch columns (341 um, each
+  17 um wide for its metal4 links), and the height is the array with its
+  channels (349 um), the switch row (195 um, about 100 um of it seven bands
+  and channels for the switches' small logic devices) and the trim blocks'
+  five VREFH bands. Fill widths of 15 to 19 um and other finger counts for
+  MH and MMP (Magic alone) all came out larger. The row stays open in
+  ``signoff/pending`` at 0.197 mm2; the next levers are fewer bands for the
+  switches' logic devices and the trim's bit 1 and bit 2 pfets.
 
 Simulation time on the extracted core
 -------------------------------------
