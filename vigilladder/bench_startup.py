@@ -140,7 +140,9 @@ def main():
         print("the references-first run never holds VDD at 0 V with the references up", file=sys.stderr)
     else:
         bias, group = forward
-        print(f"dead_forward_bias_mv = {bias * 1e3:.6g}")
+        # a reverse-biased junction has no forward bias; the signed figure is printed beside it
+        print(f"dead_junction_bias_mv = {bias * 1e3:.6g}")
+        print(f"dead_forward_bias_mv = {max(bias, 0.0) * 1e3:.6g}")
         print(f"worst junction with VDD at 0 V: {group}", file=sys.stderr)
 
     peak = forced_pair_current(waveform.read_wrdata(folder / "startup_forced.txt"), vdd)
