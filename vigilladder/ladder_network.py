@@ -184,11 +184,12 @@ class Die:
 
     @staticmethod
     def _termination(topology, points):
-        """Which of the two chains at the last node is the termination: with every input up, the
-        last leg feeds the P ladder's last node from VREFH and drains the N ladder's to VREFL."""
-        values = next((values for up_down, values in points if all(pair == (1, 0) for pair in up_down)), None)
+        """Which of the two chains at the last node is the termination: with the last leg's input up,
+        that leg feeds the P ladder's last node from VREFH and drains the N ladder's to VREFL, always
+        harder than the termination at VCM."""
+        values = next((values for up_down, values in points if up_down[-1] == (1, 0)), None)
         if values is None:
-            raise ValueError("the operating points lack the state with every input up")
+            raise ValueError("the operating points lack a state with the last leg's input up")
         found = {}
         for side, ladder in topology.sides.items():
             node = ladder["nodes"][-1]
@@ -238,11 +239,13 @@ class Die:
         return np.array([self.output(code) for code in codes])
 
 
-# switch inputs (up, down) of legs 1 to 8 at the operating points: every leg at each
-# level with current through it, the legs at VCM held between legs at a reference
+# switch inputs (up, down) of legs 1 to 8 at the operating points: every leg at each level,
+# each with a few tenths of a volt across it. A leg measured with only millivolts across it
+# (every input up or down) carries its pA-scale offset into the conductance a hundredfold and
+# moved the fast corner's curve by 0.002 LSB.
 STATES = (
-    tuple((1, 0) for _ in range(coding.LEGS)),
-    tuple((0, 1) for _ in range(coding.LEGS)),
+    tuple((1, 0) if k % 2 == 0 else (0, 1) for k in range(coding.LEGS)),
+    tuple((0, 1) if k % 2 == 0 else (1, 0) for k in range(coding.LEGS)),
     tuple((0, 0) if k % 2 == 0 else (1, 0) for k in range(coding.LEGS)),
     tuple((0, 0) if k % 2 == 1 else (0, 1) for k in range(coding.LEGS)),
 )
