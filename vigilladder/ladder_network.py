@@ -173,7 +173,7 @@ class Die:
         self.legs = {side: {key: float(np.median(values)) for key, values in found[side].items()} for side in "pn"}
         for side in "pn":
             for k in range(coding.LEGS):
-                for level in LEVELS:
+                for level in LEVELS if k != coding.HALF_LEG - 1 else (coding.HIGH, coding.LOW):
                     if (k, 0, level) not in self.legs[side]:
                         raise ValueError(f"leg {k + 1}{side.upper()} was never at level {level} in the operating points")
         self.series = {side: [float(np.median(values)) for values in series[side]] for side in "pn"}
@@ -239,13 +239,11 @@ class Die:
         return np.array([self.output(code) for code in codes])
 
 
-# switch inputs (up, down) of legs 1 to 8 at the operating points: every leg at each level,
-# each with a few tenths of a volt across it. A leg measured with only millivolts across it
-# (every input up or down) carries its pA-scale offset into the conductance a hundredfold and
-# moved the fast corner's curve by 0.002 LSB.
-STATES = (
-    tuple((1, 0) if k % 2 == 0 else (0, 1) for k in range(coding.LEGS)),
-    tuple((0, 1) if k % 2 == 0 else (1, 0) for k in range(coding.LEGS)),
-    tuple((0, 0) if k % 2 == 0 else (1, 0) for k in range(coding.LEGS)),
-    tuple((0, 0) if k % 2 == 1 else (0, 1) for k in range(coding.LEGS)),
-)
+# the codes at whose operating points the die is measured. Their legs alternate between
+# a reference and VCM, so every leg at each level that a code uses has 0.2 to 0.4 V across
+# it, and the sources carry the loads of real codes. A leg measured with only millivolts
+# across it (every input up or down) carries its pA-scale offset into its conductance a
+# hundredfold, and states that join VREFH to VREFL on one ladder load the references and
+# VCM as no code does.
+CODES = (0b11010101, 0b10101010, 0b00101010, 0b01010101)
+STATES = tuple(tuple(coding.up_down(code)) for code in CODES)
