@@ -43,7 +43,8 @@ signoff/vl_ladder_core.toml`. The linearity figures are model figures: each
 die's resistor network is taken from operating points of its transistors and
 solved at every code (design notes, "Linearity sweep time"), and the rows
 linearity_model_curve and linearity_model_inl hold that network within
-0.0021 LSB of full transistor sweeps at every corner.
+0.0006 LSB of full transistor sweeps at every corner, with or without
+mismatch.
 
 | figure | value | limit | corner | source | run |
 | --- | --- | --- | --- | --- | --- |
@@ -54,7 +55,7 @@ linearity_model_curve and linearity_model_inl hold that network within
 | ladder current against a binary pair | 28.2 % | 60 % | tt_1v80_27 | extracted core | `ladder` |
 | differential output noise, 1 Hz to 1 MHz | 61.1 uV rms | 150 uV rms | ff_1v98_85 (56.5 tt, 50.1 ss) | extracted core | `noise` |
 | DNL after trim, 40 seeds | 0.095 LSB | 0.5 LSB | ff_1v98_85, seed 13 | model of the extracted core | `linearity` |
-| INL after trim, 40 seeds | 0.291 LSB | 1.0 LSB | ff_1v98_85, seed 17 | model of the extracted core | `linearity` |
+| INL after trim, 40 seeds | 0.291 LSB | 1.0 LSB | ff_1v98_85, seed 6 | model of the extracted core | `linearity` |
 | DNL before trim, 40 seeds (stretch) | 0.119 LSB | 0.5 LSB | ss_1v62_m40, seed 35 | model of the extracted core | `linearity` |
 | test dice, segment 1 legs 1 % long or short, DNL after trim | 0.094 LSB (0.61 to 0.64 before) | 0.5 LSB | ff_1v98_85 (0.084 tt, 0.077 ss) | model of the extracted core | `trim_dice` |
 | switch level mismatch, switch and trim | 0.068 % of 2R | 0.1 % | ss_1v62_m40 (0.054 ff at 1.62 V) | schematic | `switch` |
@@ -89,9 +90,8 @@ The two plots are from the first cut's schematic runs and are drawn by
 
 The rows still open, with their reasons, stand in `signoff/pending`: the Python
 model, the recoder's sign-off bench and flow, the planted faults on the VCM
-buffer and the logic, the core's area, the 0.3 V forward bias of the VREFL
-p-well with VDD absent, and the network model's miss on one seed at
-ff_1v98_85.
+buffer and the logic, the core's area, and the 0.3 V forward bias of the
+VREFL p-well with VDD absent.
 
 ## Blocks
 
