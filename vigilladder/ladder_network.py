@@ -173,7 +173,7 @@ class Die:
         self.legs = {side: {key: float(np.median(values)) for key, values in found[side].items()} for side in "pn"}
         for side in "pn":
             for k in range(coding.LEGS):
-                for level in LEVELS:
+                for level in LEVELS if k != coding.HALF_LEG - 1 else (coding.HIGH, coding.LOW):
                     if (k, 0, level) not in self.legs[side]:
                         raise ValueError(f"leg {k + 1}{side.upper()} was never at level {level} in the operating points")
         self.series = {side: [float(np.median(values)) for values in series[side]] for side in "pn"}
@@ -184,11 +184,12 @@ class Die:
 
     @staticmethod
     def _termination(topology, points):
-        """Which of the two chains at the last node is the termination: with every input up, the
-        last leg feeds the P ladder's last node from VREFH and drains the N ladder's to VREFL."""
-        values = next((values for up_down, values in points if all(pair == (1, 0) for pair in up_down)), None)
+        """Which of the two chains at the last node is the termination: with the last leg's input up,
+        that leg feeds the P ladder's last node from VREFH and drains the N ladder's to VREFL, always
+        harder than the termination at VCM."""
+        values = next((values for up_down, values in points if up_down[-1] == (1, 0)), None)
         if values is None:
-            raise ValueError("the operating points lack the state with every input up")
+            raise ValueError("the operating points lack a state with the last leg's input up")
         found = {}
         for side, ladder in topology.sides.items():
             node = ladder["nodes"][-1]
@@ -238,11 +239,11 @@ class Die:
         return np.array([self.output(code) for code in codes])
 
 
-# switch inputs (up, down) of legs 1 to 8 at the operating points: every leg at each
-# level with current through it, the legs at VCM held between legs at a reference
-STATES = (
-    tuple((1, 0) for _ in range(coding.LEGS)),
-    tuple((0, 1) for _ in range(coding.LEGS)),
-    tuple((0, 0) if k % 2 == 0 else (1, 0) for k in range(coding.LEGS)),
-    tuple((0, 0) if k % 2 == 1 else (0, 1) for k in range(coding.LEGS)),
-)
+# the codes at whose operating points the die is measured. Their legs alternate between
+# a reference and VCM, so every leg at each level that a code uses has 0.2 to 0.4 V across
+# it, and the sources carry the loads of real codes. A leg measured with only millivolts
+# across it (every input up or down) carries its pA-scale offset into its conductance a
+# hundredfold, and states that join VREFH to VREFL on one ladder load the references and
+# VCM as no code does.
+CODES = (0b11010101, 0b10101010, 0b00101010, 0b01010101)
+STATES = tuple(tuple(coding.up_down(code)) for code in CODES)
