@@ -408,11 +408,34 @@ the same figures to every printed digit:
 
 On the unmerged netlist the network model missed the full sweeps by 0.0031
 LSB at tt_1v80_27 and by 0.0066 LSB on one seed (``linearity_check``), against
-0.0002 LSB on the merged one; the cause was not found. On the merged netlist
-one seed at ff_1v98_85 still reads 0.0069 LSB (0.0034 on the other, 0.0021
-without mismatch), over the 0.005 LSB of linearity_model_curve_mismatch,
-which runs at tt_1v80_27 only. The miss stays listed in ``signoff/pending``.
-At 0.007 LSB the model's error is under 2 % of the DNL and INL limits.
+0.0002 LSB on the merged one. On the merged netlist one seed at ff_1v98_85 read
+0.0069 LSB in one run (0.0034 on the other) over the 0.005 LSB of
+linearity_model_curve_mismatch; on the tree after the VCM buffer's start-up
+clamp the same check read 0.0021, 0.0025 and 0.0021 LSB (no mismatch, seeds 1
+and 2), and the 0.0069 did not reproduce. The curves parted only at codes 192
+to 201. A probe run that printed every leg current at all 256 codes found the
+cause: the VREFH and VREFL conductances were measured with every input up and
+every input down, where the trimmed legs 1 and 2 have only 2 to 4 mV across
+them, so a leakage current of a few pA in the trim cells at 85 C entered
+their conductance about 150 times over. Two attempts:
+
+1. The two states with every input up or down became states whose legs
+   alternate between VREFH and VREFL: 0.0011 to 0.0012 LSB at ff_1v98_85, but
+   0.00057 at tt_1v80_27, because those states load the references and VCM
+   as no code does (the reference draw was 8 to 12 nA off).
+2. The die is measured at codes 213, 170, 42 and 85, whose legs alternate
+   between a reference and VCM, so every leg that a code uses has 0.2 to 0.4 V
+   across it and the references carry real codes' loads. Still four operating
+   points a setting: 0.00057, 0.00061 and 0.00066 LSB at ff_1v98_85 (no
+   mismatch, seeds 1 and 2), 0.00022 at tt_1v80_27 and 0.00017 at ss_1v62_m40,
+   and the worst INL of model and sweeps differ by at most 0.00048 LSB.
+   CPU per sample is 6.0, 9.6 and 6.1 s at tt, ss and ff.
+
+These runs took the core of the layout before the trims moved beside the
+array. ``tests/test_ladder_network.py`` solves a linear die with 1 pA offsets
+in every leg, which the old states missed by up to 0.0067 LSB and the new
+ones by 0.00005. linearity_model_curve_mismatch keeps its typical corner,
+because each seed's full sweeps cost about three CPU-minutes.
 
 The VCM loop deck held its eight loads as eight copies of the buffer and the
 core, and each ngspice process grew to 4.7 GB on the extracted core; one run
