@@ -90,3 +90,15 @@ def test_implausible_value_or_code_fails(tmp_path, line, capsys):
     assert trim.main([str(path)]) == 2
     message = capsys.readouterr().err
     assert "physical range" in message or "not one of the measured codes" in message
+
+
+def test_transistor_measurement_of_a_test_die(capsys):
+    # the trim_dice bench chose 3, 3, 8, 8 for this die from its network and from these operating points
+    assert trim.main(["tests/fixtures/trim_dice_long_tt_1v80_27.csv"]) == 0
+    printed = capsys.readouterr().out
+    for leg, code in (("T1P", 3), ("T1N", 3), ("T2P", 8), ("T2N", 8)):
+        assert f"{leg} = {code}\n" in printed
+    measured = trim.read_measurement("tests/fixtures/trim_dice_long_tt_1v80_27.csv")
+    codes, predicted = trim.solve(measured)
+    assert abs(trim.transition_dnl(measured)).max() > 0.5
+    assert abs(predicted).max() < 0.05

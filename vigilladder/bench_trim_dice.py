@@ -9,7 +9,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import bench_linearity, ladder_network
+from . import bench_linearity, coding, ladder_network, trim
 
 DICE = {"long": 1.01, "short": 0.99}
 
@@ -34,6 +34,28 @@ def test_die(text, scale):
     return "\n".join(lines) + "\n"
 
 
+def measure(spice, vdd=bench_linearity.TRIM_VDD, temp=bench_linearity.TRIM_TEMP):
+    """The tester's measurement: V(OUTP) - V(OUTN) at the trim codes from operating points, every trim at 8."""
+    nominal = {leg: trim.NOMINAL for leg in trim.TRIMMED_LEGS}
+    measured = {}
+    for code in trim.CODES:
+        lines = bench_linearity.setting(nominal, vdd, temp)
+        for k, (up, down) in enumerate(coding.up_down(code), start=1):
+            lines += [f"alter vup{k} dc = {up * vdd}", f"alter vdn{k} dc = {down * vdd}"]
+        lines += ["op", "print v(outp) v(outn)", "destroy all"]
+        text = spice.send("\n".join(lines), f"code{code}")
+        found = dict(re.findall(r"(?m)^v\((out[pn])\) = (\S+)\s*$", text))
+        if set(found) != {"outp", "outn"}:
+            raise RuntimeError(f"the operating point at code {code} printed no output")
+        measured[code] = float(found["outp"]) - float(found["outn"])
+    return measured
+
+
+def write_measurement(path, measured, title):
+    lines = [f"# {title}", "code,volts"] + [f"{code},{volts:.7f}" for code, volts in sorted(measured.items())]
+    path.write_text("\n".join(lines) + "\n")
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     _, text = bench_linearity.netlist_path()
@@ -43,7 +65,14 @@ def main():
         topology = ladder_network.Topology(path.read_text())
         spice = bench_linearity.Spice(folder, name, bench_linearity.deck(path))
         untrimmed, trimmed, codes = bench_linearity.model_die(spice, topology)
+        measured = measure(spice)
         spice.close()
+        corner, seed = os.environ.get("SIGNOFF_CORNER", "?"), os.environ.get("SIGNOFF_SEED") or "none"
+        write_measurement(folder / f"meas_{name}.csv", measured,
+                          f"trim_dice test die {name} at {corner}, seed {seed}: operating points at 27 C and 1.8 V, every trim at 8")
+        tester, _ = trim.solve(measured)
+        print(f"trim codes of the {name} die from its operating points: "
+              + " ".join(f"{leg}={tester[leg]}" for leg in trim.TRIMMED_LEGS), file=sys.stderr)
         for figure, value in bench_linearity.figures_of(untrimmed, trimmed, codes).items():
             print(f"{figure.replace('_lsb', f'_{name}_lsb') if figure.endswith('_lsb') else f'{figure}_{name}'} = {value:.6g}")
 

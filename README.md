@@ -177,6 +177,14 @@ TRIM pins. The exit status tells the test floor what to do with the die:
 | 2 | `trim: FILE, line N: ...` or `trim: FILE: ...` | the measurement cannot be used: a missing or unreadable file, a wrong header, a line that is not a code and a voltage, a voltage outside +-1.2 V, a code outside the 14 above, a code given twice or missing, or an output that does not rise from code 0 to 255. Measure the die again |
 | 3 | `trim: T1P ends at code 0 and leaves ... LSB at 63/64, ...` | the die is past the trim range: a leg's code sits at 0 or 15 and more than half a step of error is left at a transition it moves. Reject the die |
 
+The procedure's tests (`tests/test_trim.py`) use a known-answer set, a set
+whose transition error has the opposite sign, a die past the trim range and
+damaged files (`tests/cases/`), and one measurement written by the
+`trim_dice` bench from operating points of a test die with both segment 1
+legs 1 % long (`tests/fixtures/trim_dice_long_tt_1v80_27.csv`, extracted core
+at tt_1v80_27, command in its header), for which the procedure must give
+T1P = 3, T1N = 3, T2P = 8 and T2N = 8, the codes that the bench applied.
+
 The project needs the `signoff` command, which judges the benches against the
 specification's limits. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. Rows, cells and faults that are not built or not met yet stand in
