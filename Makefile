@@ -11,7 +11,7 @@ LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 include synth/Makefile.inc
 
-all: setup netlist recoder layout build/extracted/vl_ladder_core_merged.spice
+all: setup netlist recoder recoder-flow layout build/extracted/vl_ladder_core_merged.spice
 
 # python packages that the measurements and tests import
 setup: build/.setup

@@ -9,7 +9,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 YOSYS ?= yosys
 
-.PHONY: recoder recoder-tb
+.PHONY: recoder recoder-tb recoder-flow
 
 recoder: $(RECODER_DIR)/vl_recoder.spice
 
@@ -23,17 +23,17 @@ $(RECODER_DIR)/vl_recoder.v: rtl/vl_recoder.sv synth/vl_recoder.ys
 $(RECODER_DIR)/vl_recoder.spice: $(RECODER_DIR)/vl_recoder.v synth/netlist_to_spice.py
 	$(PYTHON) synth/netlist_to_spice.py $< --top vl_recoder --cells $(RECODER_CELLS) -o $@
 
-$(RECODER_DIR)/tb_rtl.vvp: tb/vl_recoder_tb.sv rtl/vl_recoder.sv
-	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -o $@ $^
+# rtl and gate netlist against the reference model; fails on any failure or reset unknown
+recoder-tb: $(RECODER_DIR)/vl_recoder.v
+	$(PYTHON) -m vigilladder.bench_recoder --strict
 
-$(RECODER_DIR)/tb_gates.vvp: tb/vl_recoder_tb.sv $(RECODER_DIR)/vl_recoder.v
-	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $@ \
-		$(RECODER_MODELS)/primitives.v $(RECODER_MODELS)/sky130_fd_sc_hd.v $^
+# placed and routed by the stock flow at the slow and fast corners, run folders in build/flow
+RECODER_FLOW_REPORT := build/flow/reports/sky130hd/vl_recoder/base/6_corner_slack.rpt
 
-# the bench prints its counts and exits non-zero on any failure
-recoder-tb: $(RECODER_DIR)/tb_rtl.vvp $(RECODER_DIR)/tb_gates.vvp
-	$(VVP) -n $(RECODER_DIR)/tb_rtl.vvp
-	$(VVP) -n $(RECODER_DIR)/tb_gates.vvp
+recoder-flow: $(RECODER_FLOW_REPORT)
+
+$(RECODER_FLOW_REPORT): rtl/vl_recoder.sv flow/recoder_flow.sh flow/config.mk flow/constraint.sdc flow/corner_slack.tcl
+	flow/recoder_flow.sh
+	@test -s $@
 
 .DEFAULT_GOAL := $(RECODER_SAVED_GOAL)
