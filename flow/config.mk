@@ -18,4 +18,8 @@ export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.5
 
 export HOLD_SLACK_MARGIN = 0.1
+
+# the port buffers drive the switch inputs, so delay cells stay off them as in synth/vl_recoder.ys
+export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s* sky130_fd_sc_hd__dlygate*
+
 export POST_FINAL_REPORT_TCL = $(RECODER_ROOT)/flow/corner_slack.tcl
