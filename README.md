@@ -135,6 +135,48 @@ about 2.5 times the architecture's 0.08 mm2, because the switch row is 341 um
 wide under a 120 um array and the trims' pfets need five tall VREFH bands.
 This stays open in `signoff/pending`.
 
+## Recoder verification
+
+The recoder is checked in Icarus by `tb/vl_recoder_tb.sv` against a reference model written apart from the RTL. The model takes the sign and the magnitude of 2 CODE - 255, whose magnitude is always odd, and gives leg k bit 8 - k of the magnitude with the sign, so leg 8 is the half-LSB leg. The same testbench runs on the RTL and on the Yosys gate netlist that the whole-macro benches simulate, with the kit's functional cell models (`make recoder-tb`, or the `recoder` bench of signoff/vigilladder.toml).
+
+Every code is loaded once in order and once in a scrambled order. After each rising UPDATE the legs must equal the model, the weighted sum must be 2 CODE - 255, and no leg may be up and down at once. CODE is then moved twice and UPDATE lowered while the outputs must hold, and a monitor counts any change of the outputs later than 5 ns after a rising UPDATE or an asserted reset.
+
+The reset test starts with the flops and RESET_N unknown and checks that the outputs are unknown before any reset. RESET_N is then asserted while UPDATE strobes and CODE moves, and released, and every output must be known and parked until the first rising UPDATE. Asynchronous resets from full scale and with UPDATE high follow the conversion. An unknown output counts as a reset unknown, and every other error as a failure.
+
+| figure | RTL | gate netlist | limit |
+| --- | --- | --- | --- |
+| checks | 8,260 | 8,260 | |
+| failures | 0 | 0 | 0 |
+| reset unknowns | 0 | 0 | 0 |
+
+A planted fault (`tests/faults/recoder_down_without_sign.patch`, segment 3's down term taken without the sign) makes the bench report 2,064 failures.
+
+## Recoder layout flow
+
+`make recoder-flow` runs the stock OpenROAD flow scripts under $FLOW_HOME on vl_recoder for sky130hd (`flow/recoder_flow.sh`, `flow/config.mk`), with its run folders in build/flow. The constraints in `flow/constraint.sdc` are:
+
+| constraint | value |
+| --- | --- |
+| clock | UPDATE, 20 ns |
+| input and output delay | 6.67 ns (a third of the period) |
+| derate | 0.95 early, 1.05 late |
+| output load | 0.036 pF |
+| Liberty corners | slow ss_n40C_1v60, fast ff_n40C_1v95 |
+
+The output load is the up pin of one switch and the dn pin of its mirror, 14.3 and 11.0 fF at ff_1v98_85 (the largest of the three corners, `benches/switch_load.sp` on the switch schematic), and the 10 fF wire estimate of the top netlist. The `flow` bench reads the detailed router's DRC report and metric and the slack of each corner from 6_corner_slack.rpt, which the flow writes from its final database with extracted parasitics.
+
+| figure | value | limit |
+| --- | --- | --- |
+| route violations | 0 | 0 |
+| setup slack, slow | 11.31 ns | 0 |
+| hold slack, slow | 5.92 ns | 0 |
+| setup slack, fast | 12.69 ns | 0 |
+| hold slack, fast | 6.49 ns | 0 |
+
+The routed block holds 16 flops, 15 gates, 25 port buffers, 2 fanout buffers and 3 clock buffers on 0.0033 mm2 of die (29% utilization). Delay cells are kept off the ports, as in synthesis, because the port buffers drive the switch inputs.
+
+These figures are from `signoff sim signoff/vigilladder.toml recoder` and `flow` on the branch that brought them; `signoff run` in CI repeats both.
+
 ## Ports
 
 | port | direction | description |
