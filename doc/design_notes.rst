@@ -1002,3 +1002,26 @@ with "this run measured no figure", because goals only see the figures of
 rows, and a bench that no row uses is not run. The dice are now four rows of
 the project's own configuration (planted error at least 0.3 LSB before trim,
 at most 0.5 LSB after), met at every corner.
+
+Recoder bench and flow
+----------------------
+
+Failures met while wiring the recoder into sign-off (``recoder`` and ``flow``
+benches, ``make recoder-flow``):
+
+- The testbench did not compile in Icarus, because ``matches`` (a local
+  variable's name) is a SystemVerilog keyword. It was renamed.
+- The ``switch_load`` deck printed no figures ("echo: too many args"): inside
+  ``.control`` the supply is a parameter, not a vector, so each ``let``
+  failed. The supply is taken from ``v(vdd)[0]``.
+- The flow stopped at its final report with STA-0562: this OpenROAD has no
+  ``report_worst_slack -corner``, because OpenSTA now calls corners scenes.
+  The per-corner report uses ``report_checks -scenes CORNER``.
+- The flow's own metrics give one slack merged over both corners (a hold
+  slack of 6.06 ns at slow and 6.52 ns at fast read as one 6.06). A hook at
+  the final report step (``flow/corner_slack.tcl``) writes each corner's slack
+  from the final database with its parasitics loaded, and the ``flow`` bench
+  reads that report.
+- With the flow's default cell list, delay cells landed on the port buffers;
+  they are kept off, as in synthesis, because the port buffers drive the
+  switch inputs (setup slack at slow 11.24 to 11.31 ns).
