@@ -40,6 +40,8 @@ vdn8 dn8 0 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 let supply = v(vdd)
 let unit_ohm = -1/i(vprobe)
@@ -78,6 +80,8 @@ foreach code 0 64 127 128 191 255
   alter vdn8 dc = vd*(1-sign)
   noise v(outp,outn) vrefht dec 20 1 1meg
   echo "output_noise $code $&onoise_total"
+  setplot previous
+  wrdata noise_code{$code}.txt onoise_spectrum
   destroy all
 end
 .endc

@@ -43,6 +43,8 @@ iinj 0 vcm dc 0 ac 1
 * Loads: park, codes 0, 42, 64, 85, 127, 128 and 170.
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 compose codes values 0 0 42 64 85 127 128 170
 compose ups values 0 0 0 0 0 0 128 170
 compose dns values 0 255 213 254 170 128 0 0
@@ -88,6 +90,8 @@ while index < 8
   let margin = 180 + lag
   let low = 20 * log10(mag[0])
   echo "load $&index: gain $&low dB at 10 Hz, unity $&unity Hz, margin $&margin deg"
+  set load = "$&index"
+  wrdata vcm_loop_load{$load}.txt mag phase
   let worst = min(worst, margin)
   let gain_min = min(gain_min, low)
   unlet unity lag

@@ -166,6 +166,14 @@ def figures_of(untrimmed, trimmed, codes):
     return figures
 
 
+def write_curves(path, untrimmed, trimmed):
+    vrefh, vrefl = float(os.environ["SIGNOFF_VREFH"]), float(os.environ["SIGNOFF_VREFL"])
+    lines = ["code ideal untrimmed trimmed"]
+    for code, (before, after) in enumerate(zip(untrimmed.transfer(), trimmed.transfer())):
+        lines.append(f"{code} {coding.ideal_differential(code, vrefh, vrefl):.9g} {before:.9g} {after:.9g}")
+    path.write_text("\n".join(lines) + "\n")
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     path, text = netlist_path()
@@ -173,6 +181,7 @@ def main():
     spice = Spice(folder, "linearity", deck(path))
     untrimmed, trimmed, codes = model_die(spice, topology)
     spice.close()
+    write_curves(folder / "linearity_curves.txt", untrimmed, trimmed)
     for name, value in figures_of(untrimmed, trimmed, codes).items():
         print(f"{name} = {value:.6g}")
 
