@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 LEAVES := vl_switch3 vl_trim4 vl_vcm_buffer
 LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlist schematics sim mc crossings trim generated test clean layout layout-png
+.PHONY: all setup netlist schematics sim mc crossings trim generated test clean layout layout-png datasheet
 
 include synth/Makefile.inc
 
@@ -66,6 +66,15 @@ layout-png: doc/plots/vl_ladder_core_layout.png
 
 doc/plots/vl_ladder_core_layout.png: build/layout/vl_ladder_core.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@ 1400
+
+# the datasheet from the last sign-off runs and the model's output; it runs no bench
+datasheet: build/.setup-plots layout-png schematics
+	$(PYTHON) scripts/datasheet.py
+
+build/.setup-plots:
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib pillow
+	@touch $@
 
 GENERATED := spice/vl_ladder_core.spice benches/vl_binary_pair.spice benches/sim_stimulus.spice benches/current_stimulus.spice
 
