@@ -82,11 +82,12 @@ notes, and every row met there.
 extracted core): the worst DNL before trim is 0.095 LSB (seed 34) and after
 trim 0.086 LSB (seed 28), the worst INL 0.276 and 0.263 LSB.
 
-![settling](doc/plots/settling.png)
-![DNL after trim](doc/plots/dnl_trimmed.png)
-
-The two plots are from the first cut's schematic runs and are drawn by
-`scripts/plot_results.py`; they are not redrawn for the extracted core.
+`make datasheet` collects every row of the last `signoff run` of both
+configurations, at each corner and with its tag and run, into
+`doc/datasheet.md`, and draws its plots into `doc/plots` from the same run
+folders: settling at the three corners, linearity before and after trim, the
+noise spectrum and the VCM loop gain. It runs no bench, and it stops with the
+name of the missing file when a run or one of its records is absent.
 
 The rows still open, with their reasons, stand in `signoff/pending`: the Python
 model, the recoder's sign-off bench and flow, the planted faults on the VCM
@@ -181,6 +182,11 @@ The project needs the `signoff` command, which judges the benches against the
 specification's limits. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. Rows, cells and faults that are not built or not met yet stand in
 `signoff/pending`, which `make test` prints.
+
+`make datasheet` (after `make test` or both `signoff run` commands) writes
+`doc/datasheet.md` and its plots; it installs matplotlib and Pillow through
+pip when they are missing, and calls `make layout-png` and `make schematics`.
+Do not edit `doc/datasheet.md` by hand.
 
 `make schematics` draws the three xschem leaves as PNG pictures in
 `build/schematics/`. xschem draws a PNG only through an X server, so this
