@@ -3,6 +3,7 @@
 import argparse
 import csv
 import datetime
+import hashlib
 import json
 import math
 import re
@@ -166,6 +167,11 @@ def collect(root, config_path):
         raise DatasheetError(f"{error}; run `{command}` first") from None
     corners = [corner["name"] for corner in config.get("corner", [])]
     pending = read_pending(root)
+    listed = {spec["name"] for spec in config.get("spec", [])}
+    strays = sorted({value[0] for value in values} - listed)
+    if strays:
+        raise DatasheetError(f"{folder}/spec/values.csv holds the row {strays[0]}, which {config_path} does not list; "
+                             f"run `{command}` again")
     rows = []
     for spec in config.get("spec", []):
         row = spec["name"]
@@ -185,7 +191,7 @@ def collect(root, config_path):
             result["status"] = f"{line['Status']}, pending: {reason}" if reason else line["Status"]
             specified = spec.get("corners") or corners
             result["cells"] = {corner: "not measured" if corner in specified else "n/a" for corner in corners}
-            result["tag"] = ""
+            result["tag"] = "no figure"
             rows.append(result)
             continue
         at_least = line["Limit"].startswith("at least")
@@ -212,7 +218,20 @@ def collect(root, config_path):
     finished = datetime.datetime.fromtimestamp((folder / "report.json").stat().st_mtime, datetime.timezone.utc)
     return {"name": name, "path": config_path, "corners": config.get("corner", []), "rows": rows,
             "verdict": report.get("verdict", "unknown"), "finished": finished.strftime("%Y-%m-%d %H:%M"),
-            "notes": report.get("checks", {}).get("spec", {}).get("notes", [])}
+            "notes": report.get("checks", {}).get("spec", {}).get("notes", []),
+            "changed": changed_inputs(root, report)}
+
+
+def changed_inputs(root, report):
+    """Source files that the run read and that differ from the tree now; build products differ by clone."""
+    changed = []
+    for path, digest in report.get("inputs", {}).items():
+        if path.startswith("build/"):
+            continue
+        full = root / path
+        if not full.is_file() or hashlib.sha256(full.read_bytes()).hexdigest() != digest:
+            changed.append(path)
+    return changed
 
 
 def readme_section(root, heading):
@@ -321,6 +340,10 @@ def document(root, results, plots, schematics):
                   + [f"| {item['path']} | {item['verdict']} | {item['finished']} |" for item in results]),
     ]
     for item in results:
+        if item["changed"]:
+            sections.append(f"The last run of {item['path']} read versions of " + ", ".join(item["changed"])
+                            + " that differ from the tree's, so its figures may not hold for this tree.")
+    for item in results:
         sections += [f"### {item['name']}", results_table(item)]
         cells = sorted({cell for note in item["notes"] if note.endswith("with no layout extracted")
                         for cell in note.split(":")[0].split(", ")})
@@ -359,6 +382,10 @@ def main(argv=None):
     except (DatasheetError, plot_results.MissingRun, ValueError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
+    for item in results:
+        if item["changed"]:
+            print(f"datasheet: warning: the run of {item['path']} read other versions of "
+                  + ", ".join(item["changed"]), file=sys.stderr)
     args.output.write_text(text)
     print(f"wrote {args.output}")
     return 0

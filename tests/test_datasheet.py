@@ -147,3 +147,17 @@ def test_a_missing_table_line_fails(root):
     path.write_text(TABLE.replace("| phase margin |", "| margin |"))
     with pytest.raises(datasheet.DatasheetError, match="no line for the row margin"):
         datasheet.collect(root, "signoff/demo.toml")
+
+
+def test_a_changed_bench_is_named(root):
+    report = root / "build" / "signoff" / "demo" / "report.json"
+    report.write_text(json.dumps({"verdict": "OPEN", "checks": {},
+                                  "inputs": {"benches/step.sp": "0" * 64, "build/step.gds": "0" * 64}}))
+    assert datasheet.collect(root, "signoff/demo.toml")["changed"] == ["benches/step.sp"]
+
+
+def test_a_row_the_configuration_lacks_fails(root):
+    path = root / "build" / "signoff" / "demo" / "spec" / "values.csv"
+    path.write_text(VALUES + "retired,tt_1v80_27,1.0,us,schematic\n")
+    with pytest.raises(datasheet.DatasheetError, match="row retired"):
+        datasheet.collect(root, "signoff/demo.toml")
