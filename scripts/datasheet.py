@@ -23,7 +23,7 @@ SCHEMATIC_WIDTH = 2000
 
 # These benches solve each die on a resistor network taken from operating points of its
 # transistors, so their figures are model figures even though signoff runs them on netlists.
-MODEL_BENCHES = {"linearity", "linearity_check", "trim_dice"}
+MODEL_BENCHES = {"linearity", "linearity_check", "trim_dice", "model"}
 
 
 class DatasheetError(Exception):
@@ -282,14 +282,30 @@ def corners_table(corners):
     return "\n".join(lines)
 
 
-def model_section(root):
+def model_section(root, config):
+    """The output of make model: its reports verbatim and the worst figures of its signoff sim runs."""
     folder = root / "build" / "model"
-    files = sorted(path for path in folder.glob("*") if path.is_file()) if folder.is_dir() else []
-    if not files:
-        return "The model was not run: `make model` leaves no output in build/model/, so no model figure is given."
-    parts = ["Every figure in this section is tagged model. It is the output of `make model` as written to "
-             "build/model/, whose lines name their corners and seeds."]
-    for path in files:
+    reports = sorted(path for path in folder.glob("*") if path.is_file() and path.suffix in (".txt", ".md", ".csv"))
+    runs = sorted(folder.glob("*/spec/table.md"))
+    if not reports and not runs:
+        return "The model was not run: `make model` has left no output in build/model/, so no model figure is given."
+    parts = ["These figures come from `make model`, which runs the model bench beside the transistors and the "
+             "noise bench for comparison."]
+    if runs:
+        benches = {spec.get("about", spec["name"]): spec["figure"].split(".")[0] for spec in config.get("spec", [])}
+        lines = ["| Row | Limit | Worst | Unit | Where | Tag | Run | Status |", "|---|---|---|---|---|---|---|---|"]
+        for path in runs:
+            netlists = {row[4] for row in read_values(path.parent / "values.csv")}
+            for line in read_table(path).values():
+                if line["Row"] not in benches:
+                    raise DatasheetError(f"{path}: the row {line['Row']!r} is not in the configuration")
+                bench = benches[line["Row"]]
+                worst = line["Worst"] or "not measured"
+                lines.append(f"| {line['Row']} | {line['Limit']} | {worst} | {line['Unit']} | {line['Where']} | "
+                             f"{tag_of(root, config, bench, netlists)} | make model, bench {bench}, "
+                             f"build/model/{path.parent.parent.name} | {line['Status']} |")
+        parts.append("\n".join(lines))
+    for path in reports:
         text = path.read_text().strip()
         if not text:
             raise DatasheetError(f"{path} is empty; run `make model` again")
@@ -353,7 +369,7 @@ def document(root, results, plots, schematics):
     sections += ["### Row definitions"]
     for item in results:
         sections.append(definitions_table(item))
-    sections += ["## Model", model_section(root), "## Plots"]
+    sections += ["## Model", model_section(root, load_config(root, CONFIGS[0])), "## Plots"]
     for name, caption in plots:
         sections.append(f"![{name}](plots/{name})\n\n{caption}")
     sections.append("![vl_ladder_core layout](plots/vl_ladder_core_layout.png)\n\n"

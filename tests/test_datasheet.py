@@ -161,3 +161,21 @@ def test_a_row_the_configuration_lacks_fails(root):
     path.write_text(VALUES + "retired,tt_1v80_27,1.0,us,schematic\n")
     with pytest.raises(datasheet.DatasheetError, match="row retired"):
         datasheet.collect(root, "signoff/demo.toml")
+
+
+def test_no_model_output_says_not_run(root):
+    assert "The model was not run" in datasheet.model_section(root, datasheet.load_config(root, "signoff/demo.toml"))
+
+
+def test_model_runs_are_tagged_by_bench(root):
+    spec = root / "build" / "model" / "tt_1v80_27" / "spec"
+    spec.mkdir(parents=True)
+    (spec / "table.md").write_text(TABLE)
+    (spec / "values.csv").write_text(VALUES)
+    config = datasheet.load_config(root, "signoff/demo.toml")
+    config["spec"][0]["figure"] = "model.settle_us"
+    section = datasheet.model_section(root, config)
+    assert ("| full-scale settling | at most 5 | 3.7982 | us | ss_1v62_m40 | model | make model, bench model, "
+            "build/model/tt_1v80_27 |") in section
+    assert "| phase margin | at least 45 | 47.377 | deg | ss_1v62_m40 | schematic | make model, bench step," in section
+    assert "| slack | at least 0 | not measured |" in section
