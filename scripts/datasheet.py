@@ -11,10 +11,6 @@ import sys
 import tomllib
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import plot_results  # noqa: E402
-
 CONFIGS = ("signoff/vigilladder.toml", "signoff/vl_ladder_core.toml")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -386,6 +382,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     root = args.root
     plots_folder = args.output.parent / "plots"
+
+    # matplotlib is imported here so that the tests of the tables run without it
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    import plot_results
     try:
         results = [collect(root, path) for path in CONFIGS]
         runs = root / "build" / "signoff" / results[0]["name"] / "spec"
