@@ -260,7 +260,7 @@ def results_table(results):
 
 def definitions_table(results):
     lines = ["| Row | Definition |", "|---|---|"]
-    for row in results["rows"]:
+    for row in (row for item in results for row in item["rows"]):
         text = row["about"]
         if row["reason"]:
             text += f" (corners: {row['reason']})"
@@ -362,9 +362,7 @@ def document(root, results, plots, schematics):
         if cells:
             sections.append("In this configuration signoff simulates " + ", ".join(cells)
                             + " from their schematics, because they have no layout of their own.")
-    sections += ["### Row definitions"]
-    for item in results:
-        sections.append(definitions_table(item))
+    sections += ["### Row definitions", definitions_table(results)]
     sections += ["## Model", model_section(root, load_config(root, CONFIGS[0])), "## Plots"]
     for name, caption in plots:
         sections.append(f"![{name}](plots/{name})\n\n{caption}")
