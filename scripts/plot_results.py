@@ -162,11 +162,16 @@ def noise(runs, out):
 
 
 def worst_load(log):
+    """(margin, load, name) of the load of least phase margin in the bench's log."""
+    text = log.read_text()
+    names = {int(load): f"load {load}, {code}"
+             for load, code in re.findall(r"(?m)^load (\d+) \((code \d+)\):", text)}
     margins = [(float(margin), int(load))
-               for load, margin in re.findall(r"(?m)^load (\d+): gain .* margin (\S+) deg$", log.read_text())]
+               for load, margin in re.findall(r"(?m)^load (\d+): gain .* margin (\S+) deg$", text)]
     if not margins:
         raise ValueError(f"{log}: no phase margin of a load")
-    return min(margins)
+    margin, load = min(margins)
+    return margin, load, names.get(load, f"load {load}")
 
 
 # loop gain of the VCM buffer at the corner and load of least phase margin
@@ -174,7 +179,7 @@ def vcm_loop(runs, out):
     corner, _ = min(values(runs, "vcm_phase_margin"), key=lambda item: item[1])
     folder = runs / "vcm_loop" / corner
     command = f"signoff run signoff/vigilladder.toml (bench vcm_loop at {corner})"
-    margin, load = worst_load(required(folder / "run.log", command))
+    margin, load, name = worst_load(required(folder / "run.log", command))
     gain = read_columns(folder / f"vcm_loop_load{load}.txt", command)
     frequency = gain["frequency"]
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True)
@@ -185,12 +190,12 @@ def vcm_loop(runs, out):
     phase.axhline(-180, color="grey", linewidth=0.8)
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
-    magnitude.set_title(f"vcm_loop bench, {corner}, load {load}, margin {margin:.1f} deg")
+    magnitude.set_title(f"vcm_loop bench, {corner}, {name}, margin {margin:.1f} deg")
     for axes in (magnitude, phase):
         axes.grid(True, which="major", linewidth=0.3)
     save(figure, out / "vcm_loop.png")
-    return (f"Loop gain of the VCM buffer at its load of least phase margin, load {load} of the bench with "
-            f"{margin:.1f} deg, at {corner}, the corner of least margin (signoff/vigilladder.toml, bench vcm_loop; "
+    return (f"Loop gain of the VCM buffer at its load of least phase margin ({name}, {margin:.1f} deg) "
+            f"at {corner}, the corner of least margin (signoff/vigilladder.toml, bench vcm_loop; "
             "schematic, core extracted).")
 
 

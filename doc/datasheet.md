@@ -182,7 +182,7 @@ Differential output noise density at the noisiest code of each corner, with its 
 
 ![vcm_loop.png](plots/vcm_loop.png)
 
-Loop gain of the VCM buffer at its load of least phase margin, load 1 of the bench with 47.4 deg, at ss_1v62_m40, the corner of least margin (signoff/vigilladder.toml, bench vcm_loop; schematic, core extracted).
+Loop gain of the VCM buffer at its load of least phase margin (load 1, code 0, 47.4 deg) at ss_1v62_m40, the corner of least margin (signoff/vigilladder.toml, bench vcm_loop; schematic, core extracted).
 
 ![vl_ladder_core layout](plots/vl_ladder_core_layout.png)
 
