@@ -225,8 +225,8 @@ row names the test or run of this project that covers the finding.
        joined by labels.
      - The three .sch files are drawn by hand with wires; the writer is gone.
      - ``make schematics`` renders the three leaves with xschem
-       (``build/schematics/``); the picture goes into the datasheet of the
-       next step.
+       (``build/schematics/``); ``make datasheet`` puts the pictures in
+       the datasheet.
    * - C7
      - minor
      - The production trim exits 0 for a die past its range, accepts 1e9 V
@@ -237,7 +237,10 @@ row names the test or run of this project that covers the finding.
        (``tests/cases/trim_out_of_range.csv``), an implausible voltage, an
        unknown code and a missing code, each of which failed on the first
        cut's trim; one hand-typed measurement of an ideal die
-       (``tests/cases/trim_ideal_typed.csv``, all codes 8).
+       (``tests/cases/trim_ideal_typed.csv``, all codes 8); one measurement
+       of a test die from transistor operating points, written by the
+       ``trim_dice`` bench (``tests/fixtures/trim_dice_long_tt_1v80_27.csv``),
+       whose codes the procedure must reproduce.
    * - C8
      - minor
      - The current bench's per-code VCM figures were recovery transients.
