@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 LEAVES := vl_switch3 vl_trim4 vl_vcm_buffer
 LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlist schematics sim mc crossings trim generated test clean layout layout-png
+.PHONY: all setup netlist schematics sim mc model crossings trim generated test clean layout layout-png
 
 include synth/Makefile.inc
 
@@ -95,6 +95,18 @@ crossings: all
 	      >build/crossings/core_step.$$corner.log 2>&1 || true; done ) & \
 	wait
 	$(PYTHON) scripts/crossings_table.py build/crossings
+
+# the model against the transistors at typical, its noise beside .noise, and long runs on the model alone;
+# the few seeds at the other corners give the switches' spread there
+MODEL_DICE ?= 1000
+MODEL_SPREAD_SEEDS ?= 4
+
+model: all
+	signoff sim $(CONFIG) model --corner tt_1v80_27 --samples $(SEEDS) -j 2 --out build/model/tt_1v80_27
+	signoff sim $(CONFIG) model --corner ss_1v62_m40 --samples $(MODEL_SPREAD_SEEDS) -j 2 --out build/model/ss_1v62_m40
+	signoff sim $(CONFIG) model --corner ff_1v98_85 --samples $(MODEL_SPREAD_SEEDS) -j 2 --out build/model/ff_1v98_85
+	signoff sim $(CONFIG) noise --corner tt_1v80_27 --out build/model/noise
+	$(PYTHON) -m vigilladder.model_report build/model $(SEEDS) $(MODEL_DICE)
 
 trim:
 	@test -n "$(MEAS)" || { echo "usage: make trim MEAS=meas.csv" >&2; exit 2; }

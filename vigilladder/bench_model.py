@@ -160,6 +160,14 @@ class SegmentTopology(ladder_network.Topology):
                              for name in chain})
         ends = {node for name in self.names for node in self.resistors[name][:2]}
         ends |= {far for side in self.found.values() for far, _ in side["legs"]}
+        self.lengths = {}
+        for words in ladder_network.subckt_lines(text, "vl_ladder_core"):
+            if words[0].lower() in self.names:
+                found = [float(word[2:]) for word in words[1:] if word.lower().startswith("l=")]
+                self.lengths[words[0].lower()] = found[0] if found else None
+        missing = [name for name in self.names if self.lengths.get(name) is None]
+        if missing:
+            raise ValueError(f"the netlist gives no length for segment {missing[0]}")
         self.extra = [self.current(name) for name in self.names] + [self.voltage(node) for node in sorted(ends)]
 
     def probes(self, core="xcore"):
@@ -192,8 +200,18 @@ def segments(topology, texts):
         if near_vcm:
             legs[-2], legs[-1] = legs[-1], legs[-2]
         result[side] = {"legs": [[ohms[name] for name in chain] for chain in legs],
-                        "series": [[ohms[name] for name in chain] for _, chain in parts["series"]]}
+                        "series": [[ohms[name] for name in chain] for _, chain in parts["series"]],
+                        "leg_areas": [[area(topology, name) for name in chain] for chain in legs],
+                        "series_areas": [[area(topology, name) for name in chain] for _, chain in parts["series"]]}
     return result
+
+
+def area(topology, name):
+    """W L of a segment in um^2; the kit's res_high_po cells carry their width in the name (0p69)."""
+    width = re.search(r"res_high_po_(\d+)p(\d+)", topology.resistors[name][2])
+    if not width:
+        raise ValueError(f"segment {name} is not a fixed-width res_high_po cell")
+    return float(f"{width.group(1)}.{width.group(2)}") * topology.lengths[name]
 
 
 def die(parts, block, vrefh, vrefl):

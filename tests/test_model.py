@@ -1,0 +1,148 @@
+import json
+
+import numpy as np
+import pytest
+
+from vigilladder import bench_noise, coding, linearity, model, trim
+
+UNIT = 250e3
+VREFH, VREFL = 1.5, 0.3
+LSB = 2 * (VREFH - VREFL) / 256
+
+
+def ideal(**changes):
+    values = dict(units=np.full((2, model.LEGS), 2 * UNIT), series=np.full((2, coding.LEGS - 1), UNIT),
+                  switch=np.zeros((2, model.LEGS, 3)), trim_step=1e3, vrefh=VREFH, vrefl=VREFL, source_ohm=0.0)
+    values |= changes
+    return model.Die(**values)
+
+
+# ideal ladder
+
+def test_equal_units_give_the_ideal_transfer():
+    volts = ideal().transfer()
+    expected = [coding.ideal_differential(code, VREFH, VREFL) for code in range(256)]
+    assert np.max(np.abs(volts - expected)) < 1e-9
+    dnl, inl = model.figures(volts)
+    assert dnl < 1e-9 and inl < 1e-9
+
+
+def test_vcm_offset_leaves_the_differential_output():
+    shifted = ideal(vcm=0.95).transfer()
+    assert np.max(np.abs(shifted - ideal().transfer())) < 1e-9
+
+
+# a known error at the major transition
+
+@pytest.mark.parametrize("side, sign", [(0, 1), (1, 1), (0, -1), (1, -1)])
+def test_long_first_leg_gives_the_expected_dnl_at_the_major_transitions(side, sign):
+    # leg 1 weighs 1 / (2 + e) against the rest's (1 + e) / (2 + e): about 32 e LSB lost at 63/64 and 191/192
+    error = sign * 0.01
+    units = np.full((2, model.LEGS), 2 * UNIT)
+    units[side, 0] *= 1 + error
+    dnl = linearity.dnl(ideal(units=units).transfer())
+    assert dnl[63] == pytest.approx(-32 * error, rel=0.03)
+    assert dnl[191] == pytest.approx(dnl[63], rel=1e-6)
+    assert np.max(np.abs(np.delete(dnl, [63, 191]))) < 0.01
+
+
+def test_switch_resistance_adds_to_its_leg_at_its_level_only():
+    switch = np.zeros((2, model.LEGS, 3))
+    switch[0, 0, model.level_index(coding.HIGH)] = 5e3
+    units = np.full((2, model.LEGS), 2 * UNIT)
+    units[0, 0] += 5e3
+    with_switch, with_unit, plain = ideal(switch=switch).transfer(), ideal(units=units).transfer(), ideal().transfer()
+    high = np.array([coding.digits(code)[0] == coding.HIGH for code in range(256)])
+    assert np.max(np.abs(with_switch - with_unit)[high]) < 1e-12
+    assert np.max(np.abs(with_switch - plain)[~high]) < 1e-12
+    assert np.min(np.abs(with_switch - plain)[high]) > 1e-6
+
+
+def test_trim_step_changes_only_its_leg():
+    base = ideal().transfer()
+    volts = ideal().transfer(trims={"T1P": 12, "T1N": 8, "T2P": 8, "T2N": 8})
+    assert not np.allclose(volts, base)
+    assert ideal(trim_step=0).transfer(trims={"T1P": 12, "T1N": 8, "T2P": 8, "T2N": 8}) == pytest.approx(base, abs=1e-12)
+
+
+# production trim on the model
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_production_trim_removes_a_known_error(sign):
+    units = np.full((2, model.LEGS), 2 * UNIT)
+    units[0, 0] += sign * 4e3
+    die = ideal(units=units)
+    codes, before, after = model.trimmed(die, die)
+    assert before[0] > 0.2
+    assert after[0] < 0.01
+    # the correction of one long leg is split between the segment's two legs
+    assert codes == {"T1P": trim.NOMINAL - sign * 2, "T1N": trim.NOMINAL - sign * 2, "T2P": 8, "T2N": 8}
+
+
+# noise
+
+def test_one_resistor_on_a_capacitor_gives_kt_over_c():
+    kelvin = 300.15
+    rms = model.integrated_noise([(0, -1, 10e6)], [(0, 2e-12)], 1, (0, None), kelvin)
+    assert rms == pytest.approx(np.sqrt(model.BOLTZMANN * kelvin / 2e-12), rel=0.02)
+    assert rms == pytest.approx(bench_noise.band_limited_kt_c(10e6, 2e-12, kelvin), rel=0.005)
+
+
+def test_noise_doubles_with_four_times_the_temperature():
+    cold = model.integrated_noise([(0, -1, 10e6)], [(0, 2e-12)], 1, (0, None), 100.0)
+    hot = model.integrated_noise([(0, -1, 10e6)], [(0, 2e-12)], 1, (0, None), 400.0)
+    assert hot / cold == pytest.approx(2.0, rel=1e-6)
+
+
+def test_ideal_ladder_noise_is_both_outputs_band_limited_kt_over_c():
+    # each ladder is R behind its 2 pF, so its pole (318 kHz) lies inside the band
+    rms = ideal().noise(0, 27.0)
+    assert rms == pytest.approx(np.sqrt(2) * bench_noise.band_limited_kt_c(UNIT, model.LOAD_FARAD, 300.15), rel=0.01)
+
+
+# worst picks, both orders
+
+@pytest.mark.parametrize("order", [(0.2, 0.4), (0.4, 0.2)])
+def test_figures_pick_the_larger_error_in_either_order(order):
+    volts = np.array([coding.ideal_differential(code, VREFH, VREFL) for code in range(256)])
+    volts[100] += order[0] * LSB
+    volts[150] -= order[1] * LSB
+    dnl, inl = model.figures(volts)
+    assert inl == pytest.approx(max(order), rel=0.02)
+    assert dnl == pytest.approx(max(order), rel=0.02)
+
+
+# missing or garbled input
+
+def test_missing_parameter_fails():
+    values = ideal().to_dict()
+    del values["series"]
+    with pytest.raises(ValueError, match="series"):
+        model.Die.from_dict(values)
+
+
+@pytest.mark.parametrize("field, value", [("units", [[1.0] * 3]), ("switch", np.full((2, model.LEGS, 3), np.nan)),
+                                          ("series", np.zeros((2, coding.LEGS - 1)))])
+def test_garbled_parameter_fails(field, value):
+    values = ideal().to_dict() | {field: value}
+    with pytest.raises(ValueError):
+        model.Die.from_dict(values)
+
+
+def test_round_trip_through_json():
+    die = ideal(vcm_ohm=2e3, source_ohm=1e3, draw_high=3e-7, draw_low=3e-7)
+    again = model.Die.from_dict(json.loads(json.dumps(die.to_dict())))
+    assert again.transfer() == pytest.approx(die.transfer(), abs=1e-12)
+
+
+def test_unreadable_parameter_file_fails(tmp_path):
+    with pytest.raises(ValueError, match="cannot read"):
+        model.load(tmp_path / "absent.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{corner: ")
+    with pytest.raises(ValueError, match="not JSON"):
+        model.load(garbled)
+    partial = tmp_path / "partial.json"
+    partial.write_text(json.dumps({"corner": {}}))
+    with pytest.raises(ValueError, match="trim setting"):
+        model.load(partial)
