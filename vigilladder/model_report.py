@@ -27,8 +27,8 @@ SETTINGS = ("corner", "trim")
 DRAW_SEED = 20260
 
 
-def read_log(folder, names):
-    log = folder / "command.log"
+def read_log(folder, names, log_name="command.log"):
+    log = folder / log_name
     if not log.is_file():
         raise ValueError(f"{folder}: no log of the bench")
     values = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text())}
@@ -55,24 +55,12 @@ def agreement(runs, corner, seeds):
 
 def noise(parameters, noise_runs, corner):
     """The model's noise beside the noise bench's .noise figure at the bench's worst code."""
-    bench = read_log(noise_runs / corner, ("vn_uvrms", "vn_worst_code")) if (noise_runs / corner / "command.log").is_file() \
-        else read_run_log(noise_runs / corner)
+    bench = read_log(noise_runs / corner, ("vn_uvrms", "vn_worst_code"), "post.log")
     code = int(bench["vn_worst_code"])
     die = model.Die.from_dict(parameters["corner"])
     value = die.noise(code, parameters["temp"]) * 1e6
     return (f"output noise at {corner}, code {code}, 1 Hz to 1 MHz: model {value:.2f} uV rms (no mismatch), "
             f".noise {bench['vn_uvrms']:.2f} uV rms (noise bench, extracted core)")
-
-
-def read_run_log(folder):
-    """Figures that a deck bench's post script printed, from its run folder."""
-    texts = [path.read_text() for path in sorted(folder.glob("*.log"))]
-    values = {}
-    for text in texts:
-        values |= {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
-    if "vn_uvrms" not in values or "vn_worst_code" not in values:
-        raise ValueError(f"{folder}: the noise bench printed no vn_uvrms")
-    return values
 
 
 def spread(runs, corner):
