@@ -146,3 +146,38 @@ def test_unreadable_parameter_file_fails(tmp_path):
     partial.write_text(json.dumps({"corner": {}}))
     with pytest.raises(ValueError, match="trim setting"):
         model.load(partial)
+
+
+# make model's tables
+
+def test_report_fails_on_a_missing_seed(tmp_path):
+    from vigilladder import model_report
+    folder = tmp_path / "tt_1v80_27_sample_1"
+    folder.mkdir()
+    (folder / "command.log").write_text("inl_trimmed_model_lsb = 0.25\ninl_trimmed_transistors_lsb = 0.24\ninl_error_lsb = 0.01\n")
+    assert "0.0100" in model_report.agreement(tmp_path, "tt_1v80_27", 1)
+    with pytest.raises(ValueError, match="no log"):
+        model_report.agreement(tmp_path, "tt_1v80_27", 2)
+    (folder / "command.log").write_text("inl_trimmed_model_lsb = 0.25\n")
+    with pytest.raises(ValueError, match="printed no"):
+        model_report.agreement(tmp_path, "tt_1v80_27", 1)
+
+
+@pytest.mark.parametrize("errors", [(0.01, 0.03), (0.03, 0.01)])
+def test_report_names_the_largest_difference_in_either_order(tmp_path, errors):
+    from vigilladder import model_report
+    for seed, error in enumerate(errors, start=1):
+        folder = tmp_path / f"tt_1v80_27_sample_{seed}"
+        folder.mkdir()
+        (folder / "command.log").write_text(
+            f"inl_trimmed_model_lsb = 0.25\ninl_trimmed_transistors_lsb = 0.24\ninl_error_lsb = {error}\n")
+    last = model_report.agreement(tmp_path, "tt_1v80_27", 2).splitlines()[-1]
+    assert last.startswith(f"largest difference 0.0300 LSB at seed {errors.index(0.03) + 1}")
+
+
+def test_block_deck_refuses_a_netlist_without_a_leaf():
+    from vigilladder import bench_model
+    text = ".subckt vl_switch3 a b\n.ends\n.subckt vl_trim4 a b\n.ends\n"
+    with pytest.raises(ValueError, match="leaf"):
+        bench_model.leaf_cells(text)
+    assert bench_model.leaf_cells(text + ".subckt vl_vcm_buffer a b\n.ends\n").count(".subckt") == 3

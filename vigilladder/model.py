@@ -35,7 +35,6 @@ import numpy as np
 from . import coding, linearity, trim
 
 BOLTZMANN = 1.380649e-23
-LEVELS = (coding.HIGH, coding.MID, coding.LOW)
 SIDES = ("p", "n")
 LEGS = coding.LEGS + 1
 TRIMMED = {"T1P": (0, 0), "T1N": (1, 0), "T2P": (0, 1), "T2N": (1, 1)}

@@ -131,7 +131,7 @@ def main(argv=None):
     try:
         typical = arguments.runs / corners[0] / "spec" / "model"
         print(agreement(typical, corners[0], arguments.seeds))
-        parameters = json.loads((typical / corners[0] / "model_parameters.json").read_text())
+        parameters = model.load(typical / corners[0] / "model_parameters.json")
         print()
         print(noise(parameters, arguments.runs / "noise" / "spec" / "noise", corners[0]))
         print()
@@ -140,7 +140,7 @@ def main(argv=None):
               f"{'DNL<=0.5 bef':>10} {'aft':>8} {'untrim':>6}")
         for number, corner in enumerate(corners):
             runs = arguments.runs / corner / "spec" / "model"
-            nominal = json.loads((runs / corner / "model_parameters.json").read_text())
+            nominal = model.load(runs / corner / "model_parameters.json")
             sigmas, seeds = spread(runs, corner)
             print(long_run(nominal, sigmas, corner, arguments.dice, DRAW_SEED + number)
                   + f"   switch spread from {seeds} seeds")
