@@ -101,8 +101,7 @@ def values_of(spice, lines, probes, tag):
 def blocks(spice, vdd, temp, tag):
     """Switch and trim path resistance by level, the trim step and the VCM buffer at one setting."""
     nodes = path_nodes()
-    probes = [f"v({node})" for node in nodes.values()] + ["v(bvcm)", "v(bh)", "v(bl)", "v(bh_src)", "v(bl_src)",
-                                                           "v(vrefh)", "v(vcm)", "v(vrefl)"]
+    probes = [f"v({node})" for node in nodes.values()] + ["v(bvcm)", "v(bh)", "v(bl)", "v(bh_src)", "v(bl_src)"]
     points = []
     for sign in (1, -1):
         lines = [f"option temp={temp}", f"alter vdd dc = {vdd}", f"alter ibuffer dc = {sign * VCM_PROBE_AMPS}"]
