@@ -1025,3 +1025,52 @@ benches, ``make recoder-flow``):
 - With the flow's default cell list, delay cells landed on the port buffers;
   they are kept off, as in synthesis, because the port buffers drive the
   switch inputs (setup slack at slow 11.24 to 11.31 ns).
+
+Error and noise model
+---------------------
+
+The model bench takes its segments from the operating points that the
+linearity bench's die already solves, the switch and trim paths from block
+decks fed +-1 uA, and VCM from the buffer fed +-0.1 uA. Failures met:
+
+- The first block deck included the whole extracted core although it uses
+  only the leaves; the bench now writes the three leaf subcircuits to a file
+  of its own.
+- The first bench ran two extra operating points of the core for the
+  segments, at both settings, about 2.5 s each. The segments now come from
+  model_die's own points, and the block deck runs once where the corner is
+  the trim setting. A sample costs about 19 CPU-s at tt_1v80_27.
+- Two known answers of the tests were wrong by hand, not in the model: a 1 %
+  long leg 1 moves the weights of leg 1 and of the rest, which gives -32 e
+  LSB at 63/64 (-0.316 LSB for +1 %), and the ideal ladder's noise is the
+  band-limited figure (57.7 uV rms, a pole at 318 kHz), not kT/C of the loads.
+- A long run with a made-up switch spread of 20 Ohm stopped on a negative
+  resistance (the VCM gate reads 12 to 16 Ohm at the trim setting). A die
+  with a non-positive resistance is refused, not clipped.
+
+Model and transistors share each segment's mismatch by construction, so
+model_inl_agreement (0.022 LSB worst over 40 seeds at tt_1v80_27, ``make
+model`` on the commit that brought it) tests the switch and trim paths, the
+trim step, VCM, the references, the equations and the trim, and cannot see an
+error in the resistors' mismatch. The trim codes of model and transistors
+differ by one step on one leg on 17 of 40 dice, where neighbouring codes cost
+almost the same DNL.
+
+Datasheet plots
+---------------
+
+- ``wrdata noise_code$code.txt`` took ``code.txt`` as the variable's name
+  and wrote a file named ``noise_code``; the name is now
+  ``noise_code{$code}.txt``. The spectrum lies in the plot before the last
+  one after ``noise`` (the last holds the integrals), so ``setplot previous``
+  comes first.
+- The VCM loop's phase came out in thousands of degrees, because the bench's
+  vector is already in degrees and the script converted it again.
+- A linearity plot of seed 1 showed the two curves on top of each other,
+  because seed 1's trim codes all stay at 8. The plot takes the seed with the
+  largest DNL before trim.
+- signoff tags every figure of the macro's configuration "schematic",
+  because the VCM buffer has no layout. The datasheet tags them "schematic
+  (core extracted)" where the bench instantiates the extracted core, and
+  "model (of the extracted core)" for the benches that solve a network from
+  operating points.

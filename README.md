@@ -89,10 +89,9 @@ folders: settling at the three corners, linearity before and after trim, the
 noise spectrum and the VCM loop gain. It runs no bench, and it stops with the
 name of the missing file when a run or one of its records is absent.
 
-The rows still open, with their reasons, stand in `signoff/pending`: the Python
-model, the recoder's sign-off bench and flow, the planted faults on the VCM
-buffer and the logic, the core's area, and the 0.3 V forward bias of the
-VREFL p-well with VDD absent.
+One row stays open in `signoff/pending`: the drawn core measures 0.197 mm2
+against the architecture's 0.08 mm2 after three recorded attempts (design
+notes, "Drawn ladder core").
 
 ## Blocks
 
@@ -135,6 +134,24 @@ extraction and the locked row core_settling). The core measures 0.197 mm2,
 about 2.5 times the architecture's 0.08 mm2, because the switch row is 341 um
 wide under a 120 um array and the trims' pfets need five tall VREFH bands.
 This stays open in `signoff/pending`.
+
+## Error and noise model
+
+`vigilladder/model.py` is the Python model of the ladder. Each leg is the sum of its res_high_po segments, the switch's on-resistance at the leg's level (with the trim path at code 8 on the trimmed legs) and (T - 8) trim steps; each series unit is the sum of its two segments. VREFH and VREFL sit behind their 1 kOhm with the VCM buffer's own draw, and VCM is a source behind its output resistance. Nodal analysis of both ladders gives the differential output at every code, and DNL and INL follow before and after the production trim, which is `trim.solve` on the model's outputs at 27 C and 1.8 V. Output noise is each resistor's 4kTR taken through the network to V(OUTP) - V(OUTN) with the 2 pF loads, integrated from 1 Hz to 1 MHz.
+
+The model bench takes every parameter from block simulations at its own corner and seed: the segments from the extracted core's operating points, the switch and trim paths from vl_switch3 and vl_trim4 fed a known current, and VCM from vl_vcm_buffer. It prints the model's worst INL after trim beside that of the linearity bench's die of the same seed, whose network linearity_check holds to full transistor sweeps. The row model_inl_agreement holds their difference under 0.15 LSB over 40 seeds at tt_1v80_27; the largest is 0.022 LSB.
+
+`make model` runs the model bench over the 40 seeds at tt_1v80_27 and prints each seed's INL from the model and the transistors with their difference, then the model's noise beside the noise bench's .noise figure at the same code. It then runs 1,000 dice on the model alone at each corner, drawing each segment with the kit's mismatch (2.06 % um / sqrt(W L)) and each switch path with the spread that the block decks show over the bench's seeds, and prints the worst DNL and INL before and after trim with the share of dice within 0.5 LSB DNL.
+
+| corner | worst DNL before trim | worst DNL after trim | worst INL after trim | dice within 0.5 LSB DNL before / after trim |
+| --- | --- | --- | --- | --- |
+| tt_1v80_27 | 0.150 LSB | 0.087 LSB | 0.275 LSB | 100 % / 100 % |
+| ss_1v62_m40 | 0.167 LSB | 0.080 LSB | 0.250 LSB | 100 % / 100 % |
+| ff_1v98_85 | 0.148 LSB | 0.097 LSB | 0.301 LSB | 100 % / 100 % |
+
+These are model figures of 1,000 dice a corner. The model's noise at code 255, tt_1v80_27, is 57.8 uV rms against 56.5 uV rms from .noise on the extracted core.
+
+The figures above come from one `make model` run on the commit that brought the model. Because the model takes each segment from the same die's operating points as the linearity bench, the agreement row cannot see an error in the resistors' mismatch; it tests the switch and trim paths, the trim step, VCM, the references, the equations and the trim. In the 1,000-dice runs the VCM buffer and the trim step stay at their block-simulated means, and at ss_1v62_m40 and ff_1v98_85 the switch spread comes from four seeds. The row model_vcm_level holds the model bench's VCM within 20 mV of the reference midpoint at every corner, and a planted fault on the VCM buffer (`tests/faults/vcm_buffer_replica_ratio.patch`, the replica's sink drawn ten times too wide) moves it past 100 mV.
 
 ## Recoder verification
 
