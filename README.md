@@ -49,38 +49,47 @@ mismatch.
 | figure | value | limit | corner | source | run |
 | --- | --- | --- | --- | --- | --- |
 | pattern error against the endpoint line | 0.150 LSB | 0.5 (typical), 1.0 (corners) | tt_1v80_27 (0.136 ss, 0.167 ff; 0.166 at ff with VDD 1.62 V) | extracted core | `sim` |
-| full-scale settling to 0.5 LSB | 3.81 us | 5 us | ss_1v62_m40 (3.46 tt, 3.08 ff) | extracted core | `sim` |
-| core alone, full-scale settling | 3.81 us | 5 us | ss_1v62_m40 (3.46 tt, 3.08 ff) | extracted core | `core_step` |
+| full-scale settling to 0.5 LSB | 3.80 us | 5 us | ss_1v62_m40 (3.45 tt, 3.07 ff) | extracted core | `sim` |
+| core alone, full-scale settling | 3.80 us | 5 us | ss_1v62_m40 (3.45 tt, 3.08 ff) | extracted core | `core_step` |
 | average current over all 256 codes | 3.31 uA | 8 uA (stretch 5 uA) | tt_1v80_27 | extracted core | `current` |
 | ladder current against a binary pair | 28.2 % | 60 % | tt_1v80_27 | extracted core | `ladder` |
 | differential output noise, 1 Hz to 1 MHz | 61.1 uV rms | 150 uV rms | ff_1v98_85 (56.5 tt, 50.1 ss) | extracted core | `noise` |
-| DNL after trim, 40 seeds | 0.095 LSB | 0.5 LSB | ff_1v98_85, seed 13 | model of the extracted core | `linearity` |
-| INL after trim, 40 seeds | 0.291 LSB | 1.0 LSB | ff_1v98_85, seed 6 | model of the extracted core | `linearity` |
-| DNL before trim, 40 seeds (stretch) | 0.119 LSB | 0.5 LSB | ss_1v62_m40, seed 35 | model of the extracted core | `linearity` |
-| test dice, segment 1 legs 1 % long or short, DNL after trim | 0.094 LSB (0.61 to 0.64 before) | 0.5 LSB | ff_1v98_85 (0.084 tt, 0.077 ss) | model of the extracted core | `trim_dice` |
+| DNL after trim, 40 seeds | 0.096 LSB | 0.5 LSB | ff_1v98_85, seed 12 | model of the extracted core | `linearity` |
+| INL after trim, 40 seeds | 0.289 LSB | 1.0 LSB | ff_1v98_85, seed 10 | model of the extracted core | `linearity` |
+| DNL before trim, 40 seeds (stretch) | 0.119 LSB | 0.5 LSB | ff_1v98_85, seed 16 | model of the extracted core | `linearity` |
+| Python model against the transistors, worst INL after trim, 40 seeds | 0.021 LSB | 0.15 LSB | tt_1v80_27, seed 23 | model | `model` |
+| VCM from the model bench's buffer against the reference midpoint | 8.1 mV | 20 mV | ff_1v98_85 (1.6 tt, 6.0 ss) | schematic | `model` |
+| test dice, segment 1 legs 1 % long or short, DNL after trim | 0.094 LSB (0.60 to 0.64 before) | 0.5 LSB | ff_1v98_85 (0.084 tt, 0.077 ss) | model of the extracted core | `trim_dice` |
 | switch level mismatch, switch and trim | 0.068 % of 2R | 0.1 % | ss_1v62_m40 (0.054 ff at 1.62 V) | schematic | `switch` |
 | leakage from VREFH per switch or trim cell | 2.56 nA | 5 nA | ff_1v98_85 at 1.62 V | schematic | `switch` |
 | VREFH current into a switch with VDD at 0 V | 1.2e-4 uA | 5 uA | ff_1v98_85 | schematic | `switch` |
 | break-before-make gap | 2.94 to 12.1 ns | 1 to 20 ns | ff_1v98_85, ss_1v62_m40 | schematic | `switch` |
-| VCM loop phase margin, worst load | 47.3 deg | 45 deg | ss_1v62_m40 (48.3 tt, 59.4 ff) | extracted core | `vcm_loop` |
-| VCM shunt current against the ladders' VCM current, 40 seeds | 4.32 | at least 3 | ss_1v62_m40, seed 3 | extracted core | `vcm_shunt` |
-| VCM start-up to 20 mV of the midpoint, slower order | 44.4 us | 50 us | tt_1v80_27 (40.3 ss, 40.7 ff) | extracted core | `startup` |
-| VREFH current with VDD held at 0 V | 4.39 uA | 5 uA | tt_1v80_27 (3.18 ss, 2.07 ff) | extracted core | `startup` |
+| VCM loop phase margin, worst load | 47.4 deg | 45 deg | ss_1v62_m40 (48.2 tt, 59.5 ff) | extracted core | `vcm_loop` |
+| VCM shunt current against the ladders' VCM current, 40 seeds | 4.37 | at least 3 | ss_1v62_m40, seed 3 | extracted core | `vcm_shunt` |
+| VCM start-up to 20 mV of the midpoint, slower order | 46.0 us | 50 us | ss_1v62_m40 (44.4 tt, 40.4 ff) | extracted core | `startup` |
+| VREFH current with VDD held at 0 V | 3.24 uA | 5 uA | tt_1v80_27 (2.16 ss, 1.92 ff) | extracted core | `startup` |
+| worst forward bias of a VCM-side junction with VDD held at 0 V | 0.0007 mV | 0.1 mV | ff_1v98_85 (none at tt and ss) | extracted core | `startup` |
+| recoder bench failures and reset unknowns, RTL and gate netlist | 0 and 0 | 0 | no corner | RTL and gate netlist | `recoder` |
+| recoder layout: route violations, least setup and hold slack | 0, 11.31 ns, 5.92 ns | 0, 0 ns, 0 ns | slow Liberty corner (12.69 and 6.49 ns at fast) | routed layout | `flow` |
 
-The idle current with
-the sim pattern held is 2.13 to 2.63 uA. Over all 256 codes VCM stays within
-1.60 mV of the reference midpoint and the ladders draw at most 12.4 nA from it
-at tt_1v80_27 (extracted core, `signoff sim signoff/vigilladder.toml vcm_codes
---corner tt_1v80_27` on the same commit; no row uses that bench, so CI does not
-run it). The crossings of the operating range
+`doc/datasheet.md`, generated from the same runs and the `make model` run
+below, gives every row at each corner with its tag and run.
+
+The idle current with the sim pattern held is 2.13 to 2.63 uA. Over all 256
+codes VCM stays within 1.60 mV of the reference midpoint and the ladders draw
+at most 12.4 nA from it at tt_1v80_27 (`signoff sim signoff/vigilladder.toml
+vcm_codes --corner tt_1v80_27` on the extracted core before the trims moved
+beside the array; no row uses that bench, so CI does not run it, and it was
+not run again on the present layout). The crossings of the operating range
 (slow at 85 C with high resistance, slow and cold with low resistance, fast
 and hot at 1.62 V, typical and hot at 1.62 V, fast with high resistance, sf
-and fs) ran once outside CI (`make crossings`); their table is in the design
-notes, and every row met there.
+and fs) ran outside CI (`make crossings`); their table is in the design notes.
 
 `make mc SEEDS=40` prints the 40-seed mismatch set at tt_1v80_27 (model of the
 extracted core): the worst DNL before trim is 0.095 LSB (seed 34) and after
-trim 0.086 LSB (seed 28), the worst INL 0.276 and 0.263 LSB.
+trim 0.086 LSB (seed 28), the worst INL 0.276 and 0.263 LSB. That run took
+the layout before the trims moved beside the array and the network model's
+earlier operating points; it was not repeated.
 
 `make datasheet` collects every row of the last `signoff run` of both
 configurations, at each corner and with its tag and run, into
@@ -265,15 +274,14 @@ Yosys (with read_slang), Icarus Verilog, and the sky130A PDK under `$PDK_ROOT`.
 ## Continuous integration
 
 `.ci/run` checks the tools, installs what is missing, and calls `make test`.
-One whole run on a clean clone of commit 2ef1b0f (8 cores, empty HOME,
-2026-12-25) took 1,491 s (24.9 minutes) and 119.5 CPU-minutes (7,045 s user,
-125 s system). It ended SIGNOFF OPEN for `signoff/vigilladder.toml`, with
-every failing item on the pending list, and SIGNOFF PASS for
-`signoff/vl_ladder_core.toml`. The longest single run is the `current` bench,
-about 18 CPU-minutes on one core. A 2-core machine was not tried; by the
-CPU-minutes it would need about 60 to 70 minutes, inside the 120-minute
-limit. A first run of the same day failed on the `ladder` bench, which lost
-its operating point under KLU; the bench went back to the default solver.
+One whole run on a clean clone of commit 665a890 (8 cores, empty HOME,
+2026-12-25) took 1,597 s (26.6 minutes) and 138 CPU-minutes (8,076 s user,
+202 s system). It ended SIGNOFF PASS for both `signoff/vigilladder.toml` and
+`signoff/vl_ladder_core.toml`, with every planted fault caught (four entries in the macro's configuration, one in the core's). The
+longest single run is the `current` bench, about 20 CPU-minutes on one core,
+so a 2-core machine would need about 70 to 80 minutes by the CPU-minutes; it
+was not tried. Later commits change only README.md, doc/ and the committed
+datasheet and plots.
 
 ## Documents
 
