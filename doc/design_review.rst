@@ -111,7 +111,10 @@ First review of the plan
        run is timed.
      - The timed CI run in the README. The first cut's run took 1,868 s on 8
        cores, most of it the 120 linearity samples at about 70 s each; the
-       network route of C5 brought a sample to 5 to 10 s.
+       network route of C5 brought a sample to 5 to 10 s. With the model's
+       40 samples (about 19 CPU-s each) and the recoder's flow the whole run
+       took 1,597 s and 138 CPU-minutes; the VCM buffer's planted fault aims
+       at model_vcm_level, which runs without samples.
 
 Second review of the plan
 -------------------------
