@@ -98,6 +98,14 @@ folders: settling at the three corners, linearity before and after trim, the
 noise spectrum and the VCM loop gain. It runs no bench, and it stops with the
 name of the missing file when a run or one of its records is absent.
 
+![settling](doc/plots/settling.png)
+![linearity](doc/plots/linearity.png)
+
+The two plots are drawn by `make datasheet` from the runs above: full-scale
+settling at the three corners (`sim`, extracted core) and the transfer error,
+DNL and INL before and after trim of the seed with the largest DNL before
+trim (`linearity`, tt_1v80_27, model of the extracted core).
+
 One row stays open in `signoff/pending`: the drawn core measures 0.197 mm2
 against the architecture's 0.08 mm2 after three recorded attempts (design
 notes, "Drawn ladder core").
