@@ -20,6 +20,8 @@ SCHEMATIC_WIDTH = 2000
 # These benches solve each die on a resistor network taken from operating points of its
 # transistors, so their figures are model figures even though signoff runs them on netlists.
 MODEL_BENCHES = {"linearity", "linearity_check", "trim_dice", "model"}
+# the logic's command benches run no netlist of signoff's, which reports them as configured
+LOGIC_TAGS = {"recoder": "RTL and gate netlist", "flow": "routed layout"}
 
 
 class DatasheetError(Exception):
@@ -68,7 +70,7 @@ def read_values(path):
             raise DatasheetError(f"{path}, line {number}: {value!r} is not a number") from None
         if not math.isfinite(figure):
             raise DatasheetError(f"{path}, line {number}: {value!r} is not a finite number")
-        if netlist not in ("schematic", "layout"):
+        if netlist not in ("schematic", "layout", "configured"):
             raise DatasheetError(f"{path}, line {number}: unknown netlist {netlist!r}")
         rows.append((row, where, figure, unit, netlist))
     return rows
@@ -119,6 +121,8 @@ def bench_cells(root, bench):
     if "cell" in bench:
         cells = bench["cell"]
         return set([cells] if isinstance(cells, str) else cells)
+    if "deck" not in bench:
+        return set()
     deck = root / bench["deck"]
     texts = [deck.read_text()] if deck.is_file() else []
     for include in re.findall(r"(?mi)^\.include\s+(\S+)", texts[0] if texts else ""):
@@ -138,6 +142,8 @@ def tag_of(root, config, bench_name, netlists):
     uses_extracted = bench_name in benches and bench_cells(root, benches[bench_name]) & extracted
     if bench_name in MODEL_BENCHES:
         return "model (of the extracted core)" if uses_extracted else "model"
+    if bench_name in LOGIC_TAGS:
+        return LOGIC_TAGS[bench_name]
     if netlists == {"layout"}:
         return "extracted"
     if uses_extracted:

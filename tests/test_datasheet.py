@@ -179,3 +179,24 @@ def test_model_runs_are_tagged_by_bench(root):
             "build/model/tt_1v80_27 |") in section
     assert "| phase margin | at least 45 | 47.377 | deg | ss_1v62_m40 | schematic | make model, bench step," in section
     assert "| slack | at least 0 | not measured |" in section
+
+
+def test_a_logic_row_is_tagged_by_its_bench(root):
+    spec = root / "build" / "signoff" / "demo" / "spec"
+    (spec / "values.csv").write_text(VALUES + "later,tt_1v80_27,11.3,ns,configured\n")
+    (spec / "table.md").write_text(TABLE.replace("| slack | at least 0 |  | ns |  |  |  | not measured |",
+                                                 "| slack | at least 0 | 11.3 | ns | tt_1v80_27 | 11.3 | 11.3 | met |"))
+    (root / "signoff" / "pending").write_text("")
+    (root / "signoff" / "demo.toml").write_text(CONFIG + '\n[[bench]]\nname = "flow"\ncommand = "true"\nno_corners = "logic"\n')
+    limits = root / "signoff" / "demo.limits.toml"
+    limits.write_text(LIMITS.replace('about = "slack"', 'about = "slack"\ncorners = ["tt_1v80_27"]\nreason = "no corner"'))
+    later = rows(root)["later"]
+    assert later["cells"]["tt_1v80_27"] == "11.3"
+    assert "routed layout" in str(later)
+
+
+def test_an_unknown_netlist_fails(root):
+    path = root / "build" / "signoff" / "demo" / "spec" / "values.csv"
+    path.write_text(VALUES.replace("3.79821,us,schematic", "3.79821,us,guessed"))
+    with pytest.raises(datasheet.DatasheetError, match="unknown netlist 'guessed'"):
+        datasheet.collect(root, "signoff/demo.toml")

@@ -60,10 +60,8 @@ Each figure is the worst over the run at that corner (the largest, or the least 
 
 | Configuration | Verdict of its last run | Run finished (UTC) |
 |---|---|---|
-| signoff/vigilladder.toml | OPEN | 2026-12-25 18:45 |
-| signoff/vl_ladder_core.toml | PASS | 2026-12-25 18:49 |
-
-The last run of signoff/vigilladder.toml read versions of benches/noise.sp, benches/vcm_loop.sp that differ from the tree's, so its figures may not hold for this tree.
+| signoff/vigilladder.toml | PASS | 2026-12-25 19:42 |
+| signoff/vl_ladder_core.toml | PASS | 2026-12-25 19:46 |
 
 ### vigilladder
 
@@ -82,14 +80,14 @@ The last run of signoff/vigilladder.toml read versions of benches/noise.sp, benc
 | switch_resistance_match | at most 0.1 | n/a | 0.06829 | n/a | % of 2R | schematic | vigilladder.toml, switch | met on the schematic |
 | vcm_phase_margin | at least 45 | 48.18 | 47.38 | 59.5 | deg | schematic (core extracted) | vigilladder.toml, vcm_loop | met on the schematic |
 | vcm_startup | at most 50 | 44.38 | 45.98 | 40.42 | us | schematic (core extracted) | vigilladder.toml, startup | met on the schematic |
-| model_inl_agreement | at most 0.15 | not measured | n/a | n/a | LSB | no figure | vigilladder.toml, model | not measured, pending: the Python error model is not built yet |
-| recoder_bench | at most 0 | not measured | n/a | n/a | failures | no figure | vigilladder.toml, recoder | not measured, pending: the recoder's bench is not wired into sign-off yet |
-| recoder_reset | at most 0 | not measured | n/a | n/a | outputs | no figure | vigilladder.toml, recoder | not measured, pending: the recoder's reset test in Icarus is not wired into sign-off yet |
-| recoder_route | at most 0 | not measured | n/a | n/a | violations | no figure | vigilladder.toml, flow | not measured, pending: the recoder's OpenROAD flow script is not written yet |
-| recoder_setup_slow | at least 0 | not measured | n/a | n/a | ns | no figure | vigilladder.toml, flow | not measured, pending: the recoder's OpenROAD flow script is not written yet |
-| recoder_hold_slow | at least 0 | not measured | n/a | n/a | ns | no figure | vigilladder.toml, flow | not measured, pending: the recoder's OpenROAD flow script is not written yet |
-| recoder_setup_fast | at least 0 | not measured | n/a | n/a | ns | no figure | vigilladder.toml, flow | not measured, pending: the recoder's OpenROAD flow script is not written yet |
-| recoder_hold_fast | at least 0 | not measured | n/a | n/a | ns | no figure | vigilladder.toml, flow | not measured, pending: the recoder's OpenROAD flow script is not written yet |
+| model_inl_agreement | at most 0.15 | 0.02123 (seed 23 of 40) | n/a | n/a | LSB | model (of the extracted core) | vigilladder.toml, model | met on the schematic |
+| recoder_bench | at most 0 | 0 | n/a | n/a | failures | RTL and gate netlist | vigilladder.toml, recoder | met |
+| recoder_reset | at most 0 | 0 | n/a | n/a | outputs | RTL and gate netlist | vigilladder.toml, recoder | met |
+| recoder_route | at most 0 | 0 | n/a | n/a | violations | routed layout | vigilladder.toml, flow | met |
+| recoder_setup_slow | at least 0 | 11.31 | n/a | n/a | ns | routed layout | vigilladder.toml, flow | met |
+| recoder_hold_slow | at least 0 | 5.919 | n/a | n/a | ns | routed layout | vigilladder.toml, flow | met |
+| recoder_setup_fast | at least 0 | 12.69 | n/a | n/a | ns | routed layout | vigilladder.toml, flow | met |
+| recoder_hold_fast | at least 0 | 6.49 | n/a | n/a | ns | routed layout | vigilladder.toml, flow | met |
 | trim_die_long_planted | at least 0.3 | 0.616 | 0.6394 | 0.6129 | LSB | model (of the extracted core) | vigilladder.toml, trim_dice | met on the schematic |
 | trim_die_long | at most 0.5 | 0.08413 | 0.07716 | 0.09395 | LSB | model (of the extracted core) | vigilladder.toml, trim_dice | met on the schematic |
 | trim_die_short_planted | at least 0.3 | 0.6269 | 0.6028 | 0.63 | LSB | model (of the extracted core) | vigilladder.toml, trim_dice | met on the schematic |
@@ -104,6 +102,7 @@ The last run of signoff/vigilladder.toml read versions of benches/noise.sp, benc
 | switch_dead_supply_current | at most 5 | 3.667e-05 | 3.069e-05 | 0.0001157 | uA | schematic | vigilladder.toml, switch | met on the schematic |
 | switch_break_before_make_min | at least 1 | 3.523 | 3.199 | 2.943 | ns | schematic | vigilladder.toml, switch | met on the schematic |
 | switch_break_before_make_max | at most 20 | 7.239 | 12.11 | 5.076 | ns | schematic | vigilladder.toml, switch | met on the schematic |
+| model_vcm_level | at most 20 | 1.606 | 6.029 | 8.115 | mV | model (of the extracted core) | vigilladder.toml, model | met on the schematic |
 | vcm_shunt_ratio | at least 3 | n/a | 4.366 (seed 3 of 40) | n/a | ratio | schematic (core extracted) | vigilladder.toml, vcm_shunt | met on the schematic |
 | vcm_phase_margin_low_supply | at least 45 | 48.15 | 47.38 | 59.1 | deg | schematic (core extracted) | vigilladder.toml, vcm_loop, vdd=1.62 | met on the schematic |
 | vrefh_current_dead_supply | at most 5 | 3.237 | 2.158 | 1.916 | uA | schematic (core extracted) | vigilladder.toml, startup | met on the schematic |
@@ -156,6 +155,7 @@ In this configuration signoff simulates vl_switch3, vl_trim4, vl_vcm_buffer from
 | switch_dead_supply_current | current from VREFH into a segment switch and its trim with VDD at 0 V and both references up |
 | switch_break_before_make_min | least gap between one level of a segment switch leaving and the next conducting, over the six changes of level |
 | switch_break_before_make_max | largest gap between one level of a segment switch leaving and the next conducting, over the six changes of level |
+| model_vcm_level | distance of VCM from the reference midpoint, from the model bench's block simulation of the VCM buffer on the bench's references (the model's VCM source), at every corner |
 | vcm_shunt_ratio | least current of the VCM shunt over the park state and the codes that draw most from VCM, against the largest DC current that the ladders draw from VCM (corners: the slow, cold corner leaves the shunt its least current, and the first cut lost it there on some seeds) |
 | vcm_phase_margin_low_supply | phase margin of the VCM loop with the ladder core attached, worst over its loads, at every corner with VDD at 1.62 V |
 | vrefh_current_dead_supply | peak current delivered by VREFH while VDD is held at 0 V with both references up |
@@ -164,7 +164,73 @@ In this configuration signoff simulates vl_switch3, vl_trim4, vl_vcm_buffer from
 
 ## Model
 
-The model was not run: `make model` has left no output in build/model/, so no model figure is given.
+These figures come from `make model`, which runs the model bench beside the transistors and the noise bench for comparison.
+
+| Row | Limit | Worst | Unit | Where | Tag | Run | Status |
+|---|---|---|---|---|---|---|---|
+| worst INL of the Python model against the transistors for each seed at typical; holding it on every seed holds the worst over the set | at most 0.15 | 0.0097957 | LSB | ff_1v98_85 sample 1 | model (of the extracted core) | make model, bench model, build/model/ff_1v98_85 | met on the schematic |
+| distance of VCM from the reference midpoint, from the model bench's block simulation of the VCM buffer on the bench's references (the model's VCM source), at every corner | at most 20 | 8.1146 | mV | ff_1v98_85 | model (of the extracted core) | make model, bench model, build/model/ff_1v98_85 | met on the schematic |
+| differential output noise from .noise, 1 Hz to 1 MHz, extracted, largest over the bench's codes | at most 150 | 56.475 | uV rms | tt_1v80_27 | schematic (core extracted) | make model, bench noise, build/model/noise | met on the schematic |
+| worst INL of the Python model against the transistors for each seed at typical; holding it on every seed holds the worst over the set | at most 0.15 | 0.010225 | LSB | ss_1v62_m40 sample 1 | model (of the extracted core) | make model, bench model, build/model/ss_1v62_m40 | met on the schematic |
+| distance of VCM from the reference midpoint, from the model bench's block simulation of the VCM buffer on the bench's references (the model's VCM source), at every corner | at most 20 | 6.0288 | mV | ss_1v62_m40 | model (of the extracted core) | make model, bench model, build/model/ss_1v62_m40 | met on the schematic |
+| worst INL of the Python model against the transistors for each seed at typical; holding it on every seed holds the worst over the set | at most 0.15 | 0.021878 | LSB | tt_1v80_27 sample 23 | model (of the extracted core) | make model, bench model, build/model/tt_1v80_27 | met on the schematic |
+| distance of VCM from the reference midpoint, from the model bench's block simulation of the VCM buffer on the bench's references (the model's VCM source), at every corner | at most 20 | 1.6057 | mV | tt_1v80_27 | model (of the extracted core) | make model, bench model, build/model/tt_1v80_27 | met on the schematic |
+
+`build/model/model_report.txt` (model):
+
+```
+model against the transistors at tt_1v80_27, 40 seeds, extracted core (worst INL after trim, LSB)
+seed     model transistors difference
+   1    0.2521      0.2422     0.0099
+   2    0.2517      0.2483     0.0034
+   3    0.2456      0.2529     0.0073
+   4    0.2433      0.2469     0.0037
+   5    0.2494      0.2482     0.0012
+   6    0.2507      0.2571     0.0064
+   7    0.2605      0.2546     0.0058
+   8    0.2545      0.2529     0.0016
+   9    0.2470      0.2438     0.0033
+  10    0.2605      0.2602     0.0003
+  11    0.2555      0.2578     0.0023
+  12    0.2508      0.2527     0.0019
+  13    0.2535      0.2522     0.0012
+  14    0.2477      0.2500     0.0023
+  15    0.2508      0.2526     0.0019
+  16    0.2419      0.2487     0.0068
+  17    0.2573      0.2399     0.0173
+  18    0.2636      0.2624     0.0012
+  19    0.2514      0.2517     0.0004
+  20    0.2414      0.2424     0.0010
+  21    0.2476      0.2563     0.0087
+  22    0.2600      0.2548     0.0052
+  23    0.2645      0.2426     0.0219
+  24    0.2555      0.2516     0.0039
+  25    0.2554      0.2553     0.0001
+  26    0.2457      0.2455     0.0002
+  27    0.2505      0.2519     0.0014
+  28    0.2575      0.2549     0.0026
+  29    0.2490      0.2510     0.0020
+  30    0.2492      0.2477     0.0015
+  31    0.2521      0.2604     0.0083
+  32    0.2562      0.2542     0.0020
+  33    0.2506      0.2503     0.0003
+  34    0.2461      0.2656     0.0195
+  35    0.2436      0.2463     0.0027
+  36    0.2447      0.2471     0.0024
+  37    0.2534      0.2543     0.0009
+  38    0.2619      0.2565     0.0054
+  39    0.2603      0.2527     0.0076
+  40    0.2573      0.2585     0.0012
+largest difference 0.0219 LSB at seed 23; worst INL over the set 0.2645 (model) and 0.2656 (transistors)
+
+output noise at tt_1v80_27, code 255, 1 Hz to 1 MHz: model 57.76 uV rms (no mismatch), .noise 56.48 uV rms (noise bench, extracted core)
+
+model alone, DNL and INL in LSB; seeds from numpy default_rng(20260 + corner index)
+corner        dice  DNL bef  INL bef  DNL aft  INL aft DNL<=0.5 bef      aft untrim
+tt_1v80_27    1000    0.150    0.291    0.087    0.275     100.0%    100.0%      0   switch spread from 40 seeds
+ss_1v62_m40   1000    0.167    0.270    0.080    0.250     100.0%    100.0%      0   switch spread from 4 seeds
+ff_1v98_85    1000    0.148    0.319    0.097    0.301     100.0%    100.0%      0   switch spread from 4 seeds
+```
 
 ## Plots
 
