@@ -1054,7 +1054,9 @@ model`` on the commit that brought it) tests the switch and trim paths, the
 trim step, VCM, the references, the equations and the trim, and cannot see an
 error in the resistors' mismatch. The trim codes of model and transistors
 differ by one step on one leg on 17 of 40 dice, where neighbouring codes cost
-almost the same DNL.
+almost the same DNL. The same seed 23 read 0.0212 LSB in the timed CI run of
+665a890 and 0.0219 LSB in ``make model`` on the same clone; the cause of the
+difference was not looked into.
 
 Datasheet plots
 ---------------
