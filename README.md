@@ -267,6 +267,13 @@ specification's limits. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. Rows, cells and faults that are not built or not met yet stand in
 `signoff/pending`, which `make test` prints.
 
+`make model` runs the model bench over the 40 seeds at tt_1v80_27 and four at
+each other corner, the noise bench at tt_1v80_27, and 1,000 dice a corner on
+the model alone (`SEEDS` and `MODEL_DICE` change the counts). It prints the
+table of the section "Error and noise model" and keeps it in
+`build/model/model_report.txt`; it takes about 9 minutes on two cores.
+`make mc SEEDS=40` and `make crossings` are the longer runs outside CI.
+
 `make datasheet` (after `make test` or both `signoff run` commands) writes
 `doc/datasheet.md` and its plots; it installs matplotlib and Pillow through
 pip when they are missing, and calls `make layout-png` and `make schematics`.
@@ -277,7 +284,8 @@ Do not edit `doc/datasheet.md` by hand.
 target needs `xvfb-run` (Debian's `xvfb` package), which CI does not install.
 
 Other tools used as installed: ngspice, xschem, Magic, netgen, KLayout,
-Yosys (with read_slang), Icarus Verilog, and the sky130A PDK under `$PDK_ROOT`.
+Yosys (with read_slang), Icarus Verilog, OpenROAD with the OpenROAD flow
+scripts under `$FLOW_HOME`, and the sky130A PDK under `$PDK_ROOT`.
 
 ## Continuous integration
 
