@@ -452,25 +452,21 @@ Crossings of the operating range
 --------------------------------
 
 Each block's shortest bench ran once at the crossings of the operating range
-(``make crossings``, configuration ``signoff/crossings/crossings.toml``, which
-adds the seven crossings to the project's three corners), with the rows of the
-project's configuration judged at each. The table below is the output of
-``scripts/crossings_table.py`` over those runs. The ``switch`` runs are the
-final switch and trim (schematic). The ``linearity`` and ``vcm_shunt`` runs
-simulate the extracted core with the VCM buffer before its start-up re-cut,
-whose changes (a smaller CX, a larger RZ and a wider start-up clamp) carry no
-DC current in operation except the clamp's 41 nA into the shunt at
-ff_1v98_85. The ``vcm_loop`` runs are the final buffer; with the buffer before
-its start-up re-cut the crossing fs_1v80_27 read 43.9 degrees, under the 45
-degree row, and the re-cut lifted it to 48.6. ``linearity`` ran two seeds and
-``vcm_shunt`` forty at each crossing. The drawn core's own bench
-(``core_step`` of ``signoff/vl_ladder_core.toml``) was not run at the
-crossings; its settling at the slow crossings is covered only by ``sim`` at
-the three corners and by the linearity runs above, which do not time it. Every row met at every crossing, so no
-crossing is kept as a row of its own; the thinnest are the VCM loop (47.0
-degrees at ss_1v62_m40_rlow, 48.6 at fs_1v80_27 and 49.6 at sf_1v80_27, against
-45), switch_resistance_match at ss_1v62_m40_rlow (0.091 % of 2R against
-0.1 %) and the VCM shunt ratio there (4.11 against 3).
+(``make crossings``, configurations ``signoff/crossings/crossings.toml`` and
+``signoff/crossings/core_crossings.toml``, which add the seven crossings to
+the project's three corners), with the rows of the project's configuration
+judged at each. The table below is the output of
+``scripts/crossings_table.py`` over those runs, made on the drawn core with
+the trims beside the array, the VCM buffer with its VDD-off hold and the
+network model measured at four codes; the make target's commands ran one
+bench at a time with ``-j 2``, outside make. ``linearity`` ran two seeds and ``vcm_shunt``
+forty at each crossing, and ``core_step`` is the drawn core's own bench.
+Every row met at every crossing, so no crossing is kept as a row of its own.
+The thinnest are the VCM loop (47.0 degrees at ss_1v62_m40_rlow, 48.4 at
+fs_1v80_27 and 49.6 at sf_1v80_27, against 45), switch_resistance_match at
+ss_1v62_m40_rlow (0.091 % of 2R against 0.1 %), the core's settling at
+ff_1v98_85_rhigh and ss_1v62_85_rhigh (4.13 and 4.04 us against 5 us), and the
+VCM shunt ratio at ss_1v62_m40_rlow (4.12 against 3).
 
 .. list-table::
    :header-rows: 1
@@ -482,109 +478,144 @@ degrees at ss_1v62_m40_rlow, 48.6 at fs_1v80_27 and 49.6 at sf_1v80_27, against
      - Figure
      - Status
    * - ff_1v62_85
+     - core_step
+     - core_settling
+     - 3.0898 us (at most 5) at ff_1v62_85
+     - met
+   * - ff_1v98_85_rhigh
+     - core_step
+     - core_settling
+     - 4.12866 us (at most 5) at ff_1v98_85_rhigh
+     - met
+   * - fs_1v80_27
+     - core_step
+     - core_settling
+     - 3.45662 us (at most 5) at fs_1v80_27
+     - met
+   * - sf_1v80_27
+     - core_step
+     - core_settling
+     - 3.45171 us (at most 5) at sf_1v80_27
+     - met
+   * - ss_1v62_85_rhigh
+     - core_step
+     - core_settling
+     - 4.03717 us (at most 5) at ss_1v62_85_rhigh
+     - met
+   * - ss_1v62_m40_rlow
+     - core_step
+     - core_settling
+     - 2.83811 us (at most 5) at ss_1v62_m40_rlow
+     - met
+   * - tt_1v62_85
+     - core_step
+     - core_settling
+     - 3.58115 us (at most 5) at tt_1v62_85
+     - met
+   * - ff_1v62_85
      - linearity
      - dnl_trimmed
-     - 0.0947674 LSB (at most 0.5) at ff_1v62_85 sample 1; 2 values from 0.093181 to 0.094767
+     - 0.0933593 LSB (at most 0.5) at ff_1v62_85 sample 2; 2 values from 0.093292 to 0.093359
      - met on the schematic
    * - ff_1v62_85
      - linearity
      - inl_trimmed
-     - 0.279965 LSB (at most 1) at ff_1v62_85 sample 1; 2 values from 0.27046 to 0.27997
+     - 0.276003 LSB (at most 1) at ff_1v62_85 sample 2; 2 values from 0.26975 to 0.276
      - met on the schematic
    * - ff_1v62_85
      - linearity
      - dnl_untrimmed_stretch
-     - 0.111477 LSB (at most 0.5) at ff_1v62_85 sample 2; 2 values from 0.095552 to 0.11148
+     - 0.0933593 LSB (at most 0.5) at ff_1v62_85 sample 2; 2 values from 0.093292 to 0.093359
      - met on the schematic
    * - ff_1v98_85_rhigh
      - linearity
      - dnl_trimmed
-     - 0.0715164 LSB (at most 0.5) at ff_1v98_85_rhigh sample 1; 2 values from 0.07016 to 0.071516
+     - 0.0702901 LSB (at most 0.5) at ff_1v98_85_rhigh sample 2; 2 values from 0.069865 to 0.07029
      - met on the schematic
    * - ff_1v98_85_rhigh
      - linearity
      - inl_trimmed
-     - 0.220118 LSB (at most 1) at ff_1v98_85_rhigh sample 1; 2 values from 0.21194 to 0.22012
+     - 0.21943 LSB (at most 1) at ff_1v98_85_rhigh sample 2; 2 values from 0.21358 to 0.21943
      - met on the schematic
    * - ff_1v98_85_rhigh
      - linearity
      - dnl_untrimmed_stretch
-     - 0.128477 LSB (at most 0.5) at ff_1v98_85_rhigh sample 2; 2 values from 0.071516 to 0.12848
+     - 0.0693947 LSB (at most 0.5) at ff_1v98_85_rhigh sample 2; 2 values from 0.069343 to 0.069395
      - met on the schematic
    * - fs_1v80_27
      - linearity
      - dnl_trimmed
-     - 0.0847517 LSB (at most 0.5) at fs_1v80_27 sample 1; 2 values from 0.083649 to 0.084752
+     - 0.0835017 LSB (at most 0.5) at fs_1v80_27 sample 2; 2 values from 0.083458 to 0.083502
      - met on the schematic
    * - fs_1v80_27
      - linearity
      - inl_trimmed
-     - 0.249133 LSB (at most 1) at fs_1v80_27 sample 1; 2 values from 0.24619 to 0.24913
+     - 0.248019 LSB (at most 1) at fs_1v80_27 sample 2; 2 values from 0.24195 to 0.24802
      - met on the schematic
    * - fs_1v80_27
      - linearity
      - dnl_untrimmed_stretch
-     - 0.111285 LSB (at most 0.5) at fs_1v80_27 sample 2; 2 values from 0.085574 to 0.11128
+     - 0.0835017 LSB (at most 0.5) at fs_1v80_27 sample 2; 2 values from 0.083458 to 0.083502
      - met on the schematic
    * - sf_1v80_27
      - linearity
      - dnl_trimmed
-     - 0.0847873 LSB (at most 0.5) at sf_1v80_27 sample 1; 2 values from 0.083705 to 0.084787
+     - 0.0835641 LSB (at most 0.5) at sf_1v80_27 sample 2; 2 values from 0.083508 to 0.083564
      - met on the schematic
    * - sf_1v80_27
      - linearity
      - inl_trimmed
-     - 0.249283 LSB (at most 1) at sf_1v80_27 sample 1; 2 values from 0.24689 to 0.24928
+     - 0.248773 LSB (at most 1) at sf_1v80_27 sample 2; 2 values from 0.24265 to 0.24877
      - met on the schematic
    * - sf_1v80_27
      - linearity
      - dnl_untrimmed_stretch
-     - 0.111091 LSB (at most 0.5) at sf_1v80_27 sample 2; 2 values from 0.085641 to 0.11109
+     - 0.0835641 LSB (at most 0.5) at sf_1v80_27 sample 2; 2 values from 0.083508 to 0.083564
      - met on the schematic
    * - ss_1v62_85_rhigh
      - linearity
      - dnl_trimmed
-     - 0.0736506 LSB (at most 0.5) at ss_1v62_85_rhigh sample 1; 2 values from 0.072697 to 0.073651
+     - 0.0719253 LSB (at most 0.5) at ss_1v62_85_rhigh sample 2; 2 values from 0.071882 to 0.071925
      - met on the schematic
    * - ss_1v62_85_rhigh
      - linearity
      - inl_trimmed
-     - 0.221228 LSB (at most 1) at ss_1v62_85_rhigh sample 2; 2 values from 0.22113 to 0.22123
+     - 0.209939 LSB (at most 1) at ss_1v62_85_rhigh sample 2; 2 values from 0.20363 to 0.20994
      - met on the schematic
    * - ss_1v62_85_rhigh
      - linearity
      - dnl_untrimmed_stretch
-     - 0.117902 LSB (at most 0.5) at ss_1v62_85_rhigh sample 2; 2 values from 0.074038 to 0.1179
+     - 0.0719253 LSB (at most 0.5) at ss_1v62_85_rhigh sample 2; 2 values from 0.071882 to 0.071925
      - met on the schematic
    * - ss_1v62_m40_rlow
      - linearity
      - dnl_trimmed
-     - 0.104054 LSB (at most 0.5) at ss_1v62_m40_rlow sample 1; 2 values from 0.10251 to 0.10405
+     - 0.102829 LSB (at most 0.5) at ss_1v62_m40_rlow sample 2; 2 values from 0.10276 to 0.10283
      - met on the schematic
    * - ss_1v62_m40_rlow
      - linearity
      - inl_trimmed
-     - 0.307661 LSB (at most 1) at ss_1v62_m40_rlow sample 1; 2 values from 0.29627 to 0.30766
+     - 0.307364 LSB (at most 1) at ss_1v62_m40_rlow sample 2; 2 values from 0.3011 to 0.30736
      - met on the schematic
    * - ss_1v62_m40_rlow
      - linearity
      - dnl_untrimmed_stretch
-     - 0.104903 LSB (at most 0.5) at ss_1v62_m40_rlow sample 1; 2 values from 0.10281 to 0.1049
+     - 0.102829 LSB (at most 0.5) at ss_1v62_m40_rlow sample 2; 2 values from 0.10276 to 0.10283
      - met on the schematic
    * - tt_1v62_85
      - linearity
      - dnl_trimmed
-     - 0.0820879 LSB (at most 0.5) at tt_1v62_85 sample 1; 2 values from 0.080923 to 0.082088
+     - 0.0807205 LSB (at most 0.5) at tt_1v62_85 sample 2; 2 values from 0.080667 to 0.080721
      - met on the schematic
    * - tt_1v62_85
      - linearity
      - inl_trimmed
-     - 0.240608 LSB (at most 1) at tt_1v62_85 sample 1; 2 values from 0.23651 to 0.24061
+     - 0.237044 LSB (at most 1) at tt_1v62_85 sample 2; 2 values from 0.23076 to 0.23704
      - met on the schematic
    * - tt_1v62_85
      - linearity
      - dnl_untrimmed_stretch
-     - 0.11701 LSB (at most 0.5) at tt_1v62_85 sample 2; 2 values from 0.082846 to 0.11701
+     - 0.0807205 LSB (at most 0.5) at tt_1v62_85 sample 2; 2 values from 0.080667 to 0.080721
      - met on the schematic
    * - ff_1v62_85
      - switch
@@ -834,107 +865,107 @@ degrees at ss_1v62_m40_rlow, 48.6 at fs_1v80_27 and 49.6 at sf_1v80_27, against
    * - ff_1v62_85
      - vcm_loop
      - vcm_phase_margin
-     - 59.0259 deg (at least 45) at ff_1v62_85
+     - 59.101 deg (at least 45) at ff_1v62_85
      - met on the schematic
    * - ff_1v62_85
      - vcm_loop
      - vcm_phase_margin_low_supply
-     - 59.0259 deg (at least 45) at ff_1v62_85 vdd=1.62
+     - 59.101 deg (at least 45) at ff_1v62_85 vdd=1.62
      - met on the schematic
    * - ff_1v98_85_rhigh
      - vcm_loop
      - vcm_phase_margin
-     - 64.6008 deg (at least 45) at ff_1v98_85_rhigh
+     - 64.586 deg (at least 45) at ff_1v98_85_rhigh
      - met on the schematic
    * - ff_1v98_85_rhigh
      - vcm_loop
      - vcm_phase_margin_low_supply
-     - 63.691 deg (at least 45) at ff_1v98_85_rhigh vdd=1.62
+     - 63.6568 deg (at least 45) at ff_1v98_85_rhigh vdd=1.62
      - met on the schematic
    * - fs_1v80_27
      - vcm_loop
      - vcm_phase_margin
-     - 48.5917 deg (at least 45) at fs_1v80_27
+     - 48.4325 deg (at least 45) at fs_1v80_27
      - met on the schematic
    * - fs_1v80_27
      - vcm_loop
      - vcm_phase_margin_low_supply
-     - 48.6632 deg (at least 45) at fs_1v80_27 vdd=1.62
+     - 48.5066 deg (at least 45) at fs_1v80_27 vdd=1.62
      - met on the schematic
    * - sf_1v80_27
      - vcm_loop
      - vcm_phase_margin
-     - 49.6894 deg (at least 45) at sf_1v80_27
+     - 49.7293 deg (at least 45) at sf_1v80_27
      - met on the schematic
    * - sf_1v80_27
      - vcm_loop
      - vcm_phase_margin_low_supply
-     - 49.5667 deg (at least 45) at sf_1v80_27 vdd=1.62
+     - 49.608 deg (at least 45) at sf_1v80_27 vdd=1.62
      - met on the schematic
    * - ss_1v62_85_rhigh
      - vcm_loop
      - vcm_phase_margin
-     - 53.6947 deg (at least 45) at ss_1v62_85_rhigh
+     - 53.6844 deg (at least 45) at ss_1v62_85_rhigh
      - met on the schematic
    * - ss_1v62_85_rhigh
      - vcm_loop
      - vcm_phase_margin_low_supply
-     - 53.6947 deg (at least 45) at ss_1v62_85_rhigh vdd=1.62
+     - 53.6844 deg (at least 45) at ss_1v62_85_rhigh vdd=1.62
      - met on the schematic
    * - ss_1v62_m40_rlow
      - vcm_loop
      - vcm_phase_margin
-     - 47.0474 deg (at least 45) at ss_1v62_m40_rlow
+     - 47.0449 deg (at least 45) at ss_1v62_m40_rlow
      - met on the schematic
    * - ss_1v62_m40_rlow
      - vcm_loop
      - vcm_phase_margin_low_supply
-     - 47.0474 deg (at least 45) at ss_1v62_m40_rlow vdd=1.62
+     - 47.0449 deg (at least 45) at ss_1v62_m40_rlow vdd=1.62
      - met on the schematic
    * - tt_1v62_85
      - vcm_loop
      - vcm_phase_margin
-     - 56.1882 deg (at least 45) at tt_1v62_85
+     - 56.1871 deg (at least 45) at tt_1v62_85
      - met on the schematic
    * - tt_1v62_85
      - vcm_loop
      - vcm_phase_margin_low_supply
-     - 56.1882 deg (at least 45) at tt_1v62_85 vdd=1.62
+     - 56.1871 deg (at least 45) at tt_1v62_85 vdd=1.62
      - met on the schematic
    * - ff_1v62_85
      - vcm_shunt
      - vcm_shunt_ratio
-     - 5.37233 ratio (at least 3) at ff_1v62_85 sample 33; 40 values from 5.3723 to 12.567
+     - 5.74059 ratio (at least 3) at ff_1v62_85 sample 33; 40 values from 5.7406 to 13.623
      - met on the schematic
    * - ff_1v98_85_rhigh
      - vcm_shunt
      - vcm_shunt_ratio
-     - 5.8677 ratio (at least 3) at ff_1v98_85_rhigh sample 33; 40 values from 5.8677 to 14.361
+     - 6.46709 ratio (at least 3) at ff_1v98_85_rhigh sample 33; 40 values from 6.4671 to 16.429
      - met on the schematic
    * - fs_1v80_27
      - vcm_shunt
      - vcm_shunt_ratio
-     - 9.24243 ratio (at least 3) at fs_1v80_27 sample 3; 40 values from 9.2424 to 483.31
+     - 9.27174 ratio (at least 3) at fs_1v80_27 sample 3; 40 values from 9.2717 to 2069.5
      - met on the schematic
    * - sf_1v80_27
      - vcm_shunt
      - vcm_shunt_ratio
-     - 7.49764 ratio (at least 3) at sf_1v80_27 sample 25; 40 values from 7.4976 to 67.301
+     - 7.69021 ratio (at least 3) at sf_1v80_27 sample 25; 40 values from 7.6902 to 72.578
      - met on the schematic
    * - ss_1v62_85_rhigh
      - vcm_shunt
      - vcm_shunt_ratio
-     - 9.63907 ratio (at least 3) at ss_1v62_85_rhigh sample 25; 40 values from 9.6391 to 221.26
+     - 10.1285 ratio (at least 3) at ss_1v62_85_rhigh sample 25; 40 values from 10.129 to 224.22
      - met on the schematic
    * - ss_1v62_m40_rlow
      - vcm_shunt
      - vcm_shunt_ratio
-     - 4.11286 ratio (at least 3) at ss_1v62_m40_rlow sample 3; 40 values from 4.1129 to 53.178
+     - 4.11888 ratio (at least 3) at ss_1v62_m40_rlow sample 3; 40 values from 4.1189 to 53.861
      - met on the schematic
    * - tt_1v62_85
      - vcm_shunt
      - vcm_shunt_ratio
-     - 7.26343 ratio (at least 3) at tt_1v62_85 sample 25; 40 values from 7.2634 to 38.824
+     - 7.69742 ratio (at least 3) at tt_1v62_85 sample 25; 40 values from 7.6974 to 44.358
      - met on the schematic
 
 Noise analysis without an input

@@ -296,8 +296,10 @@ One whole run on a clean clone of commit 665a890 (8 cores, empty HOME,
 `signoff/vl_ladder_core.toml`, with every planted fault caught (four entries in the macro's configuration, one in the core's). The
 longest single run is the `current` bench, about 20 CPU-minutes on one core,
 so a 2-core machine would need about 70 to 80 minutes by the CPU-minutes; it
-was not tried. Later commits change only README.md, doc/ and the committed
-datasheet and plots.
+was not tried. A second whole run on a clean clone of commit 9e71027, which
+fixed the datasheet's tags of the logic rows, also passed (1,769 s, with the
+crossings running beside it on two cores). Later commits change only
+README.md and doc/*.rst.
 
 ## Documents
 
