@@ -69,8 +69,10 @@ First review of the plan
      - Start-up is judged against (VREFH + VREFL) / 2 in both ramp orders,
        and no figure is printed when VCM never comes within 20 mV.
      - ``startup`` bench; ``tests/test_benches.py`` (a VCM stuck at 0 V and
-       one 30 mV off give no figure). The planted fault on the buffer's bias
-       is *later*.
+       one 30 mV off give no figure). The planted fault on the buffer
+       (``tests/faults/vcm_buffer_replica_ratio.patch``, the replica's sink
+       drawn ten times too wide) moves VCM past 100 mV and is caught by
+       model_vcm_level; no planted fault aims at the start-up row itself.
    * - R6
      - major
      - Settling judged against the output at the end of a 6 us hold passes
@@ -91,8 +93,9 @@ First review of the plan
      - Slow transistors with low resistance make 0.1% of 2R only 407 Ohm.
      - The level budget is 400 Ohm, and the crossings add slow and cold
        with low resistance.
-     - ``switch`` bench at the crossings, recorded in the design notes
-       (*later*, with the corners step).
+     - ``switch`` bench at the crossings, tabled in the design notes
+       ("Crossings of the operating range"; 0.091 % of 2R at
+       ss_1v62_m40_rlow).
    * - R9
      - minor
      - At W = 0.35 um the unit mismatch is 0.22%.
@@ -155,7 +158,10 @@ Second review of the plan
        ladder, but a configuration of kind models simulates schematics.
      - A configuration of kind analog for vl_ladder_core, once it is drawn,
        holds these rows on its extracted netlist.
-     - *later*: the rows stand in ``signoff/pending`` as not yet extracted.
+     - ``signoff/vl_ladder_core.toml`` (kind analog, DRC, LVS and
+       core_settling on the extracted core); every bench of the macro's
+       configuration takes the extracted core through its ``extracted``
+       key.
 
 Review of the first cut and of the revised plan
 -----------------------------------------------
