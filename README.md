@@ -86,10 +86,9 @@ and hot at 1.62 V, typical and hot at 1.62 V, fast with high resistance, sf
 and fs) ran outside CI (`make crossings`); their table is in the design notes.
 
 `make mc SEEDS=40` prints the 40-seed mismatch set at tt_1v80_27 (model of the
-extracted core): the worst DNL before trim is 0.095 LSB (seed 34) and after
-trim 0.086 LSB (seed 28), the worst INL 0.276 and 0.263 LSB. That run took
-the layout before the trims moved beside the array and the network model's
-earlier operating points; it was not repeated.
+extracted core, run on commit 91c6c99 outside CI): the worst DNL before trim
+is 0.116 LSB (seed 16) and after trim 0.086 LSB (seed 18), the worst INL
+0.273 LSB (seed 23) before and 0.266 LSB (seed 34) after.
 
 `make datasheet` collects every row of the last `signoff run` of both
 configurations, at each corner and with its tag and run, into
