@@ -75,7 +75,8 @@ mismatch.
 `doc/datasheet.md`, generated from the same runs and the `make model` run
 below, gives every row at each corner with its tag and run.
 
-The idle current with the sim pattern held is 2.13 to 2.63 uA. Over all 256
+The idle current with the sim pattern held is 2.22 to 2.63 uA (`sim` in the
+CI run of 9e71027, all three corners at both supplies). Over all 256
 codes VCM stays within 1.60 mV of the reference midpoint and the ladders draw
 at most 12.4 nA from it at tt_1v80_27 (`signoff sim signoff/vigilladder.toml
 vcm_codes --corner tt_1v80_27` on the extracted core at commit 1e19e4f, the
@@ -83,7 +84,8 @@ same figures as on the earlier layout; no row uses that bench, so CI does not
 run it). The crossings of the operating range
 (slow at 85 C with high resistance, slow and cold with low resistance, fast
 and hot at 1.62 V, typical and hot at 1.62 V, fast with high resistance, sf
-and fs) ran outside CI (`make crossings`); their table is in the design notes.
+and fs) ran outside CI (the commands of `make crossings`); their table is in
+the design notes.
 
 `make mc SEEDS=40` prints the 40-seed mismatch set at tt_1v80_27 (model of the
 extracted core, run on commit 91c6c99 outside CI): the worst DNL before trim
