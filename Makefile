@@ -11,7 +11,7 @@ LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 include synth/Makefile.inc
 
-all: setup netlist recoder recoder-flow layout build/extracted/vl_ladder_core_merged.spice
+all: setup netlist recoder layout build/extracted/vl_ladder_core_merged.spice
 
 # python packages that the measurements and tests import
 setup: build/.setup
@@ -96,7 +96,7 @@ crossings: all
 	for bench in $(CROSSING_BENCHES); do \
 	  samples=; [ $$bench = linearity ] && samples="--samples 2"; \
 	  ( for corner in $(CROSSINGS); do \
-	      signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner $$samples \
+	      signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner $$samples -j 2 \
 	        >build/crossings/$$bench.$$corner.log 2>&1 || true; done ) & \
 	done; \
 	( for corner in $(CROSSINGS); do \
@@ -128,7 +128,7 @@ generated:
 	$(PYTHON) scripts/gen_stimulus.py
 	$(PYTHON) scripts/gen_trim_cases.py
 
-test: all
+test: all recoder-flow
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) recoder-tb
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
