@@ -1107,3 +1107,19 @@ Datasheet plots
   (core extracted)" where the bench instantiates the extracted core, and
   "model (of the extracted core)" for the benches that solve a network from
   operating points.
+
+Bench figures that signoff refused
+----------------------------------
+
+- The first ``dead_supply_forward_bias`` row was "not measured" at
+  tt_1v80_27: the startup bench printed the signed bias of the worst junction
+  (-0.00064 mV), which signoff takes for a figure without its unit's prefix,
+  and a lone upper limit met only by a negative figure fails by signoff's
+  rule. A reverse-biased junction has no forward bias, so
+  ``dead_forward_bias_mv`` is now the bias clipped at zero, the signed figure
+  is printed beside it (``dead_junction_bias_mv``), and the bench lists both
+  in ``as_printed``.
+- ``make datasheet`` stopped on the recoder's rows: signoff writes their
+  netlist as "configured" (a command bench with no netlist of its own), and
+  the generator read a deck for every bench. Both are handled, with a test
+  of a logic row and of an unknown netlist.
