@@ -466,7 +466,11 @@ The thinnest are the VCM loop (47.0 degrees at ss_1v62_m40_rlow, 48.4 at
 fs_1v80_27 and 49.6 at sf_1v80_27, against 45), switch_resistance_match at
 ss_1v62_m40_rlow (0.091 % of 2R against 0.1 %), the core's settling at
 ff_1v98_85_rhigh and ss_1v62_85_rhigh (4.13 and 4.04 us against 5 us), and the
-VCM shunt ratio at ss_1v62_m40_rlow (4.12 against 3).
+VCM shunt ratio at ss_1v62_m40_rlow (4.12 against 3). Because the VCM
+buffer gained its VDD-off hold, ``startup`` also ran at ff_1v62_85 and
+ss_1v62_m40_rlow (``signoff sim signoff/crossings/crossings.toml startup``,
+outside the table): start-up 41.7 and 28.9 us, VREFH current with VDD off 1.92
+and 2.52 uA, and a worst forward bias of 0.0007 and 0 mV, all met.
 
 .. list-table::
    :header-rows: 1
