@@ -299,8 +299,10 @@ longest single run is the `current` bench, about 20 CPU-minutes on one core,
 so a 2-core machine would need about 70 to 80 minutes by the CPU-minutes; it
 was not tried. A second whole run on a clean clone of commit 9e71027, which
 fixed the datasheet's tags of the logic rows, also passed (1,769 s, with the
-crossings running beside it on two cores). Later commits change only
-README.md and doc/*.rst.
+crossings running beside it on two cores). The last whole run, on a clean
+clone of commit 90b4e76 (the recoder's flow moved from `make all` to
+`make test`), passed in 1,579 s. Later commits change only README.md and
+doc/*.rst.
 
 ## Documents
 
