@@ -4,10 +4,10 @@ PYTHON ?= python3
 CONFIG := signoff/vigilladder.toml
 export TMPDIR ?= /tmp
 
-LEAVES := vl_switch3 vl_trim4 vl_vcm_buffer
+LEAVES := vl_switch3 vl_trim4 vl_vcm_buffer vl_supply_guard
 LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlist schematics sim mc model crossings trim generated test clean layout layout-png datasheet
+.PHONY: signoff FORCE all setup netlist schematics sim mc model crossings trim generated test clean layout layout-png datasheet
 
 include synth/Makefile.inc
 
@@ -118,9 +118,20 @@ model: all
 	$(PYTHON) -m vigilladder.model_report build/model $(SEEDS) $(MODEL_DICE) > build/model/model_report.txt
 	cat build/model/model_report.txt
 
+# the production trim hands the tester its own exit status (0, 2 or 3), so make runs it
+# through a plugin that ends make with that status; make alone would turn 3 into 2
+STATUS_PLUGIN := build/make/make_status.so
+ifneq ($(filter trim,$(MAKECMDGOALS)),)
+-load $(STATUS_PLUGIN)
+endif
+
+$(STATUS_PLUGIN): scripts/make_status.c
+	@mkdir -p $(@D)
+	$(CC) -shared -fPIC -O2 -Wall -o $@ $<
+
 trim:
-	@test -n "$(MEAS)" || { echo "usage: make trim MEAS=meas.csv" >&2; exit 2; }
-	$(PYTHON) -m vigilladder.trim $(MEAS)
+	@$(if $(filter $(STATUS_PLUGIN),$(.LOADED)),,echo "make trim: $(STATUS_PLUGIN) did not load" >&2; exit 1)
+	@$(if $(MEAS),$(exit-with $(PYTHON) -m vigilladder.trim '$(MEAS)'),echo "usage: make trim MEAS=meas.csv" >&2; exit 2)
 
 # generated sources are committed; regenerate and compare
 generated:
@@ -131,9 +142,20 @@ generated:
 test: all recoder-flow
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) recoder-tb
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  echo "signoff run $$config"; signoff run $$config || exit 1; done
+	$(MAKE) -j --output-sync=target signoff
 	@echo "signoff/pending:"; cat signoff/pending
+
+# every configuration in signoff/ at once, each log printed whole when its run ends
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: $(SIGNOFF_CONFIGS:signoff/%.toml=build/logs/%.signoff)
+
+build/logs/%.signoff: FORCE
+	@mkdir -p $(@D)
+	@echo "signoff run signoff/$*.toml"
+	@signoff run signoff/$*.toml >$@ 2>&1; status=$$?; cat $@; exit $$status
+
+FORCE:
 
 clean:
 	rm -rf build

@@ -10,8 +10,10 @@ vrefh refh_src 0 {vrefh}
 rrefh refh_src vrefh 1k
 vrefl refl_src 0 {vrefl}
 rrefl refl_src vrefl 1k
+vpd pd_src 0 0
+rpd pd_src pd 1k
 
-xdut vdd 0 vrefh vrefl code0 code1 code2 code3 code4 code5 code6 code7 update reset_n
+xdut vdd 0 vrefh vrefl code0 code1 code2 code3 code4 code5 code6 code7 update reset_n pd
 + 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd
 + outp outn vcm vigilladder
 

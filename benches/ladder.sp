@@ -9,7 +9,7 @@ vrefht reft_h 0 {vrefh}
 rrefht reft_h vrefh_t 1k
 vreflt reft_l 0 {vrefl}
 rreflt reft_l vrefl_t 1k
-xbuffer buf_h buf_l vcm vdd 0 vl_vcm_buffer
+xbuffer buf_h buf_l vcm vdd 0 0 vl_vcm_buffer
 vrefhb buf_hs 0 {vrefh}
 rrefhb buf_hs buf_h 1k
 vreflb buf_ls 0 {vrefl}

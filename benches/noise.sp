@@ -6,7 +6,7 @@ vrefht refh_src 0 {vrefh} ac 1
 rrefh refh_src vrefh 1k
 vreflt refl_src 0 {vrefl}
 rrefl refl_src vrefl 1k
-xbuffer vrefh vrefl vcm vdd 0 vl_vcm_buffer
+xbuffer vrefh vrefl vcm vdd 0 0 vl_vcm_buffer
 xcore up1 up2 up3 up4 up5 up6 up7 up8 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
 + 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd
 + vrefh vcm vrefl outp outn vdd 0 vl_ladder_core

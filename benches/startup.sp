@@ -13,8 +13,10 @@ rrefl refl_src vrefl 1k
 vreset reset_src 0 {reset_level*vdd}
 rreset reset_src reset_n 1k
 rlow low 0 1k
+vpd pd_src 0 0
+rpd pd_src pd 1k
 
-xdut vdd 0 vrefh vrefl low low low low low low low low low reset_n
+xdut vdd 0 vrefh vrefl low low low low low low low low low reset_n pd
 + 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd
 + outp outn vcm vigilladder
 cloadp outp 0 2p
@@ -22,8 +24,8 @@ cloadn outn 0 2p
 cvcm vcm 0 1p
 
 * leg 1's up and down flops, forced to 1 only in the third run
-.ic v(xdut.xrecoder.xup1.a_1108_47)={forced} v(xdut.xrecoder.xup1.a_1283_21)=0 v(xdut.up1)={forced}
-.ic v(xdut.xrecoder.xdn1.a_1108_47)={forced} v(xdut.xrecoder.xdn1.a_1283_21)=0 v(xdut.dn1)={forced}
+.ic v(xdut.xrecoder.xup_held_1.a_1108_47)={forced} v(xdut.xrecoder.xup_held_1.a_1283_21)=0 v(xdut.up1)={forced}
+.ic v(xdut.xrecoder.xdn_held_1.a_1108_47)={forced} v(xdut.xrecoder.xdn_held_1.a_1283_21)=0 v(xdut.dn1)={forced}
 
 .control
 set num_threads=1

@@ -6,7 +6,7 @@ vrefh refh_src 0 {vrefh}
 rrefh refh_src vrefh 1k
 vrefl refl_src 0 {vrefl}
 rrefl refl_src vrefl 1k
-xbuffer vrefh vrefl vcm_out vdd 0 vl_vcm_buffer
+xbuffer vrefh vrefl vcm_out vdd 0 0 vl_vcm_buffer
 vprobe vcm_out vcm 0
 cvcm vcm 0 1p
 xcore up1 up2 up3 up4 up5 up6 up7 up8 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8

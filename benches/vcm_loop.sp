@@ -9,7 +9,7 @@ rrefh refh_src vrefh 1k
 rrefl refl_src vrefl 1k
 vbuf vdd vdd_buf 0
 vbufh vrefh refh_buf 0
-xbuf refh_buf vrefl vcm vdd_buf 0 vl_vcm_buffer
+xbuf refh_buf vrefl vcm vdd_buf 0 0 vl_vcm_buffer
 xcore up1 up2 up3 up4 up5 up6 up7 up8 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8
 + 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd
 + vrefh vcm vrefl outp outn vdd 0 vl_ladder_core
@@ -40,19 +40,19 @@ vdn8 dn8 0 {vdd*(floor(dn/128) - 2*floor(dn/256))}
 iinj 0 vcm dc 0 ac 1
 
 * One die takes every load in turn, which keeps its mismatch and holds one core in memory.
-* Loads: park, codes 0, 42, 64, 85, 127, 128 and 170.
+* Loads: park, codes 0, 42, 64, 85, 127, 128, 170 and 255.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-compose codes values 0 0 42 64 85 127 128 170
-compose ups values 0 0 0 0 0 0 128 170
-compose dns values 0 255 213 254 170 128 0 0
+compose codes values 0 0 42 64 85 127 128 170 255
+compose ups values 0 0 0 0 0 0 128 170 255
+compose dns values 0 255 213 254 170 128 0 0 0
 let worst = 180
 let gain_min = 1e9
 let shunt_min = 1
 let index = 0
-while index < 8
+while index < 9
   let up_mask = ups[index]
   let dn_mask = dns[index]
   alterparam up = $&up_mask
@@ -77,7 +77,11 @@ while index < 8
   let shunt_na = 1e9 * shunt
   let offset_mv = 1000 * (v(vcm) - (v(vrefh) + v(vrefl)) / 2)
   let code = codes[index]
-  echo "load $&index (code $&code): shunt $&shunt_na nA, offset $&offset_mv mV"
+  if index = 0
+    echo "load $&index (park): shunt $&shunt_na nA, offset $&offset_mv mV"
+  else
+    echo "load $&index (code $&code): shunt $&shunt_na nA, offset $&offset_mv mV"
+  end
 
   * with unit current injected at vcm, T = i(M2) / (1 - i(M2))
   ac dec 10 10 10meg

@@ -8,7 +8,7 @@ vrefh_src refh_src 0 {vrefh}
 vrefl_src refl_src 0 {vrefl}
 rrefh refh_src vrefh 1k
 rrefl refl_src vrefl 1k
-xbuf vrefh vrefl vcm vdd 0 vl_vcm_buffer
+xbuf vrefh vrefl vcm vdd 0 0 vl_vcm_buffer
 * probe: the current that the ladders draw from the buffer output
 vprobe vcm vcm_core 0
 xcore up1 up2 up3 up4 up5 up6 up7 up8 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8

@@ -1127,3 +1127,536 @@ Bench figures that signoff refused
   netlist as "configured" (a command bench with no netlist of its own), and
   the generator read a deck for every bench. Both are handled, with a test
   of a logic row and of an unknown netlist.
+
+Production trim verdicts
+------------------------
+
+- The trim judged a measurement only by code 255 lying above code 0, so it
+  trimmed whatever it was given. Three tester files of the design review
+  showed it (``tests/cases/trim_segment3_vrefl.csv``,
+  ``trim_misread_32.csv``, ``trim_misread_160.csv``): a segment 3 error of
+  +0.868 LSB at 95/96 left +0.524 LSB predicted after trim with exit 0, code
+  32 read 1 LSB below code 31 gave exit 0 with -1.561 LSB predicted, and code
+  160 reading code 96's level gave exit 3 (past the range) where a misread
+  was meant. The procedure now refuses, with exit 2 and the code named, a
+  reading more than 2 LSB from the straight line through codes 0 and 255 (or
+  an end more than 2 LSB from the ideal full scale) and a measured step that
+  does not rise, and it rejects a die whose best codes leave more than 0.5
+  LSB at any transition (exit 3, the transition named). Run on these files
+  before the change, the new tests in ``tests/test_trim.py`` failed (0, 0 and
+  3 against 3, 2 and 2).
+- The bound of 2 LSB comes from what a die that the trim can still correct
+  shows at the 14 codes: 0.68 LSB for a segment 1 leg at the end of the range
+  (ideal network in Python), 0.38 LSB for the trim_dice die with both segment
+  1 legs 1 % long (its measurement in ``tests/fixtures``, trim_dice bench at
+  tt_1v80_27, model of the extracted core), and 0.27 LSB worst INL before trim
+  over the 40-seed set (``make mc`` at tt_1v80_27 on commit 91c6c99, model of
+  the extracted core). A segment 1 leg past the long end of the
+  range makes 63/64 fall, so ``trim_out_of_range`` now holds the leg 5 %
+  short (exit 3) and the 5 % long die is ``trim_out_of_range_long`` (exit 2).
+- A file with a UTF-8 byte-order mark was refused as a wrong header, a
+  Latin-1 or UTF-16 file raised a bare codec message without the file's name,
+  and line numbers skipped comment lines. Each encoding now has its own
+  message with the file's name, and every line is counted.
+- ``make trim`` exited 2 for every failure, because make reports any failed
+  recipe as its own status 2, so a rejected die read as a misread. The target
+  now runs the procedure through a GNU make plugin
+  (``scripts/make_status.c``) whose function ends make with the procedure's
+  status; every verdict also prints a last line that names it.
+  ``tests/test_make_trim.py`` runs ``make trim`` on every case.
+
+Checks of the network model
+---------------------------
+
+- linearity_model_curve and linearity_model_inl ran only dice whose trim
+  codes all stayed at 8, so their "after trim" sweeps repeated the "before"
+  ones and the trim path in the network was never held to a sweep; mismatch
+  was checked only at tt_1v80_27. The ``linearity_check_dice`` bench now
+  sweeps the trim_dice test dice after trim (segment 1 at codes 3 and 13), and
+  linearity_model_curve_mismatch_corners runs seeds 1 and 2 at ss_1v62_m40
+  and ff_1v98_85. signoff refuses a sampled row with fewer than two samples,
+  so each outer corner runs two seeds. Run outside CI on commit c0986c7
+  (model of the extracted core against its transistor sweeps), the largest
+  curve differences were 0.00061 LSB on the test dice and 0.00065 LSB on the
+  seeds, both at ff_1v98_85, against the bar of 0.005 LSB.
+- model_inl_agreement takes the model's segments from the same die's
+  operating points, so a wrong mismatch coefficient in the model could not
+  fail it. Each seed's model run now builds the nominal die with the kit's
+  mismatch off and judges the spread of its segments (model_segment_sigma)
+  and the place of the transistors' worst DNL and INL of 40 in the model's
+  worst-of-40 band (four band rows). The first band drew no switch spread,
+  but the switch and trim path at code 8 spreads by about 100 Ohm a level
+  (42 to 157 Ohm over the 40 seeds), a quarter of a leg's sigma from its
+  segments, so each seed's run now simulates eight copies of each path and
+  draws that spread. On commit b3c02de (40 seeds at tt_1v80_27) the segments'
+  sigma is 0.991 of the model's, and the transistors' worst of 40, 0.116 LSB
+  DNL and 0.273 LSB INL before trim, lies inside bands of 0.086 to 0.165 and
+  0.269 to 0.298 LSB.
+
+VCM loop at the light loads
+---------------------------
+
+With the extracted core the loop's worst phase margin sat at code 0, the
+lightest load, with 47.4 degrees at ss_1v62_m40 (CI run of 90b4e76), while
+the park state read 64.4 degrees. Code 255, the other light load, was not
+among the bench's loads; with it added, the bench read 47.4 degrees at both
+codes before the change. Above the RZ-CX zero the loop gain is gm(M1) RZ
+gm(M2) times the impedance of VCM, and with only the two terminations on VCM
+that shelf stayed 6 to 7 dB above unity from 10 to 80 kHz (design review,
+finding D3), so the crossover waited for the light-load VCM pole and the
+pole at X.
+
+RZ was halved to 1.0 MOhm (2,123 um of res_high_po) and CX doubled to 10 pF
+(MIM, 71 x 71 um), which keeps the zero near 16 kHz and lowers the shelf by
+6.4 dB. At code 0, ss_1v62_m40, 1.62 V, the gain above the zero now stays
+between 1.3 and 1.8 dB and crosses unity at 97 kHz with 97 degrees of
+margin. ``vcm_loop`` now runs code 255 as well (it reads the same as code 0,
+as the two ladders' symmetry predicts), and the row
+vcm_phase_margin_all_loads holds 60 degrees at every corner with VDD at
+1.62 V. The worst load is now the park state at every corner, and codes 0
+and 255 read 97.8, 99.3 and 123.8 degrees at ss, tt and ff.
+Start-up in the slower order (supply first) went from 46.0 to 35.9 us at
+ss_1v62_m40 before the power-down devices were added (``startup``,
+schematic buffer, extracted core, commit c087bd1). With them it reads 44.6,
+38.9 and 45.9 us at tt, ss and ff. At ff_1v98_85 that is 5.5 us slower than
+before the change, because the shunt's bias X, behind the doubled CX, is the
+last to settle (VCM is within 20 mV about 29 us after the ramps, X about
+46 us after), which leaves 4 us under the 50 us row.
+
+Power-down
+----------
+
+PD is a VDD-domain level. In the recoder it gates each leg output with a
+NOR after the flops (sky130_fd_sc_hd__nor2b_1), so the register keeps the
+code. In the VCM buffer it opens pfet switches at the VREFH ends of the
+divider (MPD) and of the bias chain (MPS), and its inverse PDB gates the
+three nfets that the buffer already had in series with VDD's paths (MK,
+MCS, MS2). In power-down MXH holds X at VSS, MNH holds NB at VSS, MPBH holds
+PB at VDD and MVH shorts the replica, so MID, the divider and VG sit at
+VREFL. Both pfet switches conduct with their gates at 0 V, so with VDD off
+the divider and the bias run as before. Failures met on the way, each from
+``signoff sim`` runs with the schematic buffer and the extracted core:
+
+- The first cut fed MXC from the clamp's node behind MCS. With VDD held at
+  0 V, MXC no longer held X near 0.4 V, M1 pulled VCM below VREFL, and
+  dead_supply_forward_bias failed with 103, 56 and 40 mV on an n+ in the
+  VREFL p-well at ss, tt and ff (``startup``). MXC is now fed from BT, the
+  bias chain's switched end, which is at VREFH whenever PD is low and near
+  VSS in power-down.
+- PDB floated with VDD off, because neither device of its inverter is on,
+  and MK, whose gate was tied to VDD before, then let VCM lift the source
+  legs' drain node Y by 0.092 mV at ff_1v98_85 against the 0.1 mV row
+  (0.0044 mV at tt). An nfet gated by the VDD-off detector (MDB) now holds
+  PDB at VSS while VDD is off.
+- The first ``power_down`` record showed I(VDD) ringing by +-10 uA between
+  time points with trapezoidal integration, which buried the nanoamperes in
+  power-down. The bench integrates with gear, as the current bench does.
+- Gating the recoder's outputs moved the flops off the output nets, so
+  Yosys named them after their own nets (``up_held_1`` and so on). The
+  startup bench forces leg 1's flops by instance name, and its ``.ic`` lines
+  now follow; its forced-pair figure (0.45 uA at tt_1v80_27) shows that the
+  forced state held.
+- Without MVH the replica's gate VG floated in power-down. When VCM fell,
+  M1's gate capacitance pulled VG down to -0.2 V at ss_1v62_m40, below the
+  one low-VT threshold that MR can lift it back to from MID, which
+  forward-biased the drain of its sink MNR.
+
+With X held at VSS and VG at VREFL, M1 carries VCM from 0.9 V down to
+0.59, 0.83 and 0.38 V at tt, ss and ff within 50 us of PD rising, far faster
+than leakage alone would, and then more and more slowly as its gate drive
+falls (0.50, 0.74 and 0.28 V after 300 us). VCM and both outputs (every leg
+is parked) then follow the core's leakage. VG stays between 0.23 and 0.30 V,
+and X dips to -0.03 V for a moment when PD falls. Long power-downs were run
+outside CI with the power_down deck's hold stretched to 20 ms (PD from 30 us
+to 20.03 ms, schematic buffer, extracted core). At tt_1v80_27 VCM drifts down
+toward VREFL and reads 0.448, 0.387 and 0.351 V after 1, 5 and 20 ms. At
+ff_1v98_85 it settles within 1 ms at 0.260 V, 40 mV below VREFL, where the
+n+ diffusions on VCM in the VREFL p-well carry the core's leakage to the
+substrate, and VREFL delivers 4.4 nA. The outputs sit within 0.3 mV of VCM
+throughout.
+
+.. list-table:: Power-down current and wake-up (``power_down``, schematic buffer, extracted core)
+   :header-rows: 1
+
+   * - corner
+     - VDD, VREFH, VREFL over 280 to 330 us (bench)
+     - total (bench)
+     - total after 20 ms
+     - VCM after 300 us
+     - wake-up, VCM back within 20 mV
+   * - tt_1v80_27
+     - 2.98, 2.97, 1.25 nA
+     - 7.20 nA
+     - 1.38 nA
+     - 0.498 V
+     - 2.80 us, 15.1 us
+   * - ss_1v62_m40
+     - 2.39, 2.96, 1.08 nA
+     - 6.42 nA
+     - not run
+     - 0.736 V
+     - 3.08 us, 27.2 us
+   * - ff_1v98_85
+     - 9.39, 2.89, 2.11 nA
+     - 14.4 nA
+     - 12.5 nA
+     - 0.284 V
+     - 2.54 us, 13.2 us
+
+The bench's window falls while VCM still drifts, so its figure lies above
+the settled current at both corners that were run long. After 20 ms the
+differential output is back within 0.5 LSB 2.69 us (tt) and 2.65 us (ff)
+after PD falls, the same as after 300 us, because the differential output
+does not depend on VCM and the legs reconnect at once. VCM itself needs its
+start-up from wherever it drifted to, 13 to 27 us.
+
+The buffer alone in power-down (a deck outside the project, 50 pF and
+1 MOhm to 0.9 V on VCM in place of the core, schematic, 350 to 400 us after
+PD rose) draws 0.007 and 0.006 nA from VDD and VREFH at tt_1v80_27, and
+0.028, 0.010 and 0.005 nA from VDD, VREFH and VREFL at ff_1v98_85. The
+recoder alone with PD high (its gate netlist on the kit's extracted cells,
+a deck outside the project, 40 to 60 us) draws 0.73 nA at tt_1v80_27 and
+5.84 nA at ff_1v98_85 from VDD. Nearly all of the rest is the core's: its
+switches' off leakage, their drivers on VDD and the VREFL p-wells, about
+6.6 nA of the settled 12.5 nA at ff_1v98_85 and 8.5 nA of the bench's
+14.4 nA.
+
+Supply guard
+------------
+
+vl_supply_guard is to replace the selector that each switch has of its own.
+It is built and judged alone (``guard_trip``), and it is not yet placed in
+the core: the switches, the core's drawing and the supply ramp bench that
+use it were built and run, and did not land, for the reason in "Guard in the
+core's operating points" below. The runs named ``supply_sweep`` and the
+drawing runs in this section used that core with the guard. The guard
+compares VDD with VREFH through two copies of one pfet diode (MD on VREFH, MA
+on VDD) against nfet mirror legs of 7/6 and, while VDD is found low, 3/2 of
+the diode's current, and a Schmitt trigger on VREFH turns that slow decision
+into vdd_low. A break-before-make pair of NAND gates on vhigh drives the two
+selector pfets, and vdd_ok and vdd_okb hold every switch's level devices off
+through its drivers' gated supplies. The guard alone (``guard_trip``,
+schematic, VDD ramped at 0.4 mV/us, five mismatch seeds a corner) trips at
+1.547 to 1.573 V rising and 1.492 to 1.520 V falling, and draws 9.4 nA at
+tt_1v80_27, 2.4 nA at ss_1v62_m40 and 24.4 nA at ff_1v98_85. Failures met:
+
+- Devices of L = 20 um have no operating point at ss_1v62_m40 with every node
+  at 0 V (the kit's model gives NaN, a single nfet alone in a deck). The long
+  devices are three sections of 15 um in series.
+- A bias of a wide pfet diode over two stacked low-VT nfet diodes died at
+  ss_1v62_m40 (below 0.2 nA, its current swamped by leakage) and gave trips of
+  1.66 to 1.76 V rising there, while it drew 28 nA at ff_1v98_85. A narrow,
+  long pfet diode over a narrow, long nfet diode spreads only from 1.0 to
+  10.8 nA over the corners, because both sit near moderate inversion.
+- The guard's column, first filled to 50 um a band, left diffusions of its
+  15 um devices up to 18 um from the taps at the column's edges (22 latch-up
+  markers, LU.2 and LU.3, ``signoff run signoff/vl_ladder_core.toml --only
+  drc,lvs``). It now holds one long device a band, 19 um wide.
+- Drawn as single fingers for the layout, the mirror legs moved the rising
+  trip to 1.592 V at ff_1v98_85 (guard alone, 1 mV/us). The falling leg went
+  from 1.68 to 1.47 um, which brought the trips to 1.563 and 1.502 V at tt.
+- With its first selector (MSD gated by vdd_low, MSR by vdd_ok through one
+  inverter) the macro drew a burst from VREFH at every rising trip
+  (``supply_sweep`` at tt_1v80_27, extracted core): for some 10 us both
+  selector pfets conducted while the slow decision crossed the two gates'
+  thresholds. The selector pfets are now driven by two cross-coupled NAND
+  gates, so each conducts only once the other's gate is off.
+- With the NAND pair, vdd_ok chattered for 150 ns at the rising trip, while
+  vhigh floated and sagged from 1.49 to 1.43 V. The decision node moves at a
+  few nanoamps, so a plain inverter on it passed every kick. A Schmitt trigger
+  on VREFH (MW1 to MW6) takes its place, and vdd_okb, which wakes the
+  switches' drivers, is now taken from vdd_ok instead of from the decision
+  node, so the drivers wake only after the selector has turned.
+- In ``supply_sweep`` the current that VDD delivers during a ramp after the
+  trip depended on the time step (15 uA delivered with 0.5 us steps, 1.8 uA
+  absorbed with 0.1 us, tt_1v80_27), which no circuit does. The bench's
+  figures read the VREFH and VREFL sources only, and read VREFH as 10 us
+  averages.
+- A 20 us VDD ramp with the references held at 0 V drove up to 42 uA into the
+  VREFH source at VDD = 1.34 V (tt_1v80_27), which stopped with the ramp: the
+  gates of the pfets on VREFH and of the trims follow the rising supply and
+  couple into the VREFH n-well. The supply-first figures are read once VDD is
+  up, as the architecture's budget states them.
+- On the macro's ramp at 3 mV/us the guard trips late by the time its decision
+  node needs to swing: 1.613 V rising and 1.437 V falling at tt_1v80_27
+  (``supply_sweep``, extracted core) against 1.554 and 1.508 V on the slow
+  ramp of ``guard_trip``. The trip rows therefore run on ``guard_trip``, and
+  ``supply_sweep`` prints its own trips beside its currents.
+- A code held through a brown-out to 0.8 V does not return: after the dip the
+  outputs settle at another code (``supply_sweep``, tt_1v80_27, codes 0 and
+  255 both end drawing 3.9 uA from VREFH against 1.25 uA before), while the
+  segment 1 flops keep their state. The recoder alone, with the same supply,
+  logic drive and dip, keeps code 255 (a scratch deck of vl_recoder at
+  tt_1v80_27). The flop that changes and the event that flips it, at the dip
+  or at the guard's release, were not found. This stays open.
+
+Guard in the core's operating points
+------------------------------------
+
+With the guard placed in the core (33 MOS a switch, the guard's column beside
+the switch row, DRC clean and LVS matched in ``signoff run
+signoff/vl_ladder_core.toml``, core_settling met), the benches that solve
+operating points of the core failed on the extracted core at tt_1v80_27
+(``signoff sim`` on the merged design): model, linearity_check and trim_dice
+stopped at an operating point where dynamic gmin, true gmin and source
+stepping all failed, vcm_loop found no unity crossing at 1.62 V, and the VCM
+shunt ratio read 0.02 to 0.08 against at least 3. The same trim_dice bench
+passed without the guard (4 rows met at tt_1v80_27). By hand, ngspice's
+transient fallback found the guard in its right state but left VCM at
+0.864 V against 0.898 V. The guard holds a Schmitt trigger and a pair of
+cross-coupled NAND gates, and the homotopies cross its trip and latch on the
+way. Two attempts: the guard's state as a ``.nodeset`` cured the first
+failing point but not the fifth of trim_dice's long die, and the buffer's
+typical operating point added as a ``.nodeset`` cured that point by hand but
+then failed trim_dice again at other points at tt_1v80_27, ss_1v62_m40 and
+ff_1v98_85. The guard is therefore kept out of the core until its
+operating point is robust (for example with a defined state that needs no
+latch to hold it while VDD is above the trip), and the supply ramp rows stay
+open in ``signoff/pending``.
+
+
+Crossings of the buffer and the guard
+-------------------------------------
+
+After the VCM buffer's compensation and power-down changes, and with the
+supply guard built, each of the two blocks' shortest benches ran once at the
+seven crossings of the operating range (``signoff sim
+signoff/crossings/crossings.toml vcm_loop`` and ``guard_trip --samples 5``,
+one crossing at a time, outside CI, on commit 3e8c076; the buffer with the
+extracted core attached, the guard alone on its schematic). Every row met.
+The thinnest VCM loop margin is 64.0 degrees at fs_1v80_27 against 60, and
+the guard's trips lie between 1.547 and 1.573 V rising and 1.492 and 1.520 V
+falling, with its current at most 24.4 nA at ff_1v98_85_rhigh. The table is
+the output of ``scripts/crossings_table.py`` over those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 22 34 20
+
+   * - Crossing
+     - Bench
+     - Row
+     - Figure
+     - Status
+   * - ff_1v62_85
+     - guard_trip
+     - guard_trip_rising
+     - 1.57301 V (at most 1.6) at ff_1v62_85 sample 1; 5 values from 1.5662 to 1.573
+     - met on the schematic
+   * - ff_1v62_85
+     - guard_trip
+     - guard_trip_falling
+     - 1.5136 V (at least 1.4) at ff_1v62_85 sample 4; 5 values from 1.5136 to 1.5199
+     - met on the schematic
+   * - ff_1v62_85
+     - guard_trip
+     - guard_current
+     - 24.2413 nA (at most 30) at ff_1v62_85
+     - met on the schematic
+   * - ff_1v98_85_rhigh
+     - guard_trip
+     - guard_trip_rising
+     - 1.57278 V (at most 1.6) at ff_1v98_85_rhigh sample 1; 5 values from 1.5664 to 1.5728
+     - met on the schematic
+   * - ff_1v98_85_rhigh
+     - guard_trip
+     - guard_trip_falling
+     - 1.51341 V (at least 1.4) at ff_1v98_85_rhigh sample 4; 5 values from 1.5134 to 1.5199
+     - met on the schematic
+   * - ff_1v98_85_rhigh
+     - guard_trip
+     - guard_current
+     - 24.3574 nA (at most 30) at ff_1v98_85_rhigh
+     - met on the schematic
+   * - fs_1v80_27
+     - guard_trip
+     - guard_trip_rising
+     - 1.55519 V (at most 1.6) at fs_1v80_27 sample 1; 5 values from 1.5496 to 1.5552
+     - met on the schematic
+   * - fs_1v80_27
+     - guard_trip
+     - guard_trip_falling
+     - 1.5082 V (at least 1.4) at fs_1v80_27 sample 4; 5 values from 1.5082 to 1.514
+     - met on the schematic
+   * - fs_1v80_27
+     - guard_trip
+     - guard_current
+     - 11.1037 nA (at most 30) at fs_1v80_27
+     - met on the schematic
+   * - sf_1v80_27
+     - guard_trip
+     - guard_trip_rising
+     - 1.55998 V (at most 1.6) at sf_1v80_27 sample 1; 5 values from 1.5544 to 1.56
+     - met on the schematic
+   * - sf_1v80_27
+     - guard_trip
+     - guard_trip_falling
+     - 1.50239 V (at least 1.4) at sf_1v80_27 sample 4; 5 values from 1.5024 to 1.5076
+     - met on the schematic
+   * - sf_1v80_27
+     - guard_trip
+     - guard_current
+     - 7.93398 nA (at most 30) at sf_1v80_27
+     - met on the schematic
+   * - ss_1v62_85_rhigh
+     - guard_trip
+     - guard_trip_rising
+     - 1.56718 V (at most 1.6) at ss_1v62_85_rhigh sample 1; 5 values from 1.5604 to 1.5672
+     - met on the schematic
+   * - ss_1v62_85_rhigh
+     - guard_trip
+     - guard_trip_falling
+     - 1.5136 V (at least 1.4) at ss_1v62_85_rhigh sample 4; 5 values from 1.5136 to 1.5204
+     - met on the schematic
+   * - ss_1v62_85_rhigh
+     - guard_trip
+     - guard_current
+     - 15.1774 nA (at most 30) at ss_1v62_85_rhigh
+     - met on the schematic
+   * - ss_1v62_m40_rlow
+     - guard_trip
+     - guard_trip_rising
+     - 1.55082 V (at most 1.6) at ss_1v62_m40_rlow sample 1; 5 values from 1.5468 to 1.5508
+     - met on the schematic
+   * - ss_1v62_m40_rlow
+     - guard_trip
+     - guard_trip_falling
+     - 1.49151 V (at least 1.4) at ss_1v62_m40_rlow sample 4; 5 values from 1.4915 to 1.4962
+     - met on the schematic
+   * - ss_1v62_m40_rlow
+     - guard_trip
+     - guard_current
+     - 2.38461 nA (at most 30) at ss_1v62_m40_rlow
+     - met on the schematic
+   * - tt_1v62_85
+     - guard_trip
+     - guard_trip_rising
+     - 1.56958 V (at most 1.6) at tt_1v62_85 sample 1; 5 values from 1.5632 to 1.5696
+     - met on the schematic
+   * - tt_1v62_85
+     - guard_trip
+     - guard_trip_falling
+     - 1.5138 V (at least 1.4) at tt_1v62_85 sample 4; 5 values from 1.5138 to 1.52
+     - met on the schematic
+   * - tt_1v62_85
+     - guard_trip
+     - guard_current
+     - 19.2802 nA (at most 30) at tt_1v62_85
+     - met on the schematic
+   * - ff_1v62_85
+     - vcm_loop
+     - vcm_phase_margin
+     - 67.827 deg (at least 45) at ff_1v62_85
+     - met on the schematic
+   * - ff_1v62_85
+     - vcm_loop
+     - vcm_phase_margin_low_supply
+     - 67.827 deg (at least 45) at ff_1v62_85 vdd=1.62
+     - met on the schematic
+   * - ff_1v62_85
+     - vcm_loop
+     - vcm_phase_margin_all_loads
+     - 67.827 deg (at least 60) at ff_1v62_85 vdd=1.62
+     - met on the schematic
+   * - ff_1v98_85_rhigh
+     - vcm_loop
+     - vcm_phase_margin
+     - 77.3623 deg (at least 45) at ff_1v98_85_rhigh
+     - met on the schematic
+   * - ff_1v98_85_rhigh
+     - vcm_loop
+     - vcm_phase_margin_low_supply
+     - 78.063 deg (at least 45) at ff_1v98_85_rhigh vdd=1.62
+     - met on the schematic
+   * - ff_1v98_85_rhigh
+     - vcm_loop
+     - vcm_phase_margin_all_loads
+     - 78.063 deg (at least 60) at ff_1v98_85_rhigh vdd=1.62
+     - met on the schematic
+   * - fs_1v80_27
+     - vcm_loop
+     - vcm_phase_margin
+     - 63.9076 deg (at least 45) at fs_1v80_27
+     - met on the schematic
+   * - fs_1v80_27
+     - vcm_loop
+     - vcm_phase_margin_low_supply
+     - 64.0204 deg (at least 45) at fs_1v80_27 vdd=1.62
+     - met on the schematic
+   * - fs_1v80_27
+     - vcm_loop
+     - vcm_phase_margin_all_loads
+     - 64.0204 deg (at least 60) at fs_1v80_27 vdd=1.62
+     - met on the schematic
+   * - sf_1v80_27
+     - vcm_loop
+     - vcm_phase_margin
+     - 74.3702 deg (at least 45) at sf_1v80_27
+     - met on the schematic
+   * - sf_1v80_27
+     - vcm_loop
+     - vcm_phase_margin_low_supply
+     - 74.4428 deg (at least 45) at sf_1v80_27 vdd=1.62
+     - met on the schematic
+   * - sf_1v80_27
+     - vcm_loop
+     - vcm_phase_margin_all_loads
+     - 74.4428 deg (at least 60) at sf_1v80_27 vdd=1.62
+     - met on the schematic
+   * - ss_1v62_85_rhigh
+     - vcm_loop
+     - vcm_phase_margin
+     - 71.6316 deg (at least 45) at ss_1v62_85_rhigh
+     - met on the schematic
+   * - ss_1v62_85_rhigh
+     - vcm_loop
+     - vcm_phase_margin_low_supply
+     - 71.6316 deg (at least 45) at ss_1v62_85_rhigh vdd=1.62
+     - met on the schematic
+   * - ss_1v62_85_rhigh
+     - vcm_loop
+     - vcm_phase_margin_all_loads
+     - 71.6316 deg (at least 60) at ss_1v62_85_rhigh vdd=1.62
+     - met on the schematic
+   * - ss_1v62_m40_rlow
+     - vcm_loop
+     - vcm_phase_margin
+     - 72.988 deg (at least 45) at ss_1v62_m40_rlow
+     - met on the schematic
+   * - ss_1v62_m40_rlow
+     - vcm_loop
+     - vcm_phase_margin_low_supply
+     - 72.988 deg (at least 45) at ss_1v62_m40_rlow vdd=1.62
+     - met on the schematic
+   * - ss_1v62_m40_rlow
+     - vcm_loop
+     - vcm_phase_margin_all_loads
+     - 72.988 deg (at least 60) at ss_1v62_m40_rlow vdd=1.62
+     - met on the schematic
+   * - tt_1v62_85
+     - vcm_loop
+     - vcm_phase_margin
+     - 69.0115 deg (at least 45) at tt_1v62_85
+     - met on the schematic
+   * - tt_1v62_85
+     - vcm_loop
+     - vcm_phase_margin_low_supply
+     - 69.0115 deg (at least 45) at tt_1v62_85 vdd=1.62
+     - met on the schematic
+   * - tt_1v62_85
+     - vcm_loop
+     - vcm_phase_margin_all_loads
+     - 69.0115 deg (at least 60) at tt_1v62_85 vdd=1.62
+     - met on the schematic
+
+Antenna check of the core
+-------------------------
+
+The kit's antenna rules in Magic (``extract all`` then ``antennacheck`` on
+the core's GDS, run by hand) analysed 100 gates of the drawn core and
+reported no violation. A planted case, a 2 mm metal3 finger painted at the
+UP1 label of a copy of the GDS, was not reported either, and neither was a
+long poly strip on a lone nfet gate in a scratch cell (0 gates analysed
+there). Whether the finger reached the UP1 track was not checked, so the
+check is not shown to fail, and it stays out of ``make test`` and open in
+``signoff/pending``.

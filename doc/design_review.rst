@@ -322,3 +322,216 @@ row names the test or run of this project that covers the finding.
      - Each run's ``cells.spice`` in ``build/signoff/`` holds
        "vl_ladder_core, extracted by Magic"; no deck includes the core's
        schematic.
+
+Review of the drawn core, the model and the trim, and of the plan for the guard and power-down
+----------------------------------------------------------------------------------------------
+
+The landed macro (drawn core, network model, recoder flow, production trim,
+datasheet) was read in three reviews side by side, with DC sweeps of one
+switch over VDD, a measurement of the GDS and 27 tester files run through the
+production trim (D1 to D8 and the lesser points L1 to L9). The plan revised for
+those findings (supply guard, power-down, the whole macro drawn) was then read
+once more with small ngspice runs (Q1 to Q5). Each row names the test or run
+of this project that covers the finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - D5
+     - major
+     - The production trim gives exit 0 for a die it cannot trim (segment 3
+       long, +0.868 LSB at 95/96; code 32 read 1 LSB below code 31) and
+       exit 3, reject, for one misread code (code 160 reading code 96's
+       level).
+     - Every reading within 2 LSB of the line through codes 0 and 255 and
+       every measured step rising, or exit 2 with the code named; exit 3
+       whenever a predicted residual after trim exceeds 0.5 LSB, with the
+       transition named.
+     - ``tests/test_trim.py`` on ``tests/cases/trim_segment3_vrefl.csv``
+       (exit 3), ``trim_misread_32.csv`` and ``trim_misread_160.csv``
+       (exit 2), each of which failed on the trim before the fix (24 of the
+       new tests failed there); ``test_good_dice_lie_inside_the_reading_bound``
+       for the 2 LSB bound.
+   * - D6
+     - major
+     - The rows that hold the network model to full transistor sweeps ran
+       every trim at 8, and mismatch only at tt_1v80_27.
+     - linearity_check adds the two trim test dice after trim (segment 1 at
+       codes 3 and 13) and two mismatch seeds at ss_1v62_m40 and
+       ff_1v98_85.
+     - ``linearity_check_dice`` (rows linearity_model_curve_trimmed and
+       linearity_model_inl_trimmed, at most 0.005 LSB) and
+       ``linearity_check`` with seeds 1 and 2 at the outer corners (row
+       linearity_model_curve_mismatch_corners); signoff refuses a sampled
+       row with one sample, so two seeds run at each.
+   * - D7
+     - major
+     - model_inl_agreement cannot see a wrong resistor mismatch, because the
+       model and the transistors take each segment from the same die.
+     - The model bench prints each seed's segment sigma against the model's
+       and the model's band for the worst DNL and INL of 40 dice.
+     - ``model`` over 40 seeds at tt_1v80_27 (rows model_segment_sigma,
+       0.8 to 1.25; model_worst_dnl_band_top and _bottom,
+       model_worst_inl_band_top and _bottom); ``tests/test_model.py``
+       (``test_draw_gives_each_leg_and_unit_the_kits_sigma``,
+       ``test_band_of_worst_of_forty_holds_full_solves_of_the_model``).
+   * - D8
+     - major
+     - ``make trim`` exits 2 for every failure, so a die past the trim range
+       (the procedure's 3, reject) reads as a misread (2, measure again).
+     - ``make trim`` ends make with the procedure's own status through a
+       GNU make plugin of the project (``scripts/make_status.c``), and the
+       last line names the verdict.
+     - ``tests/test_make_trim.py`` runs ``make trim`` on every case in
+       ``tests/cases`` and on the trim fixture and checks the status and
+       the last line.
+   * - D3
+     - major
+     - The VCM loop's worst margin (47.4 degrees at ss_1v62_m40) sits at the
+       lightest load, code 0, because the loop gain keeps a shelf of 6 to
+       7 dB above the RZ-CX zero; code 255 was never run.
+     - RZ 1.0 MOhm and CX 10 pF (MIM) for the same zero near 16 kHz, which
+       brings the shelf to 1.3 to 1.8 dB; the park load now sets the worst
+       margin at every corner.
+     - ``vcm_loop`` with codes 0 and 255 among its loads (row
+       vcm_phase_margin_all_loads, at least 60 degrees at every corner with
+       VDD at 1.62 V); ``startup`` and ``vcm_shunt`` rerun after the change.
+   * - Q3
+     - major
+     - Power-down that keeps the start-up clamp connected lets VREFH feed the
+       clamp and the shunt (1.2 to 3.7 uA); opening the divider's top without
+       holding X lets the shunt drag VCM below VREFL.
+     - PD opens the VREFH ends of the divider and the bias chain, gates the
+       clamp, the source legs and the shunt's degeneration, and holds X and NB
+       at VSS, PB at VDD and the replica's gate at VREFL; PDB is held low while
+       VDD is off. The recoder parks every leg and keeps its register.
+     - ``power_down`` at every corner (rows power_down_current_typical, at
+       most 50 nA at tt_1v80_27; power_down_current, at most 500 nA; and
+       power_down_wake, at most 60 us); ``make recoder-tb`` and the ``recoder``
+       bench with PD asserted and released with and without UPDATE strobes
+       and with RESET_N; the ``startup`` dead-supply rows after the change.
+   * - D1
+     - critical
+     - Each switch's own supply selector conducts from both sides while VDD
+       ramps: 127 uA from VREFH at ff_1v98_85 in CI's own start-up record,
+       12.4 uA a parked switch statically at VDD = 0.60 V.
+     - One vl_supply_guard compares VDD with VREFH and drives the two
+       selector pfets of the rail vhigh from cross-coupled NAND gates, so
+       each turns on only after the other is off. It is built and judged
+       alone; its place in the core is open.
+     - Open in ``signoff/pending`` (supply_guard_in_core, supply_sweep,
+       fault_guard_selector). With the guard in the core, a supply ramp bench
+       on the whole macro read 3.87 to 4.58 uA against 5 uA at the three
+       corners (``signoff sim``, extracted core with the guard), but the core's
+       operating points failed in five other benches (design notes, "Guard
+       in the core's operating points").
+   * - D2
+     - major
+     - In a brown-out with a code held, a leg at VREFH turns its low-VT VCM
+       pfet on (178 uA a leg at VDD = 0.74 V, ff_1v98_85).
+     - While the guard's vdd_ok is low every level device of every switch is
+       to be held off (gm and gl grounded, gh lifted to vhigh, the drivers
+       fed from supplies that the guard gates), so the legs float.
+     - Open with D1 (switch_hold and brownout_code in
+       ``signoff/pending``).
+   * - D4
+     - major
+     - The core measures 0.197 mm2 against 0.08 mm2 and no check judges it.
+     - A goal on vl_ladder_core.area_um2 with max 80000 in the core's
+       configuration.
+     - ``signoff run signoff/vl_ladder_core.toml`` (goals). The redraw
+       with the switches' logic in standard-cell rows is not done, and the
+       goal stands open in ``signoff/pending`` at 0.197 mm2.
+   * - Q1
+     - critical
+     - A guard powered from VREFH alone leaves both selector pfets on in a
+       supply-first power-up, and VDD drives the VREFH pin (32 to 93 uA).
+     - The VREFH-side pfet is off unless VREFH is up and VDD is actively
+       found low; the VDD-side pfet is on unless that same decision is made.
+     - Open with D1. The guard's selector has this behaviour alone; the
+       supply-first rows belong to the supply ramp bench in
+       ``signoff/pending``.
+   * - Q2
+     - major
+     - A trip point of one MOS threshold spreads 300 to 400 mV over the
+       corners, wider than the 260 mV window between 1.36 and 1.62 V.
+     - VDD is compared with VREFH through matched pfet diodes, with
+       hysteresis: rising at most 1.60 V, falling at least 1.40 V.
+     - ``guard_trip`` on the guard alone over five mismatch seeds at the
+       three corners (rows guard_trip_rising, guard_trip_falling and
+       guard_current, at most 30 nA).
+   * - Q4
+     - major
+     - A 16-tap trim selector's off gates bridge up to 15 steps and bend the
+       steps at the VREFH level at ff, 85 C, 1.62 V.
+     - The steered string stays.
+     - ``switch`` at every corner with VDD at 1.62 V, every trim code at
+       the three levels (row switch_resistance_match_low_supply).
+   * - Q5
+     - major
+     - The size goals lie below the reviews' own estimates (0.125 mm2 for
+       the core).
+     - The goals stay at 0.08 and 0.15 mm2 as targets; a goal that is missed
+       stands open with its best figure.
+     - The core's goal in ``signoff/pending`` with 0.197 mm2; the macro's
+       goal belongs to the whole drawn macro, which is not built yet.
+
+The lesser points of the same reviews:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Id
+     - Finding
+     - Fix, test or run
+   * - L1
+     - The P ladder's tracks all lie above the N ladder's, so OUTN carries
+       15.3 fF of wiring against 12.4 fF on OUTP.
+     - Open, with the redraw of the core.
+   * - L2
+     - UP_k and DN_k run 341 um side by side on metal3.
+     - Open, with the redraw of the core.
+   * - L3
+     - The 1 um trim steps are half contact head.
+     - Open, with the redraw of the core.
+   * - L4
+     - MMP is drawn as 5 fingers against the schematic's 10.
+     - Open, with the redraw of the core.
+   * - L5
+     - ``xschem/xschemrc`` fails when PDK is unset.
+     - The rc file defaults the kit to sky130A under /opt/pdk; run by
+       netlisting ``vl_switch3`` with PDK unset.
+   * - L6
+     - The trim's messages for a byte-order mark, Latin-1 and UTF-16 files,
+       and line numbers that skip comment lines.
+     - ``tests/test_trim.py`` (``test_file_in_another_encoding_is_named``,
+       ``test_line_numbers_count_comment_lines``).
+   * - L7
+     - The reason of switch_alone_resistance_match names ss as the weakest
+       corner.
+     - The reason now says that the low-supply row at every corner covers
+       the switch alone.
+   * - L8
+     - No antenna rules run on the core.
+     - Open. Magic's antenna check on the core analysed 100 gates and found
+       nothing, but a planted metal3 finger at the UP1 label was not flagged
+       either, so the check is not yet shown to fail and is not in
+       ``make test``.
+   * - L9
+     - OUTP and OUTN are labelled on metal2 inside the bottom channel.
+     - Open, with the whole macro's ports.
+   * - L10
+     - The hold costs about six MOS a switch.
+     - Open with D2. The hold that was built took three MOS a switch and
+       shared gated driver supplies from the guard (33 MOS a switch).
+   * - L11
+     - In a long power-down VCM and the outputs drift toward VREFL.
+     - Read in 20 ms power-downs at tt_1v80_27 and ff_1v98_85 (design
+       notes, "Power-down"): at ff they settle 40 mV below VREFL within 1 ms.

@@ -2,6 +2,7 @@ module vl_recoder (
   input  logic [7:0] code,
   input  logic       update,
   input  logic       reset_n,
+  input  logic       pd,
   output logic [8:1] up,
   output logic [8:1] dn
 );
@@ -9,6 +10,8 @@ module vl_recoder (
   logic       sign;
   logic [8:1] up_next;
   logic [8:1] dn_next;
+  logic [8:1] up_held;
+  logic [8:1] dn_held;
 
   assign sign = code[7];
 
@@ -25,12 +28,16 @@ module vl_recoder (
   // reset parks every leg at vcm
   always_ff @(posedge update or negedge reset_n) begin
     if (!reset_n) begin
-      up <= '0;
-      dn <= '0;
+      up_held <= '0;
+      dn_held <= '0;
     end else begin
-      up <= up_next;
-      dn <= dn_next;
+      up_held <= up_next;
+      dn_held <= dn_next;
     end
   end
+
+  // power-down parks the legs and keeps the register, so the last code returns when pd falls
+  assign up = pd ? '0 : up_held;
+  assign dn = pd ? '0 : dn_held;
 
 endmodule

@@ -14,12 +14,12 @@ from pathlib import Path
 CONFIGS = ("signoff/vigilladder.toml", "signoff/vl_ladder_core.toml")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
-LEAVES = ("vl_switch3", "vl_trim4", "vl_vcm_buffer")
+LEAVES = ("vl_switch3", "vl_trim4", "vl_vcm_buffer", "vl_supply_guard")
 SCHEMATIC_WIDTH = 2000
 
 # These benches solve each die on a resistor network taken from operating points of its
 # transistors, so their figures are model figures even though signoff runs them on netlists.
-MODEL_BENCHES = {"linearity", "linearity_check", "trim_dice", "model"}
+MODEL_BENCHES = {"linearity", "linearity_check", "linearity_check_dice", "trim_dice", "model"}
 # the logic's command benches run no netlist of signoff's, which reports them as configured
 LOGIC_TAGS = {"recoder": "RTL and gate netlist", "flow": "routed layout"}
 

@@ -165,7 +165,7 @@ def worst_load(log):
     """(margin, load, name) of the load of least phase margin in the bench's log."""
     text = log.read_text()
     names = {int(load): f"load {load}, {code}"
-             for load, code in re.findall(r"(?m)^load (\d+) \((code \d+)\):", text)}
+             for load, code in re.findall(r"(?m)^load (\d+) \((code \d+|park)\):", text)}
     margins = [(float(margin), int(load))
                for load, margin in re.findall(r"(?m)^load (\d+): gain .* margin (\S+) deg$", text)]
     if not margins:

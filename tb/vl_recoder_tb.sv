@@ -8,6 +8,7 @@ module vl_recoder_tb;
   logic [7:0] code;
   logic       update;
   logic       reset_n;
+  logic       pd;
   logic [8:1] up;
   logic [8:1] dn;
 
@@ -21,6 +22,7 @@ module vl_recoder_tb;
     .code(code),
     .update(update),
     .reset_n(reset_n),
+    .pd(pd),
     .up(up),
     .dn(dn)
   );
@@ -105,12 +107,15 @@ module vl_recoder_tb;
     return next;
   endfunction
 
-  // the outputs may move only just after a rising UPDATE or an asserted reset
+  // the outputs may move only just after a rising UPDATE, an asserted reset or a change of PD
   always @(posedge update)
-    if (reset_n === 1'b1)
+    if (reset_n === 1'b1 && pd === 1'b0)
       last_edge = $realtime;
 
   always @(negedge reset_n)
+    last_edge = $realtime;
+
+  always @(pd)
     last_edge = $realtime;
 
   always @(up or dn)
@@ -142,9 +147,16 @@ module vl_recoder_tb;
     code = 'x;
     update = 1'b0;
     reset_n = 1'bx;
+    pd = 1'b0;
 
     // power-up: the flops must start unknown, or the reset test proves nothing
     #5 check(unknown_bits(up, dn) == 16, "outputs known before any reset");
+
+    // power-down parks the legs even while the flops are unknown
+    pd = 1'b1;
+    #5 check_park("with PD high before any reset");
+    pd = 1'b0;
+    #5 check(unknown_bits(up, dn) == 16, "outputs known after PD fell, before any reset");
 
     // reset asserted, with strobes and CODE moving while it is held
     #5 reset_n = 1'b0;
@@ -192,6 +204,66 @@ module vl_recoder_tb;
     #5 update = 1'b0;
     #10 check_park("after the second release, before the next UPDATE");
     strobe(128);
+
+    // power-down without strobes: parked while PD is high, the same code after
+    strobe(200);
+    #5 pd = 1'b1;
+    #5 check_park("just after PD asserted");
+    code = other_code(200);
+    #20 check_park("in power-down with CODE moved");
+    pd = 1'b0;
+    #5 check_code(200, "after PD released");
+
+    // strobes in power-down load the register, and the new code shows when PD falls
+    #10 pd = 1'b1;
+    #5 check_park("after PD asserted a second time");
+    code = 8'd77;
+    #5 update = 1'b1;
+    #5 check_park("in power-down after a rising UPDATE");
+    code = other_code(77);
+    #5 update = 1'b0;
+    #10 check_park("in power-down after the strobe");
+    code = 8'd45;
+    #5 update = 1'b1;
+    #5 update = 1'b0;
+    code = other_code(45);
+    #10 check_park("in power-down after a second strobe");
+    pd = 1'b0;
+    #5 check_code(45, "after PD released with strobes in power-down");
+
+    // a reset in power-down clears the register, so the legs stay parked after PD falls
+    strobe(150);
+    #5 pd = 1'b1;
+    #5 check_park("in power-down before a reset");
+    reset_n = 1'b0;
+    #5 check_park("in power-down with reset asserted");
+    code = 8'd20;
+    #5 update = 1'b1;
+    #5 update = 1'b0;
+    #5 reset_n = 1'b1;
+    #5 check_park("in power-down after reset released");
+    pd = 1'b0;
+    #5 check_park("after PD released after a reset in power-down");
+    #10 check_park("after PD released, before the next UPDATE");
+    strobe(99);
+
+    // PD released while reset is still held, and asserted at the moment of a strobe
+    strobe(230);
+    #5 pd = 1'b1;
+    #5 reset_n = 1'b0;
+    #5 pd = 1'b0;
+    #5 check_park("after PD released with reset held");
+    #5 reset_n = 1'b1;
+    #5 check_park("after reset released following power-down");
+    strobe(12);
+    code = 8'd180;
+    #10 pd = 1'b1;
+    update = 1'b1;
+    #5 check_park("with PD asserted at a rising UPDATE");
+    #5 update = 1'b0;
+    #10 pd = 1'b0;
+    #5 check_code(180, "after PD released from a strobe at its edge");
+    strobe(64);
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

@@ -290,3 +290,28 @@ def test_current_needs_every_update_edge():
     record["v(update)"][record["time"] > 500e-6] = 0
     with pytest.raises(ValueError):
         bench_current.figures(record, VDD)
+
+
+# the model bench's nominal die in a sampled run
+
+HEADER = "* tt_1v80_27\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n.option seed=3\n"
+
+
+def test_nominal_header_turns_only_the_mismatch_off():
+    from vigilladder import bench_model
+    nominal = bench_model.without_mismatch(HEADER)
+    assert bench_model.sampled(HEADER) and not bench_model.sampled(nominal)
+    assert nominal == HEADER.replace("MC_MM_SWITCH=1", "MC_MM_SWITCH=0")
+    with pytest.raises(ValueError):
+        bench_model.without_mismatch("* no switch\n")
+
+
+def test_segment_deviations_of_a_known_die():
+    from vigilladder import bench_model
+    nominal = {side: {"legs": [[100.0, 200.0]], "series": [[100.0]], "leg_areas": [[4.0, 4.0]], "series_areas": [[9.0]]}
+               for side in "pn"}
+    die = {side: {"legs": [[101.0, 198.0]], "series": [[100.5]], "leg_areas": [[4.0, 4.0]], "series_areas": [[9.0]]}
+           for side in "pn"}
+    deviations, areas = bench_model.segment_deviations(die, nominal)
+    assert deviations == pytest.approx([0.01, -0.01, 0.005] * 2)
+    assert list(areas) == [4.0, 4.0, 9.0] * 2

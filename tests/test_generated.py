@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 GENERATORS = {
     "scripts/gen_ladder_core.py": (["spice/vl_ladder_core.spice", "benches/vl_binary_pair.spice"], True),
     "scripts/gen_stimulus.py": (["benches/sim_stimulus.spice", "benches/current_stimulus.spice"], False),
-    "scripts/gen_trim_cases.py": (["tests/cases/trim_known.csv", "tests/cases/trim_opposite.csv"], False),
+    "scripts/gen_trim_cases.py": ([f"tests/cases/trim_{name}.csv" for name in ("known", "opposite", "out_of_range", "out_of_range_long", "segment3_vrefl", "misread_32", "misread_160")], False),
 }
 
 

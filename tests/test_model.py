@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from vigilladder import bench_noise, coding, linearity, model, trim
+from vigilladder import bench_noise, coding, linearity, model, model_report, trim
 
 UNIT = 250e3
 VREFH, VREFL = 1.5, 0.3
@@ -181,3 +181,76 @@ def test_block_deck_refuses_a_netlist_without_a_leaf():
     with pytest.raises(ValueError, match="leaf"):
         bench_model.leaf_cells(text)
     assert bench_model.leaf_cells(text + ".subckt vl_vcm_buffer a b\n.ends\n").count(".subckt") == 3
+
+
+# the model's mismatch draws
+
+SEGMENT_OHM, SEGMENT_AREA = 125e3, 0.69 * 265.0
+
+
+def drawn_parameters():
+    """A nominal die whose legs hold four segments and whose series units hold two, at both settings."""
+    geometry = {side: {"legs": [[SEGMENT_OHM] * 4] * model.LEGS, "series": [[SEGMENT_OHM] * 2] * (coding.LEGS - 1),
+                       "leg_areas": [[SEGMENT_AREA] * 4] * model.LEGS,
+                       "series_areas": [[SEGMENT_AREA] * 2] * (coding.LEGS - 1)} for side in model.SIDES}
+    block = {"switch": [0.0, 0.0, 0.0], "switch_trim": [0.0, 0.0, 0.0]}
+    die = ideal().to_dict()
+    return {"segments": {"corner": geometry, "trim": geometry}, "blocks": {"corner": block, "trim": block},
+            "corner": die, "trim": die}
+
+
+def test_draw_gives_each_leg_and_unit_the_kits_sigma():
+    # sigma of a segment is 2.06 % um / sqrt(W L) = 0.152 %; four in a leg give half that, two in a unit 1/sqrt(2)
+    parameters = drawn_parameters()
+    zero = {setting: {"switch": np.zeros(3), "switch_trim": np.zeros(3)} for setting in model_report.SETTINGS}
+    rng = np.random.default_rng(1)
+    dice = [model_report.draw(parameters, zero, rng)["corner"] for _ in range(3000)]
+    legs = np.array([die.units for die in dice]) / (4 * SEGMENT_OHM) - 1
+    units = np.array([die.series for die in dice]) / (2 * SEGMENT_OHM) - 1
+    segment = 0.0206 / np.sqrt(SEGMENT_AREA)
+    assert segment == pytest.approx(0.001523, rel=1e-3)
+    assert np.std(legs) == pytest.approx(segment / 2, rel=0.02)
+    assert np.std(units) == pytest.approx(segment / np.sqrt(2), rel=0.02)
+    assert abs(np.mean(legs)) < 0.02 * segment and abs(np.mean(units)) < 0.02 * segment
+
+
+def test_sigmas_of_the_band_follow_the_same_equation():
+    legs, series = model_report.segment_sigmas(drawn_parameters())
+    segment = 0.0206 / np.sqrt(SEGMENT_AREA)
+    assert legs == pytest.approx(np.full((2, model.LEGS), 4 * SEGMENT_OHM * segment / 2), rel=1e-9)
+    assert series == pytest.approx(np.full((2, coding.LEGS - 1), 2 * SEGMENT_OHM * segment / np.sqrt(2)), rel=1e-9)
+
+
+def test_first_order_curve_follows_the_full_solve():
+    nominal = ideal(switch=np.full((2, model.LEGS, 3), 1e3))
+    spread = {"switch": [1.0, 0.5, 1.0], "switch_trim": [100.0, 120.0, 90.0]}
+    curve, jacobian, sigmas, names = model_report.first_order(nominal, drawn_parameters(), spread)
+    assert len(names) == 2 * model.LEGS + 2 * (coding.LEGS - 1) + 2 * model.LEGS * 3
+    rng = np.random.default_rng(2)
+    for _ in range(3):
+        change = rng.standard_normal(len(sigmas)) * sigmas
+        values = nominal.to_dict()
+        values = {field: np.array(values[field], dtype=float) for field in ("units", "series", "switch")}
+        for (field, index), delta in zip(names, change):
+            values[field][index] += delta
+        exact = ideal(**values).transfer()
+        # the second-order terms of a drawn die stay under 1e-4 LSB
+        assert np.max(np.abs(curve + change @ jacobian - exact)) < 1e-4 * LSB
+
+
+def test_band_of_worst_of_forty_holds_full_solves_of_the_model():
+    # 25 sets of 40 dice drawn and solved in full: the median of their worst lies inside the band,
+    # which a sigma twice the kit's would push well past the top
+    parameters = drawn_parameters()
+    band = model_report.worst_of_set_band(ideal(), parameters, sets=400)
+    zero = {setting: {"switch": np.zeros(3), "switch_trim": np.zeros(3)} for setting in model_report.SETTINGS}
+    rng = np.random.default_rng(3)
+    worst = []
+    for _ in range(25):
+        figures = [model.figures(model_report.draw(parameters, zero, rng)["corner"].transfer()) for _ in range(40)]
+        worst.append(np.max(figures, axis=0))
+    median = np.median(worst, axis=0)
+    for column, name in enumerate(("dnl", "inl")):
+        low, high = band[name]
+        assert low < median[column] < high
+        assert 2 * median[column] > high

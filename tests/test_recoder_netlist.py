@@ -216,10 +216,16 @@ def test_synthesised_recoder(tmp_path):
     )
     assert status == 0
     lines = output.read_text().splitlines()
-    assert lines[0] == SUBCKT
+    assert lines[0] == SUBCKT.replace("RESET_N ", "RESET_N PD ")
     flops = [line for line in lines if line.endswith("sky130_fd_sc_hd__dfrtp_1")]
     assert sorted(line.split()[0] for line in flops) == sorted(
-        [f"XUP{k}" for k in range(1, 9)] + [f"XDN{k}" for k in range(1, 9)]
+        [f"Xup_held_{k}" for k in range(1, 9)] + [f"Xdn_held_{k}" for k in range(1, 9)]
     )
     assert all(line.split()[3] == "RESET_N" and line.split()[1] == "UPDATE" for line in flops)
+
+    # every output leg is its flop gated by PD, so power-down parks it without clearing the flop
+    for leg in [f"UP{k}" for k in range(1, 9)] + [f"DN{k}" for k in range(1, 9)]:
+        drivers = [line.split() for line in lines if line.startswith("X") and line.split()[-2] == leg]
+        assert len(drivers) == 1, leg
+        assert drivers[0][-1] == "sky130_fd_sc_hd__nor2b_1" and drivers[0][1:3] == ["PD", f"{leg[:2].lower()}_held_{leg[2]}"]
     assert not any("conb" in line for line in lines)

@@ -31,7 +31,7 @@ def test_transition_dnl_sign():
 def test_command_prints_four_codes(capsys):
     assert trim.main([f"{CASES}/trim_known.csv"]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert [line.split(" = ")[0] for line in lines[-4:]] == list(trim.TRIMMED_LEGS)
+    assert [line.split(" = ")[0] for line in lines[-5:-1]] == list(trim.TRIMMED_LEGS)
 
 
 def test_inverted_output_fails(tmp_path):
@@ -75,7 +75,7 @@ def test_ideal_die_typed_by_hand_keeps_nominal_codes():
 
 
 def test_die_past_the_trim_range_fails(capsys):
-    # segment 1 positive leg 5% long: the best codes sit at the end of the range and leave 0.47 LSB
+    # segment 1 positive leg 5% short: the best codes sit at the end of the range and leave 0.64 LSB
     assert trim.main([f"{CASES}/trim_out_of_range.csv"]) == 3
     assert "past the trim range" in capsys.readouterr().err
 
@@ -102,3 +102,88 @@ def test_transistor_measurement_of_a_test_die(capsys):
     codes, predicted = trim.solve(measured)
     assert abs(trim.transition_dnl(measured)).max() > 0.5
     assert abs(predicted).max() < 0.05
+
+
+def run(capsys, path):
+    status = trim.main([str(path)])
+    printed = capsys.readouterr()
+    return status, printed.out, printed.err
+
+
+# tester files of the design review
+
+def test_segment_three_error_is_rejected(capsys):
+    # segments 1 and 2 take out only part of +0.868 LSB at 95/96
+    status, _, message = run(capsys, f"{CASES}/trim_segment3_vrefl.csv")
+    assert status == 3
+    assert "95/96" in message
+
+
+def test_step_of_the_wrong_sign_is_a_misread(capsys):
+    status, _, message = run(capsys, f"{CASES}/trim_misread_32.csv")
+    assert status == 2
+    assert "code 32" in message and "trim_misread_32.csv" in message
+
+
+def test_one_misread_code_is_not_a_reject(capsys):
+    status, _, message = run(capsys, f"{CASES}/trim_misread_160.csv")
+    assert status == 2
+    assert "code 160" in message
+
+
+def test_falling_major_step_is_a_misread(capsys):
+    # a leg long enough to make 63/64 fall lies past the range too; the tester measures again before rejecting
+    status, _, message = run(capsys, f"{CASES}/trim_out_of_range_long.csv")
+    assert status == 2
+    assert "code 64" in message
+
+
+def test_reading_far_from_the_transfer_is_a_misread(tmp_path, capsys):
+    # both sides of 95/96 three LSB high: every step still rises
+    measured = trim.read_measurement(f"{CASES}/trim_known.csv")
+    lsb = (measured[255] - measured[0]) / 255
+    lines = ["code,volts"] + [f"{code},{volts + (3 * lsb if code in (95, 96) else 0):.7f}" for code, volts in measured.items()]
+    path = tmp_path / "shifted.csv"
+    path.write_text("\n".join(lines) + "\n")
+    status, _, message = run(capsys, path)
+    assert status == 2
+    assert "code 95" in message
+
+
+def test_good_dice_lie_inside_the_reading_bound():
+    # the largest deviation of a trimmable die stays well inside the bound
+    for path in (f"{CASES}/trim_known.csv", f"{CASES}/trim_opposite.csv", "tests/fixtures/trim_dice_long_tt_1v80_27.csv"):
+        trim.check_readings(trim.read_measurement(path))
+
+
+# encodings and line numbers
+
+KNOWN = open(f"{CASES}/trim_known.csv").read()
+
+
+@pytest.mark.parametrize("encoding, problem", [("utf-8-sig", "byte-order mark"), ("latin-1", "0xe9"),
+                                               ("utf-16", "UTF-16"), ("utf-16-le", "UTF-16")])
+def test_file_in_another_encoding_is_named(tmp_path, capsys, encoding, problem):
+    path = tmp_path / f"die_{encoding}.csv"
+    path.write_bytes(("# die 7, op\u00e9rateur B\n" + KNOWN).encode(encoding))
+    status, _, message = run(capsys, path)
+    assert status == 2
+    assert path.name in message and problem in message
+
+
+def test_line_numbers_count_comment_lines(tmp_path, capsys):
+    lines = KNOWN.splitlines()
+    number = next(index for index, line in enumerate(lines) if line.startswith("63,")) + 1
+    lines[number - 1] = "63,about one volt"
+    path = tmp_path / "garbled.csv"
+    path.write_text("\n".join(["# operator's note", ""] + lines) + "\n")
+    _, _, message = run(capsys, path)
+    assert f"line {number + 2}:" in message
+
+
+# the last line names the verdict
+
+@pytest.mark.parametrize("name, status", [("trim_known", 0), ("trim_misread_32", 2), ("trim_out_of_range", 3)])
+def test_last_line_names_the_verdict(capsys, name, status):
+    assert trim.main([f"{CASES}/{name}.csv"]) == status
+    assert capsys.readouterr().out.splitlines()[-1] == trim.VERDICTS[status]

@@ -34,7 +34,7 @@ rrefh refh_src vrefh 1k
 vrefl refl_src 0 {vrefl}
 rrefl refl_src vrefl 1k
 {sources}
-xbuffer vrefh vrefl vcm vdd 0 vl_vcm_buffer
+xbuffer vrefh vrefl vcm vdd 0 0 vl_vcm_buffer
 xcore {legs} {trims} vrefh vcm vrefl outp outn vdd 0 vl_ladder_core
 .end
 """

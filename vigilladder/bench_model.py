@@ -22,9 +22,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench_linearity, bench_noise, coding, ladder_network, model, trim
+from . import bench_linearity, bench_noise, coding, ladder_network, model, model_report, trim
 
 PROBE_AMPS = 1e-6
+SPREAD_COPIES = 8
 VCM_PROBE_AMPS = 0.1e-6
 TRIM_CODES = (0, 8, 15)
 LEVEL_INPUTS = {coding.HIGH: ("vdd", "0"), coding.MID: ("0", "0"), coding.LOW: ("0", "vdd")}
@@ -42,7 +43,7 @@ vbh bh_src 0 {vrefh}
 rbh bh_src bh 1k
 vbl bl_src 0 {vrefl}
 rbl bl_src bl 1k
-xbuffer bh bl bvcm vdd 0 vl_vcm_buffer
+xbuffer bh bl bvcm vdd 0 0 vl_vcm_buffer
 ibuffer 0 bvcm 0
 cbuffer bvcm 0 1p
 .end
@@ -84,6 +85,36 @@ def path_nodes():
         for code in TRIM_CODES:
             nodes[(level, code)] = f"t{name}{code}"
     return nodes
+
+
+def spread_paths(copies=SPREAD_COPIES):
+    """Copies of each level's switch alone and with its trim at code 8, each a mismatch draw of its own."""
+    lines, nodes = [], {}
+    for level, (up, down) in LEVEL_INPUTS.items():
+        name = LEVEL_NAMES[level]
+        for copy in range(copies):
+            switch, trimmed = f"c{name}{copy}", f"ct{name}{copy}"
+            lines += [f"x{switch} {up} {down} {switch} vrefh vcm vrefl vdd 0 vl_switch3", f"i{switch} 0 {switch} 0",
+                      f"xs{trimmed} {up} {down} a{trimmed} vrefh vcm vrefl vdd 0 vl_switch3",
+                      f"x{trimmed} a{trimmed} {trimmed} {trim_pins(trim.NOMINAL)} vrefh vrefl vdd 0 vl_trim4",
+                      f"i{trimmed} 0 {trimmed} 0"]
+            nodes[("switch", level, copy)] = switch
+            nodes[("switch_trim", level, copy)] = trimmed
+    return "\n".join(lines), nodes
+
+
+def path_spread(spice, nodes, nominal, vdd, temp):
+    """Sigma in ohms of the switch path and of the switch and trim path at each level, about the nominal die's."""
+    probes = [f"v({node})" for node in nodes.values()]
+    points = []
+    for sign in (1, -1):
+        lines = [f"option temp={temp}", f"alter vdd dc = {vdd}"] + [f"alter i{node} dc = {sign * PROBE_AMPS}" for node in nodes.values()]
+        points.append(values_of(spice, lines, probes, f"spread{sign:+d}"))
+    ohms = {key: (points[0][f"v({node})"] - points[1][f"v({node})"]) / (2 * PROBE_AMPS) for key, node in nodes.items()}
+    levels = (coding.HIGH, coding.MID, coding.LOW)
+    return {part: [float(np.sqrt(np.mean([(ohms[(part, level, copy)] - nominal[part][column]) ** 2
+                                           for copy in range(SPREAD_COPIES)])))
+                   for column, level in enumerate(levels)] for part in ("switch", "switch_trim")}
 
 
 def printed(text):
@@ -224,6 +255,73 @@ def die(parts, block, vrefh, vrefl):
                      block["draw_high"], block["draw_low"], block["vcm"], block["vcm_ohm"])
 
 
+def without_mismatch(header):
+    """The run's header with the kit's mismatch switched off, for the nominal die of a sampled run."""
+    text, count = re.subn(r"(?im)^(\.param\s+mc_mm_switch\s*=\s*)\S+", r"\g<1>0", header)
+    if count != 1:
+        raise ValueError("the run's header does not set MC_MM_SWITCH once")
+    return text
+
+
+def sampled(header):
+    found = re.findall(r"(?im)^\.param\s+mc_mm_switch\s*=\s*(\S+)", header)
+    return len(found) == 1 and float(found[0]) != 0
+
+
+def segment_deviations(parts, nominal):
+    """Relative deviation of every segment from its nominal value, with its W L in um^2."""
+    deviations, areas = [], []
+    for side in model.SIDES:
+        for part, area_key in (("legs", "leg_areas"), ("series", "series_areas")):
+            for chain, reference, chain_areas in zip(parts[side][part], nominal[side][part], parts[side][area_key]):
+                deviations += list(np.array(chain) / np.array(reference) - 1)
+                areas += list(chain_areas)
+    return np.array(deviations), np.array(areas)
+
+
+def mismatch_figures(folder, path, text, topology, parts, transistors_before, vrefh, vrefl):
+    """The die's segments against the nominal die's, and its worst DNL and INL before trim against the
+    model's worst-of-40 band around the nominal die; both the die and the nominal die at the corner."""
+    header = folder / "header_nominal.spice"
+    header.write_text(without_mismatch(Path(os.environ["SIGNOFF_HEADER"]).read_text()))
+    vdd, temp = settings()["corner"]
+    nominal_trims = {leg: trim.NOMINAL for leg in trim.TRIMMED_LEGS}
+    spice = Recorder(folder, "nominal", bench_linearity.deck(path).replace(os.environ["SIGNOFF_HEADER"], str(header)))
+    bench_linearity.operating_points(spice, topology, nominal_trims, vdd, temp, "nominal")
+    spice.close()
+    nominal_parts = segments(topology, [spice.texts[f"nominal{number}"] for number in range(len(ladder_network.STATES))])
+
+    deck = BLOCKS.format(header=header, netlist=folder / "blocks_cells.spice", vdd=os.environ["SIGNOFF_VDD"],
+                         vrefh=vrefh, vrefl=vrefl, vcm=(vrefh + vrefl) / 2, paths=paths())
+    spice = bench_linearity.Spice(folder, "nominal_blocks", deck)
+    nominal_block = blocks(spice, vdd, temp, "nominal")
+    spice.close()
+    nominal_die = die(nominal_parts, nominal_block, vrefh, vrefl)
+
+    # the seed's own switch spread, from copies that each carry a mismatch draw of this run
+    lines, nodes = spread_paths()
+    deck = BLOCKS.format(header=os.environ["SIGNOFF_HEADER"], netlist=folder / "blocks_cells.spice", vdd=os.environ["SIGNOFF_VDD"],
+                         vrefh=vrefh, vrefl=vrefl, vcm=(vrefh + vrefl) / 2, paths=lines)
+    spice = bench_linearity.Spice(folder, "spread", deck)
+    spread = path_spread(spice, nodes, nominal_block, vdd, temp)
+    spice.close()
+
+    deviations, areas = segment_deviations(parts, nominal_parts)
+    sigma_um = float(np.sqrt(np.mean(deviations ** 2 * areas)))
+    band = model_report.worst_of_set_band(nominal_die, {"segments": {"corner": nominal_parts}}, spread)
+    figures = {"segment_sigma_pct_um": sigma_um * 100, "segment_sigma_ratio": sigma_um / model_report.KIT_SIGMA_UM}
+    for part in spread:
+        figures |= {f"{part}_{LEVEL_NAMES[level]}_sigma_ohm": value
+                    for level, value in zip((coding.HIGH, coding.MID, coding.LOW), spread[part])}
+    for index, name in enumerate(("dnl", "inl")):
+        low, high = band[name]
+        figures[f"model_worst40_{name}_p01_lsb"] = low
+        figures[f"model_worst40_{name}_p99_lsb"] = high
+        figures[f"{name}_untrimmed_over_band_top"] = transistors_before[index] / high
+        figures[f"{name}_untrimmed_reaches_band"] = float(transistors_before[index] >= low)
+    return figures
+
+
 def settings():
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     return {"corner": (vdd, temp), "trim": (bench_linearity.TRIM_VDD, bench_linearity.TRIM_TEMP)}
@@ -286,6 +384,8 @@ def main():
         "vn_model_worst_code": worst_code,
     }
     figures |= {f"vn_model_code{code}_uvrms": value * 1e6 for code, value in noise.items()}
+    if sampled(Path(os.environ["SIGNOFF_HEADER"]).read_text()):
+        figures |= mismatch_figures(folder, path, text, topology, parts["corner"], transistors_before, vrefh, vrefl)
     figures |= {f"trim_{leg.lower()}_model": model_codes[leg] for leg in trim.TRIMMED_LEGS}
     figures |= {f"trim_{leg.lower()}_transistors": codes[leg] for leg in trim.TRIMMED_LEGS}
     for name, value in figures.items():

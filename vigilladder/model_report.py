@@ -101,6 +101,67 @@ def draw(parameters, sigmas, rng):
     return dice
 
 
+def segment_sigmas(parameters, setting="corner"):
+    """Ohms of each leg and series unit of the nominal die and the kit's sigma of each, in ohms.
+
+    Each leg and unit is a sum of segments whose draws are independent, so its variance is the sum of theirs."""
+    segments = parameters["segments"][setting]
+    areas = {"legs": "leg_areas", "series": "series_areas"}
+    sigma = {}
+    for part, area_key in areas.items():
+        sigma[part] = [[float(np.sqrt(np.sum((np.array(chain) * KIT_SIGMA_UM / np.sqrt(chain_areas)) ** 2)))
+                        for chain, chain_areas in zip(segments[side][part], segments[side][area_key])]
+                       for side in model.SIDES]
+    return np.array(sigma["legs"]), np.array(sigma["series"])
+
+
+def first_order(nominal, parameters, switch_spread=None, step_ohm=10.0):
+    """The nominal die's curve, its change per ohm of each leg, series unit and switch path at each
+    level (central differences), the sigma of each in ohms, and its (field, index) in the die: the kit's for the segments, and
+    switch_spread (switch and switch_trim by level) for the switch paths, as in draw."""
+    legs_sigma, series_sigma = segment_sigmas(parameters)
+    base = nominal.to_dict()
+    switch_sigma = np.zeros((2, model.LEGS, 3))
+    if switch_spread is not None:
+        switch_sigma[:] = switch_spread["switch"]
+        for side, k in model.TRIMMED.values():
+            switch_sigma[side, k] = switch_spread["switch_trim"]
+    columns, sigmas, names = [], [], []
+    for field, spread in (("units", legs_sigma), ("series", series_sigma), ("switch", switch_sigma)):
+        for index in np.ndindex(spread.shape):
+            if spread[index] == 0:
+                continue
+            curves = []
+            for sign in (1, -1):
+                values = np.array(base[field], dtype=float)
+                values[index] += sign * step_ohm
+                curves.append(model.Die.from_dict(base | {field: values}).transfer())
+            columns.append((curves[0] - curves[1]) / (2 * step_ohm))
+            sigmas.append(spread[index])
+            names.append((field, index))
+    return nominal.transfer(), np.array(columns), np.array(sigmas), names
+
+
+def worst_of_set_band(nominal, parameters, switch_spread=None, set_size=40, sets=1000, seed=DRAW_SEED):
+    """1 % and 99 % points of the worst DNL and INL before trim over sets of set_size dice.
+
+    The segments are drawn with the kit's mismatch around the nominal die at the corner and the switch
+    paths with switch_spread, and each die's curve is the nominal curve plus the model's first-order
+    change (first_order), which keeps the 1,000 sets of 40 dice to a few seconds."""
+    curve, jacobian, sigmas, _ = first_order(nominal, parameters, switch_spread)
+    rng = np.random.default_rng(seed)
+    worst = []
+    for _ in range(sets):
+        volts = curve + (rng.standard_normal((set_size, len(sigmas))) * sigmas) @ jacobian
+        lsb = (volts[:, -1] - volts[:, 0]) / 255
+        dnl = np.diff(volts, axis=1) / lsb[:, None] - 1
+        inl = (volts - volts[:, :1]) / lsb[:, None] - np.arange(volts.shape[1])
+        worst.append((np.max(np.abs(dnl)), np.max(np.abs(inl))))
+    worst = np.array(worst)
+    return {name: tuple(float(value) for value in np.quantile(worst[:, column], (0.01, 0.99)))
+            for column, name in enumerate(("dnl", "inl"))}
+
+
 def long_run(parameters, sigmas, corner, count, seed):
     rng = np.random.default_rng(seed)
     before, after, untrimmable = [], [], 0

@@ -7,6 +7,7 @@ ladder, and the four codes that leave the smallest sum of squared DNL are chosen
 """
 
 import argparse
+import codecs
 import csv
 import itertools
 import sys
@@ -23,6 +24,19 @@ LARGEST = 15
 TRIM_STEP_OHM = 1000.0
 # the differential output cannot leave the span of the references (1.5 V and 0.3 V at trim)
 PHYSICAL_VOLTS = 1.2
+IDEAL_LSB = 2 * PHYSICAL_VOLTS / 256
+IDEAL_FULL_SCALE = PHYSICAL_VOLTS * 255 / 256
+# a die that the trim can still correct lies within about 1 LSB of the ideal transfer at these codes:
+# 0.68 LSB for a segment 1 leg at the end of the trim range, 0.38 LSB for the trim_dice test die with
+# both segment 1 legs 1 % long, 0.27 LSB worst INL before trim over the 40-seed mismatch set. The trim
+# moves INL by at most about 0.75 LSB, so a die past 2 LSB cannot meet 1 LSB INL; a reading that far off
+# is taken for a misread.
+READING_LIMIT_LSB = 2.0
+# predicted DNL left at a transition above this rejects the die
+RESIDUAL_LIMIT_LSB = 0.5
+VERDICTS = {0: "trim verdict: 0 trimmed, set the printed codes",
+            2: "trim verdict: 2 measurement not usable, measure the die again",
+            3: "trim verdict: 3 past the trim range, reject the die"}
 
 
 class RangeError(ValueError):
@@ -32,14 +46,17 @@ class RangeError(ValueError):
 def read_measurement(path):
     """Differential output by code, from a CSV file with columns code and volts."""
     try:
-        with open(path, newline="") as handle:
-            rows = [row for row in csv.reader(line for line in handle if line.strip() and not line.startswith("#"))]
+        with open(path, "rb") as handle:
+            raw = handle.read()
     except OSError as error:
         raise ValueError(f"cannot read {path}: {error.strerror}") from None
-    if not rows or [cell.strip().lower() for cell in rows[0]] != ["code", "volts"]:
-        raise ValueError(f"{path}: the first line must be 'code,volts'")
+    lines = decoded(path, raw).splitlines()
+    rows = [(number, next(csv.reader([line]))) for number, line in enumerate(lines, start=1)
+            if line.strip() and not line.startswith("#")]
+    if not rows or [cell.strip().lower() for cell in rows[0][1]] != ["code", "volts"]:
+        raise ValueError(f"{path}: the first line that is not a comment must be 'code,volts'")
     measured = {}
-    for number, row in enumerate(rows[1:], start=2):
+    for number, row in rows[1:]:
         if len(row) != 2:
             raise ValueError(f"{path}, line {number}: expected two columns")
         try:
@@ -53,12 +70,47 @@ def read_measurement(path):
         if code not in CODES:
             raise ValueError(f"{path}, line {number}: code {code} is not one of the measured codes {list(CODES)}")
         if code in measured:
-            raise ValueError(f"{path}: code {code} is given twice")
+            raise ValueError(f"{path}, line {number}: code {code} is given twice")
         measured[code] = volts
     missing = [code for code in CODES if code not in measured]
     if missing:
         raise ValueError(f"{path}: codes {missing} are missing")
     return measured
+
+
+def decoded(path, raw):
+    """The file's text; it must be plain ASCII or UTF-8 without a byte-order mark."""
+    if raw.startswith((codecs.BOM_UTF16_LE, codecs.BOM_UTF16_BE)) or b"\0" in raw:
+        raise ValueError(f"{path}: the file is UTF-16 (or other wide) text; save it as plain ASCII")
+    if raw.startswith(codecs.BOM_UTF8):
+        raise ValueError(f"{path}: the file begins with a UTF-8 byte-order mark; save it as plain ASCII without one")
+    try:
+        return raw.decode("utf-8")
+    except UnicodeDecodeError as error:
+        number = raw[:error.start].count(b"\n") + 1
+        raise ValueError(f"{path}, line {number}: byte 0x{raw[error.start]:02x} is not UTF-8 text (a Latin-1 or "
+                         "other 8-bit file); save it as plain ASCII") from None
+
+
+def check_readings(measured):
+    """Refuse a measurement that no die can give: a reading off the ideal transfer, or a step that does not rise."""
+    lsb = (measured[255] - measured[0]) / 255
+    if lsb <= 0:
+        raise ValueError("code 255 does not lie above code 0: the output is inverted or dead")
+    for code in (0, 255):
+        error = (measured[code] - IDEAL_FULL_SCALE * (1 if code else -1)) / IDEAL_LSB
+        if abs(error) > READING_LIMIT_LSB:
+            raise ValueError(f"code {code} reads {measured[code]:+.6f} V, {error:+.2f} LSB from the ideal full scale "
+                             f"(at most {READING_LIMIT_LSB:g} LSB)")
+    for code in CODES:
+        error = (measured[code] - measured[0]) / lsb - code
+        if abs(error) > READING_LIMIT_LSB:
+            raise ValueError(f"code {code} reads {measured[code]:+.6f} V, {error:+.2f} LSB from the ideal transfer "
+                             f"through codes 0 and 255 (at most {READING_LIMIT_LSB:g} LSB)")
+    for lower, upper in zip(CODES, CODES[1:]):
+        if measured[upper] <= measured[lower]:
+            raise ValueError(f"code {upper} reads {(measured[lower] - measured[upper]) / lsb:.3f} LSB below code {lower}: "
+                             "the output must rise at every measured step")
 
 
 def transition_dnl(measured):
@@ -89,6 +141,7 @@ def _ideal_dnl(extra):
 
 def solve(measured, step=TRIM_STEP_OHM):
     """Trim codes (T1P, T1N, T2P, T2N) that minimise the predicted transition DNL."""
+    check_readings(measured)
     dnl = transition_dnl(measured)
     gain = sensitivity(step)
     codes = np.array(list(itertools.product(range(LARGEST + 1), repeat=4)))
@@ -108,6 +161,11 @@ def solve(measured, step=TRIM_STEP_OHM):
                 transition = TRANSITIONS[worst]
                 raise RangeError(f"{leg} ends at code {code} and leaves {residual[worst]:+.3f} LSB at {transition}/{transition + 1}, "
                                  f"more than half a step ({0.5 * column.max():.3f} LSB): the die is past the trim range")
+    worst = int(np.argmax(np.abs(residual)))
+    if abs(residual[worst]) > RESIDUAL_LIMIT_LSB:
+        transition = TRANSITIONS[worst]
+        raise RangeError(f"the best codes leave {residual[worst]:+.3f} LSB at {transition}/{transition + 1}, more than "
+                         f"{RESIDUAL_LIMIT_LSB} LSB: the die is past the trim range")
     return dict(zip(TRIMMED_LEGS, (int(code) for code in best))), residual
 
 
@@ -115,20 +173,27 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="vigilladder.trim", description="trim codes from a tester measurement")
     parser.add_argument("measurement", help="CSV file with columns code and volts")
     arguments = parser.parse_args(argv)
+    status = 0
     try:
         measured = read_measurement(arguments.measurement)
         codes, predicted = solve(measured)
     except RangeError as error:
-        print(f"trim: {error}", file=sys.stderr)
-        return 3
+        status, message = 3, f"{arguments.measurement}: {error}"
     except ValueError as error:
-        print(f"trim: {error}", file=sys.stderr)
-        return 2
+        message = str(error)
+        if not message.startswith(arguments.measurement):
+            message = f"{arguments.measurement}: {message}"
+        status = 2
+    if status:
+        print(f"trim: {message}", file=sys.stderr, flush=True)
+        print(VERDICTS[status], flush=True)
+        return status
     before = transition_dnl(measured)
     for transition, was, will in zip(TRANSITIONS, before, predicted):
         print(f"dnl {transition}/{transition + 1}: {was:+.3f} LSB measured, {will:+.3f} LSB predicted after trim")
     for leg in TRIMMED_LEGS:
         print(f"{leg} = {codes[leg]}")
+    print(VERDICTS[0], flush=True)
     return 0
 
 

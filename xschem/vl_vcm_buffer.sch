@@ -17,8 +17,8 @@ C {devices/iopin.sym} -60 -800 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -600 400 0 0 {name=p5 lab=VSS}
 N -600 -760 -400 -760 {lab=VREFH}
 N -400 -760 -200 -760 {lab=VREFH}
-N -400 -760 -400 -680 {lab=VREFH}
-N -200 -760 -200 -680 {lab=VREFH}
+N -400 -700 -400 -680 {lab=DT}
+N -200 -700 -200 -680 {lab=BT}
 N -400 -620 -400 -585 {lab=DH}
 N -400 -585 -400 -550 {lab=DH}
 N -400 -585 -440 -585 {lab=DH}
@@ -132,9 +132,9 @@ C {devices/lab_pin.sym} 500 -650 2 0 {name=l17 sig_type=std_logic lab=VDD}
 T {shunt leg, 16u: M2 keeps 0.35 uA at ss} 520 -640 0 0 0.2 0.2 {}
 T {against at most 0.08 uA drawn by the ladders} 520 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 -480 0 0 {name=MK L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 660 -480 0 0 {name=l18 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 660 -480 0 0 {name=l18 sig_type=std_logic lab=PDB}
 C {devices/lab_pin.sym} 700 -480 2 0 {name=l19 sig_type=std_logic lab=VSS}
-T {nfet blocker, off with VDD at 0 V, so the} 720 -530 0 0 0.2 0.2 {}
+T {nfet blocker, off with VDD at 0 V or in PD, so the} 720 -530 0 0 0.2 0.2 {}
 T {source drains never see VCM above VDD} 720 -510 0 0 0.2 0.2 {}
 T {4/0.5 um: 15 mV drop at ss} 720 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -300 0 0 {name=MR L=4 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -160,17 +160,17 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 500 120 0 0 {name=RS L=1000 model=res_high
 C {devices/lab_pin.sym} 480 120 0 0 {name=l27 sig_type=std_logic lab=VSS}
 T {460 kOhm degeneration holds the shunt's} 520 100 0 0 0.2 0.2 {}
 T {transconductance near 2 uS at 0.35 to 0.7 uA} 520 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 190 0 0 {name=CX model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-T {CX 5 pF: dominant pole at X, small so X slews fast} 120 210 0 0 0.2 0.2 {}
-T {RZ 2.1 MOhm: zero near 15 kHz damps the} 120 230 0 0 0.2 0.2 {}
-T {135 pF of the core on VCM, X follows M1 at once} 120 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 190 0 0 {name=CX model=cap_mim_m3_1 W=71 L=71 MF=1 spiceprefix=X}
+T {CX 10 pF: dominant pole at X} 120 210 0 0 0.2 0.2 {}
+T {RZ 1.0 MOhm: zero near 16 kHz; the loop gain} 120 230 0 0 0.2 0.2 {}
+T {above it stays within 2 dB of unity at codes 0 and 255} 120 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=MC L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -430 0 0 {name=l28 sig_type=std_logic lab=VREFH}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -400 0 0 {name=MCS L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 780 -400 0 0 {name=l62 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 780 -400 0 0 {name=l62 sig_type=std_logic lab=PDB}
 C {devices/lab_pin.sym} 820 -400 2 0 {name=l63 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 -350 2 0 {name=l64 sig_type=std_logic lab=CH}
-T {off with VDD at 0 V, so the clamp} 840 -450 0 0 0.2 0.2 {}
+T {off with VDD at 0 V or in PD, so the clamp} 840 -450 0 0 0.2 0.2 {}
 T {adds no VREFH current on a dead supply} 840 -430 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 780 -300 0 0 {name=l29 sig_type=std_logic lab=DH}
 C {devices/lab_pin.sym} 820 -300 2 0 {name=l30 sig_type=std_logic lab=VSS}
@@ -188,16 +188,16 @@ C {devices/lab_pin.sym} -200 -550 0 0 {name=l47 sig_type=std_logic lab=RB}
 C {devices/lab_pin.sym} -400 -200 0 0 {name=l48 sig_type=std_logic lab=DL}
 C {devices/lab_pin.sym} -60 270 0 0 {name=l49 sig_type=std_logic lab=PC}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=MXC L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 70 0 0 {name=l50 sig_type=std_logic lab=VREFH}
+C {devices/lab_pin.sym} 220 70 0 0 {name=l50 sig_type=std_logic lab=BT}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l51 sig_type=std_logic lab=MID}
 C {devices/lab_pin.sym} 220 100 2 0 {name=l52 sig_type=std_logic lab=VSS}
 N 220 130 300 130 {lab=X}
 T {holds X near 0.4 V while VCM} 120 150 0 0 0.2 0.2 {}
-T {is low, off in operation} 120 170 0 0 0.2 0.2 {}
+T {is low, off in operation; fed from BT, so PD cuts it} 120 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 220 0 0 {name=MS2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 460 220 0 0 {name=l54 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 460 220 0 0 {name=l54 sig_type=std_logic lab=PDB}
 C {devices/lab_pin.sym} 500 220 2 0 {name=l55 sig_type=std_logic lab=VSS}
-T {off with VDD at 0 V, so the shunt} 520 210 0 0 0.2 0.2 {}
+T {off with VDD at 0 V or in PD, so the shunt} 520 210 0 0 0.2 0.2 {}
 T {draws nothing from VCM; a few mV in use} 520 230 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 500 190 0 0 {name=l56 sig_type=std_logic lab=S3}
 C {sky130_fd_pr/nfet_01v8.sym} 880 120 0 0 {name=MD L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -207,7 +207,7 @@ C {devices/lab_pin.sym} 900 120 2 0 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 900 150 2 0 {name=l60 sig_type=std_logic lab=S3}
 T {bypasses RS past its working drop, so} 920 100 0 0 0.2 0.2 {}
 T {a VCM held high is pulled down fast} 920 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 400 110 0 0 {name=RZ L=4458 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 110 0 0 {name=RZ L=2123 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 380 110 0 0 {name=l61 sig_type=std_logic lab=VSS}
 T {VDD-off detector from VREFH, holds Y at VSS} 1420 -840 0 0 0.3 0.3 {}
 N 1500 -780 1500 -750 {lab=VREFH}
@@ -238,3 +238,62 @@ C {devices/lab_pin.sym} 1980 -540 2 0 {name=l74 sig_type=std_logic lab=VSS}
 T {0.42/1 um sinks MK's leakage from VCM, so} 2100 -640 0 0 0.2 0.2 {}
 T {the source legs' drains never forward-bias} 2100 -620 0 0 0.2 0.2 {}
 T {into the dead VDD well; off in use} 2100 -600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -420 -730 0 0 {name=MPD L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -440 -730 0 0 {name=l101 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} -400 -730 2 0 {name=l102 sig_type=std_logic lab=VREFH}
+C {sky130_fd_pr/pfet_01v8.sym} -220 -730 0 0 {name=MPS L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -240 -730 0 0 {name=l103 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} -200 -730 2 0 {name=l104 sig_type=std_logic lab=VREFH}
+T {power-down: PDB drives every blocker, PD holds the inner nodes} 1420 -500 0 0 0.3 0.3 {}
+C {devices/ipin.sym} 1400 -440 0 0 {name=p6 lab=PD}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 -380 0 0 {name=MIP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 -380 0 0 {name=l105 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 1500 -410 2 0 {name=l106 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1500 -380 2 0 {name=l107 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 -290 0 0 {name=MIN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 -290 0 0 {name=l108 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 1500 -260 2 0 {name=l109 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1500 -290 2 0 {name=l110 sig_type=std_logic lab=VSS}
+N 1500 -350 1500 -335 {lab=PDB}
+N 1500 -335 1500 -320 {lab=PDB}
+N 1500 -335 1560 -335 {lab=PDB}
+C {devices/lab_pin.sym} 1560 -335 2 0 {name=l111 sig_type=std_logic lab=PDB}
+T {long channels keep the inverter's leakage low} 1420 -195 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 -290 0 0 {name=MXH L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1660 -290 0 0 {name=l112 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 1700 -320 2 0 {name=l113 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 1700 -260 2 0 {name=l114 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1700 -290 2 0 {name=l115 sig_type=std_logic lab=VSS}
+T {holds X at VSS, so M2 stays off} 1640 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 -290 0 0 {name=MNH L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1860 -290 0 0 {name=l116 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 1900 -320 2 0 {name=l117 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 1900 -260 2 0 {name=l118 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1900 -290 2 0 {name=l119 sig_type=std_logic lab=VSS}
+T {holds NB at VSS, every sink off} 1840 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 -380 0 0 {name=MPBH L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2060 -380 0 0 {name=l120 sig_type=std_logic lab=PDB}
+C {devices/lab_pin.sym} 2100 -410 2 0 {name=l121 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2100 -350 2 0 {name=l122 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 2100 -380 2 0 {name=l123 sig_type=std_logic lab=VDD}
+T {holds PB at VDD, every source off} 2040 -320 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -400 -680 2 0 {name=l120 sig_type=std_logic lab=DT}
+C {devices/lab_pin.sym} -200 -680 2 0 {name=l121 sig_type=std_logic lab=BT}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 -420 0 0 {name=MDB L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1660 -420 0 0 {name=l122 sig_type=std_logic lab=VDDOFF}
+C {devices/lab_pin.sym} 1700 -450 2 0 {name=l123 sig_type=std_logic lab=PDB}
+C {devices/lab_pin.sym} 1700 -390 2 0 {name=l124 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1700 -420 2 0 {name=l125 sig_type=std_logic lab=VSS}
+T {0.42/1 um holds PDB at VSS while VDD is off, as VDD} 1800 -460 0 0 0.2 0.2 {}
+T {held the blockers' gates before; off in use} 1800 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 -240 0 0 {name=MVH L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2060 -240 0 0 {name=l126 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 2100 -270 2 0 {name=l127 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 2100 -210 2 0 {name=l128 sig_type=std_logic lab=MID}
+C {devices/lab_pin.sym} 2100 -240 2 0 {name=l129 sig_type=std_logic lab=VSS}
+T {shorts the replica, so VG sits at MID (VREFL) and M1} 2180 -260 0 0 0.2 0.2 {}
+T {lets VCM fall no lower than about VREFL} 2180 -240 0 0 0.2 0.2 {}
+T {MPD 4/0.5 um: under 2 mV at 0.3 uA,} -1000 -740 0 0 0.2 0.2 {}
+T {so MID moves under 1 mV} -1000 -720 0 0 0.2 0.2 {}
+T {MPS 1/0.5 um cuts the 8 MOhm bias} -1000 -690 0 0 0.2 0.2 {}
+T {both in VREFH wells, off with PD at VDD} -1000 -670 0 0 0.2 0.2 {}

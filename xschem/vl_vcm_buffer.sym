@@ -23,5 +23,8 @@ T {VDD} 75 14 0 1 0.2 0.2 {}
 B 5 97.5 37.5 102.5 42.5 {name=VSS dir=inout}
 L 4 100 40 80 40 {}
 T {VSS} 75 34 0 1 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=PD dir=in}
+L 4 -100 40 -80 40 {}
+T {PD} -75 34 0 0 0.2 0.2 {}
 T {@symname} -40 65 0 0 0.2 0.2 {}
 T {@name} -40 -35 0 0 0.2 0.2 {}

@@ -1,2 +1,4 @@
+if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
+if {![info exists env(PDK)]} { set env(PDK) sky130A }
 source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
 append XSCHEM_LIBRARY_PATH :[file dirname [info script]]

@@ -19,20 +19,22 @@ With VREFH = 1.5 V and VREFL = 0.3 V one LSB is 9.375 mV and full scale is
  CODE[7:0] ──► ┌────────────┐  UP1..8   ┌──────────────────────────────────┐
  UPDATE ─────► │ vl_recoder │  DN1..8   │ vl_ladder_core                   │
  RESET_N ────► │ (16 flops) │ ────────► │  P ladder: 8 x vl_switch3 + 2R,  │──► OUTP
-               └────────────┘           │   R between nodes, 2R term. @VCM │
- TRIM_T1P/T1N/T2P/T2N[3:0] ───────────► │  N ladder: mirrored digits       │──► OUTN
-                                        │  vl_trim4 in the 2R legs of      │
- VREFH ──┬─────────────────────────────►│   segments 1 and 2, each ladder  │
+ PD ─────────► │            │           │   R between nodes, 2R term. @VCM │
+               └────────────┘           │  N ladder: mirrored digits       │──► OUTN
+ TRIM_T1P/T1N/T2P/T2N[3:0] ───────────► │  vl_trim4 in the 2R legs of      │
+                                        │   segments 1 and 2, each ladder  │
+ VREFH ──┬─────────────────────────────►│                                  │
  VREFL ──┼──┬──────────────────────────►│                                  │
          │  │   ┌───────────────┐  VCM  └──────────────────────────────────┘
          └──┴──►│ vl_vcm_buffer │────────────────────────────────────────────► VCM
+ PD ───────────►│               │
                 └───────────────┘
 ```
 
 ## Results
 
-Every figure below comes from `make test` on a clean clone on 2026-12-25
-(the timed CI run below), whose `signoff run` simulates the ladder core from
+Every figure below comes from `make test` on a clean clone of commit 14f08c3
+on 2026-12-26 (the CI run below), whose `signoff run` simulates the ladder core from
 its extracted layout (Magic, capacitance only, each transistor's fingers
 merged) with the VCM buffer's and the switch cells' schematics around it and
 the recoder's gate netlist on the kit's cells extracted from their own
@@ -41,36 +43,54 @@ buffer has no layout; the ladder core in them is the extracted one. The core
 alone is signed off on its extracted layout by `signoff run
 signoff/vl_ladder_core.toml`. The linearity figures are model figures: each
 die's resistor network is taken from operating points of its transistors and
-solved at every code (design notes, "Linearity sweep time"), and the rows
-linearity_model_curve and linearity_model_inl hold that network within
-0.0006 LSB of full transistor sweeps at every corner, with or without
-mismatch.
+solved at every code (design notes, "Linearity sweep time"). Rows of the
+project's configuration hold that network within 0.005 LSB of full
+transistor sweeps of the same die over all 256 codes, on these dice:
+
+| rows | bench | dice | corners | states swept |
+| --- | --- | --- | --- | --- |
+| linearity_model_curve, linearity_model_inl | `linearity_check` | no mismatch | all three | before trim, and after trim (every code 8 for this die) |
+| linearity_model_curve_mismatch | `linearity_check` | seeds 1 and 2 | tt_1v80_27 | before and after trim |
+| linearity_model_curve_mismatch_corners | `linearity_check` | seeds 1 and 2 | ss_1v62_m40, ff_1v98_85 | before and after trim |
+| linearity_model_curve_trimmed, linearity_model_inl_trimmed | `linearity_check_dice` | the two trim test dice (both segment 1 legs 1 % long, or 1 % short), no mismatch | ss_1v62_m40, ff_1v98_85 | after trim, segment 1 at codes 3 and 13 |
+
+In the CI run below the largest curve difference was 0.00068 LSB
+(ff_1v98_85, seed 2), 0.00061 LSB on the trimmed test dice with their worst
+INL within 0.00042 LSB, and 0.00057 LSB without mismatch.
 
 | figure | value | limit | corner | source | run |
 | --- | --- | --- | --- | --- | --- |
-| pattern error against the endpoint line | 0.150 LSB | 0.5 (typical), 1.0 (corners) | tt_1v80_27 (0.136 ss, 0.167 ff; 0.166 at ff with VDD 1.62 V) | extracted core | `sim` |
-| full-scale settling to 0.5 LSB | 3.80 us | 5 us | ss_1v62_m40 (3.45 tt, 3.07 ff) | extracted core | `sim` |
-| core alone, full-scale settling | 3.80 us | 5 us | ss_1v62_m40 (3.45 tt, 3.08 ff) | extracted core | `core_step` |
+| pattern error against the endpoint line | 0.150 LSB | 0.5 (typical), 1.0 (corners) | tt_1v80_27 (0.136 to 0.167 over the corners; 0.166 at ff with VDD 1.62 V) | extracted core | `sim` |
+| full-scale settling to 0.5 LSB | 3.80 us | 5 us | ss_1v62_m40 (3.08 to 3.80 over the corners) | extracted core | `sim` |
+| core alone, full-scale settling | 3.80 us | 5 us | ss_1v62_m40 | extracted core | `core_step` |
 | average current over all 256 codes | 3.31 uA | 8 uA (stretch 5 uA) | tt_1v80_27 | extracted core | `current` |
 | ladder current against a binary pair | 28.2 % | 60 % | tt_1v80_27 | extracted core | `ladder` |
-| differential output noise, 1 Hz to 1 MHz | 61.1 uV rms | 150 uV rms | ff_1v98_85 (56.5 tt, 50.1 ss) | extracted core | `noise` |
-| DNL after trim, 40 seeds | 0.096 LSB | 0.5 LSB | ff_1v98_85, seed 12 | model of the extracted core | `linearity` |
-| INL after trim, 40 seeds | 0.289 LSB | 1.0 LSB | ff_1v98_85, seed 10 | model of the extracted core | `linearity` |
-| DNL before trim, 40 seeds (stretch) | 0.119 LSB | 0.5 LSB | ff_1v98_85, seed 16 | model of the extracted core | `linearity` |
-| Python model against the transistors, worst INL after trim, 40 seeds | 0.021 LSB | 0.15 LSB | tt_1v80_27, seed 23 | model | `model` |
-| VCM from the model bench's buffer against the reference midpoint | 8.1 mV | 20 mV | ff_1v98_85 (1.6 tt, 6.0 ss) | schematic | `model` |
-| test dice, segment 1 legs 1 % long or short, DNL after trim | 0.094 LSB (0.60 to 0.64 before) | 0.5 LSB | ff_1v98_85 (0.084 tt, 0.077 ss) | model of the extracted core | `trim_dice` |
-| switch level mismatch, switch and trim | 0.068 % of 2R | 0.1 % | ss_1v62_m40 (0.054 ff at 1.62 V) | schematic | `switch` |
+| differential output noise, 1 Hz to 1 MHz | 61.1 uV rms | 150 uV rms | ff_1v98_85 (50.1 to 61.1 over the corners) | extracted core | `noise` |
+| DNL after trim, 40 seeds | 0.096 LSB | 0.5 LSB | ff_1v98_85, seed 31 | model of the extracted core | `linearity` |
+| INL after trim, 40 seeds | 0.294 LSB | 1.0 LSB | ff_1v98_85, seed 28 | model of the extracted core | `linearity` |
+| DNL before trim, 40 seeds (stretch) | 0.105 LSB | 0.5 LSB | ss_1v62_m40, seed 10 | model of the extracted core | `linearity` |
+| Python model against the transistors, worst INL after trim, 40 seeds | 0.015 LSB | 0.15 LSB | tt_1v80_27, seed 8 | model | `model` |
+| segment sigma of the 40 seeds against the model's, mean | 1.025 | 0.8 to 1.25 | tt_1v80_27 | model and extracted core | `model` |
+| transistors' worst DNL and INL of 40 seeds against the model's 99 % point | 0.583 and 0.907 of it | at most 1 | tt_1v80_27 | model and extracted core | `model` |
+| seeds at or above the model's 1 % point, DNL and INL | 5 % and 2.5 % | at least 2 % | tt_1v80_27 | model and extracted core | `model` |
+| VCM from the model bench's buffer against the reference midpoint | 8.70 mV | 20 mV | ff_1v98_85 (2.16 to 8.70 over the corners) | schematic | `model` |
+| test dice, segment 1 legs 1 % long or short, DNL after trim | 0.094 LSB (0.60 to 0.64 before) | 0.5 LSB | ff_1v98_85 | model of the extracted core | `trim_dice` |
+| switch level mismatch, switch and trim | 0.068 % of 2R | 0.1 % | ss_1v62_m40 (0.038 to 0.068 at 1.62 V over the corners) | schematic | `switch` |
 | leakage from VREFH per switch or trim cell | 2.56 nA | 5 nA | ff_1v98_85 at 1.62 V | schematic | `switch` |
 | VREFH current into a switch with VDD at 0 V | 1.2e-4 uA | 5 uA | ff_1v98_85 | schematic | `switch` |
 | break-before-make gap | 2.94 to 12.1 ns | 1 to 20 ns | ff_1v98_85, ss_1v62_m40 | schematic | `switch` |
-| VCM loop phase margin, worst load | 47.4 deg | 45 deg | ss_1v62_m40 (48.2 tt, 59.5 ff) | extracted core | `vcm_loop` |
-| VCM shunt current against the ladders' VCM current, 40 seeds | 4.37 | at least 3 | ss_1v62_m40, seed 3 | extracted core | `vcm_shunt` |
-| VCM start-up to 20 mV of the midpoint, slower order | 46.0 us | 50 us | ss_1v62_m40 (44.4 tt, 40.4 ff) | extracted core | `startup` |
-| VREFH current with VDD held at 0 V | 3.24 uA | 5 uA | tt_1v80_27 (2.16 ss, 1.92 ff) | extracted core | `startup` |
-| worst forward bias of a VCM-side junction with VDD held at 0 V | 0.0007 mV | 0.1 mV | ff_1v98_85 (none at tt and ss) | extracted core | `startup` |
+| VCM loop phase margin, worst load | 67.0 deg | 45 deg | tt_1v80_27 (67.0 to 80.2 over the corners) | extracted core | `vcm_loop` |
+| the same with VDD at 1.62 V, codes 0 and 255 among the loads | 67.1 deg | 60 deg | tt_1v80_27 (67.1 to 80.2 over the corners) | extracted core | `vcm_loop` |
+| VCM shunt current against the ladders' VCM current, 40 seeds | 4.62 | at least 3 | ss_1v62_m40, seed 3 | extracted core | `vcm_shunt` |
+| VCM start-up to 20 mV of the midpoint, slower order | 45.9 us | 50 us | ff_1v98_85 (38.9 to 45.9 over the corners) | extracted core | `startup` |
+| VREFH current with VDD held at 0 V | 3.39 uA | 5 uA | tt_1v80_27 (1.96 to 3.39 over the corners) | extracted core | `startup` |
+| worst forward bias of a VCM-side junction with VDD held at 0 V | 0.0007 mV | 0.1 mV | ff_1v98_85 | extracted core | `startup` |
+| current in power-down, VDD, VREFH and VREFL together | 7.20 nA | 50 nA (typical), 500 nA (corners) | tt_1v80_27 (14.4 at ff_1v98_85, 6.42 at ss_1v62_m40) | extracted core | `power_down` |
+| wake-up from PD falling to the held code within 0.5 LSB | 3.08 us | 60 us | ss_1v62_m40 (2.54 to 3.08 over the corners) | extracted core | `power_down` |
+| supply guard alone, rising and falling trip, 5 seeds | 1.573 V rising, 1.492 V falling (worst seeds) | at most 1.60 V rising, at least 1.40 V falling | ff_1v98_85 rising, ss_1v62_m40 falling (1.547 to 1.573 V and 1.492 to 1.520 V over corners and seeds) | schematic | `guard_trip` |
+| supply guard alone, current | 24.4 nA | 30 nA | ff_1v98_85 (9.42 tt, 2.38 ss) | schematic | `guard_trip` |
 | recoder bench failures and reset unknowns, RTL and gate netlist | 0 and 0 | 0 | no corner | RTL and gate netlist | `recoder` |
-| recoder layout: route violations, least setup and hold slack | 0, 11.31 ns, 5.92 ns | 0, 0 ns, 0 ns | slow Liberty corner (12.69 and 6.49 ns at fast) | routed layout | `flow` |
+| recoder layout: route violations, least setup and hold slack | 0, 4.77 ns, 5.92 ns | 0, 0 ns, 0 ns | slow Liberty corner (6.05 and 6.48 ns at fast) | routed layout | `flow` |
 
 `doc/datasheet.md`, generated from the same runs and the `make model` run
 below, gives every row at each corner with its tag and run.
@@ -81,7 +101,8 @@ codes VCM stays within 1.60 mV of the reference midpoint and the ladders draw
 at most 12.4 nA from it at tt_1v80_27 (`signoff sim signoff/vigilladder.toml
 vcm_codes --corner tt_1v80_27` on the extracted core at commit 1e19e4f, the
 same figures as on the earlier layout; no row uses that bench, so CI does not
-run it). The crossings of the operating range
+run it). With the power-down devices the same run reads 2.15 mV and 16.5 nA,
+because the divider's VREFH switch lowers the midpoint tap by about 0.5 mV. The crossings of the operating range
 (slow at 85 C with high resistance, slow and cold with low resistance, fast
 and hot at 1.62 V, typical and hot at 1.62 V, fast with high resistance, sf
 and fs) ran outside CI (the commands of `make crossings`); their table is in
@@ -107,9 +128,11 @@ settling at the three corners (`sim`, extracted core) and the transfer error,
 DNL and INL before and after trim of the seed with the largest DNL before
 trim (`linearity`, tt_1v80_27, model of the extracted core).
 
-One row stays open in `signoff/pending`: the drawn core measures 0.197 mm2
-against the architecture's 0.08 mm2 after three recorded attempts (design
-notes, "Drawn ladder core").
+`signoff/pending` holds what stays open, each with its reason: the core's
+area goal (0.197 mm2 against 0.08 mm2), the supply guard's place in the core
+with the supply ramp bench, the switches' hold and the guard's planted fault
+that depend on it (design notes, "Guard in the core's operating points"),
+the rest of the core's redraw, and the antenna check of the core.
 
 ## Blocks
 
@@ -118,6 +141,7 @@ notes, "Drawn ladder core").
 | vl_switch3 | xschem leaf, drawn by hand | `xschem/vl_switch3.sch` |
 | vl_trim4 | xschem leaf, drawn by hand | `xschem/vl_trim4.sch` |
 | vl_vcm_buffer | xschem leaf, drawn by hand | `xschem/vl_vcm_buffer.sch` |
+| vl_supply_guard | xschem leaf, drawn by hand; judged alone, not yet placed in the core | `xschem/vl_supply_guard.sch` |
 | vl_ladder_core | SPICE above the leaves, typed out by `scripts/gen_ladder_core.py`; drawn by `layout/vl_ladder_core.tcl` in Magic | `spice/vl_ladder_core.spice` |
 | vl_recoder | SystemVerilog, mapped by Yosys onto sky130_fd_sc_hd | `rtl/vl_recoder.sv` |
 | vigilladder | SPICE top, hand-written | `spice/vigilladder.spice` |
@@ -159,6 +183,18 @@ This stays open in `signoff/pending`.
 
 The model bench takes every parameter from block simulations at its own corner and seed: the segments from the extracted core's operating points, the switch and trim paths from vl_switch3 and vl_trim4 fed a known current, and VCM from vl_vcm_buffer. It prints the model's worst INL after trim beside that of the linearity bench's die of the same seed, whose network linearity_check holds to full transistor sweeps. The row model_inl_agreement holds their difference under 0.15 LSB over 40 seeds at tt_1v80_27; the largest is 0.022 LSB.
 
+Because the model takes each seed's segments from that seed's own operating points, model_inl_agreement cannot see a wrong mismatch coefficient. In each of the 40 seeds' runs the model bench therefore also builds the nominal die, the same operating points and block decks with the kit's mismatch switched off (MC_MM_SWITCH = 0 in a copy of the run's header), and compares the seed with it in two ways:
+
+| row | figure of each seed | judged over the 40 seeds | limit |
+| --- | --- | --- | --- |
+| model_segment_sigma | rms of each segment's relative deviation from the nominal die times sqrt(W L), over the model's 2.06 % um | mean | 0.8 to 1.25 |
+| model_worst_dnl_band_top, model_worst_inl_band_top | the seed's worst DNL (INL) before trim on the transistors over the 99 % point of the model's worst of 40 dice | every seed | at most 1 |
+| model_worst_dnl_band_bottom, model_worst_inl_band_bottom | 1 where the seed's worst DNL (INL) before trim reaches the 1 % point of the model's worst of 40 dice, else 0 | mean | at least 0.02, so at least one seed |
+
+signoff judges each seed's run on its own, so the transistors' worst of 40 is held inside the band by these two forms: every seed under the top, and at least one seed above the bottom. The band comes from 1,000 sets of 40 dice drawn around the nominal die (seed 20260), with the kit's sigma on every segment and, on the switch paths at each level, the spread of eight further copies of the switch alone and of the switch with its trim at code 8 that the seed's own run simulates. Each die's curve is the nominal curve plus the model's first-order change in its leg, unit and switch resistances, within 1e-4 LSB of the full solve. The band rows are meant for the 40 seeds; with fewer the worst of the set falls below the band's bottom.
+
+One run of the model bench over the 40 seeds at tt_1v80_27 outside CI (`signoff sim signoff/vigilladder.toml model --corner tt_1v80_27 --samples 40 -j 2`, commit b3c02de, model against the extracted core's transistors, 18 CPU-minutes) met every row: the segments' sigma is 0.991 of the model's (2.04 % um), and the transistors' worst of 40 before trim, 0.116 LSB DNL and 0.273 LSB INL, lies inside the model's bands, which run from 0.086 LSB to a top of 0.160 to 0.165 LSB for DNL and from 0.269 LSB to a top of 0.296 to 0.298 LSB for INL (the top moves a little with each seed's switch spread; 6 seeds reach the DNL band and 3 the INL band). The switch and trim paths at code 8 spread by 42 to 157 Ohm at each level (eight copies a seed), the switches alone by 0.3 to 1.6 Ohm.
+
 `make model` runs the model bench over the 40 seeds at tt_1v80_27 and prints each seed's INL from the model and the transistors with their difference, then the model's noise beside the noise bench's .noise figure at the same code. It then runs 1,000 dice on the model alone at each corner, drawing each segment with the kit's mismatch (2.06 % um / sqrt(W L)) and each switch path with the spread that the block decks show over the bench's seeds, and prints the worst DNL and INL before and after trim with the share of dice within 0.5 LSB DNL.
 
 | corner | worst DNL before trim | worst DNL after trim | worst INL after trim | dice within 0.5 LSB DNL before / after trim |
@@ -175,17 +211,19 @@ The figures above come from one `make model` run on the commit that brought the 
 
 The recoder is checked in Icarus by `tb/vl_recoder_tb.sv` against a reference model written apart from the RTL. The model takes the sign and the magnitude of 2 CODE - 255, whose magnitude is always odd, and gives leg k bit 8 - k of the magnitude with the sign, so leg 8 is the half-LSB leg. The same testbench runs on the RTL and on the Yosys gate netlist that the whole-macro benches simulate, with the kit's functional cell models (`make recoder-tb`, or the `recoder` bench of signoff/vigilladder.toml).
 
-Every code is loaded once in order and once in a scrambled order. After each rising UPDATE the legs must equal the model, the weighted sum must be 2 CODE - 255, and no leg may be up and down at once. CODE is then moved twice and UPDATE lowered while the outputs must hold, and a monitor counts any change of the outputs later than 5 ns after a rising UPDATE or an asserted reset.
+Every code is loaded once in order and once in a scrambled order. After each rising UPDATE the legs must equal the model, the weighted sum must be 2 CODE - 255, and no leg may be up and down at once. CODE is then moved twice and UPDATE lowered while the outputs must hold, and a monitor counts any change of the outputs later than 5 ns after a rising UPDATE, an asserted reset or a change of PD.
 
-The reset test starts with the flops and RESET_N unknown and checks that the outputs are unknown before any reset. RESET_N is then asserted while UPDATE strobes and CODE moves, and released, and every output must be known and parked until the first rising UPDATE. Asynchronous resets from full scale and with UPDATE high follow the conversion. An unknown output counts as a reset unknown, and every other error as a failure.
+The reset test starts with the flops and RESET_N unknown and checks that the outputs are unknown before any reset, parked while PD is pulsed high, and unknown again after it. RESET_N is then asserted while UPDATE strobes and CODE moves, and released, and every output must be known and parked until the first rising UPDATE. Asynchronous resets from full scale and with UPDATE high follow the conversion. An unknown output counts as a reset unknown, and every other error as a failure.
+
+Power-down follows. With a code held, PD is asserted while CODE moves, and the legs must stay parked until PD falls and then show the held code again. Two strobes while PD is high must leave the legs parked, and the second code must appear when PD falls. A reset while PD is high clears the register, so the legs stay parked after PD falls until the next UPDATE. PD is also released while RESET_N is held, and asserted at the same moment as a rising UPDATE, whose code must appear when PD falls.
 
 | figure | RTL | gate netlist | limit |
 | --- | --- | --- | --- |
-| checks | 8,260 | 8,260 | |
+| checks | 8,384 | 8,384 | |
 | failures | 0 | 0 | 0 |
 | reset unknowns | 0 | 0 | 0 |
 
-A planted fault (`tests/faults/recoder_down_without_sign.patch`, segment 3's down term taken without the sign) makes the bench report 2,064 failures.
+A planted fault (`tests/faults/recoder_down_without_sign.patch`, segment 3's down term taken without the sign) makes the bench report 2,100 failures (1,050 each on the RTL and the gate netlist).
 
 ## Recoder layout flow
 
@@ -204,12 +242,12 @@ The output load is the up pin of one switch and the dn pin of its mirror, 14.3 a
 | figure | value | limit |
 | --- | --- | --- |
 | route violations | 0 | 0 |
-| setup slack, slow | 11.31 ns | 0 |
+| setup slack, slow | 4.77 ns | 0 |
 | hold slack, slow | 5.92 ns | 0 |
-| setup slack, fast | 12.69 ns | 0 |
-| hold slack, fast | 6.49 ns | 0 |
+| setup slack, fast | 6.05 ns | 0 |
+| hold slack, fast | 6.48 ns | 0 |
 
-The routed block holds 16 flops, 15 gates, 25 port buffers, 2 fanout buffers and 3 clock buffers on 0.0033 mm2 of die (29% utilization). Delay cells are kept off the ports, as in synthesis, because the port buffers drive the switch inputs.
+The routed block holds 16 flops, 31 gates, 27 port buffers, 2 fanout buffers and 3 clock buffers on 0.0041 mm2 of die (28% utilization). PD takes the same input delay as the other inputs, and its path through a fanout buffer and one gate to a leg output, with both port delays against it, has the least setup slack. Delay cells are kept off the ports, as in synthesis, because the port buffers drive the switch inputs.
 
 These figures are from `signoff sim signoff/vigilladder.toml recoder` and `flow` on the branch that brought them; `signoff run` in CI repeats both.
 
@@ -222,9 +260,19 @@ These figures are from `signoff sim signoff/vigilladder.toml recoder` and `flow`
 | CODE[7:0] | input | offset-binary code, sampled on the rising edge of UPDATE |
 | UPDATE | input | update strobe |
 | RESET_N | input | asynchronous, active low; parks every leg at VCM (0 V differential). Hold it low while VDD ramps |
+| PD | input | power-down, active high, a VDD-domain level: every leg parked, the divider and the VCM buffer off, VCM and the outputs floating. The code register is kept, so the last code returns when PD falls. Tie it low when unused |
 | TRIM_T1P[3:0], TRIM_T1N[3:0], TRIM_T2P[3:0], TRIM_T2N[3:0] | input | static trim codes of the 2R legs of segments 1 and 2 on each ladder; 8 is nominal |
 | OUTP, OUTN | output | differential output, specified with 2 pF on each |
 | VCM | output | common-mode node for observation, at most 1 pF outside |
+
+The supply guard that is to keep every pfet on VREFH off while VDD is below
+its trip is built and judged alone (`guard_trip`, schematic) but is not yet
+placed in the core. Until it is, each switch selects its own gate supply, and
+with the references up a VDD ramp or dip draws reference current: the design
+review read 127 uA from VREFH at VDD = 0.61 V in a CI start-up record at
+ff_1v98_85 (references first, 10 us VDD ramp), and 178 uA through one leg
+held at VREFH at VDD = 0.74 V in a DC sweep of one switch at ff_1v98_85. The
+guard alone trips at the figures in the results table.
 
 ## Use
 
@@ -247,21 +295,42 @@ each with the differential output V(OUTP) - V(OUTN) in volts:
 
 It prints the measured and predicted DNL at each of the six transitions and
 then one line for each trimmed leg (`T1P = 9`), the code to set on its four
-TRIM pins. The exit status tells the test floor what to do with the die:
+TRIM pins. Its last line names the verdict, and make exits with the
+procedure's own status, which tells the test floor what to do with the die:
 
-| exit | message begins | meaning |
+| exit | last line | meaning |
 | --- | --- | --- |
-| 0 | `dnl 31/32: ...` | trimmed; set the printed codes |
-| 2 | `trim: FILE, line N: ...` or `trim: FILE: ...` | the measurement cannot be used: a missing or unreadable file, a wrong header, a line that is not a code and a voltage, a voltage outside +-1.2 V, a code outside the 14 above, a code given twice or missing, or an output that does not rise from code 0 to 255. Measure the die again |
-| 3 | `trim: T1P ends at code 0 and leaves ... LSB at 63/64, ...` | the die is past the trim range: a leg's code sits at 0 or 15 and more than half a step of error is left at a transition it moves. Reject the die |
+| 0 | `trim verdict: 0 trimmed, set the printed codes` | trimmed; set the printed codes |
+| 2 | `trim verdict: 2 measurement not usable, measure the die again` | the measurement cannot be used, and the line before it (`trim: FILE, line N: ...` or `trim: FILE: ...`) says why: a missing or unreadable file, a file that is not plain ASCII or UTF-8 (a byte-order mark, UTF-16, Latin-1), a wrong header, a line that is not a code and a voltage, a voltage outside +-1.2 V, a code outside the 14 above, a code given twice or missing, a reading more than 2 LSB from the ideal transfer, or a measured step that does not rise. Measure the die again, and reject it when a second measurement gives 2 as well |
+| 3 | `trim verdict: 3 past the trim range, reject the die` | the die is past the trim range, and the line before it names the transition: the best codes leave more than 0.5 LSB at a transition, or a leg's code sits at 0 or 15 with more than half a step left at a transition it moves. Reject the die |
 
-The procedure's tests (`tests/test_trim.py`) use a known-answer set, a set
-whose transition error has the opposite sign, a die past the trim range and
-damaged files (`tests/cases/`), and one measurement written by the
+The ideal transfer is the straight line through codes 0 and 255, and those two
+codes must lie within 2 LSB of the ideal full scale of +-1.1953 V. Line numbers
+count every line of the file, comments and blank lines included. Any other
+status, or a run without the verdict line, means that the command did not run
+the procedure. Make reports every failed recipe as its own status 2, so the
+`trim` target runs the procedure through a small GNU make plugin
+(`scripts/make_status.c`, built into `build/make/` by the C compiler on first
+use) that ends make with the procedure's status. The test floor therefore
+needs GNU make 4.0 or later with its `gnumake.h` header and a C compiler.
+`python3 -m vigilladder.trim meas.csv` runs the same procedure without make
+and gives the same status and last line.
+
+A segment 1 leg past the long end of the range makes the step at 63/64 and
+191/192 fall, so such a die gives 2 on both measurements and is rejected by
+the second. The procedure's tests (`tests/test_trim.py`) use a known-answer
+set, a set whose transition error has the opposite sign, dice past the trim
+range, the three tester files of the design review (a segment 3 error of
++0.868 LSB at 95/96, code 32 read 1 LSB below code 31, and code 160 reading
+code 96's level), damaged files and files in other encodings
+(`tests/cases/`, written by `scripts/gen_trim_cases.py` except the hand-typed
+ideal die), and one measurement written by the
 `trim_dice` bench from operating points of a test die with both segment 1
 legs 1 % long (`tests/fixtures/trim_dice_long_tt_1v80_27.csv`, extracted core
 at tt_1v80_27, command in its header), for which the procedure must give
 T1P = 3, T1N = 3, T2P = 8 and T2N = 8, the codes that the bench applied.
+`tests/test_make_trim.py` runs `make trim` on every file in `tests/cases` and
+on that measurement and checks the exit status and the last line.
 
 The project needs the `signoff` command, which judges the benches against the
 specification's limits. Its last line is the verdict, and only SIGNOFF PASS is
@@ -280,29 +349,31 @@ table of the section "Error and noise model" and keeps it in
 pip when they are missing, and calls `make layout-png` and `make schematics`.
 Do not edit `doc/datasheet.md` by hand.
 
-`make schematics` draws the three xschem leaves as PNG pictures in
+`make schematics` draws the four xschem leaves as PNG pictures in
 `build/schematics/`. xschem draws a PNG only through an X server, so this
 target needs `xvfb-run` (Debian's `xvfb` package), which CI does not install.
 
-Other tools used as installed: ngspice, xschem, Magic, netgen, KLayout,
+Other tools used as installed: ngspice, xschem, Magic, netgen, KLayout, a C
+compiler (for the plugin of `make trim`),
 Yosys (with read_slang), Icarus Verilog, OpenROAD with the OpenROAD flow
 scripts under `$FLOW_HOME`, and the sky130A PDK under `$PDK_ROOT`.
 
 ## Continuous integration
 
-`.ci/run` checks the tools, installs what is missing, and calls `make test`.
-One whole run on a clean clone of commit 665a890 (8 cores, empty HOME,
-2026-12-25) took 1,597 s (26.6 minutes) and 138 CPU-minutes (8,076 s user,
-202 s system). It ended SIGNOFF PASS for both `signoff/vigilladder.toml` and
-`signoff/vl_ladder_core.toml`, with every planted fault caught (four entries in the macro's configuration, one in the core's). The
-longest single run is the `current` bench, about 20 CPU-minutes on one core,
-so a 2-core machine would need about 70 to 80 minutes by the CPU-minutes; it
-was not tried. A second whole run on a clean clone of commit 9e71027, which
-fixed the datasheet's tags of the logic rows, also passed (1,769 s, with the
-crossings running beside it on two cores). The last whole run, on a clean
-clone of commit 90b4e76 (the recoder's flow moved from `make all` to
-`make test`), passed in 1,579 s. Later commits change only README.md and
-doc/*.rst.
+`.ci/run` checks the tools, installs what is missing, and calls `make test`,
+which runs the signoff configurations side by side. The last whole run, on a
+clean clone of commit 14f08c3 (8 cores, empty HOME, 2026-12-26), exited 0 in
+3,431 s (57 minutes) with 324 CPU-minutes of user time. It ended SIGNOFF PASS for
+`signoff/vigilladder.toml` (every spec row met, four planted faults caught)
+and SIGNOFF OPEN for `signoff/vl_ladder_core.toml`, whose one open item is
+the area goal. That run shared the machine for its first half with a whole
+run of commit 6d14a8b (the same design without the supply guard's own bench),
+which exited 0 in 62 minutes with 289 CPU-minutes (SIGNOFF PASS and OPEN as
+above). Neither was timed alone, and both are over the 30 minutes and
+180 CPU-minutes that CI aims at, which stands in `signoff/pending`. The
+longest single run is the `current` bench (about 20 CPU-minutes alone in
+earlier runs). The benches added with the model's checks and the power-down
+mode were not timed one by one.
 
 ## Documents
 
