@@ -49,7 +49,7 @@ build/layout/vl_ladder_core.gds: layout/vl_ladder_core.tcl
 	@test -s $@
 
 # xschem writes a leaf's ports as a comment; the core's schematic needs them as subcircuits
-build/layout/vl_ladder_core.spice: build/xschem/vl_switch3.spice build/xschem/vl_trim4.spice spice/vl_ladder_core.spice
+build/layout/vl_ladder_core.spice: build/xschem/vl_switch3.spice build/xschem/vl_trim4.spice build/xschem/vl_supply_guard.spice spice/vl_ladder_core.spice
 	@mkdir -p $(@D)
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(filter build/xschem/%,$^) >$@
 	cat spice/vl_ladder_core.spice >>$@

@@ -7,13 +7,12 @@ vdd vdd 0 pwl(0 1.2 100u 1.2 {100u+(top-1.2)/0.4e3} {top} {300u+(top-1.2)/0.4e3}
 vrefh refh_src 0 {vrefh}
 rrefh refh_src vrefh 1k
 
-xguard vdd vrefh 0 vhigh vdd_ok vdd_okb vdd_gated vss_gated vl_supply_guard
+xguard vdd vrefh 0 vhigh vdd_ok vdd_gated vss_gated vl_supply_guard
 
 * the loads that the switch row will put on the guard's outputs, estimated from a drawing of the core
-* with the guard: the vhigh wells and gates, the vdd_ok and vdd_okb straps with their 18 gates, the gated driver supplies
+* with the guard: the vhigh wells and gates, the vdd_ok strap, the gated driver supplies
 cvhigh vhigh 0 40p
 cok vdd_ok 0 0.3p
-cokb vdd_okb 0 0.3p
 cgated vdd_gated 0 2p
 csgated vss_gated 0 2p
 
@@ -21,9 +20,9 @@ csgated vss_gated 0 2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(vrefh) v(vhigh) v(vdd_ok) v(vdd_okb) v(xguard.cmp) i(vdd) i(vrefh)
+save v(vdd) v(vrefh) v(vhigh) v(vdd_ok) v(vdd_gated) v(vss_gated) v(xguard.cmp) v(xguard.vdd_low) i(vdd) i(vrefh)
 tran 0.5u 3.6m 0 2u
-wrdata guard_trip.txt v(vdd) v(vhigh) v(vdd_ok) v(vdd_okb) v(xguard.cmp) i(vdd) i(vrefh)
+wrdata guard_trip.txt v(vdd) v(vhigh) v(vdd_ok) v(vdd_gated) v(vss_gated) v(xguard.cmp) v(xguard.vdd_low) i(vdd) i(vrefh)
 let top = vecmax(v(vdd))
 meas tran t_top find time when v(vdd)=$&top rise=1
 meas tran t_leave find time when v(vdd)=$&top fall=1

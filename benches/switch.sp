@@ -12,23 +12,26 @@ vdn dnlevel 0 0
 rup uplevel up {rdrive}
 rdn dnlevel dn {rdrive}
 
+* the supply guard that feeds the switch row's rail and driver supplies in the core
+xguard vdd vrefh 0 vhigh vdd_ok vdd_gated vss_gated vl_supply_guard
+
 * static paths, each fed the probe current at its far end
-.subckt trimmed a b up dn vcm vrefh vrefl vdd params: code=8
+.subckt trimmed a b up dn vcm vrefh vrefl vdd vhigh vdd_gated vss_gated params: code=8
 vt0 t0 0 {vdd*(code-2*floor(code/2))}
 vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vt3 t3 0 {vdd*floor(code/8)}
-xs up dn a vrefh vcm vrefl vdd 0 vl_switch3
+xs up dn a vrefh vcm vrefl vdd 0 vhigh vdd_gated vss_gated vl_switch3
 xt a b t0 t1 t2 t3 vrefh vrefl vdd 0 vl_trim4
 .ends
 
 iset 0 probe dc 0 ac 1
 vsense probe 0 0
-xsw up dn sw vrefh vcm vrefl vdd 0 vl_switch3
+xsw up dn sw vrefh vcm vrefl vdd 0 vhigh vdd_gated vss_gated vl_switch3
 fsw 0 sw vsense 1
-xc0 c0a c0b up dn vcm vrefh vrefl vdd trimmed code=0
-xc8 c8a c8b up dn vcm vrefh vrefl vdd trimmed code=8
-xc15 c15a c15b up dn vcm vrefh vrefl vdd trimmed code=15
+xc0 c0a c0b up dn vcm vrefh vrefl vdd vhigh vdd_gated vss_gated trimmed code=0
+xc8 c8a c8b up dn vcm vrefh vrefl vdd vhigh vdd_gated vss_gated trimmed code=8
+xc15 c15a c15b up dn vcm vrefh vrefl vdd vhigh vdd_gated vss_gated trimmed code=15
 fc0 0 c0b vsense 1
 fc8 0 c8b vsense 1
 fc15 0 c15b vsense 1
@@ -38,7 +41,7 @@ vk0 k0 0 0
 vk1 k1 0 0
 vk2 k2 0 0
 vk3 k3 0 0
-xks up dn ka vrefh vcm vrefl vdd 0 vl_switch3
+xks up dn ka vrefh vcm vrefl vdd 0 vhigh vdd_gated vss_gated vl_switch3
 xkt ka kb k0 k1 k2 k3 vrefh vrefl vdd 0 vl_trim4
 fk 0 kb vsense 1
 
@@ -49,12 +52,13 @@ xr2b r2mid vrefl 0 sky130_fd_pr__res_high_po_0p69 l=530
 
 * break-before-make cell, 0.3 ns edges through the drive resistance
 vddt vddt 0 {vdd}
+xguardt vddt vrefh 0 vhight vdd_okt vdd_gatedt vss_gatedt vl_supply_guard
 vupt upsrc 0 pwl(0 0 100n 0 100.3n {vdd} 200n {vdd} 200.3n 0 500n 0 500.3n {vdd} 600n {vdd} 600.3n 0
 + 700n 0 700.3n {vdd} 800n {vdd} 800.3n 0)
 vdnt dnsrc 0 pwl(0 0 300n 0 300.3n {vdd} 400n {vdd} 400.3n 0 600n 0 600.3n {vdd} 700n {vdd} 700.3n 0)
 rupt upsrc upt {rdrive}
 rdnt dnsrc dnt {rdrive}
-xbbm upt dnt legt vrefh vcm vrefl vddt 0 vl_switch3
+xbbm upt dnt legt vrefh vcm vrefl vddt 0 vhight vdd_gatedt vss_gatedt vl_switch3
 xlega legt legm 0 sky130_fd_pr__res_high_po_0p69 l=530
 xlegb legm vcm 0 sky130_fd_pr__res_high_po_0p69 l=530
 
@@ -63,12 +67,12 @@ vbothh bothh 0 {vrefh}
 vbothl bothl 0 {vrefl}
 rbothup vddt bothup {rdrive}
 rbothdn vddt bothdn {rdrive}
-xboth bothup bothdn bothout bothh vcm bothl vddt 0 vl_switch3
+xboth bothup bothdn bothout bothh vcm bothl vddt 0 vhight vdd_gatedt vss_gatedt vl_switch3
 
 * reference leakage, each cell on its own VREFH source with its leg open or held
-.subckt leaky up dn vcm vrefl vdd
+.subckt leaky up dn vcm vrefl vdd vhigh vdd_gated vss_gated
 vown own 0 {vrefh}
-xs up dn open own vcm vrefl vdd 0 vl_switch3
+xs up dn open own vcm vrefl vdd 0 vhigh vdd_gated vss_gated vl_switch3
 .ends
 .subckt leakytrim vrefl vdd params: code=0 level=0.3
 vown own 0 {vrefh}
@@ -79,10 +83,10 @@ vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vt3 t3 0 {vdd*floor(code/8)}
 xt held open t0 t1 t2 t3 own vrefl vdd 0 vl_trim4
 .ends
-xleakh vddt 0 vcm vrefl vddt leaky
-xleakl 0 vddt vcm vrefl vddt leaky
-xleakm 0 0 vcm vrefl vddt leaky
-xleakb vddt vddt vcm vrefl vddt leaky
+xleakh vddt 0 vcm vrefl vddt vhight vdd_gatedt vss_gatedt leaky
+xleakl 0 vddt vcm vrefl vddt vhight vdd_gatedt vss_gatedt leaky
+xleakm 0 0 vcm vrefl vddt vhight vdd_gatedt vss_gatedt leaky
+xleakb vddt vddt vcm vrefl vddt vhight vdd_gatedt vss_gatedt leaky
 * a leg held at the VREFH level is itself fed from VREFH, so its source counts too
 xleakth0 vrefl vddt leakytrim code=0 level={vrefh}
 xleakth15 vrefl vddt leakytrim code=15 level={vrefh}
@@ -91,7 +95,7 @@ xleaktm15 vrefl vddt leakytrim code=15 level=0.9
 xleaktl0 vrefl vddt leakytrim code=0 level={vrefl}
 xleaktl15 vrefl vddt leakytrim code=15 level={vrefl}
 
-* references up with VDD at 0 V: one switch and its trim, every input low
+* references up with VDD at 0 V: one switch and its trim with a guard of its own, every input low
 vdeadsrc deadsrc 0 0
 rdead deadsrc deadvdd 1k
 vdeadh deadhsrc 0 {vrefh}
@@ -100,7 +104,8 @@ vdeadl deadlsrc 0 {vrefl}
 rdeadl deadlsrc deadl 1k
 rdeadcm deadcm deadvdd 10k
 rdeadin deadvdd deadin {rdrive}
-xdeads deadin deadin deada deadh deadcm deadl deadvdd 0 vl_switch3
+xdeadguard deadvdd deadh 0 deadvhigh deadok deadvddg deadvssg vl_supply_guard
+xdeads deadin deadin deada deadh deadcm deadl deadvdd 0 deadvhigh deadvddg deadvssg vl_switch3
 xdeadt deada deadb deadin deadin deadin deadin deadh deadl deadvdd 0 vl_trim4
 xdeadra deadb deadrm 0 sky130_fd_pr__res_high_po_0p69 l=530
 xdeadrb deadrm deadcm 0 sky130_fd_pr__res_high_po_0p69 l=530
@@ -111,8 +116,8 @@ xdeadrb deadrm deadcm 0 sky130_fd_pr__res_high_po_0p69 l=530
 .save i(v.xleakth0.vown) i(v.xleakth15.vown) i(v.xleaktl0.vown) i(v.xleaktl15.vown)
 .save i(v.xleaktm0.vown) i(v.xleaktm15.vown) i(v.xleakth0.vlevel) i(v.xleakth15.vlevel)
 .save i(vdeadh) v(deadvdd) v(deadh) v(deadl) v(deadcm) v(deadin) v(deada) v(deadb)
-.save v(xdeads.upb) v(xdeads.dnb) v(xdeads.x) v(xdeads.gm) v(xdeads.gl) v(xdeads.vhigh)
-.save v(xdeads.vddoff) v(xdeads.gmb) v(xdeads.gh)
+.save v(xdeads.upb) v(xdeads.dnb) v(xdeads.x) v(xdeads.gm) v(xdeads.gl) v(deadvhigh)
+.save v(deadok) v(deadvddg) v(deadvssg) v(xdeads.gmb) v(xdeads.gh)
 .save v(xdeadt.tb0) v(xdeadt.tb1) v(xdeadt.tb2) v(xdeadt.tb3)
 
 .control
@@ -160,11 +165,11 @@ meas tran leaktl15 avg i(v.xleaktl15.vown) from=950n to=1000n
 meas tran dead avg i(vdeadh) from=950n to=1000n
 meas tran deadrail avg v(deadvdd) from=950n to=1000n
 let vddwell = v(xdeads.upb)
-foreach node v(xdeads.dnb) v(xdeads.x) v(xdeads.gm) v(xdeads.gl) v(deadin) v(xdeadt.tb0) v(xdeadt.tb1) v(xdeadt.tb2) v(xdeadt.tb3) v(deadvdd)
+foreach node v(xdeads.dnb) v(xdeads.x) v(xdeads.gm) v(xdeads.gl) v(deadin) v(xdeadt.tb0) v(xdeadt.tb1) v(xdeadt.tb2) v(xdeadt.tb3) v(deadvdd) v(deadok) v(deadvddg)
   let vddwell = (vddwell + $node + abs(vddwell - $node)) / 2
 end
 let highwell = v(deadvdd)
-foreach node v(deadh) v(xdeads.vddoff) v(xdeads.gmb) v(xdeads.gh)
+foreach node v(deadh) v(deadvssg) v(xdeads.gmb) v(xdeads.gh)
   let highwell = (highwell + $node + abs(highwell - $node)) / 2
 end
 let refwell = (v(deada) + v(deadcm) + abs(v(deada) - v(deadcm))) / 2
@@ -172,7 +177,7 @@ let refwell = (refwell + v(deadb) + abs(refwell - v(deadb))) / 2
 let pwell = (v(deada) + v(deadcm) - abs(v(deada) - v(deadcm))) / 2
 let pwell = (pwell + v(deadb) - abs(pwell - v(deadb))) / 2
 let fwdvdd = vddwell - v(deadvdd)
-let fwdhigh = highwell - v(xdeads.vhigh)
+let fwdhigh = highwell - v(deadvhigh)
 let fwdref = refwell - v(deadh)
 let fwdpwell = v(deadl) - pwell
 meas tran fwdvddmax max fwdvdd from=950n to=1000n
@@ -241,7 +246,7 @@ if dead < 0
   echo "dead_vdd_rail_mv = $&deadmv"
 end
 
-* forward bias of the unpowered cells' junctions: p+ diffusions against the VDD, vhigh
+* forward bias of the unpowered cells' junctions, the guard's among them: p+ diffusions against the VDD, vhigh
 * and VREFH wells, and the VREFL p-well against its n+ diffusions. VCM is tied to the dead
 * rail here, lower than the macro holds it (startup prints the macro's own figure).
 let forward = vector(4)

@@ -4,16 +4,17 @@ vdd vdd 0 {vdd}
 vrefh vrefh 0 {vrefh}
 vrefl vrefl 0 {vrefl}
 vcm vcm 0 0.9
+xguard vdd vrefh 0 vhigh vdd_ok vdd_gated vss_gated vl_supply_guard
 
 * up stepped with dn held low, then dn stepped with up held low
 vup up 0 pwl(0 0 100n 0 101n {vdd} 300n {vdd} 301n 0)
 vlow low 0 0
-xup up low upout vrefh vcm vrefl vdd 0 vl_switch3
+xup up low upout vrefh vcm vrefl vdd 0 vhigh vdd_gated vss_gated vl_switch3
 rup upout vcm 250k
 
 vdn dn 0 pwl(0 0 100n 0 101n {vdd} 300n {vdd} 301n 0)
 vlow2 low2 0 0
-xdn low2 dn dnout vrefh vcm vrefl vdd 0 vl_switch3
+xdn low2 dn dnout vrefh vcm vrefl vdd 0 vhigh vdd_gated vss_gated vl_switch3
 rdn dnout vcm 250k
 
 .control

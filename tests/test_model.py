@@ -177,10 +177,10 @@ def test_report_names_the_largest_difference_in_either_order(tmp_path, errors):
 
 def test_block_deck_refuses_a_netlist_without_a_leaf():
     from vigilladder import bench_model
-    text = ".subckt vl_switch3 a b\n.ends\n.subckt vl_trim4 a b\n.ends\n"
+    text = ".subckt vl_switch3 a b\n.ends\n.subckt vl_trim4 a b\n.ends\n.subckt vl_vcm_buffer a b\n.ends\n"
     with pytest.raises(ValueError, match="leaf"):
         bench_model.leaf_cells(text)
-    assert bench_model.leaf_cells(text + ".subckt vl_vcm_buffer a b\n.ends\n").count(".subckt") == 3
+    assert bench_model.leaf_cells(text + ".subckt vl_supply_guard a b\n.ends\n").count(".subckt") == 4
 
 
 # the model's mismatch draws

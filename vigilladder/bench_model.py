@@ -30,6 +30,7 @@ VCM_PROBE_AMPS = 0.1e-6
 TRIM_CODES = (0, 8, 15)
 LEVEL_INPUTS = {coding.HIGH: ("vdd", "0"), coding.MID: ("0", "0"), coding.LOW: ("0", "vdd")}
 LEVEL_NAMES = {coding.HIGH: "high", coding.MID: "mid", coding.LOW: "low"}
+SWITCH_PINS = "vrefh vcm vrefl vdd 0 vhigh vdd_gated vss_gated"
 
 BLOCKS = """* model blocks: segment switch, trim path and VCM buffer
 .include {header}
@@ -38,6 +39,7 @@ vdd vdd 0 {vdd}
 vrefh vrefh 0 {vrefh}
 vrefl vrefl 0 {vrefl}
 vcm vcm 0 {vcm}
+xguard vdd vrefh 0 vhigh vdd_ok vdd_gated vss_gated vl_supply_guard
 {paths}
 vbh bh_src 0 {vrefh}
 rbh bh_src bh 1k
@@ -52,8 +54,8 @@ cbuffer bvcm 0 1p
 
 def leaf_cells(text):
     """The leaf subcircuits of the netlist, without the ladder core, which the block deck does not need."""
-    cells = re.findall(r"(?ims)^(\.subckt\s+(vl_switch3|vl_trim4|vl_vcm_buffer)\b.*?^\.ends\b.*?$)", text)
-    if sorted(name.lower() for _, name in cells) != ["vl_switch3", "vl_trim4", "vl_vcm_buffer"]:
+    cells = re.findall(r"(?ims)^(\.subckt\s+(vl_switch3|vl_trim4|vl_vcm_buffer|vl_supply_guard)\b.*?^\.ends\b.*?$)", text)
+    if sorted(name.lower() for _, name in cells) != ["vl_supply_guard", "vl_switch3", "vl_trim4", "vl_vcm_buffer"]:
         raise ValueError("the netlist lacks a leaf cell of the model's blocks")
     cells = [cell for cell, _ in cells]
     return "\n".join(cells) + "\n"
@@ -68,10 +70,10 @@ def paths():
     lines = []
     for level, (up, down) in LEVEL_INPUTS.items():
         name = LEVEL_NAMES[level]
-        lines += [f"xs{name} {up} {down} s{name} vrefh vcm vrefl vdd 0 vl_switch3", f"is{name} 0 s{name} 0"]
+        lines += [f"xs{name} {up} {down} s{name} {SWITCH_PINS} vl_switch3", f"is{name} 0 s{name} 0"]
         for code in TRIM_CODES:
             node = f"{name}{code}"
-            lines += [f"xs{node} {up} {down} a{node} vrefh vcm vrefl vdd 0 vl_switch3",
+            lines += [f"xs{node} {up} {down} a{node} {SWITCH_PINS} vl_switch3",
                       f"xt{node} a{node} t{node} {trim_pins(code)} vrefh vrefl vdd 0 vl_trim4",
                       f"it{node} 0 t{node} 0"]
     return "\n".join(lines)
@@ -94,8 +96,8 @@ def spread_paths(copies=SPREAD_COPIES):
         name = LEVEL_NAMES[level]
         for copy in range(copies):
             switch, trimmed = f"c{name}{copy}", f"ct{name}{copy}"
-            lines += [f"x{switch} {up} {down} {switch} vrefh vcm vrefl vdd 0 vl_switch3", f"i{switch} 0 {switch} 0",
-                      f"xs{trimmed} {up} {down} a{trimmed} vrefh vcm vrefl vdd 0 vl_switch3",
+            lines += [f"x{switch} {up} {down} {switch} {SWITCH_PINS} vl_switch3", f"i{switch} 0 {switch} 0",
+                      f"xs{trimmed} {up} {down} a{trimmed} {SWITCH_PINS} vl_switch3",
                       f"x{trimmed} a{trimmed} {trimmed} {trim_pins(trim.NOMINAL)} vrefh vrefl vdd 0 vl_trim4",
                       f"i{trimmed} 0 {trimmed} 0"]
             nodes[("switch", level, copy)] = switch

@@ -5,18 +5,18 @@ V {}
 S {}
 E {}
 T {vl_switch3: UP alone selects VREFH, DN alone VREFL, neither or both VCM.
-Logic at L = 0.35 um and near minimum width for low leakage, except where noted.} -1720 -700 0 0 0.3 0.3 {}
+Logic at L = 0.35 um and near minimum width for low leakage, except where noted.
+While the guard finds VDD low, vdd_gated is at VSS and vss_gated at vhigh, so no level gate can turn on.} -1720 -700 0 0 0.3 0.3 {}
 T {input inverters} -1640 -360 0 0 0.25 0.25 {layer=8}
 T {x = UP xor DN} -1160 -360 0 0 0.25 0.25 {layer=8}
-T {gm = not (x or gl)} -660 -360 0 0 0.25 0.25 {layer=8}
-T {gl = DN and not UP and not gm} -180 -360 0 0 0.25 0.25 {layer=8}
+T {gm = not (x or gl), on vdd_gated} -660 -360 0 0 0.25 0.25 {layer=8}
+T {gl = DN and not UP and not gm, on vdd_gated} -180 -360 0 0 0.25 0.25 {layer=8}
 T {gmb = not gm} 520 -340 0 0 0.25 0.25 {layer=8}
-T {gh low = UP and not DN and not gm} 760 -340 0 0 0.25 0.25 {layer=8}
-T {supply selector: vhigh is VDD while VDD is up, VREFH while it is absent} 560 -660 0 0 0.25 0.25 {layer=8}
+T {gh low = UP and not DN and not gm, down to vss_gated} 760 -340 0 0 0.25 0.25 {layer=8}
 T {level switches} 1540 -300 0 0 0.25 0.25 {layer=8}
 
-N -1720 -300 -120 -300 {lab=VDD}
-N -1720 300 820 300 {lab=VSS}
+N -1720 -300 -1340 -300 {lab=VDD}
+N -1720 300 580 300 {lab=VSS}
 C {devices/iopin.sym} -1720 -300 0 1 {name=p7 lab=VDD}
 C {devices/iopin.sym} -1720 300 0 1 {name=p8 lab=VSS}
 
@@ -101,7 +101,10 @@ C {devices/lab_pin.sym} -600 60 0 1 {name=l21 lab=VSS}
 C {devices/lab_pin.sym} -380 60 0 1 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} -640 -160 0 0 {name=l23 lab=gl}
 C {devices/lab_pin.sym} -420 60 0 0 {name=l24 lab=gl}
-N -600 -300 -600 -270 {lab=VDD}
+C {devices/iopin.sym} -700 -300 0 1 {name=p10 lab=vdd_gated}
+N -700 -300 -600 -300 {lab=vdd_gated}
+N -600 -300 -120 -300 {lab=vdd_gated}
+N -600 -300 -600 -270 {lab=vdd_gated}
 N -600 -210 -600 -190 {}
 N -600 -130 -600 30 {lab=gm}
 N -600 0 -380 0 {lab=gm}
@@ -137,7 +140,7 @@ C {devices/lab_pin.sym} -160 -80 0 0 {name=l34 lab=gm}
 C {devices/lab_pin.sym} -160 60 0 0 {name=l35 lab=UP}
 C {devices/lab_pin.sym} 60 60 0 0 {name=l36 lab=dnb}
 C {devices/lab_pin.sym} 280 60 0 0 {name=l37 lab=gm}
-N -120 -300 -120 -270 {lab=VDD}
+N -120 -300 -120 -270 {lab=vdd_gated}
 N -120 -210 -120 -190 {}
 N -120 -130 -120 -110 {}
 N -120 -50 -120 30 {lab=gl}
@@ -161,46 +164,9 @@ switch off early} -110 70 0 0 0.2 0.2 {}
 T {ML5 0.5/0.35} 110 70 0 0 0.2 0.2 {}
 T {ML6 0.5/0.35} 330 70 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 620 -540 0 0 {name=MS3 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/nfet_01v8.sym} 620 -440 0 0 {name=MS4 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/pfet_01v8.sym} 880 -490 0 0 {name=MS1 L=0.35 W=20 nf=4 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 -490 0 0 {name=MS2 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
-C {devices/lab_pin.sym} 640 -540 0 1 {name=l39 lab=vhigh}
-C {devices/lab_pin.sym} 640 -440 0 1 {name=l40 lab=VSS}
-C {devices/lab_pin.sym} 900 -490 0 1 {name=l41 lab=vhigh}
-C {devices/lab_pin.sym} 1140 -490 0 1 {name=l42 lab=vhigh}
-C {devices/lab_pin.sym} 1100 -490 0 0 {name=l43 lab=VDD}
-N 600 -540 600 -440 {lab=VDD}
-N 540 -490 600 -490 {lab=VDD}
-C {devices/lab_pin.sym} 540 -490 0 0 {name=l44 lab=VDD}
-N 640 -510 640 -470 {lab=vddoff}
-N 640 -490 860 -490 {lab=vddoff}
-N 760 -490 760 -520 {lab=vddoff}
-C {devices/lab_pin.sym} 760 -520 0 1 {name=l74 lab=vddoff}
-N 640 -570 640 -600 {lab=vhigh}
-C {devices/lab_pin.sym} 640 -600 0 1 {name=l45 lab=vhigh}
-N 640 -410 640 -380 {lab=VSS}
-C {devices/lab_pin.sym} 640 -380 0 1 {name=l46 lab=VSS}
-N 900 -520 900 -560 {lab=VDD}
-C {devices/lab_pin.sym} 900 -560 0 1 {name=l47 lab=VDD}
-N 1140 -520 1140 -560 {lab=VREFH}
-C {devices/lab_pin.sym} 1140 -560 0 1 {name=l48 lab=VREFH}
-N 900 -460 900 -420 {lab=vhigh}
-N 1140 -460 1140 -420 {lab=vhigh}
-N 900 -420 1140 -420 {lab=vhigh}
-N 1020 -420 1020 -360 {lab=vhigh}
+C {devices/iopin.sym} 1340 -360 0 0 {name=p9 lab=vhigh}
 N 580 -360 1340 -360 {lab=vhigh}
-C {devices/lab_pin.sym} 1340 -360 0 1 {name=l73 lab=vhigh}
-T {MS3 0.42/0.35
-minimum} 650 -530 0 0 0.2 0.2 {}
-T {MS4 0.42/0.35
-minimum} 650 -430 0 0 0.2 0.2 {}
-T {MS1 20/0.35 x4
-holds vhigh while gmb
-charges the VCM pfet} 910 -480 0 0 0.2 0.2 {}
-T {MS2 1/0.35
-holds vhigh at VREFH
-while VDD is absent} 1150 -480 0 0 0.2 0.2 {}
+T {vhigh: VDD while the guard finds VDD up, VREFH while it finds VDD low} 640 -420 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 560 -240 0 0 {name=MB1 L=0.35 W=12 nf=2 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/nfet_01v8.sym} 560 60 0 0 {name=MB2 L=0.35 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
@@ -249,7 +215,8 @@ N 820 -180 1300 -180 {lab=gh}
 N 820 -180 820 -90 {lab=gh}
 N 820 -30 820 -10 {}
 N 820 50 820 70 {}
-N 820 130 820 300 {lab=VSS}
+N 820 130 820 200 {lab=vss_gated}
+C {devices/iopin.sym} 820 200 0 0 {name=p11 lab=vss_gated}
 N 1300 -180 1500 -180 {lab=gh}
 N 1500 -180 1500 -140 {lab=gh}
 N 1500 -140 1540 -140 {lab=gh}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 120 {}
+B 4 -80 -20 80 180 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=UP dir=in}
 L 4 -100 0 -80 0 {}
 T {UP} -75 -6 0 0 0.2 0.2 {}
@@ -32,5 +32,14 @@ T {VDD} 75 74 0 1 0.2 0.2 {}
 B 5 97.5 97.5 102.5 102.5 {name=VSS dir=inout}
 L 4 100 100 80 100 {}
 T {VSS} 75 94 0 1 0.2 0.2 {}
-T {@symname} -40 125 0 0 0.2 0.2 {}
+B 5 97.5 117.5 102.5 122.5 {name=vhigh dir=inout}
+L 4 100 120 80 120 {}
+T {vhigh} 75 114 0 1 0.2 0.2 {}
+B 5 97.5 137.5 102.5 142.5 {name=vdd_gated dir=inout}
+L 4 100 140 80 140 {}
+T {vdd_gated} 75 134 0 1 0.2 0.2 {}
+B 5 97.5 157.5 102.5 162.5 {name=vss_gated dir=inout}
+L 4 100 160 80 160 {}
+T {vss_gated} 75 154 0 1 0.2 0.2 {}
+T {@symname} -40 185 0 0 0.2 0.2 {}
 T {@name} -40 -35 0 0 0.2 0.2 {}
