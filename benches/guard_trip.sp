@@ -21,7 +21,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vrefh) v(vhigh) v(vdd_ok) v(vdd_gated) v(vss_gated) v(xguard.cmp) v(xguard.vdd_low) i(vdd) i(vrefh)
-tran 0.5u 3.6m 0 2u
+tran 0.5u 4.4m 0 2u
 wrdata guard_trip.txt v(vdd) v(vhigh) v(vdd_ok) v(vdd_gated) v(vss_gated) v(xguard.cmp) v(xguard.vdd_low) i(vdd) i(vrefh)
 let top = vecmax(v(vdd))
 meas tran t_top find time when v(vdd)=$&top rise=1

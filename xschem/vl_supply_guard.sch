@@ -21,9 +21,9 @@ C {devices/iopin.sym} -200 -580 0 1 {name=p3 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MD0 L=15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -320 0 0 {name=MD1 L=15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=MD2 L=15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -120 0 0 {name=MB2 L=15 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -40 0 0 {name=MB1 L=15 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=MB0 L=15 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -120 0 0 {name=MB2 L=15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -40 0 0 {name=MB1 L=15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=MB0 L=15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
 C {devices/lab_pin.sym} 20 -460 0 1 {name=l1 lab=VREFH}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l2 lab=VREFH}
 C {devices/lab_pin.sym} 20 -320 0 1 {name=l3 lab=VREFH}
@@ -51,31 +51,24 @@ C {devices/lab_pin.sym} -20 -180 0 0 {name=l45 lab=g}
 T {MD0..2 0.42/15 each
 pfet diode, 0.42/45 in all:
 sets g one VSG below VREFH;
-4.1 nA at tt, 1.0 at ss,
-11 at ff, 85 C} -170 -530 0 0 0.2 0.2 {}
-T {MB0..2 1.26/15 each
-three units: the
-comparison legs
-are counted in them} -170 70 0 0 0.2 0.2 {}
+3.7 nA at tt, 0.9 at ss,
+9.7 at ff, 85 C} -170 -530 0 0 0.2 0.2 {}
+T {MB0..2 0.84/15 each
+two 0.42 units;
+MF is three} -170 70 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 220 -400 0 0 {name=MA0 L=15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/pfet_01v8.sym} 220 -320 0 0 {name=MA1 L=15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/pfet_01v8.sym} 220 -240 0 0 {name=MA2 L=15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/nfet_01v8.sym} 220 -120 0 0 {name=MF2 L=15 W=1.47 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/nfet_01v8.sym} 220 -40 0 0 {name=MF1 L=15 W=1.47 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
-C {sky130_fd_pr/nfet_01v8.sym} 220 40 0 0 {name=MF0 L=15 W=1.47 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/pfet_01v8.sym} 220 -400 0 0 {name=MA L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/nfet_01v8.sym} 220 -120 0 0 {name=MF2 L=15 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/nfet_01v8.sym} 220 -40 0 0 {name=MF1 L=15 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
+C {sky130_fd_pr/nfet_01v8.sym} 220 40 0 0 {name=MF0 L=15 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
 C {devices/lab_pin.sym} 240 -460 0 1 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 240 -400 0 1 {name=l10 lab=VDD}
-C {devices/lab_pin.sym} 240 -320 0 1 {name=l11 lab=VDD}
-C {devices/lab_pin.sym} 240 -240 0 1 {name=l12 lab=VDD}
 C {devices/lab_pin.sym} 240 -120 0 1 {name=l13 lab=VSS}
 C {devices/lab_pin.sym} 240 -40 0 1 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 240 40 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 240 100 0 1 {name=l16 lab=VSS}
 N 240 -460 240 -430 {lab=VDD}
-N 240 -370 240 -350 {lab=compare_p1}
-N 240 -290 240 -270 {lab=compare_p2}
-N 240 -210 240 -180 {lab=cmp}
+N 240 -370 240 -180 {lab=cmp}
 N 240 -180 240 -150 {lab=cmp}
 N 240 -90 240 -70 {lab=compare_n2}
 N 240 -10 240 10 {lab=compare_n1}
@@ -87,14 +80,15 @@ N 200 -180 200 -120 {lab=g}
 N 200 -120 200 -40 {lab=g}
 N 200 -40 200 40 {lab=g}
 N 20 -180 200 -180 {lab=g}
-T {MA0..2 0.42/15 each
-copy of the diode on VDD:
-pulls cmp up once VDD
-passes VREFH} 270 -530 0 0 0.2 0.2 {}
-T {MF0..2 1.47/15 each
-7/6 of the bias: VDD must
-pass VREFH by n Vt ln(7/6)
-before MA wins} 270 70 0 0 0.2 0.2 {}
+T {MA 0.42/20, one section
+copy of the diode on VDD; a stack's
+inner nodes starve in gmin stepping,
+drop cmp and flip the whole core
+on the way to the operating point} 270 -530 0 0 0.2 0.2 {}
+T {MF0..2 1.26/15 each
+3/2 of the bias against MA at
+2.25 times the diode's W/L:
+trip 1.46 to 1.48 V} 270 70 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 520 -240 0 0 {name=MC1 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/nfet_01v8.sym} 520 -120 0 0 {name=MC2 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
