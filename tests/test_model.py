@@ -183,6 +183,13 @@ def test_block_deck_refuses_a_netlist_without_a_leaf():
     assert bench_model.leaf_cells(text + ".subckt vl_supply_guard a b\n.ends\n").count(".subckt") == 4
 
 
+def test_block_deck_keeps_the_first_of_a_leaf_given_twice():
+    from vigilladder import bench_model
+    text = "".join(f".subckt {name} a b\n.ends\n" for name in ("vl_switch3", "vl_trim4", "vl_vcm_buffer", "vl_supply_guard"))
+    cells = bench_model.leaf_cells(text + ".subckt vl_switch3 a b c\n.ends\n")
+    assert cells.count(".subckt") == 4 and "a b c" not in cells
+
+
 # the model's mismatch draws
 
 SEGMENT_OHM, SEGMENT_AREA = 125e3, 0.69 * 265.0

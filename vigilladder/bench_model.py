@@ -54,11 +54,15 @@ cbuffer bvcm 0 1p
 
 def leaf_cells(text):
     """The leaf subcircuits of the netlist, without the ladder core, which the block deck does not need."""
-    cells = re.findall(r"(?ims)^(\.subckt\s+(vl_switch3|vl_trim4|vl_vcm_buffer|vl_supply_guard)\b.*?^\.ends\b.*?$)", text)
-    if sorted(name.lower() for _, name in cells) != ["vl_supply_guard", "vl_switch3", "vl_trim4", "vl_vcm_buffer"]:
+    found = re.findall(r"(?ims)^(\.subckt\s+(vl_switch3|vl_trim4|vl_vcm_buffer|vl_supply_guard)\b.*?^\.ends\b.*?$)", text)
+
+    # the schematic netlist can carry a leaf twice; ngspice keeps the first, so the deck does too
+    cells = {}
+    for cell, name in found:
+        cells.setdefault(name.lower(), cell)
+    if sorted(cells) != ["vl_supply_guard", "vl_switch3", "vl_trim4", "vl_vcm_buffer"]:
         raise ValueError("the netlist lacks a leaf cell of the model's blocks")
-    cells = [cell for cell, _ in cells]
-    return "\n".join(cells) + "\n"
+    return "\n".join(cells.values()) + "\n"
 
 
 def trim_pins(code):

@@ -6,7 +6,7 @@ S {}
 E {}
 T {vl_switch3: UP alone selects VREFH, DN alone VREFL, neither or both VCM.
 Logic at L = 0.35 um and near minimum width for low leakage, except where noted.
-While the guard finds VDD low, vdd_gated is at VSS and vss_gated at vhigh, so no level gate can turn on.} -1720 -700 0 0 0.3 0.3 {}
+While the guard finds VDD low, vdd_gated is at VSS, vss_gated at vhigh and MM5, ML7 hold gm and gl at VSS, so no level gate can turn on.} -1720 -700 0 0 0.3 0.3 {}
 T {input inverters} -1640 -360 0 0 0.25 0.25 {layer=8}
 T {x = UP xor DN} -1160 -360 0 0 0.25 0.25 {layer=8}
 T {gm = not (x or gl), on vdd_gated} -660 -360 0 0 0.25 0.25 {layer=8}
@@ -121,6 +121,17 @@ T {MM3 0.5/0.35
 turns the VCM gate
 off early} -590 70 0 0 0.2 0.2 {}
 T {MM4 0.5/0.35} -370 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -240 60 0 0 {name=MM5 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
+C {devices/lab_pin.sym} -260 60 0 0 {name=l76 lab=vss_gated}
+C {devices/lab_pin.sym} -220 60 0 1 {name=l77 lab=VSS}
+N -300 0 -220 0 {lab=gm}
+N -220 0 -220 30 {lab=gm}
+N -220 90 -220 300 {lab=VSS}
+T {MM5 0.42/0.35
+holds gm at VSS while the
+guard finds VDD low: MM1
+and MM2 stop a threshold
+above it} -370 150 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} -140 -240 0 0 {name=ML1 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
 C {sky130_fd_pr/pfet_01v8.sym} -140 -160 0 0 {name=ML2 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X hide_texts=true}
@@ -163,6 +174,15 @@ turns the VREFL
 switch off early} -110 70 0 0 0.2 0.2 {}
 T {ML5 0.5/0.35} 110 70 0 0 0.2 0.2 {}
 T {ML6 0.5/0.35} 330 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 440 140 0 0 {name=ML7 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X hide_texts=true}
+C {devices/lab_pin.sym} 420 140 0 0 {name=l78 lab=vss_gated}
+C {devices/lab_pin.sym} 460 140 0 1 {name=l79 lab=VSS}
+N 400 0 460 0 {lab=gl}
+N 460 0 460 110 {lab=gl}
+N 460 170 460 300 {lab=VSS}
+T {ML7 0.42/0.35
+holds gl at VSS while
+the guard finds VDD low} 330 180 0 0 0.2 0.2 {}
 
 C {devices/iopin.sym} 1340 -360 0 0 {name=p9 lab=vhigh}
 N 580 -360 1340 -360 {lab=vhigh}
