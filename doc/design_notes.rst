@@ -1324,21 +1324,52 @@ switches' off leakage, their drivers on VDD and the VREFL p-wells, about
 Supply guard
 ------------
 
-vl_supply_guard is to replace the selector that each switch has of its own.
-It is built and judged alone (``guard_trip``), and it is not yet placed in
-the core: the switches, the core's drawing and the supply ramp bench that
-use it were built and run, and did not land, for the reason in "Guard in the
-core's operating points" below. The runs named ``supply_sweep`` and the
-drawing runs in this section used that core with the guard. The guard
-compares VDD with VREFH through two copies of one pfet diode (MD on VREFH, MA
-on VDD) against nfet mirror legs of 7/6 and, while VDD is found low, 3/2 of
-the diode's current, and a Schmitt trigger on VREFH turns that slow decision
-into vdd_low. A break-before-make pair of NAND gates on vhigh drives the two
-selector pfets, and vdd_ok and vdd_okb hold every switch's level devices off
-through its drivers' gated supplies. The guard alone (``guard_trip``,
-schematic, VDD ramped at 0.4 mV/us, five mismatch seeds a corner) trips at
-1.547 to 1.573 V rising and 1.492 to 1.520 V falling, and draws 9.4 nA at
-tt_1v80_27, 2.4 nA at ss_1v62_m40 and 24.4 nA at ff_1v98_85. Failures met:
+vl_supply_guard replaces the selector that each switch had of its own, and
+one instance sits inside vl_ladder_core. It compares VDD with VREFH through
+two pfets on one gate: MD, a diode on VREFH over the nfet diode MB, and MA on
+VDD against MF, a mirror leg of 3/2 of the bias. The decision node cmp feeds
+an inverter on VREFH (vdd_low) and one on VDD (vdd_ok). vdd_low gates MSD
+(VDD to vhigh) and vdd_ok gates MSR (VREFH to vhigh). The same two signals set
+the switches' gated driver supplies: MGP and MGN put vdd_gated at VDD or VSS,
+and MVP and MVN put vss_gated at VSS or vhigh. No stage has hysteresis or a
+latch, so each pair of supply voltages has one operating point. With VREFH at
+0 V, vdd_low cannot rise and VDD feeds vhigh. With VDD at 0 V, vdd_ok stays
+low and VREFH feeds vhigh through MSR.
+
+The guard alone (``guard_trip``, schematic, VDD ramped at 0.4 mV/us, five
+mismatch seeds a corner, commit 16e6ad7) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rising trip
+     - Falling trip
+     - Current
+   * - tt_1v80_27
+     - 1.482 to 1.489 V
+     - 1.464 to 1.471 V
+     - 9.3 nA
+   * - ss_1v62_m40
+     - 1.495 to 1.502 V
+     - 1.462 to 1.469 V
+     - 2.3 nA
+   * - ff_1v98_85
+     - 1.466 to 1.472 V
+     - 1.454 to 1.460 V
+     - 24.2 nA
+
+The first guard had a Schmitt trigger on VREFH and a pair of cross-coupled
+NAND gates before the selector; both were taken out for the reason in "Guard
+in the core's operating points". The switch lost its own selector and
+detector and now has 30 MOS. Its gm and gl drivers run on vdd_gated and its
+gh pull-down ends on vss_gated, so every level device is off while the guard
+finds VDD low. vl_trim4 keeps its gates on VDD: the architecture puts on vhigh
+the gates whose pfets would otherwise join VREFH to a dead VDD, and a trim's
+pfets sit in series with a leg that its switch holds open whenever vdd_ok is
+low, so no current reaches them, and with VDD up vhigh is VDD anyway.
+
+Failures met:
 
 - Devices of L = 20 um have no operating point at ss_1v62_m40 with every node
   at 0 V (the kit's model gives NaN, a single nfet alone in a deck). The long
@@ -1382,6 +1413,20 @@ tt_1v80_27, 2.4 nA at ss_1v62_m40 and 24.4 nA at ff_1v98_85. Failures met:
   (``supply_sweep``, extracted core) against 1.554 and 1.508 V on the slow
   ramp of ``guard_trip``. The trip rows therefore run on ``guard_trip``, and
   ``supply_sweep`` prints its own trips beside its currents.
+- MA as one 0.42/20 um device (see the next section) is much stronger than
+  the three 0.42/15 um sections of MD, more than their W/L ratio of 2.25
+  gives: with MF at 7/6 of the bias the trip fell to 1.457 V at tt_1v80_27
+  and 1.435 V at ff_1v98_85 (DC sweep of the guard alone). MF went to 3/2 of
+  the bias and MB from 1.26 to 0.84 um, which brings the trip back to 1.476
+  and 1.462 V with the current unchanged at ff_1v98_85.
+- ``guard_trip`` stopped at 3.6 ms, before the falling ramp from 1.98 V had
+  reached 1.44 V at ff_1v98_85, so a falling trip below that was never seen
+  and the row gave no value. The transient now runs 4.4 ms.
+- Between about 1.3 V and its trip, the guard draws more than its 30 nA from
+  VDD: MGP (40/0.15 um) has its gate at VREFH, only 0 to 0.2 V above its
+  source, and leaks into MGN. At ff_1v98_85 it reads 36 nA at VDD = 1.30 V
+  and 309 nA at 1.45 V (DC sweep of the guard alone, commit 16e6ad7). A
+  longer MGP or a gate above VREFH would cut it. This is not done yet.
 - A code held through a brown-out to 0.8 V does not return: after the dip the
   outputs settle at another code (``supply_sweep``, tt_1v80_27, codes 0 and
   255 both end drawing 3.9 uA from VREFH against 1.25 uA before), while the
@@ -1393,8 +1438,8 @@ tt_1v80_27, 2.4 nA at ss_1v62_m40 and 24.4 nA at ff_1v98_85. Failures met:
 Guard in the core's operating points
 ------------------------------------
 
-With the guard placed in the core (33 MOS a switch, the guard's column beside
-the switch row, DRC clean and LVS matched in ``signoff run
+With the first guard placed in the core (33 MOS a switch, the guard's column
+beside the switch row, DRC clean and LVS matched in ``signoff run
 signoff/vl_ladder_core.toml``, core_settling met), the benches that solve
 operating points of the core failed on the extracted core at tt_1v80_27
 (``signoff sim`` on the merged design): model, linearity_check and trim_dice
@@ -1409,11 +1454,152 @@ way. Two attempts: the guard's state as a ``.nodeset`` cured the first
 failing point but not the fifth of trim_dice's long die, and the buffer's
 typical operating point added as a ``.nodeset`` cured that point by hand but
 then failed trim_dice again at other points at tt_1v80_27, ss_1v62_m40 and
-ff_1v98_85. The guard is therefore kept out of the core until its
-operating point is robust (for example with a defined state that needs no
-latch to hold it while VDD is above the trip), and the supply ramp rows stay
-open in ``signoff/pending``.
+ff_1v98_85. That guard was taken out of the core.
 
+The guard of "Supply guard" has neither latch nor hysteresis, and it was
+placed in the core again with the switch's hold taken from its gated driver
+supplies. It still failed at first, on the schematic core at tt_1v80_27: in
+``trim_dice`` dynamic gmin stepping stopped near a gmin of 45 nS on 6 of the
+12 operating points of a die's settings (a scratch deck of the bench's
+points), and the bench refuses a point whose homotopy failed even where true
+gmin stepping then finds the right state. The decision node was the cause.
+With cmp tied to VDD, or with the guard's outputs replaced by sources, every
+point converged. MA was then three 0.42/15 um sections in series. Under gmin
+steps of 50 nS and more their inner nodes starve, so cmp sat near 0 V and the
+guard, and with it the whole switch row, sat in the VDD-low state. Only below
+about 45 nS did cmp rise, and the core turned to its other state on a fold of
+the homotopy (the same point solved with gshunt from 0.2 uS down to 10 nS).
+MA is now one 0.42/20 um device, which keeps cmp at VDD through every gmin
+step. The long stacks of the bias and of MF stay, because when they starve g
+falls and MA only gets stronger. The resize that brought the trip back is in
+"Supply guard".
+
+A supply ramp run of the guard in the core found the switch's hold
+incomplete. With vdd_gated at VSS, the pfets that pull gm and gl up leave
+them a threshold above VSS, so gmb fell, the VCM pfet of every parked leg
+turned on, and VREFH fed about 5 uA through MSR and the inverter MB1, MB2.
+MM5 and ML7, nfets gated by vss_gated, now hold gm and gl at VSS, and the
+switch has 32 MOS. A DC sweep of VDD from 0 to 1.98 V with the references up,
+one guard and three switches set to VREFH, VCM and VREFL, each into 500 kOhm
+to VCM (scratch deck, commit dcf3bc3), reads at most 20 nA from VREFH below
+the trip at every corner and 1.20 uA, the held legs' own, above it.
+
+With MA as one device and the hold complete, the 12 operating points of
+``trim_dice``'s settings (its four states at trim codes 0, 8 and 15) converge
+without a failed homotopy at each corner, at 1.8 V and 27 C and at the
+corner's own supply and temperature (scratch deck of the schematic core,
+commit dcf3bc3). The benches below ran on the schematic core (``signoff sim
+signoff/vigilladder.toml BENCH --corner CORNER --schematic``, without
+mismatch unless seeds are named). Every row they hold was met except two of
+``supply_sweep``'s, as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 12 56
+
+   * - Bench
+     - Corner
+     - Commit
+     - Figures
+   * - guard_trip (guard alone, five seeds)
+     - all three
+     - 16e6ad7
+     - as in "Supply guard"
+   * - switch
+     - tt_1v80_27
+     - dcf3bc3
+     - level match 0.040% of 2R (0.038% at 1.62 V), VREFH leakage 0.020 nA,
+       3.5 nA from VREFH with VDD at 0 V, break-before-make 3.6 to 7.3 ns
+   * - switch
+     - ss_1v62_m40
+     - dcf3bc3
+     - level match 0.068% (switch alone 0.037%), leakage 0.019 nA, 0.9 nA
+       with VDD at 0 V, break-before-make 3.2 to 12.3 ns
+   * - switch
+     - ff_1v98_85
+     - dcf3bc3
+     - level match 0.042% (0.054% at 1.62 V), leakage 2.56 nA at 1.62 V,
+       9.4 nA with VDD at 0 V, break-before-make 3.5 to 5.2 ns
+   * - trim_dice
+     - tt_1v80_27
+     - dcf3bc3
+     - DNL 0.617 and 0.626 LSB before trim, 0.084 and 0.084 after
+   * - trim_dice
+     - ss_1v62_m40
+     - dcf3bc3
+     - DNL 0.640 and 0.602 LSB before trim, 0.077 and 0.077 after
+   * - trim_dice
+     - ff_1v98_85
+     - dcf3bc3
+     - DNL 0.614 and 0.629 LSB before trim, 0.094 and 0.094 after
+   * - model (rows without seeds)
+     - tt_1v80_27
+     - 16e6ad7
+     - VCM 2.16 mV from the midpoint
+   * - linearity_check (rows without seeds)
+     - tt_1v80_27
+     - 16e6ad7
+     - model against full sweeps 0.00022 LSB on the curve, 0.00016 LSB on INL
+   * - vcm_loop
+     - tt_1v80_27
+     - 16e6ad7
+     - 67.8 degrees, 67.9 at 1.62 V over every load
+   * - vcm_loop
+     - ss_1v62_m40
+     - dcf3bc3
+     - 81.1 degrees over every load
+   * - vcm_loop
+     - ff_1v98_85
+     - dcf3bc3
+     - 67.8 degrees, 68.5 at 1.62 V over every load
+   * - power_down
+     - tt_1v80_27
+     - 16e6ad7
+     - 15.7 nA in power-down (VDD 8.4, VREFH 6.2, VREFL 1.1 nA), wake 2.7 us
+   * - vcm_shunt (two seeds)
+     - tt_1v80_27
+     - dcf3bc3
+     - least shunt current 468 nA, ratio 12.0 to 17.0
+   * - startup (scratch copy, see below)
+     - tt_1v80_27
+     - dcf3bc3
+     - VCM settles in 44.1 us (supply first) and 28.2 us (references
+       first); 1.23 uA from VREFH with VDD held at 0 V; 0.7 nA into VREFH
+       with VDD up and the references at 0 V
+   * - supply_sweep (scratch copy, see below)
+     - tt_1v80_27
+     - dcf3bc3
+     - VREFH above the state's own: parked 1.54 uA rising and 0.49 uA
+       falling, a code held 3.57 uA rising and 5.13 uA falling (5.24 uA at
+       1.62 V), missed against 5 uA; 0.024 uA into VREFH supply first;
+       trips 1.500 V rising and 1.451 V falling
+
+``startup`` cannot run on the schematic as committed: its ``.ic`` names the
+flops' nodes of the extracted kit cells, which the kit's SPICE spells with a
+trailing ``#``, so ngspice stops on a syntax error. The figures above come
+from the deck that signoff wrote, with those two lines spelled for the kit's
+SPICE, run by ngspice in the same folder and read with the functions of
+``vigilladder.bench_startup``. Its junction record lists the extracted core's
+trim nets, so the forward-bias figure was not made. ``supply_sweep`` is not
+in this branch. It ran from the bench as it stands on its own branch, copied
+with its rows beside this branch's design into a scratch folder.
+
+The falling trip with a code held is where the supply ramp misses, at about
+1.46 V. At the trip MVP joins vss_gated, which sat at VSS with the
+pull-down stacks of 18 switches on it, to vhigh, and vhigh falls from 1.45 to
+about 1.0 V for half a microsecond. The weak MSR (1/1) then recharges both
+from VREFH at 40 to 80 uA for about a microsecond, some 50 pC, which is the
+5 uA of the 10 us mean. In the microseconds before the trip the record also
+holds brief pulses of 50 to 220 uA from VREFH with vhigh dipping to 1.27 V.
+The held code was lost in the same run (152 LSB off after the brown-out), so
+these are likely the register's flops changing state near the trip, which
+was not traced further. Neither is fixed, and the supply ramp rows stay
+open.
+
+Not run on this guard: linearity, noise, current, sim and the model's seeded
+rows; any bench on the extracted core, which has no drawing of this guard
+yet; the crossings; ``guard_trip`` over more than five seeds; supply_sweep at
+ss_1v62_m40.
 
 Crossings of the buffer and the guard
 -------------------------------------
