@@ -138,6 +138,7 @@ generated:
 	$(PYTHON) scripts/gen_ladder_core.py spice/vl_ladder_core.spice benches/vl_binary_pair.spice
 	$(PYTHON) scripts/gen_stimulus.py
 	$(PYTHON) scripts/gen_trim_cases.py
+	$(PYTHON) scripts/gen_supply_sweep_case.py
 
 test: all recoder-flow
 	$(PYTHON) -m pytest -q tests

@@ -10,6 +10,7 @@ GENERATORS = {
     "scripts/gen_ladder_core.py": (["spice/vl_ladder_core.spice", "benches/vl_binary_pair.spice"], True),
     "scripts/gen_stimulus.py": (["benches/sim_stimulus.spice", "benches/current_stimulus.spice"], False),
     "scripts/gen_trim_cases.py": ([f"tests/cases/trim_{name}.csv" for name in ("known", "opposite", "out_of_range", "out_of_range_long", "segment3_vrefl", "misread_32", "misread_160")], False),
+    "scripts/gen_supply_sweep_case.py": ([f"tests/cases/supply_sweep/supply_sweep_{name}.txt" for name in ("code0", "code255", "supply_first")], False),
 }
 
 
