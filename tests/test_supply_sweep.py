@@ -95,3 +95,23 @@ def test_supply_first_run_with_the_references_up_fails():
     first["v(vrefh)"] = np.full_like(first["time"], VREFH)
     with pytest.raises(ValueError, match="references are up"):
         bench_supply_sweep.supply_first(first)
+
+
+def test_code_that_never_loads_gives_no_held_figure(capsys, monkeypatch, tmp_path):
+    for path in CASE.glob("*.txt"):
+        lines = path.read_text().splitlines()
+        if path.name == "supply_sweep_code0.txt":
+            names = lines[0].split()
+            outp, outn = names.index("outp"), names.index("outn")
+            rows = []
+            for line in lines[1:]:
+                values = line.split()
+                values[outp] = values[outn]
+                rows.append(" ".join(values))
+            lines = [lines[0]] + rows
+        (tmp_path / path.name).write_text("\n".join(lines) + "\n")
+    values = figures(capsys, monkeypatch, tmp_path)
+    assert "vrefh_excess_rising_held_ua" not in values and "brownout_error_lsb" not in values
+    assert "vrefh_excess_falling_code0_ua" not in values
+    assert values["vrefh_excess_falling_code255_ua"] == pytest.approx(3)
+    assert values["vrefh_excess_rising_park_ua"] == pytest.approx(7, abs=0.1)

@@ -20,6 +20,8 @@ GUARD = 1e-6
 STILL = 1e-9
 # below this VDD the guard's output is not a logic level
 LOGIC_FLOOR = 0.3
+# a held code's output lies within this many LSB of its ideal value, trim and INL included
+LOADED = 2
 
 
 def read_record(path):
@@ -200,30 +202,33 @@ def main():
         print(f"vrefh_excess_{direction}_park_ua = {value * 1e6:.6g}")
         print(f"parked, VDD {direction}: largest excess at VDD = {at:.3f} V", file=sys.stderr)
 
-    # codes held
+    # codes held, each judged only where the output showed it before the brown-out
+    full_scale = vrefh - float(os.environ["SIGNOFF_VREFL"])
     held = {"rising": [], "falling": []}
+    errors = []
     for code in CODES:
-        print(f"vrefh_own_code{code}_ua = {runs[code]['own'] * 1e6:.6g}")
+        run = runs[code]
+        expected = full_scale * (2 * code - 255) / 256
+        print(f"code {code}: differential output {run['before']:.4f} V before the brown-out, {run['after']:.4f} V after,"
+              f" {expected:.4f} V expected", file=sys.stderr)
+        if abs(run["before"] - expected) > LOADED * lsb:
+            print(f"code {code} was not loaded, so its held ramps give no figure", file=sys.stderr)
+            continue
+        print(f"vrefh_own_code{code}_ua = {run['own'] * 1e6:.6g}")
         for direction in held:
-            value, at = worst([(records[code], ramp, own) for ramp, own in runs[code][direction]])
+            value, at = worst([(records[code], ramp, own) for ramp, own in run[direction]])
             held[direction].append(value)
             print(f"vrefh_excess_{direction}_code{code}_ua = {value * 1e6:.6g}")
             print(f"code {code} held, VDD {direction}: largest excess at VDD = {at:.3f} V", file=sys.stderr)
-    for direction, values in held.items():
-        print(f"vrefh_excess_{direction}_held_ua = {max(values) * 1e6:.6g}")
+        errors.append(abs(run["after"] - run["before"]) / lsb)
+    if len(errors) == len(CODES):
+        for direction, values in held.items():
+            print(f"vrefh_excess_{direction}_held_ua = {max(values) * 1e6:.6g}")
+        print(f"brownout_error_lsb = {max(errors):.6g}")
 
     # supply first
     print(f"vdd_into_vrefh_ua = {first['vrefh'] * 1e6:.6g}")
     print(f"vdd_into_vrefl_ua = {first['vrefl'] * 1e6:.6g}")
-
-    # brown-out
-    errors = []
-    for code in CODES:
-        before, after = runs[code]["before"], runs[code]["after"]
-        errors.append(abs(after - before) / lsb)
-        print(f"code {code}: differential output {before:.4f} V before the brown-out, {after:.4f} V after",
-              file=sys.stderr)
-    print(f"brownout_error_lsb = {max(errors):.6g}")
 
     # guard
     columns = [guard_output(record) for record in (*records.values(), first_record)]
