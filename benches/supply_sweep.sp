@@ -2,8 +2,8 @@ vigilladder slow supply ramps and a brown-out, parked and with a code held, and 
 .option klu
 * gear integration: trapezoidal rings on the source currents between time points
 .option method=gear
-* 1 TOhm from every node to ground, a few picoamps a node, halves Newton's iterations while the logic is
-* below its threshold
+* 1 TOhm from every node to ground, a few picoamps a node, saves a quarter of Newton's iterations while
+* the logic is below its threshold
 .option rshunt=1e12
 .include spice/vigilladder.spice
 
@@ -34,7 +34,8 @@ vrefl refl_src 0 pwl(0 {(1 - supply_first)*vrefl} {t_refs} {(1 - supply_first)*v
 rrefl refl_src vrefl 1k
 
 * logic inputs at VDD's level, as the chip's own logic drives them through the brown-out;
-* RESET_N released at the top and the code loaded 10 us later, except in the supply-first run
+* RESET_N released at the top and the code loaded 10 us later, except in the supply-first run;
+* with 10 ns edges the kit's schematic flops (--schematic) dropped the code at UPDATE's falling edge
 .param t_release={t_top + 40u} t_update={t_top + 50u} edge=100n
 vreset_level reset_level 0 pwl(0 0 {t_release} 0 {t_release + edge} {1 - supply_first})
 breset reset_src 0 v = v(vdd_src) * v(reset_level)
