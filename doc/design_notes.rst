@@ -1674,44 +1674,51 @@ means of the current that VREFH delivers on every ramp and subtracts the
 state's own current, taken over 20 us at a steady supply before the ramp. A
 held code is judged only where the output showed it within 2 LSB before the
 brown-out. The guard's trips are read where vdd_ok crosses half of VDD on
-the ramps with the references up. Figures at tt_1v80_27 with the 20 us
+the ramps with the references up. Figures of ``signoff sim`` runs with the 20 us
 maximum step of the deck:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Core as committed, extracted
-     - Guard in the core, schematic
+     - Core as committed, extracted, tt_1v80_27
+     - Guard in the core, schematic, tt_1v80_27
      - Guard in the core, schematic, ff_1v98_85
    * - parked, VDD rising
      - 41.6 uA at 0.61 V
-     - 1.49 uA
-     - 2.32 uA
+     - 1.44 uA
+     - 2.63 uA
    * - parked, VDD falling
      - 90.6 uA at 0.41 V
-     - 5.31 uA at 1.21 V
-     - 9.84 uA at 1.39 V
+     - 5.39 uA at 1.20 V
+     - 9.90 uA at 1.36 V
    * - codes 0 and 255 held, VDD rising
      - 48.8 uA at 0.92 V
-     - 3.57 uA
-     - 4.43 uA
+     - 2.83 uA
+     - 3.92 uA
    * - codes 0 and 255 held, VDD falling
      - 82.5 uA at 0.45 V
-     - 5.61 uA at 1.49 V
-     - 9.32 uA at 1.41 V
+     - 4.27 uA
+     - 9.40 uA
    * - from VDD into VREFH and VREFL, supply first
      - 0.0015 and 0 uA
-     - 0.0034 and 0 uA
-     - 0.0094 and 0.0030 uA
+     - 0.0033 and 0 uA
+     - 0.0033 and 0.0030 uA
    * - guard trips, rising and falling
      - no guard
-     - 1.548 and 1.478 V
-     - 1.544 and 1.493 V
+     - 1.500 and 1.453 V
+     - 1.480 and 1.442 V
    * - code after the brown-out
      - both codes return
+     - code 255 lost
      - both codes lost
-     - both codes lost
+
+The guard columns take the guard and switch of the guard's first two commits
+(the guard without a latch, MA as one 20 um device), placed in the core by
+the generated core netlist, none of which is on this branch. Its first
+commit, with MA in three sections, read 5.31 and 5.61 uA parked and held
+falling at tt_1v80_27 and 9.84 and 9.32 uA at ff_1v98_85, with trips of
+1.548 and 1.478 V at tt_1v80_27.
 
 The core as committed (the switches' own selectors) delivers more than 5 uA
 above the park current from VDD = 0.59 to 0.85 V on the way up, peaking at
@@ -1720,48 +1727,63 @@ above the park current from VDD = 0.59 to 0.85 V on the way up, peaking at
 brown-out both ways. The 20 us rise of VDD with the references at 0 V drives
 up to 13.5 uA into VREFH while VDD moves, which stops with the ramp.
 
-With the guard and the re-cut switch placed in the core (not yet committed)
-the selector's currents are gone, but the hold is not held. Once vdd_ok
-falls, MGN pulls vdd_gated to VSS, and the gm of every switch at the VCM
-level is left floating (segment 3's read 0.45 to 0.71 V parked), because its
-pull-ups MM1 and MM2 are pfets that discharge it only to a threshold and its
-pull-downs MM3 and MM4 are off at that level. The inverter MB1, MB2 on vhigh then conducts (gmb at 0 to 0.1 V until
-VDD falls below 1.2 V), so VREFH feeds about 5 uA through the weak selector
-MSR into VSS and vhigh sits 0.15 V below VREFH at tt_1v80_27 and up to
-0.65 V below it at ff_1v98_85. gmb near 0 V also leaves the VCM pfet of
-every leg on. gm needs a pull-down that conducts while vdd_ok is low (an nfet
-to VSS gated by the guard's vdd_low would do); this is the switch's and the
+With the guard placed in the core the selector's currents are gone, but the
+hold is not held. Once vdd_ok falls, MGN pulls vdd_gated to VSS, and the gm
+of every switch at the VCM level is left floating (segment 3's read 0.34 to
+0.88 V parked at tt_1v80_27), because its pull-ups MM1 and MM2 are pfets that
+discharge it only to a threshold and its pull-downs MM3 and MM4 are off at
+that level. The inverter MB1, MB2 on vhigh then conducts, with gmb at 0.1 to
+0.2 V, so VREFH feeds about 5 uA through the weak selector MSR into VSS
+(5.84 uA from VREFH at VDD = 1.20 V against 0.28 uA into VREFL and 0.05 uA
+from VDD, tt_1v80_27), and vhigh sits 0.15 V below VREFH at tt_1v80_27 and
+0.29 V below it at ff_1v98_85. gmb near 0 V also leaves the VCM pfet of every
+such leg on. gm needs a pull-down that conducts while vdd_ok is low (an nfet
+to VSS gated by the guard's vdd_low would do). That is the switch's and the
 guard's to fix, and the rows stay open until then.
 
+At ff_1v98_85 with VDD at 1.62 V the guard placed in the core reads 2.63,
+9.89, 7.90 and 10.2 uA (parked rising and falling, held rising and falling)
+and trips at 1.480 and 1.440 V (``signoff sim ... --at vdd=1.62``,
+schematic).
+
+The planted fault ``guard_selector_from_vdd`` gates MSR by VDD. On the return
+from the brown-out at ff_1v98_85 vhigh then sits 0.55 V below VREFH from
+VDD = 0.9 to 1.5 V, and supply_ramp_held_rising reads 13.2 uA against 3.92
+uA without the fault (schematic, the guard's second commit on a copy). At
+tt_1v80_27 the same row reads 4.96 uA against 2.83 uA, under its bound, so
+the fault is caught at the fast corner only.
+
 The VREFH pin dips by up to 120 mV for about 0.2 us at the code load and at
-each trip, when 10 to 13 pC leave VREFH through its 1 kOhm; the trip reader
-therefore takes the median of the pin over a ramp to tell whether the
+each trip, when 10 to 13 pC leave VREFH through its 1 kOhm, so the trip
+reader takes the median of the pin over a ramp to tell whether the
 references are up. In the 20 us rise of the supply-first run, vhigh lags VDD
-by up to 0.5 V while VREFH is at 0 V, so MSD's source junction in its vhigh
+by up to 0.5 V while VREFH is at 0 V, and MSD's source junction in its vhigh
 well is forward-biased for that time.
 
 The code lost in the brown-out is the simulator's, as far as these runs
-show, not the recoder's. In the schematic runs the register changes state
-inside one time step that follows a rejected step at a guard trip (every
-flop at once in 0.3 ns at one rising trip, with UPDATE low, RESET_N at VDD and
-no code pin moving), and whether it changes depends on the step: a scratch
-copy of the deck, started at 1.98 V with the register cleared and VDD lowered
-to 1.4 V across the falling trip, flipped two flops with the deck's 20 us
-maximum step and none with 0.5 us, and the whole bench with a 5 us maximum
-step lost code 0 at the rising trip instead of the falling one. The kit's standard-cell SPICE, which ``--schematic`` simulates, has no
-junction areas, so the latches' nodes carry little more than gate
-capacitance. With UPDATE's edges at 10 ns the same cells also failed to load
-the code (the outputs rose with UPDATE and fell with it); the deck's edges
-are now 100 ns. On the extracted cells without the guard both codes return
-exactly. The extracted core with the guard, where the earlier record saw the
-code change, was not run here, because it has no drawing yet.
+show, not the recoder's register or reset path. In the schematic runs the
+register changes state inside one time step that follows a rejected step at
+a guard trip (every flop at once in 0.3 ns at one rising trip, with UPDATE
+low, RESET_N at VDD and no code pin moving), and whether it changes depends
+on the step. A scratch copy of the deck, started at 1.98 V with the register
+cleared and VDD lowered to 1.4 V across the falling trip, flipped two flops
+with the deck's 20 us maximum step and none with 0.5 us, and the whole bench
+with a 5 us maximum step lost code 0 at the rising trip instead of the
+falling one (both with the guard's first commit). The kit's standard-cell
+SPICE, which ``--schematic`` simulates, has no junction areas, so the
+latches' nodes carry little more than gate capacitance. With UPDATE's edges
+at 10 ns the same cells also failed to load the code (the outputs rose with
+UPDATE and fell with it), so the deck's edges are 100 ns. On the extracted
+cells without the guard both codes return exactly. The extracted core with
+the guard, where the earlier record saw the code change, was not run here,
+because it has no drawing yet.
 
 CPU time for the three runs of one corner, ``/usr/bin/time`` over ``signoff
-sim`` on a machine shared with other simulations: about 300 s at tt_1v80_27
-on the extracted core without the guard (382 s with signoff's extraction of
-the core), 264 s on the schematic with the guard at tt_1v80_27 and 206 s at
-ff_1v98_85, against the 3 minutes aimed at. The ramps themselves are cheap at
-the 20 us maximum step; the time goes to the events (the low-VDD logic
-region, the code load and the guard's trips), each of which costs 100 to 200
-time points of 0.1 to 0.3 s. Ramps at 1 mV/us cost about the same, and a
-5 us maximum step doubled it.
+sim`` on a machine shared with other simulations, is about 300 s at
+tt_1v80_27 on the extracted core without the guard (382 s with signoff's
+extraction of the core), and 261 s at tt_1v80_27 and 341 s at ff_1v98_85 on
+the schematic with the guard, against the 3 minutes aimed at. The ramps
+themselves are cheap at the 20 us maximum step. The time goes to the events
+(the low-VDD logic region, the code load and the guard's trips), each of
+which costs 100 to 200 time points of 0.1 to 0.3 s. Ramps at 1 mV/us cost
+about the same, and a 5 us maximum step doubled the time.
