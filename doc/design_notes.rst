@@ -1761,22 +1761,30 @@ by up to 0.5 V while VREFH is at 0 V, and MSD's source junction in its vhigh
 well is forward-biased for that time.
 
 The code lost in the brown-out is the simulator's, as far as these runs
-show, not the recoder's register or reset path. In the schematic runs the
-register changes state inside one time step that follows a rejected step at
-a guard trip (every flop at once in 0.3 ns at one rising trip, with UPDATE
-low, RESET_N at VDD and no code pin moving), and whether it changes depends
-on the step. A scratch copy of the deck, started at 1.98 V with the register
-cleared and VDD lowered to 1.4 V across the falling trip, flipped two flops
-with the deck's 20 us maximum step and none with 0.5 us, and the whole bench
-with a 5 us maximum step lost code 0 at the rising trip instead of the
-falling one (both with the guard's first commit). The kit's standard-cell
-SPICE, which ``--schematic`` simulates, has no junction areas, so the
-latches' nodes carry little more than gate capacitance. With UPDATE's edges
-at 10 ns the same cells also failed to load the code (the outputs rose with
-UPDATE and fell with it), so the deck's edges are 100 ns. On the extracted
-cells without the guard both codes return exactly. The extracted core with
-the guard, where the earlier record saw the code change, was not run here,
-because it has no drawing yet.
+show, not the recoder's register or reset path. The register changes state
+inside one time step that follows a rejected step at a guard trip (every flop
+at once in 0.3 ns at one rising trip, with UPDATE low, RESET_N at VDD and no
+code pin moving), and whether it changes depends on the step and on the
+integration method:
+
+- A scratch copy of the deck, started at 1.98 V with the register cleared
+  and VDD lowered to 1.4 V across the falling trip, flipped two flops with
+  the deck's 20 us maximum step and none with 0.5 us (schematic, the guard's
+  first commit).
+- The whole bench with a 5 us maximum step lost code 0 at the rising trip
+  instead of the falling one (same core).
+- On the extracted core without the guard, gear brought both codes back
+  exactly, while trapezoidal integration lost both (code 0 came back at
+  -0.594 V, code 255 at 0.743 V), read the currents 10 to 25 % apart (held
+  falling 90.8 against 82.5 uA) and took 445 CPU-s against 382, so the deck
+  keeps gear.
+
+With UPDATE's edges at 10 ns the kit's schematic cells (``--schematic``,
+without junction areas) also failed to load the code, the outputs rising
+with UPDATE and falling with it, so the deck's edges are 100 ns. The
+extracted core with the guard, where the earlier record saw the code change,
+was not run here, because it has no drawing yet. The brown-out figure
+(brownout_error_lsb) is printed and judged by no row.
 
 CPU time for the three runs of one corner, ``/usr/bin/time`` over ``signoff
 sim`` on a machine shared with other simulations, is about 300 s at
