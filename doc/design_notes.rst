@@ -1673,9 +1673,10 @@ rise at 5 mV/us, and VDD falls to 0 V parked. The post script takes 10 us
 means of the current that VREFH delivers on every ramp and subtracts the
 state's own current, taken over 20 us at a steady supply before the ramp. A
 held code is judged only where the output showed it within 2 LSB before the
-brown-out. The guard's trips are read where vdd_ok crosses half of VDD on
-the ramps with the references up. Figures of ``signoff sim`` runs with the 20 us
-maximum step of the deck:
+brown-out, and the fall to 0 V after the brown-out is judged against that
+code's own current whatever state the register returned in. The guard's trips are read where vdd_ok crosses half of VDD on
+the ramps with the references up. Figures of ``signoff sim`` runs with the
+deck's 20 us maximum step:
 
 .. list-table::
    :header-rows: 1
@@ -1751,7 +1752,11 @@ from the brown-out at ff_1v98_85 vhigh then sits 0.55 V below VREFH from
 VDD = 0.9 to 1.5 V, and supply_ramp_held_rising reads 13.2 uA against 3.92
 uA without the fault (schematic, the guard's second commit on a copy). At
 tt_1v80_27 the same row reads 4.96 uA against 2.83 uA, under its bound, so
-the fault is caught at the fast corner only.
+the fault is caught at the fast corner only. The patch changes the guard's
+schematic, so it reaches the row only where the core is simulated from its
+schematic. Once the guard is drawn in the core and the benches take the
+extracted core, the same slip must also be planted in the core's layout
+script for the fault to bite.
 
 The VREFH pin dips by up to 120 mV for about 0.2 us at the code load and at
 each trip, when 10 to 13 pC leave VREFH through its 1 kOhm, so the trip
