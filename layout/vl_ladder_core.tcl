@@ -4,6 +4,7 @@ set trimmed_length 260.74
 set series_length 265.07
 set stripe_pitch 1.17
 set track_pitch 0.7
+set trim_step_width 0.69
 set trim_step_length 1.0
 
 snap internal
@@ -132,12 +133,13 @@ foreach net [array names top_span] {
     hwire metal2 $top_track($net) [tcl::mathfunc::min {*}$top_span($net)] [tcl::mathfunc::max {*}$top_span($net)]
 }
 
-# bottom channel: junctions and ladder nodes first, then the leg ends that drop to the switches
+# bottom channel: junctions and ladder nodes first, then the leg ends that drop to the switches;
+# each P track lies beside its N twin, so that the two carry the same wiring
 set bottom_order {}
-foreach side {p n} {
-    foreach k {1 2 3 4 5 6 7 8 t} { lappend bottom_order j$side$k }
-    lappend bottom_order OUT[string toupper $side]
-    foreach k {2 3 4 5 6 7 8} { lappend bottom_order n$side$k }
+foreach net {j1 j2 j3 j4 j5 j6 j7 j8 jt OUT n2 n3 n4 n5 n6 n7 n8} {
+    foreach side {p n} {
+        lappend bottom_order [expr {$net eq "OUT" ? "OUT[string toupper $side]" : "[string index $net 0]$side[string range $net 1 end]"}]
+    }
 }
 lappend bottom_order vss
 foreach k {1 2 3 4 5 6 7 8 t} {
@@ -170,45 +172,74 @@ lappend bottom_span(vss) $x
 
 # switch row and trim blocks
 # Every device sits in the band of its bulk pin: the deep n-well whose p-well is VREFL, the VREFH
-# n-well, the substrate, the VDD n-well, and one n-well island per switch at its own vhigh.
+# n-well, the substrate, the VDD n-well, and an n-well island per column on the guard's vhigh.
 # Gates leave upward and sources and drains downward on metal2 stubs into the channel between two
 # bands, where every net has a metal3 track; a net on several tracks is joined by a metal4 link.
-# Columns: name, type, drain, gate, source, bulk, total W and L (um), fingers drawn.
+# Columns: name, type, drain, gate, source, bulk, total W and L (um), fingers drawn. MMP's ten
+# fingers are drawn as two cells of five, which keeps the column narrow; LVS adds their widths.
 set switch_topology {
-    MH    pfet_01v8      OUT     gh      VREFH   VREFH   50    0.35  8
-    ML    nfet_01v8_lvt  OUT     gl      VREFL   VSS     5     0.15  1
-    MMN   nfet_01v8_lvt  OUT     gm      VCM     VREFL   240   0.15  24
-    MMP   pfet_01v8_lvt  OUT     gmb     VCM     VREFH   140   2     5
-    MS1   pfet_01v8      vhigh   vddoff  VDD     vhigh   20    0.35  4
-    MS2   pfet_01v8      vhigh   VDD     VREFH   vhigh   1     0.35  1
-    MS3   pfet_01v8      vddoff  VDD     vhigh   vhigh   0.42  0.35  1
-    MS4   nfet_01v8      vddoff  VDD     VSS     VSS     0.42  0.35  1
-    MI1   pfet_01v8      upb     UP      VDD     VDD     0.84  0.35  1
-    MI2   nfet_01v8      upb     UP      VSS     VSS     0.42  0.35  1
-    MI3   pfet_01v8      dnb     DN      VDD     VDD     0.84  0.35  1
-    MI4   nfet_01v8      dnb     DN      VSS     VSS     0.42  0.35  1
-    MX1   nfet_01v8      x       upb     DN      VSS     0.42  0.35  1
-    MX2   pfet_01v8      x       UP      DN      VDD     0.84  0.35  1
-    MX3   nfet_01v8      x       UP      dnb     VSS     0.42  0.35  1
-    MX4   pfet_01v8      x       upb     dnb     VDD     0.84  0.35  1
-    MM1   pfet_01v8      mp      x       VDD     VDD     1     0.35  1
-    MM2   pfet_01v8      gm      gl      mp      VDD     1     0.35  1
-    MM3   nfet_01v8      gm      x       VSS     VSS     0.5   0.35  1
-    MM4   nfet_01v8      gm      gl      VSS     VSS     0.5   0.35  1
-    MB1   pfet_01v8      gmb     gm      vhigh   vhigh   12    0.35  2
-    MB2   nfet_01v8      gmb     gm      VSS     VSS     2     0.35  1
-    MH1   pfet_01v8      gh      UP      vhigh   vhigh   2     0.35  1
-    MH2   pfet_01v8      gh      dnb     vhigh   vhigh   1     0.35  1
-    MH3   pfet_01v8      gh      gmb     vhigh   vhigh   1     0.35  1
-    MH4   nfet_01v8      gh      gmb     hs1     VSS     0.42  4     1
-    MH5   nfet_01v8      hs1     dnb     hs2     VSS     1     0.35  1
-    MH6   nfet_01v8      hs2     UP      VSS     VSS     1     0.35  1
-    ML1   pfet_01v8      ls1     UP      VDD     VDD     1     0.35  1
-    ML2   pfet_01v8      ls2     dnb     ls1     VDD     1     0.35  1
-    ML3   pfet_01v8      gl      gm      ls2     VDD     0.42  8     1
-    ML4   nfet_01v8      gl      UP      VSS     VSS     0.5   0.35  1
-    ML5   nfet_01v8      gl      dnb     VSS     VSS     0.5   0.35  1
-    ML6   nfet_01v8      gl      gm      VSS     VSS     0.5   0.35  1
+    MH    pfet_01v8      OUT     gh      VREFH      VREFH   50    0.35  8
+    ML    nfet_01v8_lvt  OUT     gl      VREFL      VSS     5     0.15  1
+    MMN   nfet_01v8_lvt  OUT     gm      VCM        VREFL   240   0.15  24
+    MMP   pfet_01v8_lvt  OUT     gmb     VCM        VREFH   70    2     5
+    MMP   pfet_01v8_lvt  OUT     gmb     VCM        VREFH   70    2     5
+    MI1   pfet_01v8      upb     UP      VDD        VDD     0.84  0.35  1
+    MI2   nfet_01v8      upb     UP      VSS        VSS     0.42  0.35  1
+    MI3   pfet_01v8      dnb     DN      VDD        VDD     0.84  0.35  1
+    MI4   nfet_01v8      dnb     DN      VSS        VSS     0.42  0.35  1
+    MX1   nfet_01v8      x       upb     DN         VSS     0.42  0.35  1
+    MX2   pfet_01v8      x       UP      DN         VDD     0.84  0.35  1
+    MX3   nfet_01v8      x       UP      dnb        VSS     0.42  0.35  1
+    MX4   pfet_01v8      x       upb     dnb        VDD     0.84  0.35  1
+    MM1   pfet_01v8      mp      x       vdd_gated  VDD     1     0.35  1
+    MM2   pfet_01v8      gm      gl      mp         VDD     1     0.35  1
+    MM3   nfet_01v8      gm      x       VSS        VSS     0.5   0.35  1
+    MM4   nfet_01v8      gm      gl      VSS        VSS     0.5   0.35  1
+    MB1   pfet_01v8      gmb     gm      vhigh      vhigh   12    0.35  2
+    MB2   nfet_01v8      gmb     gm      VSS        VSS     2     0.35  1
+    MH1   pfet_01v8      gh      UP      vhigh      vhigh   2     0.35  1
+    MH2   pfet_01v8      gh      dnb     vhigh      vhigh   1     0.35  1
+    MH3   pfet_01v8      gh      gmb     vhigh      vhigh   1     0.35  1
+    MH4   nfet_01v8      gh      gmb     hs1        VSS     0.42  4     1
+    MH5   nfet_01v8      hs1     dnb     hs2        VSS     1     0.35  1
+    MH6   nfet_01v8      hs2     UP      vss_gated  VSS     1     0.35  1
+    ML1   pfet_01v8      ls1     UP      vdd_gated  VDD     1     0.35  1
+    ML2   pfet_01v8      ls2     dnb     ls1        VDD     1     0.35  1
+    ML3   pfet_01v8      gl      gm      ls2        VDD     0.42  8     1
+    ML4   nfet_01v8      gl      UP      VSS        VSS     0.5   0.35  1
+    ML5   nfet_01v8      gl      dnb     VSS        VSS     0.5   0.35  1
+    ML6   nfet_01v8      gl      gm      VSS        VSS     0.5   0.35  1
+}
+
+# The supply guard stands once in the row, in two columns, because one column wide enough for
+# two of its 15 um channels would put its middle out of the taps' reach. g, d2 and a1 pass between them.
+array set guard_topology {
+    a {
+        MD0   pfet_01v8      d1        g         VREFH      VREFH   0.42  15    1
+        MC1   pfet_01v8      vdd_low   cmp       VREFH      VREFH   0.42  2     1
+        MD1   pfet_01v8      d2        g         d1         VREFH   0.42  15    1
+        MF0   nfet_01v8      f1        g         VSS        VSS     1.47  15    1
+        MC2   nfet_01v8      vdd_low   cmp       VSS        VSS     0.42  2     1
+        MF1   nfet_01v8      f2        g         f1         VSS     1.47  15    1
+        MO2   nfet_01v8      vdd_ok    vdd_low   VSS        VSS     0.42  1     1
+        MF2   nfet_01v8      cmp       g         f2         VSS     1.47  15    1
+        MGN   nfet_01v8      vdd_gated vdd_low   VSS        VSS     1     0.35  1
+        MVN   nfet_01v8      vss_gated vdd_ok    VSS        VSS     5     0.35  1
+        MA1   pfet_01v8      a2        g         a1         VDD     0.42  15    1
+        MO1   pfet_01v8      vdd_ok    vdd_low   VDD        VDD     0.42  1     1
+        MA2   pfet_01v8      cmp       g         a2         VDD     0.42  15    1
+        MGP   pfet_01v8      vdd_gated vdd_low   VDD        VDD     40    0.15  4
+        MSR   pfet_01v8      vhigh     vdd_ok    VREFH      vhigh   1     1     1
+        MSD   pfet_01v8      vhigh     vdd_low   VDD        vhigh   100   0.35  10
+        MVP   pfet_01v8      vss_gated vdd_ok    vhigh      vhigh   1     0.35  1
+    }
+    b {
+        MD2   pfet_01v8      g         g         d2         VREFH   0.42  15    1
+        MB0   nfet_01v8      b1        g         VSS        VSS     1.26  15    1
+        MB1   nfet_01v8      b2        g         b1         VSS     1.26  15    1
+        MB2   nfet_01v8      g         g         b2         VSS     1.26  15    1
+        MA0   pfet_01v8      a1        g         VDD        VDD     0.42  15    1
+    }
 }
 
 # Each bit's pfets grow longer with the steps that the off one shunts at VREFH. Bits 1 and 2 are
@@ -250,13 +281,13 @@ proc trim_topology {} {
     return [list $devices $resistors]
 }
 
-# a well fills as many bands as its devices need at the column's width; the switches' vhigh
-# islands and the trims' steps share the lowest band
+# a well fills as many bands as its devices need at the column's width; the vhigh islands and
+# the trims' steps share the lowest band
 set wells {dnw vrefh sub vdd low}
 array set well_of_bulk {VREFL dnw VREFH vrefh VSS sub VDD vdd vhigh low}
-array set tap_net {dnw VREFL vrefh VREFH sub VSS vdd VDD switch,low vhigh trim,low VSS}
-array set fill_width {switch 17.0 trim 32.5}
-set globals {VREFH VREFL VCM VDD VSS}
+array set tap_net {dnw VREFL vrefh VREFH sub VSS vdd VDD switch,low vhigh guard_a,low vhigh guard_b,low vhigh trim,low VSS}
+array set fill_width {switch 17.0 guard_a 28.0 guard_b 28.0 trim 32.5}
+set globals {VREFH VREFL VCM VDD VSS vhigh vdd_gated vss_gated}
 set device_gap 1.2
 set stub_width 0.2
 set row_pitch 0.7
@@ -272,6 +303,11 @@ array set column_devices {}
 foreach {name type drain gate source bulk width length fingers} $switch_topology {
     lappend column_devices(switch,$well_of_bulk($bulk)) [list $name $type $drain $gate $source $width $length $fingers]
 }
+foreach part {a b} {
+    foreach {name type drain gate source bulk width length fingers} $guard_topology($part) {
+        lappend column_devices(guard_$part,$well_of_bulk($bulk)) [list $name $type $drain $gate $source $width $length $fingers]
+    }
+}
 lassign [trim_topology] trim_devices trim_resistors
 foreach device $trim_devices {
     lassign $device name type drain gate source bulk width length fingers
@@ -279,7 +315,7 @@ foreach device $trim_devices {
 }
 foreach resistor $trim_resistors {
     lassign $resistor name bottom top
-    lappend column_devices(trim,low) [list $name res $bottom {} $top 0.69 $trim_step_length 1]
+    lappend column_devices(trim,low) [list $name res $bottom {} $top $trim_step_width $trim_step_length 1]
 }
 
 # outline of each generated cell, measured once in a scratch cell
@@ -288,7 +324,7 @@ proc generate {type width length fingers} {
     set finger [expr {double($width) / $fingers}]
     set name device[incr ::generated_count]
     if {$type eq "res"} {
-        magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 $name w 0.69 l $length guard 0
+        magic::gencell sky130::sky130_fd_pr__res_high_po_[string map {. p} $width] $name w $width l $length guard 0
     } else {
         magic::gencell sky130::sky130_fd_pr__$type $name w $finger l $length nf $fingers guard 0
     }
@@ -358,10 +394,12 @@ proc gate_bars {type width length fingers x y} {
 }
 
 # first pass: place every column kind at x = 0, each kind in bands of its own
-set column_kinds {switch trim}
+set row_kinds {switch guard_a guard_b}
+set column_kinds [list {*}$row_kinds trim]
 array set band_height {}
 array set column_width {}
 array set placements {}
+array set step_bands {}
 array set well_bands {}
 array set kind_bands {}
 foreach kind $column_kinds {
@@ -374,14 +412,18 @@ foreach kind $column_kinds {
             lassign $device name type drain gate source w l fingers
             lassign [measure $type $w $l $fingers] across tall
             set extra [expr {$l < 0.25 && $fingers > 1 ? 0.6 : 0.0}]
-            if {$type eq "res"} {
-                if {$x > 2.5} { set x [expr {$x - $device_gap + 0.48}] }
-            } elseif {$x > 2.5 && $x + $extra + $across > $fill_width($kind)} {
+            if {$type eq "res" && $x > 2.5} { set x [expr {$x - $device_gap + 0.48}] }
+            # steps lie on field oxide, clear of the latch-up rules that bound the fill width
+            set limit [expr {$fill_width($kind) + ($type eq "res" ? 0.6 : 0.0)}]
+            if {$x > 2.5 && $x + $extra + $across > $limit} {
                 set width [expr {max($width, $x + 1.3)}]
                 set x 2.5
                 incr index
             }
             set band ${well}_$index
+            if {$type eq "res"} {
+                foreach net [list $drain $source] { lappend step_bands($net) $band }
+            }
             set x [expr {$x + $extra}]
             lappend placements($kind,$band) [list $device [expr {$x + $across / 2.0}]]
             set x [expr {$x + $across + $device_gap}]
@@ -392,10 +434,29 @@ foreach kind $column_kinds {
         set width [expr {max($width, $x + 1.3)}]
     }
     set column_width($kind) $width
+}
+
+# the guard stands in the switch row, so its columns share the row's bands
+foreach well $wells {
+    set shared 0
+    foreach kind $column_kinds {
+        if {![info exists well_bands($kind,$well)]} { set well_bands($kind,$well) 0 }
+        if {$kind in $row_kinds} { set shared [expr {max($shared, $well_bands($kind,$well))}] }
+    }
+    foreach kind $row_kinds { set well_bands($kind,$well) $shared }
+}
+foreach kind $column_kinds {
     set kind_bands($kind) {}
     foreach well $wells {
         for {set index 0} {$index < $well_bands($kind,$well)} {incr index} { lappend kind_bands($kind) ${well}_$index }
     }
+}
+foreach band $kind_bands(switch) {
+    set tall 0
+    foreach kind $row_kinds {
+        if {[info exists band_height($kind,$band)]} { set tall [expr {max($tall, $band_height($kind,$band))}] }
+    }
+    foreach kind $row_kinds { set band_height($kind,$band) $tall }
 }
 proc well_of {band} { return [lindex [split $band _] 0] }
 proc first_band {well} { return ${well}_0 }
@@ -404,7 +465,8 @@ proc last_band {kind well} {
     return ${well}_[expr {$well_bands($kind,$well) - 1}]
 }
 
-# the switches under the array, P on the left, and each side's trims in a block beside the array
+# the switches under the array, P on the left and the guard between the two sides, and each
+# side's trims in a block beside the array
 proc switch_column {side k} {
     if {$k eq "t"} {
         set map [list UP VSS DN VSS OUT s${side}t]
@@ -423,6 +485,8 @@ proc trim_column {side k} {
 }
 set columns {}
 foreach k {t 8 7 6 5 4 3 2 1} { lappend columns [switch_column p $k] }
+lappend columns [list guard_a guard {g guard/g d2 guard/d2 a1 guard/a1}]
+lappend columns [list guard_b guard {g guard/g d2 guard/d2 a1 guard/a1}]
 foreach k {1 2 3 4 5 6 7 8 t} { lappend columns [switch_column n $k] }
 foreach k {2 1} { lappend columns [trim_column p $k] }
 foreach k {1 2} { lappend columns [trim_column n $k] }
@@ -452,9 +516,10 @@ proc placed {kind band} {
     return [expr {[info exists placements($kind,$band)] ? $placements($kind,$band) : {}}]
 }
 
-# the nodes inside a bit's chain of steps join two neighbouring steps directly, with no track
+# a node inside a bit's chain of steps joins two neighbouring steps of one band directly, with no track
 proc step_node {type net} {
-    return [expr {$type eq "res" && [string match r*_* $net]}]
+    global step_bands
+    return [expr {$type eq "res" && [string match r*_* $net] && [llength [lsort -unique $step_bands($net)]] == 1}]
 }
 
 # stubs of one column at x = 0, band centres at y = 0: {net x y direction band}
@@ -598,7 +663,9 @@ array set block_top {}
 set block_top(row) $row_top
 set y [stack row $row_top]
 set pin_nets {}
-foreach k {1 2 3 4 5 6 7 8} { lappend pin_nets UP$k DN$k }
+# UP_k and DN_k lie eight tracks apart, since they switch in opposite directions
+foreach k {1 2 3 4 5 6 7 8} { lappend pin_nets UP$k }
+foreach k {1 2 3 4 5 6 7 8} { lappend pin_nets DN$k }
 array set pin_y {}
 foreach net $pin_nets {
     set y [expr {$y - $row_pitch}]
@@ -642,7 +709,7 @@ proc pad {kind x y} {
 }
 
 proc tap {net x1 y1 x2 y2} {
-    if {$net in {VREFH VDD} || [string match */vhigh $net]} {
+    if {$net in {VREFH VDD vhigh}} {
         set diffusion nsd
         set contact nsc
     } else {
@@ -843,7 +910,7 @@ foreach column $columns {
     }
 
     # vhigh island
-    if {$kind eq "switch"} {
+    if {$kind ne "trim"} {
         rect nwell [expr {$x0 + 0.7}] $band_bottom($block,[last_band switch low]) [expr {$x0 + $width - 0.7}] $band_top($block,[first_band low])
     }
     incr index
