@@ -372,16 +372,59 @@ The core is drawn by ``layout/vl_ladder_core.tcl`` in Magic. Failures met in
      standing on the array's VSS track, neighbouring trim steps joined in
      metal1, and supply drops in free metal4 at the row's edge: 0.197 mm2.
 
-  The full run then passes (DRC clean, LVS 876 devices, 28,980 fF of wiring,
+  The full run then passed (DRC clean, LVS 876 devices, 28,980 fF of wiring,
   core_settling 3.454, 3.800 and 3.075 us at tt_1v80_27, ss_1v62_m40 and
-  ff_1v98_85, extracted). The width is the 18 switch columns (341 um, each
-  17 um wide for its metal4 links), and the height is the array with its
-  channels (349 um), the switch row (195 um, about 100 um of it seven bands
-  and channels for the switches' small logic devices) and the trim blocks'
-  five VREFH bands. Fill widths of 15 to 19 um and other finger counts for
-  MH and MMP (Magic alone) all came out larger. The row stays open in
-  ``signoff/pending`` at 0.197 mm2; the next levers are fewer bands for the
-  switches' logic devices and the trim's bit 1 and bit 2 pfets.
+  ff_1v98_85, extracted) at 0.197 mm2. The width was the 18 switch columns
+  (341 um, each 17 um wide for its metal4 links), and the height the array
+  with its channels (349 um), the switch row (195 um) and the trim blocks'
+  five VREFH bands.
+
+- The redraw for the supply guard first put the guard in one column 54 um
+  wide, two of its 15 um channels to a band, and the middle of the column
+  lay more than 15 um from its taps (LU.2 and LU.3, 25 markers). The guard
+  now stands in two columns of at most 28 um, and g and d2 pass between
+  them on connector tracks.
+- Once the trim blocks grew wider than the row, the trims' supply drops at the
+  row's edge ran through the blocks' links (85 metal4 spacing markers, and
+  VREFH joined to the trim outputs in LVS). The drops now pass outside both
+  the row and the blocks.
+- Three more attempts on the area followed, each judged by ``signoff run
+  signoff/vl_ladder_core.toml --only drc,lvs`` unless the drawing's outline
+  alone ruled it out:
+
+  4. The switches without their own supply selectors, the guard in two
+     columns between the P and N switches, MMP in the schematic's ten 14 um
+     fingers (two generated cells of five, whose widths LVS adds), P and N
+     tracks side by side in the array's bottom channel, and the UP and DN pin
+     tracks eight tracks apart: 0.2356 mm2. The row is 387 um wide with the
+     guard's 46 um, and MMP's two halves take a third VREFH band.
+  5. The trim steps as res_high_po_5p73 at 18.72 um first went into bands of
+     their own under each trim column, which raised the trim blocks 120 um
+     above the array. In an ngspice operating point of the kit's models at
+     tt, 27 C, a step of 18.72 um reads 1,125 Ohm, as the former 1 um step
+     of res_high_po_0p69 does, and its contact heads are 68 Ohm of it (6%)
+     against more than half of the former step.
+     Each trim now stands in two columns, bits 0 and 1 and bits 2 and 3, each
+     with its steps between two dummies, so the blocks have three VREFH bands
+     instead of five and end level with the array: 0.2371 mm2, and 0.2390
+     mm2 with the guard's latest sizes.
+  6. Switch columns 19.5 um wide instead of 17, and trim columns 30 um wide
+     instead of 32.5: 0.254 and 0.258 mm2 from the drawing's outline, because
+     the switches keep their bands at the larger width and a trim's pfet pair
+     no longer fits one band at the smaller.
+
+  The full run passes with the goal on the area open (DRC clean, LVS 824
+  devices and 39 ports, 32,211 fF of wiring, core_settling 3.487, 3.837 and
+  3.103 us at tt_1v80_27, ss_1v62_m40 and ff_1v98_85, extracted). In the
+  extracted netlist OUTP carries 12.6 fF of wiring and OUTN 13.1 fF, and
+  UP_k and DN_k couple by 2.7 fF, against 23 fF while their links stood side
+  by side in each switch column. The core measures 412 x 580 um. The upper part is the array with its
+  channels (345 um) between two trim blocks of four columns each, and the
+  switch row is 225 um tall, of which 117 um are channels. The guard's MGP,
+  MSD and MVN (10, 10 and 5 um fingers) set the height of three of the row's
+  ten bands for all 18 switches. The next lever is still the switches' logic
+  in two rows of standard-cell height, which replaces the bands and channels
+  of the switch row.
 
 Simulation time on the extracted core
 -------------------------------------

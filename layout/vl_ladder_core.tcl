@@ -4,8 +4,8 @@ set trimmed_length 260.74
 set series_length 265.07
 set stripe_pitch 1.17
 set track_pitch 0.7
-set trim_step_width 0.69
-set trim_step_length 1.0
+set trim_step_width 5.73
+set trim_step_length 18.72
 
 snap internal
 load vl_ladder_core
@@ -212,22 +212,21 @@ set switch_topology {
 }
 
 # The supply guard stands once in the row, in two columns, because one column wide enough for
-# two of its 15 um channels would put its middle out of the taps' reach. g, d2 and a1 pass between them.
+# two of its 15 um channels would put its middle out of the taps' reach. g and d2 pass between them.
 array set guard_topology {
     a {
         MD0   pfet_01v8      d1        g         VREFH      VREFH   0.42  15    1
         MC1   pfet_01v8      vdd_low   cmp       VREFH      VREFH   0.42  2     1
         MD1   pfet_01v8      d2        g         d1         VREFH   0.42  15    1
-        MF0   nfet_01v8      f1        g         VSS        VSS     1.47  15    1
+        MF0   nfet_01v8      f1        g         VSS        VSS     1.26  15    1
         MC2   nfet_01v8      vdd_low   cmp       VSS        VSS     0.42  2     1
-        MF1   nfet_01v8      f2        g         f1         VSS     1.47  15    1
+        MF1   nfet_01v8      f2        g         f1         VSS     1.26  15    1
         MO2   nfet_01v8      vdd_ok    vdd_low   VSS        VSS     0.42  1     1
-        MF2   nfet_01v8      cmp       g         f2         VSS     1.47  15    1
+        MF2   nfet_01v8      cmp       g         f2         VSS     1.26  15    1
         MGN   nfet_01v8      vdd_gated vdd_low   VSS        VSS     1     0.35  1
         MVN   nfet_01v8      vss_gated vdd_ok    VSS        VSS     5     0.35  1
-        MA1   pfet_01v8      a2        g         a1         VDD     0.42  15    1
+        MA    pfet_01v8      cmp       g         VDD        VDD     0.42  20    1
         MO1   pfet_01v8      vdd_ok    vdd_low   VDD        VDD     0.42  1     1
-        MA2   pfet_01v8      cmp       g         a2         VDD     0.42  15    1
         MGP   pfet_01v8      vdd_gated vdd_low   VDD        VDD     40    0.15  4
         MSR   pfet_01v8      vhigh     vdd_ok    VREFH      vhigh   1     1     1
         MSD   pfet_01v8      vhigh     vdd_low   VDD        vhigh   100   0.35  10
@@ -235,10 +234,9 @@ array set guard_topology {
     }
     b {
         MD2   pfet_01v8      g         g         d2         VREFH   0.42  15    1
-        MB0   nfet_01v8      b1        g         VSS        VSS     1.26  15    1
-        MB1   nfet_01v8      b2        g         b1         VSS     1.26  15    1
-        MB2   nfet_01v8      g         g         b2         VSS     1.26  15    1
-        MA0   pfet_01v8      a1        g         VDD        VDD     0.42  15    1
+        MB0   nfet_01v8      b1        g         VSS        VSS     0.84  15    1
+        MB1   nfet_01v8      b2        g         b1         VSS     0.84  15    1
+        MB2   nfet_01v8      g         g         b2         VSS     0.84  15    1
     }
 }
 
@@ -246,12 +244,12 @@ array set guard_topology {
 # drawn in 50 um fingers, not the schematic's 40 um, because only then do two fit a band.
 set pfet_of_bit {{800 0.35 20} {800 0.5 16} {800 0.5 16} {1000 0.75 25}}
 
-proc trim_topology {} {
+proc trim_topology {bits} {
     global pfet_of_bit
     set node {A n1 n2 n3 B}
     set devices {}
     set units {}
-    for {set bit 0} {$bit < 4} {incr bit} {
+    foreach bit $bits {
         set here [lindex $node $bit]
         set next [lindex $node [expr {$bit + 1}]]
         lappend devices [list M${bit}I1 pfet_01v8 tb$bit T$bit VDD VDD 0.84 0.35 1]
@@ -285,8 +283,8 @@ proc trim_topology {} {
 # the trims' steps share the lowest band
 set wells {dnw vrefh sub vdd low}
 array set well_of_bulk {VREFL dnw VREFH vrefh VSS sub VDD vdd vhigh low}
-array set tap_net {dnw VREFL vrefh VREFH sub VSS vdd VDD switch,low vhigh guard_a,low vhigh guard_b,low vhigh trim,low VSS}
-array set fill_width {switch 17.0 guard_a 28.0 guard_b 28.0 trim 32.5}
+array set tap_net {dnw VREFL vrefh VREFH sub VSS vdd VDD switch,low vhigh guard_a,low vhigh guard_b,low vhigh trim_a,low VSS trim_b,low VSS}
+array set fill_width {switch 17.0 guard_a 28.0 guard_b 28.0 trim_a 32.5 trim_b 32.5}
 set globals {VREFH VREFL VCM VDD VSS vhigh vdd_gated vss_gated}
 set device_gap 1.2
 set stub_width 0.2
@@ -308,14 +306,18 @@ foreach part {a b} {
         lappend column_devices(guard_$part,$well_of_bulk($bulk)) [list $name $type $drain $gate $source $width $length $fingers]
     }
 }
-lassign [trim_topology] trim_devices trim_resistors
-foreach device $trim_devices {
-    lassign $device name type drain gate source bulk width length fingers
-    lappend column_devices(trim,$well_of_bulk($bulk)) [list $name $type $drain $gate $source $width $length $fingers]
-}
-foreach resistor $trim_resistors {
-    lassign $resistor name bottom top
-    lappend column_devices(trim,low) [list $name res $bottom {} $top $trim_step_width $trim_step_length 1]
+# Each trim stands in two columns, bits 0 and 1 with their steps and bits 2 and 3 with theirs,
+# so that its block is wide and low beside the array; n2 passes between them.
+foreach part {a b} bits {{0 1} {2 3}} {
+    lassign [trim_topology $bits] devices resistors
+    foreach device $devices {
+        lassign $device name type drain gate source bulk width length fingers
+        lappend column_devices(trim_$part,$well_of_bulk($bulk)) [list $name $type $drain $gate $source $width $length $fingers]
+    }
+    foreach resistor $resistors {
+        lassign $resistor name bottom top
+        lappend column_devices(trim_$part,low) [list $name res $bottom {} $top $trim_step_width $trim_step_length 1]
+    }
 }
 
 # outline of each generated cell, measured once in a scratch cell
@@ -395,7 +397,8 @@ proc gate_bars {type width length fingers x y} {
 
 # first pass: place every column kind at x = 0, each kind in bands of its own
 set row_kinds {switch guard_a guard_b}
-set column_kinds [list {*}$row_kinds trim]
+set trim_kinds {trim_a trim_b}
+set column_kinds [list {*}$row_kinds {*}$trim_kinds]
 array set band_height {}
 array set column_width {}
 array set placements {}
@@ -413,9 +416,7 @@ foreach kind $column_kinds {
             lassign [measure $type $w $l $fingers] across tall
             set extra [expr {$l < 0.25 && $fingers > 1 ? 0.6 : 0.0}]
             if {$type eq "res" && $x > 2.5} { set x [expr {$x - $device_gap + 0.48}] }
-            # steps lie on field oxide, clear of the latch-up rules that bound the fill width
-            set limit [expr {$fill_width($kind) + ($type eq "res" ? 0.6 : 0.0)}]
-            if {$x > 2.5 && $x + $extra + $across > $limit} {
+            if {$x > 2.5 && $x + $extra + $across > $fill_width($kind)} {
                 set width [expr {max($width, $x + 1.3)}]
                 set x 2.5
                 incr index
@@ -436,27 +437,31 @@ foreach kind $column_kinds {
     set column_width($kind) $width
 }
 
-# the guard stands in the switch row, so its columns share the row's bands
-foreach well $wells {
-    set shared 0
-    foreach kind $column_kinds {
-        if {![info exists well_bands($kind,$well)]} { set well_bands($kind,$well) 0 }
-        if {$kind in $row_kinds} { set shared [expr {max($shared, $well_bands($kind,$well))}] }
-    }
-    foreach kind $row_kinds { set well_bands($kind,$well) $shared }
-}
+# the guard's columns share the row's bands, and the two halves of a trim share theirs
 foreach kind $column_kinds {
-    set kind_bands($kind) {}
     foreach well $wells {
-        for {set index 0} {$index < $well_bands($kind,$well)} {incr index} { lappend kind_bands($kind) ${well}_$index }
+        if {![info exists well_bands($kind,$well)]} { set well_bands($kind,$well) 0 }
     }
 }
-foreach band $kind_bands(switch) {
-    set tall 0
-    foreach kind $row_kinds {
-        if {[info exists band_height($kind,$band)]} { set tall [expr {max($tall, $band_height($kind,$band))}] }
+foreach group [list $row_kinds $trim_kinds] {
+    foreach well $wells {
+        set shared [tcl::mathfunc::max {*}[lmap kind $group {set well_bands($kind,$well)}]]
+        foreach kind $group { set well_bands($kind,$well) $shared }
     }
-    foreach kind $row_kinds { set band_height($kind,$band) $tall }
+    set bands {}
+    foreach well $wells {
+        for {set index 0} {$index < $well_bands([lindex $group 0],$well)} {incr index} { lappend bands ${well}_$index }
+    }
+    foreach band $bands {
+        set tall 0
+        foreach kind $group {
+            if {[info exists band_height($kind,$band)]} { set tall [expr {max($tall, $band_height($kind,$band))}] }
+        }
+        foreach kind $group {
+            set band_height($kind,$band) $tall
+            set kind_bands($kind) $bands
+        }
+    }
 }
 proc well_of {band} { return [lindex [split $band _] 0] }
 proc first_band {well} { return ${well}_0 }
@@ -477,27 +482,35 @@ proc switch_column {side k} {
     }
     return [list switch s$side$k $map]
 }
-proc trim_column {side k} {
+proc trim_column {side k part} {
     set ladder [string toupper $side]
-    set map [list A s$side$k B t$side$k]
-    foreach bit {0 1 2 3} { lappend map T$bit T$k$ladder$bit }
-    return [list trim t$side$k $map]
+    set map [list n2 t$side$k/n2]
+    if {$part eq "a"} {
+        lappend map A s$side$k T0 T${k}${ladder}0 T1 T${k}${ladder}1
+    } else {
+        lappend map B t$side$k T2 T${k}${ladder}2 T3 T${k}${ladder}3
+    }
+    return [list trim_$part t$side$k $map]
 }
 set columns {}
 foreach k {t 8 7 6 5 4 3 2 1} { lappend columns [switch_column p $k] }
-lappend columns [list guard_a guard {g guard/g d2 guard/d2 a1 guard/a1}]
-lappend columns [list guard_b guard {g guard/g d2 guard/d2 a1 guard/a1}]
+lappend columns [list guard_a guard {g guard/g d2 guard/d2}]
+lappend columns [list guard_b guard {g guard/g d2 guard/d2}]
 foreach k {1 2 3 4 5 6 7 8 t} { lappend columns [switch_column n $k] }
-foreach k {2 1} { lappend columns [trim_column p $k] }
-foreach k {1 2} { lappend columns [trim_column n $k] }
+foreach k {2 1} {
+    foreach part {b a} { lappend columns [trim_column p $k $part] }
+}
+foreach k {1 2} {
+    foreach part {a b} { lappend columns [trim_column n $k $part] }
+}
 
 set blocks {row trims_p trims_n}
-array set block_kind {row switch trims_p trim trims_n trim}
+array set block_kind {row switch trims_p trim_a trims_n trim_a}
 array set block_of {}
 set index 0
 foreach column $columns {
     lassign $column kind prefix
-    set block_of($index) [expr {$kind eq "trim" ? "trims_[string index $prefix 1]" : "row"}]
+    set block_of($index) [expr {$kind in $trim_kinds ? "trims_[string index $prefix 1]" : "row"}]
     incr index
 }
 
@@ -663,7 +676,7 @@ array set block_top {}
 set block_top(row) $row_top
 set y [stack row $row_top]
 set pin_nets {}
-# UP_k and DN_k lie eight tracks apart, since they switch in opposite directions
+# UP_k and DN_k eight tracks apart
 foreach k {1 2 3 4 5 6 7 8} { lappend pin_nets UP$k }
 foreach k {1 2 3 4 5 6 7 8} { lappend pin_nets DN$k }
 array set pin_y {}
@@ -754,8 +767,11 @@ foreach column $columns {
     foreach net $globals {
         foreach key [array names slot_y $block,*,$net] { lappend tracks($net) $slot_y($key) }
     }
+    # the UP and DN links stand at the two ends of the column, far apart
+    set names [lsort [array names tracks]]
+    set names [concat [lsearch -all -inline $names UP*] [lsearch -all -inline -not -regexp $names {^(UP|DN)}] [lsearch -all -inline $names DN*]]
     set links {}
-    foreach net [lsort [array names tracks]] {
+    foreach net $names {
         set ends $tracks($net)
         set outside [expr {[lsearch -exact [dict values $map] $net] >= 0}]
         if {[llength $ends] > 1 || $outside} { lappend links $net }
@@ -910,7 +926,7 @@ foreach column $columns {
     }
 
     # vhigh island
-    if {$kind ne "trim"} {
+    if {$kind in $row_kinds} {
         rect nwell [expr {$x0 + 0.7}] $band_bottom($block,[last_band switch low]) [expr {$x0 + $width - 0.7}] $band_top($block,[first_band low])
     }
     incr index
@@ -945,24 +961,18 @@ foreach key [array names slot_y] {
 }
 
 # The trims' supplies come down on one metal4 strap a net, from the lowest strap of the net in the
-# trim block to its highest in the row. Inside the row only the 1.75 um before a column's first link
-# is free of metal4, so two nets a side use the outer columns' free edges and two pass outside.
+# trim block to its highest in the row, outside both, where no column's link runs.
 set drop_width 0.6
-set row_columns [lmap index [lsort -integer [array names block_of]] {expr {$block_of($index) eq "row" ? $index : [continue]}}]
-set first_gap [expr {$row_x0 + 0.8}]
-set second_gap [expr {$row_x0 + [lindex $column_x([lindex $row_columns 1]) 0] + 0.8}]
-set last_gap [expr {$row_x0 + [lindex $column_x([lindex $row_columns end]) 0] + 0.8}]
-array set drop_places [list \
-    trims_p [list $first_gap $second_gap [expr {$row_x0 - 1.6}] [expr {$row_x0 - 2.8}]] \
-    trims_n [list $last_gap [expr {$row_x1 + 0.8}] [expr {$row_x1 + 2.0}] [expr {$row_x1 + 3.2}]]]
-foreach block {trims_p trims_n} side {-1 1} {
+set left_edge [expr {min($row_x0, $block_x0(trims_p))}]
+set right_edge [expr {max($row_x1, $block_x1(trims_n))}]
+foreach block {trims_p trims_n} side {-1 1} edge [list $left_edge $right_edge] {
     set trim_end [expr {$side < 0 ? $block_x0($block) - 1.0 : $block_x1($block) + 1.0}]
     set row_end [expr {$side < 0 ? $row_x0 - 1.0 : $row_x1 + 1.0}]
     set drops 0
     foreach net $globals {
         set keys [array names slot_y $block,*,$net]
         if {$keys eq ""} continue
-        set x [lindex $drop_places($block) $drops]
+        set x [expr {$edge + $side * (1.9 + $drops * 0.9)}]
         set from [tcl::mathfunc::min {*}[lmap key $keys {set slot_y($key)}]]
         set to [tcl::mathfunc::max {*}[lmap key [array names slot_y row,*,$net] {set slot_y($key)}]]
         hwire metal3 $from $trim_end $x [strap_width $block $net]
@@ -989,9 +999,9 @@ foreach net [array names bottom_span] {
     hwire metal2 $bottom_track($net) [tcl::mathfunc::min {*}$bottom_span($net)] [tcl::mathfunc::max {*}$bottom_span($net)]
 }
 
-# the dummies' VSS down to the row's straps, left of every column
+# the dummies' VSS down to the row's straps, left of every column and block
 set vss_top [lindex [lsort -real -decreasing [lmap key [array names slot_y row,*,VSS] {set slot_y($key)}]] 0]
-set x [expr {$row_x0 - 0.5}]
+set x [expr {$left_edge - 1.0}]
 hwire metal2 $bottom_track(vss) $x [stripe_x 0]
 via 2 $x $bottom_track(vss)
 via 3 $x $bottom_track(vss)
