@@ -398,33 +398,38 @@ The core is drawn by ``layout/vl_ladder_core.tcl`` in Magic. Failures met in
      tracks side by side in the array's bottom channel, and the UP and DN pin
      tracks eight tracks apart: 0.2356 mm2. The row is 387 um wide with the
      guard's 46 um, and MMP's two halves take a third VREFH band.
-  5. The trim steps as res_high_po_5p73 at 18.72 um first went into bands of
-     their own under each trim column, which raised the trim blocks 120 um
-     above the array. In an ngspice operating point of the kit's models at
-     tt, 27 C, a step of 18.72 um reads 1,125 Ohm, as the former 1 um step
-     of res_high_po_0p69 does, and its contact heads are 68 Ohm of it (6%)
-     against more than half of the former step.
-     Each trim now stands in two columns, bits 0 and 1 and bits 2 and 3, each
-     with its steps between two dummies, so the blocks have three VREFH bands
-     instead of five and end level with the array: 0.2371 mm2, and 0.2390
-     mm2 with the guard's latest sizes.
+  5. The trim steps as res_high_po_5p73 first went into bands of their own
+     under each trim column, which raised the trim blocks 120 um above the
+     array. Each trim now stands in two columns, bits 0 and 1 and bits 2 and
+     3, each with its steps between two dummies, so the blocks have three
+     VREFH bands instead of five and end level with the array: 0.2371 mm2,
+     and 0.2390 mm2 with the guard's latest sizes.
   6. Switch columns 19.5 um wide instead of 17, and trim columns 30 um wide
      instead of 32.5: 0.254 and 0.258 mm2 from the drawing's outline, because
      the switches keep their bands at the larger width and a trim's pfet pair
-     no longer fits one band at the smaller.
+     no longer fits one band at the smaller. A gap of 0.8 um between devices
+     instead of 1.2 um: 0.2353 mm2 with the shorter steps below, kept.
 
-  The full run passes with the goal on the area open (DRC clean, LVS 824
-  devices and 39 ports, 32,211 fF of wiring, core_settling 3.487, 3.837 and
-  3.103 us at tt_1v80_27, ss_1v62_m40 and ff_1v98_85, extracted). In the
-  extracted netlist OUTP carries 12.6 fF of wiring and OUTN 13.1 fF, and
-  UP_k and DN_k couple by 2.7 fF, against 23 fF while their links stood side
-  by side in each switch column. The core measures 412 x 580 um. The upper part is the array with its
-  channels (345 um) between two trim blocks of four columns each, and the
-  switch row is 225 um tall, of which 117 um are channels. The guard's MGP,
-  MSD and MVN (10, 10 and 5 um fingers) set the height of three of the row's
-  ten bands for all 18 switches. The next lever is still the switches' logic
-  in two rows of standard-cell height, which replaces the bands and channels
-  of the switch row.
+- The first step length, 18.72 um, came from an operating point of the kit's
+  ngspice library, where the former 1 um step of res_high_po_0p69 reads
+  1,125 Ohm. signoff's models read that step at 996.7 Ohm in the switch
+  bench (schematic, tt_1v80_27), and the 18.72 um step at 1,133 Ohm. The
+  steps are now 16.3 um long and read 996.0 Ohm there. The kit's model gives
+  their contact heads 68 Ohm (7% of the step) against 390 Ohm in the former
+  step.
+
+The full run passes with the goal on the area open (DRC clean, LVS 824
+devices and 39 ports, 32,089 fF of wiring, core_settling 3.480, 3.828 and 3.097 us at
+tt_1v80_27, ss_1v62_m40 and ff_1v98_85, extracted). In the extracted netlist
+OUTP carries 12.6 fF of wiring and OUTN 13.1 fF, and UP_k and DN_k couple by
+at most 3.6 fF, against 23 fF while their links stood side by side in each
+switch column. The core measures 409 x 575 um. Its upper part is the array
+with its channels (345 um) between two trim blocks of four columns each, and
+the switch row is 223 um tall, of which 117 um are channels between its ten
+bands. The guard's MGP, MSD and MVN (10, 10 and 5 um fingers) set the height
+of three of those bands for all 18 switches. The next lever is still the
+switches' logic in two rows of standard-cell height, which replaces the bands
+and channels of the switch row.
 
 Simulation time on the extracted core
 -------------------------------------

@@ -5,7 +5,7 @@ set series_length 265.07
 set stripe_pitch 1.17
 set track_pitch 0.7
 set trim_step_width 5.73
-set trim_step_length 18.72
+set trim_step_length 16.3
 
 snap internal
 load vl_ladder_core
@@ -286,7 +286,7 @@ array set well_of_bulk {VREFL dnw VREFH vrefh VSS sub VDD vdd vhigh low}
 array set tap_net {dnw VREFL vrefh VREFH sub VSS vdd VDD switch,low vhigh guard_a,low vhigh guard_b,low vhigh trim_a,low VSS trim_b,low VSS}
 array set fill_width {switch 17.0 guard_a 28.0 guard_b 28.0 trim_a 32.5 trim_b 32.5}
 set globals {VREFH VREFL VCM VDD VSS vhigh vdd_gated vss_gated}
-set device_gap 1.2
+set device_gap 0.8
 set stub_width 0.2
 set row_pitch 0.7
 # Only the straps that carry the ladder's current are 2 um wide. The trims' straps carry no current,

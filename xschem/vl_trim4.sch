@@ -6,7 +6,7 @@ S {}
 E {}
 T {vl_trim4: bit b passes through its 2^b steps and one gate, or through its bypass gate
 of the same size, so the same four gate sizes conduct at every code. T = 1 inserts the steps.} -200 -640 0 0 0.3 0.3 {}
-T {steps: res_high_po_5p73, L = 18.72 um, about 1.1 kOhm (0.2% of 2R at typical), contact heads 6% of it} 3200 -520 0 0 0.25 0.25 {}
+T {steps: res_high_po_5p73, L = 16.3 um, about 1.0 kOhm (0.2% of 2R at typical), contact heads 7% of it} 3200 -520 0 0 0.25 0.25 {}
 
 C {devices/iopin.sym} -200 -460 0 1 {name=p7 lab=VREFH}
 C {devices/iopin.sym} -200 -420 0 1 {name=p8 lab=VREFL}
@@ -57,7 +57,7 @@ T {M0RP 800/0.35 x20
 as M0BP, so each bit puts
 one equal gate in the leg
 at either setting} 630 -205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 520 -100 2 1 {name=R0 L=18.72 model=res_high_po_5p73 spiceprefix=X mult=1 hide_texts=true}
+C {sky130_fd_pr/res_high_po_5p73.sym} 520 -100 2 1 {name=R0 L=16.3 model=res_high_po_5p73 spiceprefix=X mult=1 hide_texts=true}
 C {devices/lab_pin.sym} 500 -100 0 0 {name=l9 lab=VSS}
 T {R0} 535 -108 0 0 0.2 0.2 {}
 N 520 -70 520 500 {lab=n1}
@@ -115,8 +115,8 @@ T {M1RN 100/0.15 x10
 as M0BN} 1430 -205 0 0 0.2 0.2 {}
 T {M1RP 800/0.5 x20
 as M1BP} 1630 -205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1520 -100 0 0 {name=R1 L=18.72 model=res_high_po_5p73 spiceprefix=X mult=1 hide_texts=true}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1520 -20 2 1 {name=R2 L=18.72 model=res_high_po_5p73 spiceprefix=X mult=1 hide_texts=true}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1520 -100 0 0 {name=R1 L=16.3 model=res_high_po_5p73 spiceprefix=X mult=1 hide_texts=true}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1520 -20 2 1 {name=R2 L=16.3 model=res_high_po_5p73 spiceprefix=X mult=1 hide_texts=true}
 C {devices/lab_pin.sym} 1500 -100 0 0 {name=l21 lab=VSS}
 C {devices/lab_pin.sym} 1500 -20 0 0 {name=l22 lab=VSS}
 T {R1} 1535 -108 0 0 0.2 0.2 {}
@@ -175,10 +175,10 @@ T {M2RN 100/0.15 x10
 as M0BN} 2430 -205 0 0 0.2 0.2 {}
 T {M2RP 800/0.5 x20
 as M1BP} 2630 -205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2520 -100 0 0 {name=R3 L=18.72 model=res_high_po_5p73 spiceprefix=X mult=1 hide_texts=true}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2520 -20 2 1 {name=R4 L=18.72 model=res_high_po_5p73 spiceprefix=X mult=1 hide_texts=true}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2520 60 0 0 {name=R5 L=18.72 model=res_high_po_5p73 spiceprefix=X mult=1 hide_texts=true}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2520 140 2 1 {name=R6 L=18.72 model=res_high_po_5p73 spiceprefix=X mult=1 hide_texts=true}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2520 -100 0 0 {name=R3 L=16.3 model=res_high_po_5p73 spiceprefix=X mult=1 hide_texts=true}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2520 -20 2 1 {name=R4 L=16.3 model=res_high_po_5p73 spiceprefix=X mult=1 hide_texts=true}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2520 60 0 0 {name=R5 L=16.3 model=res_high_po_5p73 spiceprefix=X mult=1 hide_texts=true}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2520 140 2 1 {name=R6 L=16.3 model=res_high_po_5p73 spiceprefix=X mult=1 hide_texts=true}
 C {devices/lab_pin.sym} 2500 -100 0 0 {name=l34 lab=VSS}
 C {devices/lab_pin.sym} 2500 -20 0 0 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 2500 60 0 0 {name=l36 lab=VSS}
@@ -244,14 +244,14 @@ T {M3RN 100/0.15 x10
 as M0BN} 3430 -205 0 0 0.2 0.2 {}
 T {M3RP 1000/0.75 x25
 as M3BP} 3630 -205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 3520 -100 0 0 {name=R7 L=18.72 model=res_high_po_5p73 spiceprefix=X mult=1 hide_texts=true}
-C {sky130_fd_pr/res_high_po_5p73.sym} 3520 -20 2 1 {name=R8 L=18.72 model=res_high_po_5p73 spiceprefix=X mult=1 hide_texts=true}
-C {sky130_fd_pr/res_high_po_5p73.sym} 3520 60 0 0 {name=R9 L=18.72 model=res_high_po_5p73 spiceprefix=X mult=1 hide_texts=true}
-C {sky130_fd_pr/res_high_po_5p73.sym} 3520 140 2 1 {name=R10 L=18.72 model=res_high_po_5p73 spiceprefix=X mult=1 hide_texts=true}
-C {sky130_fd_pr/res_high_po_5p73.sym} 3520 220 0 0 {name=R11 L=18.72 model=res_high_po_5p73 spiceprefix=X mult=1 hide_texts=true}
-C {sky130_fd_pr/res_high_po_5p73.sym} 3520 300 2 1 {name=R12 L=18.72 model=res_high_po_5p73 spiceprefix=X mult=1 hide_texts=true}
-C {sky130_fd_pr/res_high_po_5p73.sym} 3520 380 0 0 {name=R13 L=18.72 model=res_high_po_5p73 spiceprefix=X mult=1 hide_texts=true}
-C {sky130_fd_pr/res_high_po_5p73.sym} 3520 460 2 1 {name=R14 L=18.72 model=res_high_po_5p73 spiceprefix=X mult=1 hide_texts=true}
+C {sky130_fd_pr/res_high_po_5p73.sym} 3520 -100 0 0 {name=R7 L=16.3 model=res_high_po_5p73 spiceprefix=X mult=1 hide_texts=true}
+C {sky130_fd_pr/res_high_po_5p73.sym} 3520 -20 2 1 {name=R8 L=16.3 model=res_high_po_5p73 spiceprefix=X mult=1 hide_texts=true}
+C {sky130_fd_pr/res_high_po_5p73.sym} 3520 60 0 0 {name=R9 L=16.3 model=res_high_po_5p73 spiceprefix=X mult=1 hide_texts=true}
+C {sky130_fd_pr/res_high_po_5p73.sym} 3520 140 2 1 {name=R10 L=16.3 model=res_high_po_5p73 spiceprefix=X mult=1 hide_texts=true}
+C {sky130_fd_pr/res_high_po_5p73.sym} 3520 220 0 0 {name=R11 L=16.3 model=res_high_po_5p73 spiceprefix=X mult=1 hide_texts=true}
+C {sky130_fd_pr/res_high_po_5p73.sym} 3520 300 2 1 {name=R12 L=16.3 model=res_high_po_5p73 spiceprefix=X mult=1 hide_texts=true}
+C {sky130_fd_pr/res_high_po_5p73.sym} 3520 380 0 0 {name=R13 L=16.3 model=res_high_po_5p73 spiceprefix=X mult=1 hide_texts=true}
+C {sky130_fd_pr/res_high_po_5p73.sym} 3520 460 2 1 {name=R14 L=16.3 model=res_high_po_5p73 spiceprefix=X mult=1 hide_texts=true}
 C {devices/lab_pin.sym} 3500 -100 0 0 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 3500 -20 0 0 {name=l50 lab=VSS}
 C {devices/lab_pin.sym} 3500 60 0 0 {name=l51 lab=VSS}
@@ -294,8 +294,8 @@ T {M3I1 0.84/0.35
 M3I2 0.42/0.35
 as bit 0} 3420 790 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po_5p73.sym} 3960 -100 0 0 {name=R_dummy0 L=18.72 model=res_high_po_5p73 spiceprefix=X mult=1 hide_texts=true}
-C {sky130_fd_pr/res_high_po_5p73.sym} 3960 60 0 0 {name=R_dummy1 L=18.72 model=res_high_po_5p73 spiceprefix=X mult=1 hide_texts=true}
+C {sky130_fd_pr/res_high_po_5p73.sym} 3960 -100 0 0 {name=R_dummy0 L=16.3 model=res_high_po_5p73 spiceprefix=X mult=1 hide_texts=true}
+C {sky130_fd_pr/res_high_po_5p73.sym} 3960 60 0 0 {name=R_dummy1 L=16.3 model=res_high_po_5p73 spiceprefix=X mult=1 hide_texts=true}
 C {devices/lab_pin.sym} 3940 -100 0 0 {name=l60 lab=VSS}
 C {devices/lab_pin.sym} 3940 60 0 0 {name=l61 lab=VSS}
 N 3960 -130 3960 -150 {lab=VSS}
