@@ -1573,6 +1573,12 @@ mismatch unless seeds are named). Every row they hold was met except two of
        falling, a code held 3.57 uA rising and 5.13 uA falling (5.24 uA at
        1.62 V), missed against 5 uA; 0.024 uA into VREFH supply first;
        trips 1.500 V rising and 1.451 V falling
+   * - supply_sweep (scratch copy)
+     - ff_1v98_85
+     - dcf3bc3
+     - parked 2.65 uA rising and 0.66 uA falling, a code held 5.32 uA rising
+       and 5.33 uA falling (5.57 and 5.60 uA at 1.62 V), missed; 0.003 uA
+       into VREFH supply first; trips 1.479 V rising and 1.441 V falling
 
 ``startup`` cannot run on the schematic as committed: its ``.ic`` names the
 flops' nodes of the extracted kit cells, which the kit's SPICE spells with a
@@ -1584,8 +1590,9 @@ trim nets, so the forward-bias figure was not made. ``supply_sweep`` is not
 in this branch. It ran from the bench as it stands on its own branch, copied
 with its rows beside this branch's design into a scratch folder.
 
-The falling trip with a code held is where the supply ramp misses, at about
-1.46 V. At the trip MVP joins vss_gated, which sat at VSS with the
+With a code held the supply ramp misses at the trips, at 1.49 to 1.50 V
+rising and 1.45 to 1.46 V falling, where the bench reports its largest
+excess. The falling trip at tt_1v80_27 was traced. At the trip MVP joins vss_gated, which sat at VSS with the
 pull-down stacks of 18 switches on it, to vhigh, and vhigh falls from 1.45 to
 about 1.0 V for half a microsecond. The weak MSR (1/1) then recharges both
 from VREFH at 40 to 80 uA for about a microsecond, some 50 pC, which is the
