@@ -418,18 +418,19 @@ The core is drawn by ``layout/vl_ladder_core.tcl`` in Magic. Failures met in
   their contact heads 68 Ohm (7% of the step) against 390 Ohm in the former
   step.
 
-The full run passes with the goal on the area open (DRC clean, LVS 824
-devices and 39 ports, 32,089 fF of wiring, core_settling 3.480, 3.828 and 3.097 us at
-tt_1v80_27, ss_1v62_m40 and ff_1v98_85, extracted). In the extracted netlist
-OUTP carries 12.6 fF of wiring and OUTN 13.1 fF, and UP_k and DN_k couple by
-at most 3.6 fF, against 23 fF while their links stood side by side in each
-switch column. The core measures 409 x 575 um. Its upper part is the array
-with its channels (345 um) between two trim blocks of four columns each, and
-the switch row is 223 um tall, of which 117 um are channels between its ten
-bands. The guard's MGP, MSD and MVN (10, 10 and 5 um fingers) set the height
-of three of those bands for all 18 switches. The next lever is still the
-switches' logic in two rows of standard-cell height, which replaces the bands
-and channels of the switch row.
+With the switch's two hold nfets (MM5 and ML7) the core measures 0.2363 mm2,
+and the full run passes with the goal on the area open (DRC clean, LVS 860
+devices and 39 ports, 32,449 fF of wiring, core_settling 3.482, 3.832 and
+3.099 us at tt_1v80_27, ss_1v62_m40 and ff_1v98_85, extracted). In the
+extracted netlist OUTP carries 12.6 fF of wiring and OUTN 13.1 fF, and UP_k
+and DN_k couple by at most 3.5 fF, against 23 fF while their links stood side
+by side in each switch column. The core measures 409 x 578 um. Its upper part
+is the array with its channels (345 um) between two trim blocks of four
+columns each, and the switch row is about 225 um tall, of which about 117 um
+are channels between its ten bands. The guard's MGP, MSD and MVN (10, 10 and 5
+um fingers) set the height of three of those bands for all 18 switches. The
+next lever is still the switches' logic in two rows of standard-cell height,
+which replaces the bands and channels of the switch row.
 
 Simulation time on the extracted core
 -------------------------------------

@@ -136,11 +136,9 @@ foreach net [array names top_span] {
 # bottom channel: junctions and ladder nodes first, then the leg ends that drop to the switches;
 # each P track lies beside its N twin, so that the two carry the same wiring
 set bottom_order {}
-foreach net {j1 j2 j3 j4 j5 j6 j7 j8 jt OUT n2 n3 n4 n5 n6 n7 n8} {
-    foreach side {p n} {
-        lappend bottom_order [expr {$net eq "OUT" ? "OUT[string toupper $side]" : "[string index $net 0]$side[string range $net 1 end]"}]
-    }
-}
+foreach k {1 2 3 4 5 6 7 8 t} { lappend bottom_order jp$k jn$k }
+lappend bottom_order OUTP OUTN
+foreach k {2 3 4 5 6 7 8} { lappend bottom_order np$k nn$k }
 lappend bottom_order vss
 foreach k {1 2 3 4 5 6 7 8 t} {
     foreach side {p n} { lappend bottom_order [expr {$k in {1 2} ? "t$side$k" : "s$side$k"}] }
@@ -178,37 +176,39 @@ lappend bottom_span(vss) $x
 # Columns: name, type, drain, gate, source, bulk, total W and L (um), fingers drawn. MMP's ten
 # fingers are drawn as two cells of five, which keeps the column narrow; LVS adds their widths.
 set switch_topology {
-    MH    pfet_01v8      OUT     gh      VREFH      VREFH   50    0.35  8
-    ML    nfet_01v8_lvt  OUT     gl      VREFL      VSS     5     0.15  1
-    MMN   nfet_01v8_lvt  OUT     gm      VCM        VREFL   240   0.15  24
-    MMP   pfet_01v8_lvt  OUT     gmb     VCM        VREFH   70    2     5
-    MMP   pfet_01v8_lvt  OUT     gmb     VCM        VREFH   70    2     5
-    MI1   pfet_01v8      upb     UP      VDD        VDD     0.84  0.35  1
-    MI2   nfet_01v8      upb     UP      VSS        VSS     0.42  0.35  1
-    MI3   pfet_01v8      dnb     DN      VDD        VDD     0.84  0.35  1
-    MI4   nfet_01v8      dnb     DN      VSS        VSS     0.42  0.35  1
-    MX1   nfet_01v8      x       upb     DN         VSS     0.42  0.35  1
-    MX2   pfet_01v8      x       UP      DN         VDD     0.84  0.35  1
-    MX3   nfet_01v8      x       UP      dnb        VSS     0.42  0.35  1
-    MX4   pfet_01v8      x       upb     dnb        VDD     0.84  0.35  1
-    MM1   pfet_01v8      mp      x       vdd_gated  VDD     1     0.35  1
-    MM2   pfet_01v8      gm      gl      mp         VDD     1     0.35  1
-    MM3   nfet_01v8      gm      x       VSS        VSS     0.5   0.35  1
-    MM4   nfet_01v8      gm      gl      VSS        VSS     0.5   0.35  1
-    MB1   pfet_01v8      gmb     gm      vhigh      vhigh   12    0.35  2
-    MB2   nfet_01v8      gmb     gm      VSS        VSS     2     0.35  1
-    MH1   pfet_01v8      gh      UP      vhigh      vhigh   2     0.35  1
-    MH2   pfet_01v8      gh      dnb     vhigh      vhigh   1     0.35  1
-    MH3   pfet_01v8      gh      gmb     vhigh      vhigh   1     0.35  1
-    MH4   nfet_01v8      gh      gmb     hs1        VSS     0.42  4     1
-    MH5   nfet_01v8      hs1     dnb     hs2        VSS     1     0.35  1
-    MH6   nfet_01v8      hs2     UP      vss_gated  VSS     1     0.35  1
-    ML1   pfet_01v8      ls1     UP      vdd_gated  VDD     1     0.35  1
-    ML2   pfet_01v8      ls2     dnb     ls1        VDD     1     0.35  1
-    ML3   pfet_01v8      gl      gm      ls2        VDD     0.42  8     1
-    ML4   nfet_01v8      gl      UP      VSS        VSS     0.5   0.35  1
-    ML5   nfet_01v8      gl      dnb     VSS        VSS     0.5   0.35  1
-    ML6   nfet_01v8      gl      gm      VSS        VSS     0.5   0.35  1
+    MH   pfet_01v8      OUT  gh         VREFH      VREFH  50    0.35  8
+    ML   nfet_01v8_lvt  OUT  gl         VREFL      VSS    5     0.15  1
+    MMN  nfet_01v8_lvt  OUT  gm         VCM        VREFL  240   0.15  24
+    MMP  pfet_01v8_lvt  OUT  gmb        VCM        VREFH  70    2     5
+    MMP  pfet_01v8_lvt  OUT  gmb        VCM        VREFH  70    2     5
+    MI1  pfet_01v8      upb  UP         VDD        VDD    0.84  0.35  1
+    MI2  nfet_01v8      upb  UP         VSS        VSS    0.42  0.35  1
+    MI3  pfet_01v8      dnb  DN         VDD        VDD    0.84  0.35  1
+    MI4  nfet_01v8      dnb  DN         VSS        VSS    0.42  0.35  1
+    MX1  nfet_01v8      x    upb        DN         VSS    0.42  0.35  1
+    MX2  pfet_01v8      x    UP         DN         VDD    0.84  0.35  1
+    MX3  nfet_01v8      x    UP         dnb        VSS    0.42  0.35  1
+    MX4  pfet_01v8      x    upb        dnb        VDD    0.84  0.35  1
+    MM1  pfet_01v8      mp   x          vdd_gated  VDD    1     0.35  1
+    MM2  pfet_01v8      gm   gl         mp         VDD    1     0.35  1
+    MM3  nfet_01v8      gm   x          VSS        VSS    0.5   0.35  1
+    MM4  nfet_01v8      gm   gl         VSS        VSS    0.5   0.35  1
+    MM5  nfet_01v8      gm   vss_gated  VSS        VSS    0.42  0.35  1
+    MB1  pfet_01v8      gmb  gm         vhigh      vhigh  12    0.35  2
+    MB2  nfet_01v8      gmb  gm         VSS        VSS    2     0.35  1
+    MH1  pfet_01v8      gh   UP         vhigh      vhigh  2     0.35  1
+    MH2  pfet_01v8      gh   dnb        vhigh      vhigh  1     0.35  1
+    MH3  pfet_01v8      gh   gmb        vhigh      vhigh  1     0.35  1
+    MH4  nfet_01v8      gh   gmb        hs1        VSS    0.42  4     1
+    MH5  nfet_01v8      hs1  dnb        hs2        VSS    1     0.35  1
+    MH6  nfet_01v8      hs2  UP         vss_gated  VSS    1     0.35  1
+    ML1  pfet_01v8      ls1  UP         vdd_gated  VDD    1     0.35  1
+    ML2  pfet_01v8      ls2  dnb        ls1        VDD    1     0.35  1
+    ML3  pfet_01v8      gl   gm         ls2        VDD    0.42  8     1
+    ML4  nfet_01v8      gl   UP         VSS        VSS    0.5   0.35  1
+    ML5  nfet_01v8      gl   dnb        VSS        VSS    0.5   0.35  1
+    ML6  nfet_01v8      gl   gm         VSS        VSS    0.5   0.35  1
+    ML7  nfet_01v8      gl   vss_gated  VSS        VSS    0.42  0.35  1
 }
 
 # The supply guard stands once in the row, in two columns, because one column wide enough for
@@ -457,11 +457,9 @@ foreach group [list $row_kinds $trim_kinds] {
         foreach kind $group {
             if {[info exists band_height($kind,$band)]} { set tall [expr {max($tall, $band_height($kind,$band))}] }
         }
-        foreach kind $group {
-            set band_height($kind,$band) $tall
-            set kind_bands($kind) $bands
-        }
+        foreach kind $group { set band_height($kind,$band) $tall }
     }
+    foreach kind $group { set kind_bands($kind) $bands }
 }
 proc well_of {band} { return [lindex [split $band _] 0] }
 proc first_band {well} { return ${well}_0 }
