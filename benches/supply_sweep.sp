@@ -62,15 +62,17 @@ set wr_vecnames
 * the guard's rail and output where the core holds a guard; a node that the core lacks is not saved
 save v(vdd_src) v(vdd) v(vrefh) v(vrefl) v(vcm) v(outp) v(outn) v(update) v(reset_n) i(vrefh) i(vrefl) i(vdd)
 + v(xdut.xcore.vdd_ok) v(xdut.xcore.vhigh) v(xdut.xcore.vdd_gated) v(xdut.xcore.vss_gated) v(xdut.xcore.xguard.vdd_low)
-+ v(xdut.up1) v(xdut.dn1) v(xdut.up8) v(xdut.dn8)
++ v(xdut.up1) v(xdut.dn1) v(xdut.up2) v(xdut.dn2) v(xdut.up3) v(xdut.dn3) v(xdut.up4) v(xdut.dn4) v(xdut.up5) v(xdut.dn5) v(xdut.up6) v(xdut.dn6) v(xdut.up7) v(xdut.dn7) v(xdut.up8) v(xdut.dn8)
 + v(xdut.xcore.xsp3.gm) v(xdut.xcore.xsp3.gmb) v(xdut.xcore.xsp3.gh) v(xdut.xcore.xsp3.gl)
 
-tran 1u $&t_end 0 20u
+* a held code needs steps of 1 us: with 20 us steps the register's flops took the other state at
+* VDD = 1.45 V, before the guard's trip, and the held currents moved by up to 3 uA with them
+tran 1u $&t_end 0 1u
 wrdata supply_sweep_code0.txt all
 
 alterparam run=1
 reset
-tran 1u $&t_end 0 20u
+tran 1u $&t_end 0 1u
 wrdata supply_sweep_code255.txt all
 
 alterparam run=2

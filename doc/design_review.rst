@@ -421,51 +421,68 @@ of this project that covers the finding.
      - Each switch's own supply selector conducts from both sides while VDD
        ramps: 127 uA from VREFH at ff_1v98_85 in CI's own start-up record,
        12.4 uA a parked switch statically at VDD = 0.60 V.
-     - One vl_supply_guard compares VDD with VREFH and drives the two
-       selector pfets of the rail vhigh from cross-coupled NAND gates, so
-       each turns on only after the other is off. It is built and judged
-       alone; its place in the core is open.
-     - Open in ``signoff/pending`` (supply_guard_in_core, supply_sweep,
-       fault_guard_selector). With the guard in the core, a supply ramp bench
-       on the whole macro read 3.87 to 4.58 uA against 5 uA at the three
-       corners (``signoff sim``, extracted core with the guard), but the core's
-       operating points failed in five other benches (design notes, "Guard
-       in the core's operating points").
+     - One vl_supply_guard in the core compares VDD with VREFH through a
+       pfet diode on VREFH, with neither latch nor hysteresis, and selects
+       the rail vhigh through MSD (gate vdd_low, on VREFH) and MSR (gate
+       vdd_ok, on VDD), so each selector pfet turns on only once the other's
+       decision is made. The switches lost their own selectors.
+     - ``supply_sweep`` on the whole macro with the extracted core at every
+       corner (rows supply_ramp_parked_rising and _falling,
+       supply_ramp_held_rising and _falling, at most 5 uA above the state's
+       own current, as 10 us means over 2 mV/us ramps). Parked, the
+       extracted core reads 1.64 uA rising and 0.49 uA falling at
+       tt_1v80_27, against 41.6 and 90.6 uA with the switches' own
+       selectors (design notes, "Supply ramps on the whole macro"). With a
+       code held the guard's trip draws about 50 pC from VREFH, 5.1 uA as a
+       10 us mean, which stands open in ``signoff/pending``. The planted
+       fault guard_selector_from_vdd (MSR gated by VDD, in the schematic and
+       the layout) must fail a supply_sweep row.
    * - D2
      - major
      - In a brown-out with a code held, a leg at VREFH turns its low-VT VCM
        pfet on (178 uA a leg at VDD = 0.74 V, ff_1v98_85).
      - While the guard's vdd_ok is low every level device of every switch is
-       to be held off (gm and gl grounded, gh lifted to vhigh, the drivers
-       fed from supplies that the guard gates), so the legs float.
-     - Open with D1 (switch_hold and brownout_code in
-       ``signoff/pending``).
+       held off: gm and gl by the nfets MM5 and ML7 gated by vss_gated, the
+       drivers fed from vdd_gated, and gh lifted to vhigh through the
+       pull-down's supply vss_gated (32 MOS a switch).
+     - ``supply_sweep`` with codes 0 and 255 held through a dip of VDD to
+       0.8 V (rows supply_ramp_held_rising and _falling, and the same at
+       ff, 85 C, 1.62 V); ``switch`` (rows switch_dead_supply_current and
+       switch_reference_leakage). The held code is lost through the dip in
+       the extracted core's run (brownout_code in ``signoff/pending``).
    * - D4
      - major
      - The core measures 0.197 mm2 against 0.08 mm2 and no check judges it.
      - A goal on vl_ladder_core.area_um2 with max 80000 in the core's
        configuration.
      - ``signoff run signoff/vl_ladder_core.toml`` (goals). The redraw
-       with the switches' logic in standard-cell rows is not done, and the
-       goal stands open in ``signoff/pending`` at 0.197 mm2.
+       around the guard, with longer trim steps in two columns, measures
+       0.236 mm2; the switches' logic in rows of standard-cell height is
+       not drawn, and the goal stands open in ``signoff/pending`` with the
+       six recorded attempts (design notes, "Drawn ladder core").
    * - Q1
      - critical
      - A guard powered from VREFH alone leaves both selector pfets on in a
        supply-first power-up, and VDD drives the VREFH pin (32 to 93 uA).
      - The VREFH-side pfet is off unless VREFH is up and VDD is actively
        found low; the VDD-side pfet is on unless that same decision is made.
-     - Open with D1. The guard's selector has this behaviour alone; the
-       supply-first rows belong to the supply ramp bench in
-       ``signoff/pending``.
+     - ``supply_sweep`` in the supply-first order (rows
+       supply_first_into_vrefh and supply_first_into_vrefl, at most 5 uA):
+       1.3 nA into VREFH on the extracted core at tt_1v80_27; ``startup``
+       in both orders (row vrefh_current_dead_supply).
    * - Q2
      - major
      - A trip point of one MOS threshold spreads 300 to 400 mV over the
        corners, wider than the 260 mV window between 1.36 and 1.62 V.
-     - VDD is compared with VREFH through matched pfet diodes, with
-       hysteresis: rising at most 1.60 V, falling at least 1.40 V.
+     - VDD is compared with VREFH through a pfet diode on VREFH against a
+       pfet on VDD, without hysteresis: rising at most 1.60 V, falling at
+       least 1.40 V.
      - ``guard_trip`` on the guard alone over five mismatch seeds at the
        three corners (rows guard_trip_rising, guard_trip_falling and
-       guard_current, at most 30 nA).
+       guard_current, at most 30 nA); ``supply_sweep`` in the core at every
+       corner and over three seeds at tt_1v80_27 (rows supply_ramp_trip_*).
+       The guard draws more than 30 nA just below its trip (pending row
+       guard_current_near_trip).
    * - Q4
      - major
      - A 16-tap trim selector's off gates bridge up to 15 steps and bend the
@@ -479,7 +496,7 @@ of this project that covers the finding.
        the core).
      - The goals stay at 0.08 and 0.15 mm2 as targets; a goal that is missed
        stands open with its best figure.
-     - The core's goal in ``signoff/pending`` with 0.197 mm2; the macro's
+     - The core's goal in ``signoff/pending`` with 0.236 mm2; the macro's
        goal belongs to the whole drawn macro, which is not built yet.
 
 The lesser points of the same reviews:
@@ -494,16 +511,23 @@ The lesser points of the same reviews:
    * - L1
      - The P ladder's tracks all lie above the N ladder's, so OUTN carries
        15.3 fF of wiring against 12.4 fF on OUTP.
-     - Open, with the redraw of the core.
+     - The tracks are interleaved: 12.6 fF on OUTP and 13.1 fF on OUTN in the
+       redrawn core's extracted netlist (``signoff run
+       signoff/vl_ladder_core.toml``, design notes, "Drawn ladder core").
    * - L2
      - UP_k and DN_k run 341 um side by side on metal3.
-     - Open, with the redraw of the core.
+     - Their pin tracks lie eight tracks apart and their links at opposite
+       ends of each column: at most 3.5 fF of coupling between UP_k and DN_k
+       in the redrawn core's extracted netlist.
    * - L3
      - The 1 um trim steps are half contact head.
-     - Open, with the redraw of the core.
+     - The steps are res_high_po_5p73, 16.3 um long (996 Ohm in ``switch`` at
+       tt_1v80_27, schematic), with contact heads of about 68 Ohm (7 %) from
+       the kit's model parameters.
    * - L4
      - MMP is drawn as 5 fingers against the schematic's 10.
-     - Open, with the redraw of the core.
+     - MMP is drawn as two cells of five fingers, ten in all, as the
+       schematic; LVS in ``signoff run signoff/vl_ladder_core.toml``.
    * - L5
      - ``xschem/xschemrc`` fails when PDK is unset.
      - The rc file defaults the kit to sky130A under /opt/pdk; run by
@@ -529,8 +553,9 @@ The lesser points of the same reviews:
      - Open, with the whole macro's ports.
    * - L10
      - The hold costs about six MOS a switch.
-     - Open with D2. The hold that was built took three MOS a switch and
-       shared gated driver supplies from the guard (33 MOS a switch).
+     - The hold takes two nfets a switch (MM5, ML7) and the gated driver
+       supplies shared from the guard; the selector left the switch, which
+       has 32 MOS.
    * - L11
      - In a long power-down VCM and the outputs drift toward VREFL.
      - Read in 20 ms power-downs at tt_1v80_27 and ff_1v98_85 (design

@@ -61,9 +61,13 @@ def die_of_the_run(folder, path, text):
 
     spice = bench_linearity.Spice(folder, "sweep", bench_linearity.deck(path))
     nominal = {leg: trim.NOMINAL for leg in codes}
-    differences = []
+    # a die that the trim leaves at 8 has one swept curve for both states
+    differences, curves = [], {}
     for state, die, trims in (("untrimmed", untrimmed, nominal), ("trimmed", trimmed, codes)):
-        differences.append(compare(die.transfer(), sweep(spice, trims, state), state))
+        setting = tuple(sorted(trims.items()))
+        if setting not in curves:
+            curves[setting] = sweep(spice, trims, state)
+        differences.append(compare(die.transfer(), curves[setting], state))
     spice.close()
     report(differences)
 

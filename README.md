@@ -129,10 +129,10 @@ DNL and INL before and after trim of the seed with the largest DNL before
 trim (`linearity`, tt_1v80_27, model of the extracted core).
 
 `signoff/pending` holds what stays open, each with its reason: the core's
-area goal (0.197 mm2 against 0.08 mm2), the supply guard's place in the core
-with the supply ramp bench, the switches' hold and the guard's planted fault
-that depend on it (design notes, "Guard in the core's operating points"),
-the rest of the core's redraw, and the antenna check of the core.
+area goal (0.236 mm2 against 0.08 mm2), the supply ramp rows that a held
+code misses by the charge of the guard's trip, the code lost through a
+brown-out, the guard's current just below its trip, the supply ramp bench's
+run time, the antenna check of the core and CI's time.
 
 ## Blocks
 
@@ -141,7 +141,7 @@ the rest of the core's redraw, and the antenna check of the core.
 | vl_switch3 | xschem leaf, drawn by hand | `xschem/vl_switch3.sch` |
 | vl_trim4 | xschem leaf, drawn by hand | `xschem/vl_trim4.sch` |
 | vl_vcm_buffer | xschem leaf, drawn by hand | `xschem/vl_vcm_buffer.sch` |
-| vl_supply_guard | xschem leaf, drawn by hand; judged alone, not yet placed in the core | `xschem/vl_supply_guard.sch` |
+| vl_supply_guard | xschem leaf, drawn by hand; one instance in the core, drawn with it | `xschem/vl_supply_guard.sch` |
 | vl_ladder_core | SPICE above the leaves, typed out by `scripts/gen_ladder_core.py`; drawn by `layout/vl_ladder_core.tcl` in Magic | `spice/vl_ladder_core.spice` |
 | vl_recoder | SystemVerilog, mapped by Yosys onto sky130_fd_sc_hd | `rtl/vl_recoder.sv` |
 | vigilladder | SPICE top, hand-written | `spice/vigilladder.spice` |
@@ -168,14 +168,17 @@ the array, P on the left and N on the right, with the trimmed legs' own trims
 nearest the array. In the row and in each trim block every well strip runs the
 block's length and holds the devices whose bulk pin it carries: the VREFL
 p-well in a deep n-well, the VREFH n-well, the substrate, the VDD n-well and,
-in the row, one vhigh island per switch.
+in the row, one vhigh island per column. The supply guard stands in two
+columns of the row between the P and N switches, and each trim in two columns
+with its res_high_po_5p73 steps between two dummies.
 
 `signoff run signoff/vl_ladder_core.toml` judges the drawn core alone (DRC in
 KLayout and Magic, LVS in netgen against the schematics, capacitance
-extraction and the locked row core_settling). The core measures 0.197 mm2,
-about 2.5 times the architecture's 0.08 mm2, because the switch row is 341 um
-wide under a 120 um array and the trims' pfets need five tall VREFH bands.
-This stays open in `signoff/pending`.
+extraction and the locked row core_settling). The core measures 0.236 mm2
+(409 x 578 um), about three times the architecture's 0.08 mm2: the switch row
+is about 225 um tall, half of it channels between its ten bands, and the
+switches' logic is not yet in rows of standard-cell height. This stays open in
+`signoff/pending` (design notes, "Drawn ladder core").
 
 ## Error and noise model
 
@@ -265,14 +268,26 @@ These figures are from `signoff sim signoff/vigilladder.toml recoder` and `flow`
 | OUTP, OUTN | output | differential output, specified with 2 pF on each |
 | VCM | output | common-mode node for observation, at most 1 pF outside |
 
-The supply guard that is to keep every pfet on VREFH off while VDD is below
-its trip is built and judged alone (`guard_trip`, schematic) but is not yet
-placed in the core. Until it is, each switch selects its own gate supply, and
-with the references up a VDD ramp or dip draws reference current: the design
-review read 127 uA from VREFH at VDD = 0.61 V in a CI start-up record at
-ff_1v98_85 (references first, 10 us VDD ramp), and 178 uA through one leg
-held at VREFH at VDD = 0.74 V in a DC sweep of one switch at ff_1v98_85. The
-guard alone trips at the figures in the results table.
+One vl_supply_guard in the core compares VDD with VREFH. Above its trip it
+reports VDD present (vdd_ok), and every switch works from VDD. Below its trip,
+or with VDD absent, the gates of the pfets on VREFH are driven from VREFH and
+every level device of every switch is held off whatever the code, so the legs
+float, the outputs drift and neither reference feeds the dead VDD rail. The
+output is lost below the trip and must be restored by RESET_N and a new
+UPDATE once VDD is back, because the code register is not kept through a dip
+to 0.8 V (`signoff/pending`, brownout_code). With VREFH at 1.5 V the trips
+are:
+
+| corner | rising trip | falling trip | source | run |
+| --- | --- | --- | --- | --- |
+| tt_1v80_27 | 1.482 to 1.489 V | 1.464 to 1.471 V | schematic, guard alone, 5 seeds | `guard_trip`, commit 16e6ad7 |
+| ss_1v62_m40 | 1.495 to 1.502 V | 1.462 to 1.469 V | schematic, guard alone, 5 seeds | `guard_trip`, commit 16e6ad7 |
+| ff_1v98_85 | 1.466 to 1.472 V | 1.454 to 1.460 V | schematic, guard alone, 5 seeds | `guard_trip`, commit 16e6ad7 |
+| tt_1v80_27 | 1.513 V | 1.422 V | extracted core in the whole macro, 2 mV/us ramps | `supply_sweep`, integration of the guard and the redrawn core |
+
+In the core the trips lie wider apart than in the guard alone, because the
+switches load the gated supplies as VDD crosses VREFH. Keep RESET_N low while
+VDD ramps, and raise the references before or after VDD in either order.
 
 ## Use
 
