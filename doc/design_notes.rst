@@ -2042,3 +2042,67 @@ themselves are cheap at the 20 us maximum step. The time goes to the events
 (the low-VDD logic region, the code load and the guard's trips), each of
 which costs 100 to 200 time points of 0.1 to 0.3 s. Ramps at 1 mV/us cost
 about the same, and a 5 us maximum step doubled the time.
+
+Supply ramps on the extracted core with the guard
+-------------------------------------------------
+
+With the guard drawn in the core, ``supply_sweep`` ran on the extracted core
+(``signoff sim signoff/vigilladder.toml supply_sweep --corner tt_1v80_27``
+on the merged design before commit d6ad151, the same circuit). With the
+deck's 20 us maximum step the parked ramps read 1.64 uA rising and 0.49 uA
+falling above the park current, and the held ramps 1.80 uA rising and
+5.14 uA falling, with code 0 and code 255 both lost through the dip (237 LSB
+away afterwards). The waveforms show where: at VDD = 1.45 V on the falling
+ramp, while vdd_ok was still high and before the guard tripped at 1.42 V,
+UP8 and DN8 of the recoder changed places within one time step (at
+ff_1v98_85 they changed again 9 us later), with UPDATE low and RESET_N at
+VDD. The same deck with a 1 us maximum step on the two held runs kept UP1,
+DN1, UP8 and DN8 through the dip and read 4.60 uA rising and 4.04 uA falling
+held, so the held runs now use 1 us. The 20 us figures were not the
+circuit's, and the current rows moved by up to 3 uA with them. The output
+still came back 42 LSB away from the held code at tt_1v80_27 (-0.795 V
+against -1.193 V for code 0, 0.925 V against 1.193 V for code 255), and the
+other bits were not saved in that run, so the cause stands open
+(brownout_code in ``signoff/pending``); the deck now saves every UP and DN
+input of the core.
+
+The held falling ramp draws its largest excess at the guard's falling trip.
+Between vdd_low rising and vdd_ok falling both selector pfets are off, as
+the break-before-make asks, and vhigh sags to about 1.0 V while the switches'
+gates on it are lifted; MSR then recharges it from VREFH, about 50 pC, which
+a 10 us mean reads as 4 to 5 uA.
+
+The planted fault ``guard_selector_from_vdd`` now changes MSR's gate to VDD
+in both the guard's schematic and the core's layout script, so LVS still
+matches and the extracted core carries the slip. With 20 us steps at
+tt_1v80_27 it read 6.78 uA held rising and 13.4 uA held falling, against
+1.80 and 5.14 uA without it (scratch copy with the patch applied), and the
+[[fault]] entry names supply_ramp_held_falling.
+
+In the same bench at ss_1v62_m40 and ff_1v98_85 (1 us steps), the first
+run did not load code 0: after RESET_N rose and UPDATE pulsed, the recoder's
+UP and DN outputs stayed parked at ss_1v62_m40 (0.000 V differential) and
+the output settled at -0.892 V at ff_1v98_85, while the second run loaded
+code 255 at both corners and the sim bench loads every code at every corner.
+The post script gives a held figure only for a code that the output shows
+within 2 LSB, and both codes are needed, so the held rows have no figure at
+those corners. The cause was not found. At ss_1v62_m40 the guard in the core
+also trips falling at 1.363 V, under the 1.40 V of Q2, against 1.462 to
+1.469 V for the guard alone there; the gated supplies carry the switches'
+drivers, and the guard was sized alone. Both stand open in
+``signoff/pending``.
+
+In the clean-clone run of commit d6ad151 the ladder bench ran into its
+40-minute time-out after about 209 of its 256 points: with the guard in the
+core and in the binary pair, every cold operating point of that DC sweep
+fell back to dynamic gmin stepping, against 48 of 256 points before, so the
+bench took about 43 CPU-minutes against 11. Its time-out is 90 minutes. A
+.nodeset on the guard's rails might let Newton start near the solution; it
+was not tried.
+
+The same run's sim bench read a pattern error of 0.556 LSB at ff_1v98_85
+(code 159; 0.500 at code 128 and 0.489 at code 31), against 0.167 LSB before
+the guard and the redraw; tt_1v80_27 and ss_1v62_m40 read 0.150 and 0.137
+LSB. The row's limit at the corners is 1 LSB. The three codes follow
+transitions, which points at settling within their 10 us holds, but the cause
+was not investigated.

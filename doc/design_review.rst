@@ -433,10 +433,15 @@ of this project that covers the finding.
        extracted core reads 1.64 uA rising and 0.49 uA falling at
        tt_1v80_27, against 41.6 and 90.6 uA with the switches' own
        selectors (design notes, "Supply ramps on the whole macro"). With a
-       code held the guard's trip draws about 50 pC from VREFH, 5.1 uA as a
-       10 us mean, which stands open in ``signoff/pending``. The planted
-       fault guard_selector_from_vdd (MSR gated by VDD, in the schematic and
-       the layout) must fail a supply_sweep row.
+       code held, 4.60 and 4.04 uA at tt_1v80_27; at ss_1v62_m40 and
+       ff_1v98_85 the bench did not load code 0, so the held rows have no
+       figure there, and the guard's falling trip in the core lies at
+       1.363 V at ss_1v62_m40; these stand open in ``signoff/pending``. The
+       planted fault guard_selector_from_vdd (MSR gated by VDD, in the
+       schematic and the layout) raised the held falling ramp from 5.14 to
+       13.4 uA at tt_1v80_27 with 20 us steps; its [[fault]] entry names
+       supply_ramp_held_falling, which also fails without it at ss and ff
+       for want of a figure, so the catch is shown at tt_1v80_27 only.
    * - D2
      - major
      - In a brown-out with a code held, a leg at VREFH turns its low-VT VCM

@@ -34,7 +34,8 @@ With VREFH = 1.5 V and VREFL = 0.3 V one LSB is 9.375 mV and full scale is
 ## Results
 
 Every figure below comes from `make test` on a clean clone of commit 14f08c3
-on 2026-12-26 (the CI run below), whose `signoff run` simulates the ladder core from
+on 2026-12-26, before the supply guard went into the core and the core was
+redrawn, except the rows whose run names another commit; its `signoff run` simulates the ladder core from
 its extracted layout (Magic, capacitance only, each transistor's fingers
 merged) with the VCM buffer's and the switch cells' schematics around it and
 the recoder's gate netlist on the kit's cells extracted from their own
@@ -87,8 +88,12 @@ INL within 0.00042 LSB, and 0.00057 LSB without mismatch.
 | worst forward bias of a VCM-side junction with VDD held at 0 V | 0.0007 mV | 0.1 mV | ff_1v98_85 | extracted core | `startup` |
 | current in power-down, VDD, VREFH and VREFL together | 7.20 nA | 50 nA (typical), 500 nA (corners) | tt_1v80_27 (14.4 at ff_1v98_85, 6.42 at ss_1v62_m40) | extracted core | `power_down` |
 | wake-up from PD falling to the held code within 0.5 LSB | 3.08 us | 60 us | ss_1v62_m40 (2.54 to 3.08 over the corners) | extracted core | `power_down` |
-| supply guard alone, rising and falling trip, 5 seeds | 1.573 V rising, 1.492 V falling (worst seeds) | at most 1.60 V rising, at least 1.40 V falling | ff_1v98_85 rising, ss_1v62_m40 falling (1.547 to 1.573 V and 1.492 to 1.520 V over corners and seeds) | schematic | `guard_trip` |
-| supply guard alone, current | 24.4 nA | 30 nA | ff_1v98_85 (9.42 tt, 2.38 ss) | schematic | `guard_trip` |
+| supply guard alone, rising and falling trip, 5 seeds | 1.502 V rising, 1.454 V falling (worst seeds) | at most 1.60 V rising, at least 1.40 V falling | ss_1v62_m40 rising, ff_1v98_85 falling (1.466 to 1.502 V and 1.454 to 1.471 V over corners and seeds) | schematic | `guard_trip`, commit 16e6ad7, outside CI |
+| supply guard alone, current | 24.2 nA | 30 nA | ff_1v98_85 (9.3 tt, 2.3 ss) | schematic | `guard_trip`, commit 16e6ad7, outside CI |
+| VREFH current above the park current, VDD ramped 0 to 1.98 V and back | 2.76 uA rising, 0.84 uA falling | 5 uA | ff_1v98_85 rising, ss_1v62_m40 falling (1.26 to 2.76 and 0.49 to 0.84 over the corners) | extracted core | `supply_sweep`, before commit d6ad151, outside CI |
+| the same with a code held through a dip to 0.8 V | 4.60 uA rising, 4.04 uA falling | 5 uA | tt_1v80_27; no figure at ss_1v62_m40 and ff_1v98_85 (open) | extracted core | `supply_sweep`, before commit d6ad151, outside CI |
+| current from VDD into VREFH and VREFL, supply first | 0.064 uA and 0.003 uA | 5 uA | ss_1v62_m40 and ff_1v98_85 | extracted core | `supply_sweep`, before commit d6ad151, outside CI |
+| guard's trips in the core, rising and falling | 1.545 V rising, 1.363 V falling | at most 1.60 V rising, at least 1.40 V falling (falling open) | ss_1v62_m40 (1.488 to 1.545 V and 1.363 to 1.422 V over the corners) | extracted core | `supply_sweep`, before commit d6ad151, outside CI |
 | recoder bench failures and reset unknowns, RTL and gate netlist | 0 and 0 | 0 | no corner | RTL and gate netlist | `recoder` |
 | recoder layout: route violations, least setup and hold slack | 0, 4.77 ns, 5.92 ns | 0, 0 ns, 0 ns | slow Liberty corner (6.05 and 6.48 ns at fast) | routed layout | `flow` |
 
@@ -258,7 +263,7 @@ These figures are from `signoff sim signoff/vigilladder.toml recoder` and `flow`
 
 | port | direction | description |
 | --- | --- | --- |
-| VDD, VSS | supply | 1.62 to 1.98 V; logic, drivers and VCM buffer |
+| VDD, VSS | supply | 1.62 to 1.98 V; logic, drivers and VCM buffer. Below the supply guard's trip (table below) every leg floats and the output is lost |
 | VREFH, VREFL | input | 1.5 V and 0.3 V references |
 | CODE[7:0] | input | offset-binary code, sampled on the rising edge of UPDATE |
 | UPDATE | input | update strobe |
@@ -376,19 +381,20 @@ scripts under `$FLOW_HOME`, and the sky130A PDK under `$PDK_ROOT`.
 ## Continuous integration
 
 `.ci/run` checks the tools, installs what is missing, and calls `make test`,
-which runs the signoff configurations side by side. The last whole run, on a
-clean clone of commit 14f08c3 (8 cores, empty HOME, 2026-12-26), exited 0 in
-3,431 s (57 minutes) with 324 CPU-minutes of user time. It ended SIGNOFF PASS for
-`signoff/vigilladder.toml` (every spec row met, four planted faults caught)
-and SIGNOFF OPEN for `signoff/vl_ladder_core.toml`, whose one open item is
-the area goal. That run shared the machine for its first half with a whole
-run of commit 6d14a8b (the same design without the supply guard's own bench),
-which exited 0 in 62 minutes with 289 CPU-minutes (SIGNOFF PASS and OPEN as
-above). Neither was timed alone, and both are over the 30 minutes and
-180 CPU-minutes that CI aims at, which stands in `signoff/pending`. The
-longest single run is the `current` bench (about 20 CPU-minutes alone in
-earlier runs). The benches added with the model's checks and the power-down
-mode were not timed one by one.
+which runs the signoff configurations side by side. The last whole run that
+ended, on a clean clone of commit 14f08c3 (8 cores, empty HOME, 2026-12-26),
+exited 0 in 3,431 s (57 minutes) with 324 CPU-minutes of user time, SIGNOFF
+PASS for `signoff/vigilladder.toml` and SIGNOFF OPEN for
+`signoff/vl_ladder_core.toml` with the area goal open. That design had no
+guard in the core. A clean-clone run of commit 5c44f02, sharing the machine
+with three other simulation jobs, exited 2 after 119 minutes because the
+current, ladder and linearity_check benches ran into signoff's time-outs. A
+run of commit d6ad151, which holds the guard, was stopped after 47 minutes
+with 256 CPU-minutes used; by then the ladder bench, whose cold operating
+points all need gmin stepping with the guard, had run into its 40-minute
+time-out, which is now 90 minutes. The largest users of that run are listed
+in `signoff/pending` (ci_time); CI is over the 30 minutes and 180
+CPU-minutes that it aims at.
 
 ## Documents
 
