@@ -2103,6 +2103,11 @@ was not tried.
 The same run's sim bench read a pattern error of 0.556 LSB at ff_1v98_85
 (code 159; 0.500 at code 128 and 0.489 at code 31), against 0.167 LSB before
 the guard and the redraw; tt_1v80_27 and ss_1v62_m40 read 0.150 and 0.137
-LSB. The row's limit at the corners is 1 LSB. The three codes follow
-transitions, which points at settling within their 10 us holds, but the cause
-was not investigated.
+LSB, and ff_1v98_85 with VDD at 1.62 V 0.165 LSB (``signoff sim ... sim
+--corner ff_1v98_85 --at vdd=1.62`` on the same design). The row's limit at
+the corners is 1 LSB. It is not settling: code 128 reads 4.67 mV after code
+64 and 0.00 mV after code 127, each flat over the last 80 % of its 10 us
+hold, so some node keeps a state that depends on the previous code at fast,
+85 C and 1.98 V. The schematic core reads 0.166 LSB in the same bench
+(``--schematic``, ff_1v98_85), so the state lies in the drawn core. The cause
+was not found.
