@@ -1,6 +1,8 @@
 vigilladder ladder current against a complementary binary R-2R pair
 .include benches/vl_binary_pair.spice
-.option sparse
+* KLU and 1 TOhm from every node to ground (about 1 nA in all on the reference, under 0.1% of the ladder's current):
+* with the supply guard a point needs gmin stepping at almost every code, and these halve the bench's time
+.option klu rshunt=1e12
 
 vdd vdd 0 {vdd}
 

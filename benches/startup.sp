@@ -1,5 +1,9 @@
 vigilladder start-up from the park state, both orders of supply and references
 .option klu
+* charges down to 0.1 fC count in the truncation error (default 10 fC), so that a step does not cross
+* UPDATE's edge past the register flops' inner nodes: with the default, code 128 read 0 mV after code 127
+* at ff_1v98_85 and 1.98 V (sim, extracted core)
+.option chgtol=1e-16
 .include spice/vigilladder.spice
 
 .param t_supply=1u t_refs=21u ramp=10u supply_start=0 refs_start=0 reset_level=0 forced=0

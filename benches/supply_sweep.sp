@@ -5,6 +5,13 @@ vigilladder slow supply ramps and a brown-out, parked and with a code held, and 
 * 1 TOhm from every node to ground, a few picoamps a node, saves a quarter of Newton's iterations while
 * the logic is below its threshold
 .option rshunt=1e12
+* the truncation error counts charges down to 0.1 fC: at the default 10 fC a flop's inner nodes (a few fF)
+* were not counted, one step of a few nanoseconds crossed UPDATE's edge and the master latch took the
+* wrong state, so code 0 was not loaded at ss_1v62_m40 and ff_1v98_85; and Newton's tolerance is ten
+* times tighter: at the default, on the falling ramp at ff_1v98_85 one step cut to 11 ns settled with
+* seven of the register's slave latches in the other state (no clock, an inner node at -1.7 V), a
+* solution that the circuit cannot reach
+.option chgtol=1e-16 reltol=1e-4
 .include spice/vigilladder.spice
 
 * run 0 holds code 0, run 1 code 255; run 2 brings VDD up with the references at 0 V and stays parked

@@ -2111,3 +2111,79 @@ hold, so some node keeps a state that depends on the previous code at fast,
 85 C and 1.98 V. The schematic core reads 0.166 LSB in the same bench
 (``--schematic``, ff_1v98_85), so the state lies in the drawn core. The cause
 was not found.
+
+Register states lost in the transient benches
+---------------------------------------------
+
+The held code that did not load, the brown-out code that came back 42 LSB
+off and the sim bench's output that depended on the previous code at
+ff_1v98_85 were the simulator's, not the circuit's. Read from the waveforms
+of the flops' inner nodes (scratch copies of CI's supply_sweep and sim decks
+of commit b497aa2, extracted core):
+
+- At ss_1v62_m40 one time step of a few nanoseconds crossed UPDATE's rising
+  edge, and the master latch of every DN flop took the state opposite to its
+  D input. The truncation error counts a node's charge only above chgtol,
+  10 fC by default, and a flop's inner nodes hold a few fF, so nothing cut
+  the step. With ``chgtol=1e-16`` the deck loads code 0 at ss_1v62_m40.
+- On the falling ramp at ff_1v98_85, with the clock static, one step cut to
+  11 ns settled with seven slave latches in the other state and an inner
+  node at -1.7 V, a state that no current in the circuit can reach. A
+  200 ns step limit and itl4 = 50 did not prevent it; ``reltol=1e-4`` did,
+  at 24 % more time points. A 20 us step limit with the tighter tolerance
+  still lost two bits, so the held runs keep 1 us.
+- The sim bench at ff_1v98_85 and 1.98 V read a pattern error of 0.166 LSB
+  with ``chgtol=1e-16`` against 0.556 LSB without it (transfer error 0.43
+  against 0.70 LSB), the schematic core's figure; the decks with the
+  recoder (sim, current, startup, power_down, supply_sweep) now count the
+  small charges.
+
+With both tolerances, ``signoff sim signoff/vigilladder.toml supply_sweep``
+on the extracted core read at tt_1v80_27 0.098 uA held rising and 0.396 uA
+held falling (4.60 and 4.04 before), a brown-out error under 1e-7 LSB and
+trips of 1.515 and 1.422 V; at ss_1v62_m40 0.054 and 0.502 uA; at
+ff_1v98_85 2.51 and 2.68 uA, and 0.90 and 1.44 uA with VDD at 1.62 V. The
+excess at the guard's falling trip at ff_1v98_85 is about 8 pC (a 10 us mean
+of 2.49 uA with the code's own current in it); the 50 pC read before came
+with the flipped latches. One loss remains: at ff_1v98_85 and 1.98 V the
+code-0 run changes seven outputs at VDD = 1.48 V on the return from the dip,
+at the guard's rising trip (brown-out error 56 LSB); it stands open as
+brownout_code in ``signoff/pending``.
+
+Guard trip on the falling ramp at the slow corner
+-------------------------------------------------
+
+At ss_1v62_m40 the parked core trips at 1.482 V in a DC sweep of VDD, the
+extracted core and the schematic core alike (scratch decks of the core
+alone). On the 2 mV/us ramp the schematic core trips at 1.431 V and the
+extracted core at 1.366 V: cmp crosses 0.75 V at 1.442 and 1.393 V. cmp
+moves on the difference of MA's and MF's currents, about 1 nA in all at
+this corner, and carries 33 fF of wiring in the drawn core against the
+gates of MC1 and MC2 alone in the schematic, so the lag grows with the
+drawn capacitance. Attempts, each on the extracted netlist with the device
+edited and the drawn parasitics kept (not drawn):
+
+1. MC1 and MC2 at 0.42/0.15 um instead of 0.42/2 um: 1.394 V.
+2. MC1 at 1/0.15 um and MC2 at 0.42/0.15 um, inverter threshold higher:
+   1.398 V.
+3. MA at 26 um long, to raise the DC trip: the kit's pfet model has no bin
+   for it and the deck stops.
+
+A weaker MA made of two 20 um devices in series would raise the DC trip by
+about 18 mV at this corner and should bring the falling trip above 1.40 V
+with the shorter MC; it needs a device in the guard's column on a VDD well,
+and it is not drawn. The row stays in ``signoff/pending`` with 1.363 V.
+
+Shorter runs of the operating-point benches
+-------------------------------------------
+
+With the guard, almost every point of the ladder bench's DC sweep needed
+gmin stepping. On 16 codes of CI's deck at tt_1v80_27 (commit b497aa2):
+SPARSE 112 s; KLU with 1 TOhm from each node to ground 56 s, all points
+converged; KLU alone took one point into source stepping and a transient
+operating point; itl2 = 400 was slower. The shunt moves the reference
+current by 0.04 to 0.09 % (about 0.7 nA), so the ladder bench now runs
+KLU with ``rshunt=1e12``. The linearity decks keep no shunt, because it
+moved the output by 5 uV; a ``.nodeset`` of the guard's four rails (vdd_ok,
+vhigh and vdd_gated at VDD, vss_gated at 0) cut six cold operating points
+from 11.1 to 7.3 s of analysis with the outputs unchanged to 1e-10 V.

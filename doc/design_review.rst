@@ -433,15 +433,15 @@ of this project that covers the finding.
        extracted core reads 1.64 uA rising and 0.49 uA falling at
        tt_1v80_27, against 41.6 and 90.6 uA with the switches' own
        selectors (design notes, "Supply ramps on the whole macro"). With a
-       code held, 4.60 and 4.04 uA at tt_1v80_27; at ss_1v62_m40 and
-       ff_1v98_85 the bench did not load code 0, so the held rows have no
-       figure there, and the guard's falling trip in the core lies at
-       1.363 V at ss_1v62_m40; these stand open in ``signoff/pending``. The
+       code held, 0.10 and 0.40 uA at tt_1v80_27 and at most 2.51 and
+       2.68 uA at ff_1v98_85, once the decks' tolerances kept the
+       register's latches (design notes, "Register states lost in the
+       transient benches"); the guard's falling trip in the core lies at
+       1.363 V at ss_1v62_m40 and stands open in ``signoff/pending``. The
        planted fault guard_selector_from_vdd (MSR gated by VDD, in the
        schematic and the layout) raised the held falling ramp from 5.14 to
-       13.4 uA at tt_1v80_27 with 20 us steps; its [[fault]] entry names
-       supply_ramp_held_falling, which also fails without it at ss and ff
-       for want of a figure, so the catch is shown at tt_1v80_27 only.
+       13.4 uA at tt_1v80_27 with 20 us steps, before the tolerances
+       changed; its [[fault]] entry names supply_ramp_held_falling.
    * - D2
      - major
      - In a brown-out with a code held, a leg at VREFH turns its low-VT VCM
@@ -453,8 +453,10 @@ of this project that covers the finding.
      - ``supply_sweep`` with codes 0 and 255 held through a dip of VDD to
        0.8 V (rows supply_ramp_held_rising and _falling, and the same at
        ff, 85 C, 1.62 V); ``switch`` (rows switch_dead_supply_current and
-       switch_reference_leakage). The held code is lost through the dip in
-       the extracted core's run (brownout_code in ``signoff/pending``).
+       switch_reference_leakage). The held code comes back after the dip at
+       three corners; at ff_1v98_85 with VDD at 1.98 V the code-0 run loses
+       it at the guard's rising trip (brownout_code in
+       ``signoff/pending``).
    * - D4
      - major
      - The core measures 0.197 mm2 against 0.08 mm2 and no check judges it.

@@ -36,6 +36,9 @@ rrefl refl_src vrefl 1k
 {sources}
 xbuffer vrefh vrefl vcm vdd 0 0 vl_vcm_buffer
 xcore {legs} {trims} vrefh vcm vrefl outp outn vdd 0 vl_ladder_core
+* the supply guard's rails where they settle with VDD up: a cold operating point of the core then needs
+* gmin stepping at about one code in three instead of at every code, a third less time
+.nodeset v(xcore.vdd_ok)={vdd} v(xcore.vhigh)={vdd} v(xcore.vdd_gated)={vdd} v(xcore.vss_gated)=0
 .end
 """
 

@@ -90,10 +90,10 @@ INL within 0.00042 LSB, and 0.00057 LSB without mismatch.
 | wake-up from PD falling to the held code within 0.5 LSB | 3.08 us | 60 us | ss_1v62_m40 (2.54 to 3.08 over the corners) | extracted core | `power_down` |
 | supply guard alone, rising and falling trip, 5 seeds | 1.502 V rising, 1.454 V falling (worst seeds) | at most 1.60 V rising, at least 1.40 V falling | ss_1v62_m40 rising, ff_1v98_85 falling (1.466 to 1.502 V and 1.454 to 1.471 V over corners and seeds) | schematic | `guard_trip`, commit 16e6ad7, outside CI |
 | supply guard alone, current | 24.2 nA | 30 nA | ff_1v98_85 (9.3 tt, 2.3 ss) | schematic | `guard_trip`, commit 16e6ad7, outside CI |
-| VREFH current above the park current, VDD ramped 0 to 1.98 V and back | 2.76 uA rising, 0.84 uA falling | 5 uA | ff_1v98_85 rising, ss_1v62_m40 falling (1.26 to 2.76 and 0.49 to 0.84 over the corners) | extracted core | `supply_sweep`, before commit d6ad151, outside CI |
-| the same with a code held through a dip to 0.8 V | 4.60 uA rising, 4.04 uA falling | 5 uA | tt_1v80_27; no figure at ss_1v62_m40 and ff_1v98_85 (open) | extracted core | `supply_sweep`, before commit d6ad151, outside CI |
-| current from VDD into VREFH and VREFL, supply first | 0.064 uA and 0.003 uA | 5 uA | ss_1v62_m40 and ff_1v98_85 | extracted core | `supply_sweep`, before commit d6ad151, outside CI |
-| guard's trips in the core, rising and falling | 1.545 V rising, 1.363 V falling | at most 1.60 V rising, at least 1.40 V falling (falling open) | ss_1v62_m40 (1.488 to 1.545 V and 1.363 to 1.422 V over the corners) | extracted core | `supply_sweep`, before commit d6ad151, outside CI |
+| VREFH current above the park current, VDD ramped 0 to 1.98 V and back | 2.83 uA rising, 0.85 uA falling | 5 uA | ff_1v98_85 rising, ss_1v62_m40 falling (1.32 to 2.83 and 0.52 to 0.85 over the corners) | extracted core | `supply_sweep`, `signoff sim` on the design of commit "Transient tolerances", outside CI |
+| the same with a code held through a dip to 0.8 V | 2.51 uA rising, 2.68 uA falling | 5 uA | ff_1v98_85 (0.05 to 2.51 and 0.40 to 2.68 over the corners; 0.90 and 1.44 at ff_1v98_85 with VDD at 1.62 V) | extracted core | `supply_sweep`, `signoff sim` on the design of commit "Transient tolerances", outside CI |
+| current from VDD into VREFH and VREFL, supply first | 0.035 uA and 0.003 uA | 5 uA | ff_1v98_85 | extracted core | `supply_sweep`, `signoff sim` on the design of commit "Transient tolerances", outside CI |
+| guard's trips in the core, rising and falling | 1.545 V rising, 1.363 V falling | at most 1.60 V rising, at least 1.40 V falling (falling open) | ss_1v62_m40 (1.489 to 1.545 V and 1.363 to 1.425 V over the corners; 1.513 to 1.518 V and 1.420 to 1.425 V over 3 seeds at tt_1v80_27) | extracted core | `supply_sweep`, `signoff sim` on the design of commit "Transient tolerances", outside CI |
 | recoder bench failures and reset unknowns, RTL and gate netlist | 0 and 0 | 0 | no corner | RTL and gate netlist | `recoder` |
 | recoder layout: route violations, least setup and hold slack | 0, 4.77 ns, 5.92 ns | 0, 0 ns, 0 ns | slow Liberty corner (6.05 and 6.48 ns at fast) | routed layout | `flow` |
 
@@ -134,9 +134,9 @@ DNL and INL before and after trim of the seed with the largest DNL before
 trim (`linearity`, tt_1v80_27, model of the extracted core).
 
 `signoff/pending` holds what stays open, each with its reason: the core's
-area goal (0.236 mm2 against 0.08 mm2), the supply ramp rows that a held
-code misses by the charge of the guard's trip, the code lost through a
-brown-out, the guard's current just below its trip, the supply ramp bench's
+area goal (0.236 mm2 against 0.08 mm2), the guard's falling trip in the
+core at the slow corner, the code lost through a brown-out at the fast
+corner and 1.98 V, the guard's current just below its trip, the supply ramp bench's
 run time, the antenna check of the core and CI's time.
 
 ## Blocks
@@ -279,8 +279,9 @@ or with VDD absent, the gates of the pfets on VREFH are driven from VREFH and
 every level device of every switch is held off whatever the code, so the legs
 float, the outputs drift and neither reference feeds the dead VDD rail. The
 output is lost below the trip and must be restored by RESET_N and a new
-UPDATE once VDD is back, because the code register is not kept through a dip
-to 0.8 V (`signoff/pending`, brownout_code). With VREFH at 1.5 V the trips
+UPDATE once VDD is back: the extracted core's runs keep the code through a
+dip to 0.8 V at three corners, but not at ff_1v98_85 with VDD at 1.98 V
+(`signoff/pending`, brownout_code). With VREFH at 1.5 V the trips
 are:
 
 | corner | rising trip | falling trip | source | run |
