@@ -2150,6 +2150,21 @@ code-0 run changes seven outputs at VDD = 1.48 V on the return from the dip,
 at the guard's rising trip (brown-out error 56 LSB); it stands open as
 brownout_code in ``signoff/pending``.
 
+The planted fault guard_selector_from_vdd (MSR gated by VDD) raised the
+held falling ramp from 5.14 to 13.4 uA with the old tolerances, but most of
+that came with the flipped latches: with the new ones ``signoff run ...
+--only faults`` read 3.27 uA held falling and 2.61 uA held rising at
+tt_1v80_27 with the fault, against 0.40 and 0.10 uA without it, inside the
+5 uA rows, so supply_ramp_held_falling no longer catches it. What the slip
+breaks is the rail: below the trip MSR's gate sits at VDD instead of 0 V,
+so at VDD = 0.92 V it conducts weakly and vhigh sags 359 mV under VREFH (a
+10 us mean), where the pfets on VREFH begin to leak. The bench now prints
+that deficit, and the row supply_ramp_vhigh_deficit holds it to 100 mV; the
+extracted core reads 14.2 mV at tt_1v80_27 (10.5 to 15.8 mV on three
+seeds), 21.2 mV at ss_1v62_m40 and 26.1 mV at ff_1v98_85, each at the
+guard's falling trip (records of the runs above, read with the new post
+script). The fault's entry names that row.
+
 Guard trip on the falling ramp at the slow corner
 -------------------------------------------------
 
@@ -2168,11 +2183,16 @@ edited and the drawn parasitics kept (not drawn):
    1.398 V.
 3. MA at 26 um long, to raise the DC trip: the kit's pfet model has no bin
    for it and the deck stops.
+4. Attempt 2 with MA made of two 20 um devices in series, a weaker pull-up
+   that raises the DC trip: 1.411 V falling, and 1.589 V rising on the same
+   deck ramped up from 1.12 V, 11 mV under the rising limit.
 
-A weaker MA made of two 20 um devices in series would raise the DC trip by
-about 18 mV at this corner and should bring the falling trip above 1.40 V
-with the shorter MC; it needs a device in the guard's column on a VDD well,
-and it is not drawn. The row stays in ``signoff/pending`` with 1.363 V.
+Attempt 4 meets both limits at this corner on the edited netlist, with
+little margin on the rising side: the window between the trips is the lag
+of cmp on both ramps, so less wiring on cmp is what widens the margin. It
+needs a second MA in the guard's column on a VDD well and shorter MC
+devices in the layout, and it is not drawn. The row stays in
+``signoff/pending`` with 1.363 V.
 
 Shorter runs of the operating-point benches
 -------------------------------------------

@@ -439,9 +439,11 @@ of this project that covers the finding.
        transient benches"); the guard's falling trip in the core lies at
        1.363 V at ss_1v62_m40 and stands open in ``signoff/pending``. The
        planted fault guard_selector_from_vdd (MSR gated by VDD, in the
-       schematic and the layout) raised the held falling ramp from 5.14 to
-       13.4 uA at tt_1v80_27 with 20 us steps, before the tolerances
-       changed; its [[fault]] entry names supply_ramp_held_falling.
+       schematic and the layout) leaves the held ramps inside their rows
+       (3.27 uA falling at tt_1v80_27) but lets vhigh sag 359 mV under
+       VREFH at VDD = 0.92 V, against 14.2 mV without it; its [[fault]]
+       entry names supply_ramp_vhigh_deficit (at most 100 mV, VREFH alone
+       feeding vhigh below the trip, as Q1 asks).
    * - D2
      - major
      - In a brown-out with a code held, a leg at VREFH turns its low-VT VCM
@@ -476,7 +478,10 @@ of this project that covers the finding.
      - ``supply_sweep`` in the supply-first order (rows
        supply_first_into_vrefh and supply_first_into_vrefl, at most 5 uA):
        1.3 nA into VREFH on the extracted core at tt_1v80_27; ``startup``
-       in both orders (row vrefh_current_dead_supply).
+       in both orders (row vrefh_current_dead_supply); below the trip,
+       VREFH alone feeds vhigh (row supply_ramp_vhigh_deficit, at most
+       100 mV under VREFH as a 10 us mean, 26.1 mV at ff_1v98_85 on the
+       extracted core).
    * - Q2
      - major
      - A trip point of one MOS threshold spreads 300 to 400 mV over the

@@ -10,7 +10,7 @@ VDD, TOP, DIP, VREFH, VREFL = 1.8, 1.98, 0.8, 1.5, 0.3
 RATE = 1e3
 STEP = 20e-6
 COLUMNS = ["time", "vdd_src", "vdd", "vrefh", "vrefl", "outp", "outn", "update", "reset_n",
-           "vrefh#branch", "vrefl#branch", "vdd#branch", "xdut.xcore.vdd_ok"]
+           "vrefh#branch", "vrefl#branch", "vdd#branch", "xdut.xcore.vhigh", "xdut.xcore.vdd_ok"]
 TRIP_RISING, TRIP_FALLING = 1.55, 1.50
 
 
@@ -41,7 +41,12 @@ def guard(vdd):
     return ok
 
 
-def code_record(code, own, bumps, after_lsb):
+def rail(vdd, ok, sag):
+    """vhigh: VDD while the guard reports it, else VREFH less sag (a function of VDD)."""
+    return np.where(ok > 0, vdd, VREFH - sag(vdd))
+
+
+def code_record(code, own, bumps, after_lsb, sag=lambda vdd: 0.0 * vdd):
     ramp = lambda start, end: abs(end - start) / RATE
     edges, levels = profile([(ramp(0, TOP), TOP), (100e-6, TOP), (ramp(TOP, VDD), VDD), (100e-6, VDD),
                              (ramp(VDD, DIP), DIP), (ramp(DIP, VDD), VDD), (100e-6, VDD), (ramp(VDD, 0), 0.0),
@@ -65,7 +70,7 @@ def code_record(code, own, bumps, after_lsb):
         "update": np.where((time >= update) & (time < update + 1e-6), vdd, 0.0),
         "reset_n": np.where(time >= release, vdd, 0.0),
         "vrefh#branch": -delivered, "vrefl#branch": delivered, "vdd#branch": np.full_like(time, -1e-6),
-        "xdut.xcore.vdd_ok": guard(vdd),
+        "xdut.xcore.vhigh": rail(vdd, guard(vdd), sag), "xdut.xcore.vdd_ok": guard(vdd),
     }
 
 
@@ -83,7 +88,7 @@ def supply_first_record():
         "outp": np.full_like(time, 0.9), "outn": np.full_like(time, 0.9),
         "update": np.zeros_like(time), "reset_n": np.zeros_like(time),
         "vrefh#branch": into_vrefh - divider, "vrefl#branch": into_vrefl, "vdd#branch": np.full_like(time, -1e-6),
-        "xdut.xcore.vdd_ok": guard(vdd),
+        "xdut.xcore.vhigh": rail(vdd, guard(vdd), lambda level: 0.0 * level), "xdut.xcore.vdd_ok": guard(vdd),
     }
 
 
@@ -96,9 +101,10 @@ def write(path, record):
 
 def main():
     FOLDER.mkdir(parents=True, exist_ok=True)
-    # code 0: 7 uA parked at 0.60 V rising; code 255: 3 uA held at 1.20 V falling, 4 uA held at 1.30 V rising,
-    # and 2 LSB off after the brown-out
-    write(FOLDER / "supply_sweep_code0.txt", code_record(0, 1.1e-6, [(0.60, 7e-6, 1, False)], 0.0))
+    # code 0: 7 uA parked at 0.60 V rising, and vhigh 60 mV under VREFH with VDD between 0.85 and 1.05 V, where the
+    # guard holds the switches off; code 255: 3 uA held at 1.20 V falling, 4 uA held at 1.30 V rising, and 2 LSB off after the brown-out
+    write(FOLDER / "supply_sweep_code0.txt", code_record(0, 1.1e-6, [(0.60, 7e-6, 1, False)], 0.0,
+                                                         lambda vdd: np.where(np.abs(vdd - 0.95) < 0.1, 0.06, 0.0)))
     write(FOLDER / "supply_sweep_code255.txt",
           code_record(255, 1.3e-6, [(1.20, 3e-6, -1, True), (1.30, 4e-6, 1, True)], 2.0))
     write(FOLDER / "supply_sweep_supply_first.txt", supply_first_record())

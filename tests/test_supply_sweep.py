@@ -28,8 +28,9 @@ def record(name):
 
 def test_planted_currents_and_trips(capsys, monkeypatch):
     # the case's records plant 7 uA parked at 0.6 V rising (code 0), 3 uA held at 1.2 V falling and 4 uA held
-    # at 1.3 V rising (code 255), 2 uA into VREFH and 1 uA into VREFL in the supply-first run, and a guard that
-    # trips at 1.55 V rising and 1.50 V falling on 20 us samples
+    # at 1.3 V rising (code 255), 2 uA into VREFH and 1 uA into VREFL in the supply-first run, a guard that
+    # trips at 1.55 V rising and 1.50 V falling on 20 us samples, and its rail vhigh 60 mV under VREFH with VDD
+    # between 0.85 and 1.05 V (code 0)
     values = figures(capsys, monkeypatch)
     assert values["vrefh_excess_rising_park_ua"] == pytest.approx(7, abs=0.1)
     assert values["vrefh_excess_falling_park_ua"] == pytest.approx(0, abs=1e-6)
@@ -44,6 +45,21 @@ def test_planted_currents_and_trips(capsys, monkeypatch):
     assert values["brownout_error_lsb"] == pytest.approx(2)
     assert values["trip_rising_v"] == pytest.approx(1.55, abs=0.02)
     assert values["trip_falling_v"] == pytest.approx(1.50, abs=0.02)
+    assert values["vhigh_deficit_mv"] == pytest.approx(60, abs=0.5)
+
+
+def test_vhigh_deficit_counts_only_while_the_switches_are_held_off():
+    held = record("code0")
+    # the same sag with the guard reporting VDD present is the rail at VDD, not a deficit
+    held["v(xdut.xcore.vdd_ok)"] = held["v(vdd)"]
+    assert bench_supply_sweep.vhigh_deficit(held, "v(xdut.xcore.vdd_ok)", VREFH) is None
+
+
+def test_guard_output_without_its_rail_fails():
+    held = record("code0")
+    del held["v(xdut.xcore.vhigh)"]
+    with pytest.raises(ValueError, match="vhigh"):
+        bench_supply_sweep.vhigh_deficit(held, "v(xdut.xcore.vdd_ok)", VREFH)
 
 
 def test_core_without_a_guard_prints_no_trip(capsys, monkeypatch, tmp_path):

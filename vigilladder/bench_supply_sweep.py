@@ -1,6 +1,7 @@
 """Figures of the supply_sweep bench: VREFH current above the code's own on slow VDD ramps, parked and with
 codes 0 and 255 held, the current from VDD into the references in the supply-first order, the guard's trip
-points and the code after the brown-out."""
+points, the guard's rail vhigh against VREFH while it holds the switches off, and the code after the
+brown-out."""
 
 import os
 import sys
@@ -20,6 +21,8 @@ GUARD = 1e-6
 STILL = 1e-9
 # below this VDD the guard's output is not a logic level
 LOGIC_FLOOR = 0.3
+# above this VDD the dead supply still counts as a supply that the guard must keep off the rail vhigh
+SUPPLY_PRESENT = 0.05
 # a held code's output lies within this many LSB of its ideal value, trim and INL included
 LOADED = 2
 
@@ -177,6 +180,26 @@ def trips(record, column, vrefh):
     return rising, falling
 
 
+def vhigh_deficit(record, column, vrefh):
+    """Largest 10 us mean of VREFH less vhigh over the spans in which the guard holds the switches off, VDD is
+    above 0 V and the references are up: the gate rail of every pfet on VREFH, fed by VREFH alone there."""
+    rail = next((name for name in record if name.endswith("vhigh)")), None)
+    if rail is None:
+        raise ValueError("the record holds the guard's vdd_ok but not its rail vhigh")
+    time, vdd = record["time"], record["v(vdd)"]
+    held_off = (record[column] < vdd / 2) & (vdd > SUPPLY_PRESENT) & (record["v(vrefh)"] >= 0.95 * vrefh)
+    grid = np.arange(time[0], time[-1], AVERAGE / 20)
+    deficit = np.interp(grid, time, record["v(vrefh)"] - record[rail])
+    inside = np.interp(grid, time, held_off.astype(float)) > 0.5
+    window = np.ones(20) / 20
+    mean = np.convolve(deficit, window, mode="valid")
+    whole = np.convolve(inside.astype(float), window, mode="valid") > 1 - 1e-9
+    if not whole.any():
+        return None
+    i = int(np.argmax(np.where(whole, mean, -np.inf)))
+    return float(mean[i]), float(np.interp(grid[i + 10], time, vdd))
+
+
 def worst(cases):
     """Largest excess over (ramp, own current) pairs of one record, with VDD there."""
     return max(excess(record, ramp, own) for record, ramp, own in cases)
@@ -246,6 +269,13 @@ def main():
         raise ValueError("no ramp with the references up crosses the guard's trip both ways")
     print(f"trip_rising_v = {max(rising):.6g}")
     print(f"trip_falling_v = {min(falling):.6g}")
+    deficits = [found for record, column in zip(records.values(), columns)
+                if (found := vhigh_deficit(record, column, vrefh)) is not None]
+    if not deficits:
+        raise ValueError("no span with the references up in which the guard holds the switches off")
+    value, at = max(deficits)
+    print(f"vhigh_deficit_mv = {value * 1e3:.6g}")
+    print(f"vhigh: largest 10 us mean below VREFH while the switches are held off, at VDD = {at:.3f} V", file=sys.stderr)
     print(f"guard trips: rising {', '.join(f'{v:.4f}' for v in rising)} V; "
           f"falling {', '.join(f'{v:.4f}' for v in falling)} V", file=sys.stderr)
 

@@ -93,6 +93,7 @@ INL within 0.00042 LSB, and 0.00057 LSB without mismatch.
 | VREFH current above the park current, VDD ramped 0 to 1.98 V and back | 2.83 uA rising, 0.85 uA falling | 5 uA | ff_1v98_85 rising, ss_1v62_m40 falling (1.32 to 2.83 and 0.52 to 0.85 over the corners) | extracted core | `supply_sweep`, `signoff sim` on the design of commit "Transient tolerances", outside CI |
 | the same with a code held through a dip to 0.8 V | 2.51 uA rising, 2.68 uA falling | 5 uA | ff_1v98_85 (0.05 to 2.51 and 0.40 to 2.68 over the corners; 0.90 and 1.44 at ff_1v98_85 with VDD at 1.62 V) | extracted core | `supply_sweep`, `signoff sim` on the design of commit "Transient tolerances", outside CI |
 | current from VDD into VREFH and VREFL, supply first | 0.035 uA and 0.003 uA | 5 uA | ff_1v98_85 | extracted core | `supply_sweep`, `signoff sim` on the design of commit "Transient tolerances", outside CI |
+| the guard's rail vhigh below VREFH while the switches are held off, 10 us mean | 26.1 mV | 100 mV | ff_1v98_85 (14.2 at tt_1v80_27, 21.2 at ss_1v62_m40, 10.5 to 15.8 over 3 seeds at tt_1v80_27) | extracted core | `supply_sweep`, `signoff sim` on the design of commit "Transient tolerances", outside CI |
 | guard's trips in the core, rising and falling | 1.545 V rising, 1.363 V falling | at most 1.60 V rising, at least 1.40 V falling (falling open) | ss_1v62_m40 (1.489 to 1.545 V and 1.363 to 1.425 V over the corners; 1.513 to 1.518 V and 1.420 to 1.425 V over 3 seeds at tt_1v80_27) | extracted core | `supply_sweep`, `signoff sim` on the design of commit "Transient tolerances", outside CI |
 | recoder bench failures and reset unknowns, RTL and gate netlist | 0 and 0 | 0 | no corner | RTL and gate netlist | `recoder` |
 | recoder layout: route violations, least setup and hold slack | 0, 4.77 ns, 5.92 ns | 0, 0 ns, 0 ns | slow Liberty corner (6.05 and 6.48 ns at fast) | routed layout | `flow` |
