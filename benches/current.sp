@@ -1,9 +1,8 @@
 vigilladder whole macro, every code held until its static current settles
 .option klu
-* charges down to 0.1 fC count in the truncation error (default 10 fC), so that a step does not cross
-* UPDATE's edge past the register flops' inner nodes: with the default, code 128 read 0 mV after code 127
-* at ff_1v98_85 and 1.98 V (sim, extracted core)
-.option chgtol=1e-16
+* the default charge tolerance: counting charges down to 0.1 fC, as the sim deck does so that no step
+* crosses UPDATE's edge past a flop's inner nodes, moved the average by under 0.1 % here (3.318 uA
+* against 3.32 uA) and doubled the run to 77 CPU-minutes (clean-clone CI run of commit 4676249)
 .include spice/vigilladder.spice
 .include benches/current_stimulus.spice
 * gear integration: trapezoidal rings on I(VDD) between time points

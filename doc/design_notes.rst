@@ -2207,3 +2207,24 @@ KLU with ``rshunt=1e12``. The linearity decks keep no shunt, because it
 moved the output by 5 uV; a ``.nodeset`` of the guard's four rails (vdd_ok,
 vhigh and vdd_gated at VDD, vss_gated at 0) cut six cold operating points
 from 11.1 to 7.3 s of analysis with the outputs unchanged to 1e-10 V.
+
+The clean-clone CI run of commit 4676249 (8 cores) took about 110 minutes.
+From a sampler of ngspice's CPU time per run folder: linearity 32
+CPU-minutes (56.5 before the .nodeset), ladder 16 (47 before KLU and the
+shunt), linearity_check 96 in nine folders (131), and the current bench 77
+against 39, because counting the small charges put many more steps at each
+of its 256 UPDATE edges. That one run set the length of the whole CI: it
+ran 79 minutes before the planted faults could start. Its figure moved by
+under 0.1 % (3.318 against 3.32 uA), so the current deck is back at the
+default charge tolerance; the decks in which one misloaded code changes a
+figure (sim's pattern error, power_down's held code, supply_sweep's held
+codes, startup's park state) keep it.
+
+Power-down read on the same run's waveforms (power_down, ff_1v98_85,
+extracted core): with PD high from 30 us, VCM and both outputs drift
+together from 0.50 V to 0.29 V at 330 us (towards VREFL through the parked
+legs' leakage), the buffer's inner nodes x and nb stay under 0.4 mV and 0.1 uV,
+and the supplies settle to 24 nA from VDD, 12 nA from VREFH and 2 nA from
+VREFL. PD's 1 ns edges draw 0.65 mA from VDD on entry and 1.85 mA on exit
+for a few nanoseconds; on exit VCM first dips to 0.18 V, then the held
+code 200 returns within 0.5 LSB in 2.6 us.
