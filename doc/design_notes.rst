@@ -2228,3 +2228,14 @@ and the supplies settle to 24 nA from VDD, 12 nA from VREFH and 2 nA from
 VREFL. PD's 1 ns edges draw 0.65 mA from VDD on entry and 1.85 mA on exit
 for a few nanoseconds; on exit VCM first dips to 0.18 V, then the held
 code 200 returns within 0.5 LSB in 2.6 us.
+
+Start-up read on the same run's waveforms (startup, ff_1v98_85, extracted
+core, 10 us ramps): with the references first, VDD's ramp from 21 to 31 us
+draws up to 2.6 uA into VREFH and then 4.0 uA out of it as 2 us means, with
+a 228 uA spike of about 0.1 us at 30.2 us, when the guard trips with VDD at
+1.82 V on that ramp; VCM overshoots to 1.09 V at the end of the ramp and is
+back within 70 mV of the midpoint 10 us later. With the supply first, the
+references' ramp draws its largest spike, 118 uA, while VREFH charges the
+ladders. In the forced run, UP1 and DN1 both held at VDD, the reference
+currents stay flat at 0.55 and 0.32 uA over the 20 us, so no two levels of
+that leg conduct together.
