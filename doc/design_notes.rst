@@ -2163,7 +2163,10 @@ that deficit, and the row supply_ramp_vhigh_deficit holds it to 100 mV; the
 extracted core reads 14.2 mV at tt_1v80_27 (10.5 to 15.8 mV on three
 seeds), 21.2 mV at ss_1v62_m40 and 26.1 mV at ff_1v98_85, each at the
 guard's falling trip (records of the runs above, read with the new post
-script). The fault's entry names that row.
+script). The fault's entry names a copy of that row held at tt_1v80_27
+alone (supply_ramp_vhigh_deficit_typical): signoff reruns a fault's row at
+each of the row's corners one after another, and with the full row the
+guard fault took about 40 minutes of the clean-clone CI run of 4676249.
 
 Guard trip on the falling ramp at the slow corner
 -------------------------------------------------

@@ -442,7 +442,8 @@ of this project that covers the finding.
        schematic and the layout) leaves the held ramps inside their rows
        (3.27 uA falling at tt_1v80_27) but lets vhigh sag 359 mV under
        VREFH at VDD = 0.92 V, against 14.2 mV without it; its [[fault]]
-       entry names supply_ramp_vhigh_deficit (at most 100 mV, VREFH alone
+       entry names supply_ramp_vhigh_deficit_typical, the typical corner's
+       copy of supply_ramp_vhigh_deficit (at most 100 mV, VREFH alone
        feeding vhigh below the trip, as Q1 asks).
    * - D2
      - major
