@@ -2211,7 +2211,7 @@ moved the output by 5 uV; a ``.nodeset`` of the guard's four rails (vdd_ok,
 vhigh and vdd_gated at VDD, vss_gated at 0) cut six cold operating points
 from 11.1 to 7.3 s of analysis with the outputs unchanged to 1e-10 V.
 
-The clean-clone CI run of commit 4676249 (8 cores) took about 110 minutes.
+The clean-clone CI run of commit 4676249 (8 cores) took 7377 s (123 minutes); that of cc9887a, with the current deck below, 6428 s (107 minutes).
 From a sampler of ngspice's CPU time per run folder: linearity 32
 CPU-minutes (56.5 before the .nodeset), ladder 16 (47 before KLU and the
 shunt), linearity_check 96 in nine folders (131), and the current bench 77
