@@ -269,7 +269,7 @@ These figures are from `signoff sim signoff/vigilladder.toml recoder` and `flow`
 | CODE[7:0] | input | offset-binary code, sampled on the rising edge of UPDATE |
 | UPDATE | input | update strobe |
 | RESET_N | input | asynchronous, active low; parks every leg at VCM (0 V differential). Hold it low while VDD ramps |
-| PD | input | power-down, active high, a VDD-domain level: every leg parked, the divider and the VCM buffer off, VCM and the outputs floating. The code register is kept, so the last code returns when PD falls. Tie it low when unused |
+| PD | input | power-down, active high, a VDD-domain level: every leg parked, the divider and the VCM buffer off, VCM and the outputs floating. The code register is kept, so the last code returns when PD falls. The supply guard stays on and keeps drawing from VDD and VREFH. Tie it low when unused |
 | TRIM_T1P[3:0], TRIM_T1N[3:0], TRIM_T2P[3:0], TRIM_T2N[3:0] | input | static trim codes of the 2R legs of segments 1 and 2 on each ladder; 8 is nominal |
 | OUTP, OUTN | output | differential output, specified with 2 pF on each |
 | VCM | output | common-mode node for observation, at most 1 pF outside |
