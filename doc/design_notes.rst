@@ -1160,6 +1160,11 @@ Datasheet plots
   (core extracted)" where the bench instantiates the extracted core, and
   "model (of the extracted core)" for the benches that solve a network from
   operating points.
+- ``make datasheet`` stopped on model_segment_sigma, the first row judged by
+  its mean over the seeds: signoff writes such a row as one figure at
+  "tt_1v80_27, mean of 40 samples", which the generator read as a corner of
+  that name. The generator now takes a row with ``statistic = "mean"`` as one
+  figure whose count must match the row's samples, with a test of each case.
 
 Bench figures that signoff refused
 ----------------------------------
@@ -1310,65 +1315,80 @@ the divider and the bias run as before. Failures met on the way, each from
   one low-VT threshold that MR can lift it back to from MID, which
   forward-biased the drain of its sink MNR.
 
-With X held at VSS and VG at VREFL, M1 carries VCM from 0.9 V down to
-0.59, 0.83 and 0.38 V at tt, ss and ff within 50 us of PD rising, far faster
-than leakage alone would, and then more and more slowly as its gate drive
-falls (0.50, 0.74 and 0.28 V after 300 us). VCM and both outputs (every leg
-is parked) then follow the core's leakage. VG stays between 0.23 and 0.30 V,
-and X dips to -0.03 V for a moment when PD falls. Long power-downs were run
-outside CI with the power_down deck's hold stretched to 20 ms (PD from 30 us
-to 20.03 ms, schematic buffer, extracted core). At tt_1v80_27 VCM drifts down
-toward VREFL and reads 0.448, 0.387 and 0.351 V after 1, 5 and 20 ms. At
-ff_1v98_85 it settles within 1 ms at 0.260 V, 40 mV below VREFL, where the
-n+ diffusions on VCM in the VREFL p-well carry the core's leakage to the
-substrate, and VREFL delivers 4.4 nA. The outputs sit within 0.3 mV of VCM
-throughout.
+The figures below come from the ``power_down`` runs of the clean-clone CI
+run of commit 56da1a9 (schematic buffer, extracted core, code 200 held, PD
+high from 30 to 330 us). With X held at VSS and VG at VREFL, M1 carries VCM
+from 0.9 V down to 0.59, 0.83 and 0.38 V at tt, ss and ff within 50 us of PD
+rising, far faster than leakage alone would, and then more and more slowly
+as its gate drive falls (0.50, 0.74 and 0.29 V after 300 us). VCM and both
+outputs (every leg is parked, and the outputs stay within 0.5 mV of VCM)
+then follow the core's leakage. VCM first rises by 20 to 100 mV at PD's edge.
+VG falls from about 0.6 V to between 0.23 and 0.30 V within 10 us and then
+holds at 0.30 V, and X dips to -0.03 V for a moment when PD falls.
 
-.. list-table:: Power-down current and wake-up (``power_down``, schematic buffer, extracted core)
+.. list-table:: Power-down current and wake-up (``power_down``, schematic buffer, extracted core, CI run of 56da1a9)
    :header-rows: 1
 
    * - corner
-     - VDD, VREFH, VREFL over 280 to 330 us (bench)
+     - VDD, VREFH, VREFL 250 to 300 us after PD rises
      - total (bench)
-     - total after 20 ms
-     - VCM after 300 us
+     - total 16 to 20 us after PD rises
+     - VCM 300 us after PD rises
      - wake-up, VCM back within 20 mV
    * - tt_1v80_27
-     - 2.98, 2.97, 1.25 nA
-     - 7.20 nA
-     - 1.38 nA
-     - 0.498 V
-     - 2.80 us, 15.1 us
+     - 8.70, 6.52, 1.25 nA
+     - 16.5 nA
+     - 195 nA
+     - 0.499 V
+     - 2.79 us, 15.2 us
    * - ss_1v62_m40
-     - 2.39, 2.96, 1.08 nA
-     - 6.42 nA
-     - not run
-     - 0.736 V
-     - 3.08 us, 27.2 us
+     - 3.82, 3.85, 1.08 nA
+     - 8.75 nA
+     - 205 nA
+     - 0.737 V
+     - 3.10 us, 27.3 us
    * - ff_1v98_85
-     - 9.39, 2.89, 2.11 nA
-     - 14.4 nA
-     - 12.5 nA
-     - 0.284 V
-     - 2.54 us, 13.2 us
+     - 24.4, 12.3, 2.05 nA
+     - 38.7 nA
+     - 157 nA
+     - 0.285 V
+     - 2.59 us, 13.3 us
 
-The bench's window falls while VCM still drifts, so its figure lies above
-the settled current at both corners that were run long. After 20 ms the
-differential output is back within 0.5 LSB 2.69 us (tt) and 2.65 us (ff)
-after PD falls, the same as after 300 us, because the differential output
-does not depend on VCM and the legs reconnect at once. VCM itself needs its
-start-up from wherever it drifted to, 13 to 27 us.
+The bench's figure is a mean over 250 to 300 us after PD rises, and the
+current is higher until VCM and the outputs have settled. Over 2 to 10 us
+after PD rises, while M1 pulls VCM down, the supplies deliver up to 1.4 uA
+(tt), 0.38 uA (ss) and 3.2 uA (ff) as means over 3 to 5 us, about two thirds
+of it from VREFH. The total then falls to the column above over 16 to 20 us,
+to 32 to 58 nA over 50 to 100 us, and is still falling slowly when the bench
+reads it. PD's 1 ns edges draw peaks of 0.27 to 0.65 mA from VDD on entry
+and 0.81 to 1.85 mA on exit, each for a few nanoseconds.
 
-The buffer alone in power-down (a deck outside the project, 50 pF and
-1 MOhm to 0.9 V on VCM in place of the core, schematic, 350 to 400 us after
-PD rose) draws 0.007 and 0.006 nA from VDD and VREFH at tt_1v80_27, and
-0.028, 0.010 and 0.005 nA from VDD, VREFH and VREFL at ff_1v98_85. The
-recoder alone with PD high (its gate netlist on the kit's extracted cells,
-a deck outside the project, 40 to 60 us) draws 0.73 nA at tt_1v80_27 and
-5.84 nA at ff_1v98_85 from VDD. Nearly all of the rest is the core's: its
-switches' off leakage, their drivers on VDD and the VREFL p-wells, about
-6.6 nA of the settled 12.5 nA at ff_1v98_85 and 8.5 nA of the bench's
-14.4 nA.
+The supply guard stays on in power-down and draws more than half of the
+current at tt_1v80_27 and ff_1v98_85. The guard alone (``guard_trip`` in the same CI run, VDD above the trip) draws
+5.75 nA from VDD and 3.51 nA from VREFH at tt_1v80_27, 1.45 and 0.86 nA at
+ss_1v62_m40, and 14.9 and 9.30 nA at ff_1v98_85, so 9.3, 2.3 and 24.2 nA of
+the 16.5, 8.75 and 38.7 nA above. The buffer alone in power-down (a deck
+outside the project, 50 pF and 1 MOhm to 0.9 V on VCM in place of the core,
+schematic, 350 to 400 us after PD rose) draws 0.007 and 0.006 nA from VDD and
+VREFH at tt_1v80_27, and 0.028, 0.010 and 0.005 nA from VDD, VREFH and VREFL
+at ff_1v98_85. The recoder alone with PD high (its gate netlist on the kit's
+extracted cells, a deck outside the project, 40 to 60 us) draws 0.73 nA at
+tt_1v80_27 and 5.84 nA at ff_1v98_85 from VDD. The rest, about 6.5 nA at
+tt_1v80_27 and 8.6 nA at ff_1v98_85, is the core's: its switches' off
+leakage, their drivers on VDD and the VREFL p-wells.
+
+Long power-downs were run outside CI with the power_down deck's hold
+stretched to 20 ms (PD from 30 us to 20.03 ms, schematic buffer, extracted
+core before the supply guard went into it, whose VCM after 300 us lay within
+2 mV of the run above). At tt_1v80_27 VCM drifts down toward VREFL and reads
+0.448, 0.387 and 0.351 V after 1, 5 and 20 ms. At ff_1v98_85 it settles
+within 1 ms at 0.260 V, 40 mV below VREFL, where the n+ diffusions on VCM in
+the VREFL p-well carry the core's leakage to the substrate. The outputs sit
+within 0.3 mV of VCM throughout. After 20 ms the differential output is back
+within 0.5 LSB 2.69 us (tt) and 2.65 us (ff) after PD falls, the same as
+after 300 us, because the differential output does not depend on VCM and the
+legs reconnect at once. VCM itself needs its start-up from wherever it
+drifted to, 13 to 27 us.
 
 Supply guard
 ------------

@@ -573,3 +573,8 @@ The lesser points of the same reviews:
      - In a long power-down VCM and the outputs drift toward VREFL.
      - Read in 20 ms power-downs at tt_1v80_27 and ff_1v98_85 (design
        notes, "Power-down"): at ff they settle 40 mV below VREFL within 1 ms.
+   * - L12
+     - The datasheet and README gave power-down current and loop margins
+       of the macro before the supply guard and PD.
+     - Restated from the clean-clone CI run of 56da1a9 (``make datasheet``),
+       and the PD port row says that the guard stays on.

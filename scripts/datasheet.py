@@ -104,8 +104,9 @@ def read_pending(root):
 
 
 def split_where(where):
-    """Corner, seed and extra conditions of a values.csv location such as 'tt_1v80_27 sample 3 vdd=1.62'."""
-    words = where.split()
+    """Corner, seed and extra conditions of a values.csv location such as 'tt_1v80_27 sample 3 vdd=1.62'
+    or 'tt_1v80_27, mean of 40 samples'."""
+    words = where.replace(",", " ").split()
     corner, seed, conditions = words[0], None, []
     rest = iter(words[1:])
     for word in rest:
@@ -199,12 +200,20 @@ def collect(root, config_path):
         at_least = line["Limit"].startswith("at least")
         specified = spec.get("corners", corners)
         samples = spec.get("samples")
+        mean = spec.get("statistic") == "mean"
         for corner in corners:
             here = [(value, split_where(where)) for _, where, value, _, _ in figures if split_where(where)[0] == corner]
             if not here:
                 if corner in specified:
                     raise DatasheetError(f"{folder}/spec/values.csv has no figure of {row} at {corner}")
                 result["cells"][corner] = "n/a"
+                continue
+            # signoff gives a mean over the seeds as one figure that names its count
+            if mean:
+                if len(here) != 1 or here[0][1][2] != f"mean of {samples} samples":
+                    raise DatasheetError(f"{folder}/spec/values.csv does not give {row} at {corner} "
+                                         f"as one mean of {samples} samples")
+                result["cells"][corner] = number(here[0][0]) + f" (mean of {samples} seeds)"
                 continue
             if samples and len(here) != samples:
                 raise DatasheetError(f"{folder}/spec/values.csv has {len(here)} seeds of {row} at {corner}, "

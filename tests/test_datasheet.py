@@ -56,6 +56,18 @@ corners = ["tt_1v80_27"]
 reason = "typical alone"
 
 [[spec]]
+name = "sigma"
+figure = "mc.sigma_ratio"
+min = 0.8
+max = 1.25
+unit = "ratio"
+about = "mean spread over seeds"
+statistic = "mean"
+samples = 2
+corners = ["tt_1v80_27"]
+reason = "typical alone"
+
+[[spec]]
 name = "later"
 figure = "flow.slack_ns"
 min = 0
@@ -70,6 +82,7 @@ margin,tt_1v80_27,48.1755,deg,schematic
 margin,ss_1v62_m40,47.3773,deg,schematic
 spread,tt_1v80_27 sample 1,0.2,LSB,schematic
 spread,tt_1v80_27 sample 2,0.3,LSB,schematic
+sigma,"tt_1v80_27, mean of 2 samples",1.03,ratio,schematic
 """
 
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -77,6 +90,7 @@ TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 | full-scale settling | at most 5 | 3.7982 | us | ss_1v62_m40 | 3.452 | 3.7982 | met on the schematic |
 | phase margin | at least 45 | 47.377 | deg | ss_1v62_m40 | 47.377 | 48.176 | met on the schematic |
 | spread over seeds | at most 0.5 | 0.3 | LSB | tt_1v80_27 sample 2 | 0.2 | 0.3 | met on the schematic |
+| mean spread over seeds | at least 0.8, at most 1.25 | 1.03 | ratio | tt_1v80_27, mean of 2 samples | 1.03 | 1.03 | met on the schematic |
 | slack | at least 0 |  | ns |  |  |  | not measured |
 """
 
@@ -113,6 +127,17 @@ def test_a_lower_limit_takes_the_least_figure(root):
 
 def test_a_sampled_row_names_its_worst_seed(root):
     assert rows(root)["spread"]["cells"] == {"tt_1v80_27": "0.3 (seed 2 of 2)", "ss_1v62_m40": "n/a"}
+
+
+def test_a_mean_row_gives_its_mean_and_count(root):
+    assert rows(root)["sigma"]["cells"] == {"tt_1v80_27": "1.03 (mean of 2 seeds)", "ss_1v62_m40": "n/a"}
+
+
+def test_a_mean_of_another_count_fails(root):
+    values = root / "build" / "signoff" / "demo" / "spec" / "values.csv"
+    values.write_text(VALUES.replace("mean of 2 samples", "mean of 3 samples"))
+    with pytest.raises(datasheet.DatasheetError, match="one mean of 2 samples"):
+        datasheet.collect(root, "signoff/demo.toml")
 
 
 def test_a_pending_row_says_not_measured(root):

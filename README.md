@@ -23,8 +23,8 @@ With VREFH = 1.5 V and VREFL = 0.3 V one LSB is 9.375 mV and full scale is
                └────────────┘           │  N ladder: mirrored digits       │──► OUTN
  TRIM_T1P/T1N/T2P/T2N[3:0] ───────────► │  vl_trim4 in the 2R legs of      │
                                         │   segments 1 and 2, each ladder  │
- VREFH ──┬─────────────────────────────►│                                  │
- VREFL ──┼──┬──────────────────────────►│                                  │
+ VREFH ──┬─────────────────────────────►│  vl_supply_guard: VDD vs VREFH,  │
+ VREFL ──┼──┬──────────────────────────►│   every leg off below its trip   │
          │  │   ┌───────────────┐  VCM  └──────────────────────────────────┘
          └──┴──►│ vl_vcm_buffer │────────────────────────────────────────────► VCM
  PD ───────────►│               │
@@ -33,9 +33,8 @@ With VREFH = 1.5 V and VREFL = 0.3 V one LSB is 9.375 mV and full scale is
 
 ## Results
 
-Every figure below comes from `make test` on a clean clone of commit 14f08c3
-on 2026-12-26, before the supply guard went into the core and the core was
-redrawn, except the rows whose run names another commit; its `signoff run` simulates the ladder core from
+Every figure below comes from `make test` on a clean clone of commit 56da1a9
+on 2026-12-27. Its `signoff run` simulates the ladder core from
 its extracted layout (Magic, capacitance only, each transistor's fingers
 merged) with the VCM buffer's and the switch cells' schematics around it and
 the recoder's gate netlist on the kit's cells extracted from their own
@@ -55,54 +54,61 @@ transistor sweeps of the same die over all 256 codes, on these dice:
 | linearity_model_curve_mismatch_corners | `linearity_check` | seeds 1 and 2 | ss_1v62_m40, ff_1v98_85 | before and after trim |
 | linearity_model_curve_trimmed, linearity_model_inl_trimmed | `linearity_check_dice` | the two trim test dice (both segment 1 legs 1 % long, or 1 % short), no mismatch | ss_1v62_m40, ff_1v98_85 | after trim, segment 1 at codes 3 and 13 |
 
-In the CI run below the largest curve difference was 0.00068 LSB
-(ff_1v98_85, seed 2), 0.00061 LSB on the trimmed test dice with their worst
-INL within 0.00042 LSB, and 0.00057 LSB without mismatch.
+In that run the largest curve difference was 0.00069 LSB
+(ff_1v98_85, seed 2), 0.00062 LSB on the trimmed test dice with their worst
+INL within 0.00043 LSB, and 0.00058 LSB without mismatch.
 
 | figure | value | limit | corner | source | run |
 | --- | --- | --- | --- | --- | --- |
-| pattern error against the endpoint line | 0.150 LSB | 0.5 (typical), 1.0 (corners) | tt_1v80_27 (0.136 to 0.167 over the corners; 0.166 at ff with VDD 1.62 V) | extracted core | `sim` |
-| full-scale settling to 0.5 LSB | 3.80 us | 5 us | ss_1v62_m40 (3.08 to 3.80 over the corners) | extracted core | `sim` |
-| core alone, full-scale settling | 3.80 us | 5 us | ss_1v62_m40 | extracted core | `core_step` |
-| average current over all 256 codes | 3.31 uA | 8 uA (stretch 5 uA) | tt_1v80_27 | extracted core | `current` |
-| ladder current against a binary pair | 28.2 % | 60 % | tt_1v80_27 | extracted core | `ladder` |
-| differential output noise, 1 Hz to 1 MHz | 61.1 uV rms | 150 uV rms | ff_1v98_85 (50.1 to 61.1 over the corners) | extracted core | `noise` |
-| DNL after trim, 40 seeds | 0.096 LSB | 0.5 LSB | ff_1v98_85, seed 31 | model of the extracted core | `linearity` |
-| INL after trim, 40 seeds | 0.294 LSB | 1.0 LSB | ff_1v98_85, seed 28 | model of the extracted core | `linearity` |
-| DNL before trim, 40 seeds (stretch) | 0.105 LSB | 0.5 LSB | ss_1v62_m40, seed 10 | model of the extracted core | `linearity` |
-| Python model against the transistors, worst INL after trim, 40 seeds | 0.015 LSB | 0.15 LSB | tt_1v80_27, seed 8 | model | `model` |
-| segment sigma of the 40 seeds against the model's, mean | 1.025 | 0.8 to 1.25 | tt_1v80_27 | model and extracted core | `model` |
-| transistors' worst DNL and INL of 40 seeds against the model's 99 % point | 0.583 and 0.907 of it | at most 1 | tt_1v80_27 | model and extracted core | `model` |
-| seeds at or above the model's 1 % point, DNL and INL | 5 % and 2.5 % | at least 2 % | tt_1v80_27 | model and extracted core | `model` |
+| pattern error against the endpoint line | 0.150 LSB | 0.5 (typical), 1.0 (corners) | tt_1v80_27 (0.137 to 0.166 over the corners; 0.165 at ff with VDD 1.62 V) | extracted core | `sim` |
+| full-scale settling to 0.5 LSB | 3.84 us | 5 us | ss_1v62_m40 (3.10 to 3.84 over the corners) | extracted core | `sim` |
+| core alone, full-scale settling | 3.83 us | 5 us | ss_1v62_m40 (3.10 to 3.83 over the corners) | extracted core | `core_step` |
+| average current over all 256 codes | 3.32 uA | 8 uA (stretch 5 uA) | tt_1v80_27 | extracted core | `current` |
+| ladder current against a binary pair | 28.3 % | 60 % | tt_1v80_27 | extracted core | `ladder` |
+| differential output noise, 1 Hz to 1 MHz | 61.0 uV rms | 150 uV rms | ff_1v98_85 (50.0 to 61.0 over the corners) | extracted core | `noise` |
+| DNL after trim, 40 seeds | 0.096 LSB | 0.5 LSB | ff_1v98_85, seed 39 | model of the extracted core | `linearity` |
+| INL after trim, 40 seeds | 0.295 LSB | 1.0 LSB | ff_1v98_85, seed 27 | model of the extracted core | `linearity` |
+| DNL before trim, 40 seeds (stretch) | 0.136 LSB | 0.5 LSB | ff_1v98_85, seed 15 | model of the extracted core | `linearity` |
+| Python model against the transistors, worst INL after trim, 40 seeds | 0.017 LSB | 0.15 LSB | tt_1v80_27, seed 10 | model | `model` |
+| segment sigma of the 40 seeds against the model's, mean | 1.034 | 0.8 to 1.25 | tt_1v80_27 | model and extracted core | `model` |
+| transistors' worst DNL and INL of 40 seeds against the model's 99 % point | 0.783 and 0.944 of it | at most 1 | tt_1v80_27 | model and extracted core | `model` |
+| seeds at or above the model's 1 % point, DNL and INL | 20 % and 5 % | at least 2 % | tt_1v80_27 | model and extracted core | `model` |
 | VCM from the model bench's buffer against the reference midpoint | 8.70 mV | 20 mV | ff_1v98_85 (2.16 to 8.70 over the corners) | schematic | `model` |
 | test dice, segment 1 legs 1 % long or short, DNL after trim | 0.094 LSB (0.60 to 0.64 before) | 0.5 LSB | ff_1v98_85 | model of the extracted core | `trim_dice` |
 | switch level mismatch, switch and trim | 0.068 % of 2R | 0.1 % | ss_1v62_m40 (0.038 to 0.068 at 1.62 V over the corners) | schematic | `switch` |
 | leakage from VREFH per switch or trim cell | 2.56 nA | 5 nA | ff_1v98_85 at 1.62 V | schematic | `switch` |
-| VREFH current into a switch with VDD at 0 V | 1.2e-4 uA | 5 uA | ff_1v98_85 | schematic | `switch` |
-| break-before-make gap | 2.94 to 12.1 ns | 1 to 20 ns | ff_1v98_85, ss_1v62_m40 | schematic | `switch` |
-| VCM loop phase margin, worst load | 67.0 deg | 45 deg | tt_1v80_27 (67.0 to 80.2 over the corners) | extracted core | `vcm_loop` |
-| the same with VDD at 1.62 V, codes 0 and 255 among the loads | 67.1 deg | 60 deg | tt_1v80_27 (67.1 to 80.2 over the corners) | extracted core | `vcm_loop` |
-| VCM shunt current against the ladders' VCM current, 40 seeds | 4.62 | at least 3 | ss_1v62_m40, seed 3 | extracted core | `vcm_shunt` |
-| VCM start-up to 20 mV of the midpoint, slower order | 45.9 us | 50 us | ff_1v98_85 (38.9 to 45.9 over the corners) | extracted core | `startup` |
-| VREFH current with VDD held at 0 V | 3.39 uA | 5 uA | tt_1v80_27 (1.96 to 3.39 over the corners) | extracted core | `startup` |
-| worst forward bias of a VCM-side junction with VDD held at 0 V | 0.0007 mV | 0.1 mV | ff_1v98_85 | extracted core | `startup` |
-| current in power-down, VDD, VREFH and VREFL together | 7.20 nA | 50 nA (typical), 500 nA (corners) | tt_1v80_27 (14.4 at ff_1v98_85, 6.42 at ss_1v62_m40) | extracted core | `power_down` |
-| wake-up from PD falling to the held code within 0.5 LSB | 3.08 us | 60 us | ss_1v62_m40 (2.54 to 3.08 over the corners) | extracted core | `power_down` |
-| supply guard alone, rising and falling trip, 5 seeds | 1.502 V rising, 1.454 V falling (worst seeds) | at most 1.60 V rising, at least 1.40 V falling | ss_1v62_m40 rising, ff_1v98_85 falling (1.466 to 1.502 V and 1.454 to 1.471 V over corners and seeds) | schematic | `guard_trip`, commit 16e6ad7, outside CI |
-| supply guard alone, current | 24.2 nA | 30 nA | ff_1v98_85 (9.3 tt, 2.3 ss) | schematic | `guard_trip`, commit 16e6ad7, outside CI |
-| VREFH current above the park current, VDD ramped 0 to 1.98 V and back | 2.83 uA rising, 0.85 uA falling | 5 uA | ff_1v98_85 rising, ss_1v62_m40 falling (1.32 to 2.83 and 0.52 to 0.85 over the corners) | extracted core | `supply_sweep`, `signoff sim` on the design of commit "Transient tolerances", outside CI |
-| the same with a code held through a dip to 0.8 V | 2.51 uA rising, 2.68 uA falling | 5 uA | ff_1v98_85 (0.05 to 2.51 and 0.40 to 2.68 over the corners; 0.90 and 1.44 at ff_1v98_85 with VDD at 1.62 V) | extracted core | `supply_sweep`, `signoff sim` on the design of commit "Transient tolerances", outside CI |
-| current from VDD into VREFH and VREFL, supply first | 0.035 uA and 0.003 uA | 5 uA | ff_1v98_85 | extracted core | `supply_sweep`, `signoff sim` on the design of commit "Transient tolerances", outside CI |
-| the guard's rail vhigh below VREFH while the switches are held off, 10 us mean | 26.1 mV | 100 mV | ff_1v98_85 (14.2 at tt_1v80_27, 21.2 at ss_1v62_m40, 10.5 to 15.8 over 3 seeds at tt_1v80_27) | extracted core | `supply_sweep`, `signoff sim` on the design of commit "Transient tolerances", outside CI |
-| guard's trips in the core, rising and falling | 1.545 V rising, 1.363 V falling | at most 1.60 V rising, at least 1.40 V falling (falling open) | ss_1v62_m40 (1.489 to 1.545 V and 1.363 to 1.425 V over the corners; 1.513 to 1.518 V and 1.420 to 1.425 V over 3 seeds at tt_1v80_27) | extracted core | `supply_sweep`, `signoff sim` on the design of commit "Transient tolerances", outside CI |
+| VREFH current into a switch with VDD at 0 V | 0.0094 uA | 5 uA | ff_1v98_85 | schematic | `switch` |
+| break-before-make gap | 3.21 to 12.3 ns | 1 to 20 ns | ss_1v62_m40 | schematic | `switch` |
+| VCM loop phase margin, worst load | 66.9 deg | 45 deg | tt_1v80_27 (66.9 to 79.9 over the corners) | extracted core | `vcm_loop` |
+| the same with VDD at 1.62 V, codes 0 and 255 among the loads | 67.0 deg | 60 deg | tt_1v80_27 (67.0 to 79.9 over the corners) | extracted core | `vcm_loop` |
+| VCM shunt current against the ladders' VCM current, 40 seeds | 4.64 | at least 3 | ss_1v62_m40, seed 3 | extracted core | `vcm_shunt` |
+| VCM start-up to 20 mV of the midpoint, slower order | 46.2 us | 50 us | ff_1v98_85 (38.8 to 46.2 over the corners) | extracted core | `startup` |
+| VREFH current with VDD held at 0 V | 1.40 uA | 5 uA | ff_1v98_85 (1.35 to 1.40 over the corners) | extracted core | `startup` |
+| worst forward bias of a VCM-side junction with VDD held at 0 V | 0.0008 mV | 0.1 mV | ff_1v98_85 | extracted core | `startup` |
+| current in power-down, VDD, VREFH and VREFL together, 250 to 300 us after PD rises | 16.5 nA | 50 nA (typical), 500 nA (corners) | tt_1v80_27 (8.75 at ss_1v62_m40, 38.7 at ff_1v98_85) | extracted core | `power_down` |
+| wake-up from PD falling to the held code within 0.5 LSB | 3.10 us | 60 us | ss_1v62_m40 (2.59 to 3.10 over the corners) | extracted core | `power_down` |
+| supply guard alone, rising and falling trip, 5 seeds | 1.502 V rising, 1.454 V falling (worst seeds) | at most 1.60 V rising, at least 1.40 V falling | ss_1v62_m40 rising, ff_1v98_85 falling (1.466 to 1.502 V and 1.454 to 1.471 V over corners and seeds) | schematic | `guard_trip` |
+| supply guard alone, current | 24.2 nA | 30 nA | ff_1v98_85 (9.3 tt, 2.3 ss) | schematic | `guard_trip` |
+| VREFH current above the park current, VDD ramped 0 to 1.98 V and back | 2.83 uA rising, 0.85 uA falling | 5 uA | ff_1v98_85 rising, ss_1v62_m40 falling (1.32 to 2.83 and 0.52 to 0.85 over the corners) | extracted core | `supply_sweep` |
+| the same with a code held through a dip to 0.8 V | 2.51 uA rising, 2.68 uA falling | 5 uA | ff_1v98_85 (0.05 to 2.51 and 0.40 to 2.68 over the corners; 0.90 and 1.44 at ff_1v98_85 with VDD at 1.62 V) | extracted core | `supply_sweep` |
+| current from VDD into VREFH and VREFL, supply first | 0.035 uA and 0.003 uA | 5 uA | ff_1v98_85 | extracted core | `supply_sweep` |
+| the guard's rail vhigh below VREFH while the switches are held off, 10 us mean | 26.1 mV | 100 mV | ff_1v98_85 (14.2 at tt_1v80_27, 21.2 at ss_1v62_m40, 10.5 to 15.8 over 3 seeds at tt_1v80_27) | extracted core | `supply_sweep` |
+| guard's trips in the core, rising and falling | 1.545 V rising, 1.363 V falling | at most 1.60 V rising, at least 1.40 V falling (falling open) | ss_1v62_m40 (1.489 to 1.545 V and 1.363 to 1.425 V over the corners; 1.513 to 1.518 V and 1.420 to 1.425 V over 3 seeds at tt_1v80_27) | extracted core | `supply_sweep` |
 | recoder bench failures and reset unknowns, RTL and gate netlist | 0 and 0 | 0 | no corner | RTL and gate netlist | `recoder` |
 | recoder layout: route violations, least setup and hold slack | 0, 4.77 ns, 5.92 ns | 0, 0 ns, 0 ns | slow Liberty corner (6.05 and 6.48 ns at fast) | routed layout | `flow` |
 
-`doc/datasheet.md`, generated from the same runs and the `make model` run
-below, gives every row at each corner with its tag and run.
+The power-down current is read 250 to 300 us after PD rises, and it is
+higher until VCM and the outputs have settled: 157 to 205 nA over 16 to
+20 us after PD rises, and up to 3.2 uA as a 3 us mean in the first 10 us
+(design notes, "Power-down"). The supply guard stays on in power-down, and
+alone it draws 9.3, 2.3 and 24.2 nA at tt, ss and ff (`guard_trip`).
 
-The idle current with the sim pattern held is 2.22 to 2.63 uA (`sim` in the
-CI run of 9e71027, all three corners at both supplies). Over all 256
+`doc/datasheet.md`, generated from the same runs, gives every row at each
+corner with its tag and run. `make model` was not run for it, so its model
+section holds no 1,000-dice figures.
+
+The idle current with the sim pattern held is 1.91 to 2.62 uA (`sim` in the
+same run, all three corners at both supplies). Over all 256
 codes VCM stays within 1.60 mV of the reference midpoint and the ladders draw
 at most 12.4 nA from it at tt_1v80_27 (`signoff sim signoff/vigilladder.toml
 vcm_codes --corner tt_1v80_27` on the extracted core at commit 1e19e4f, the
@@ -285,12 +291,18 @@ dip to 0.8 V at three corners, but not at ff_1v98_85 with VDD at 1.98 V
 (`signoff/pending`, brownout_code). With VREFH at 1.5 V the trips
 are:
 
-| corner | rising trip | falling trip | source | run |
-| --- | --- | --- | --- | --- |
-| tt_1v80_27 | 1.482 to 1.489 V | 1.464 to 1.471 V | schematic, guard alone, 5 seeds | `guard_trip`, commit 16e6ad7 |
-| ss_1v62_m40 | 1.495 to 1.502 V | 1.462 to 1.469 V | schematic, guard alone, 5 seeds | `guard_trip`, commit 16e6ad7 |
-| ff_1v98_85 | 1.466 to 1.472 V | 1.454 to 1.460 V | schematic, guard alone, 5 seeds | `guard_trip`, commit 16e6ad7 |
-| tt_1v80_27 | 1.513 V | 1.422 V | extracted core in the whole macro, 2 mV/us ramps | `supply_sweep`, integration of the guard and the redrawn core |
+| corner | rising trip | falling trip | source |
+| --- | --- | --- | --- |
+| tt_1v80_27 | 1.482 to 1.489 V | 1.464 to 1.470 V | schematic, guard alone, 5 seeds, 0.4 mV/us ramps (`guard_trip`) |
+| ss_1v62_m40 | 1.495 to 1.502 V | 1.462 to 1.469 V | schematic, guard alone, 5 seeds, 0.4 mV/us ramps (`guard_trip`) |
+| ff_1v98_85 | 1.466 to 1.472 V | 1.454 to 1.460 V | schematic, guard alone, 5 seeds, 0.4 mV/us ramps (`guard_trip`) |
+| tt_1v80_27 | 1.515 V | 1.422 V | extracted core in the whole macro, 2 mV/us ramps (`supply_sweep`) |
+| ss_1v62_m40 | 1.545 V | 1.363 V | extracted core in the whole macro, 2 mV/us ramps (`supply_sweep`) |
+| ff_1v98_85 | 1.489 V | 1.425 V | extracted core in the whole macro, 2 mV/us ramps (`supply_sweep`) |
+
+These come from the clean-clone CI run of commit 56da1a9 (`make test`). The
+falling trip of 1.363 V at ss_1v62_m40 misses its 1.40 V row and
+stays in `signoff/pending`.
 
 In the core the trips lie wider apart than in the guard alone, because the
 switches load the gated supplies as VDD crosses VREFH. Keep RESET_N low while
@@ -383,20 +395,15 @@ scripts under `$FLOW_HOME`, and the sky130A PDK under `$PDK_ROOT`.
 ## Continuous integration
 
 `.ci/run` checks the tools, installs what is missing, and calls `make test`,
-which runs the signoff configurations side by side. The last whole run that
-ended, on a clean clone of commit 14f08c3 (8 cores, empty HOME, 2026-12-26),
-exited 0 in 3,431 s (57 minutes) with 324 CPU-minutes of user time, SIGNOFF
-PASS for `signoff/vigilladder.toml` and SIGNOFF OPEN for
-`signoff/vl_ladder_core.toml` with the area goal open. That design had no
-guard in the core. A clean-clone run of commit 5c44f02, sharing the machine
-with three other simulation jobs, exited 2 after 119 minutes because the
-current, ladder and linearity_check benches ran into signoff's time-outs. A
-run of commit d6ad151, which holds the guard, was stopped after 47 minutes
-with 256 CPU-minutes used; by then the ladder bench, whose cold operating
-points all need gmin stepping with the guard, had run into its 40-minute
-time-out, which is now 90 minutes. The largest users of that run are listed
-in `signoff/pending` (ci_time); CI is over the 30 minutes and 180
-CPU-minutes that it aims at.
+which runs the signoff configurations side by side. The last whole run, on a
+clean clone of commit 56da1a9 (8 cores, empty HOME, 2026-12-27), exited 0 in
+4,149 s (69 minutes): pytest passed 232 tests, the recoder bench found no
+failure, and both configurations ended SIGNOFF OPEN with only pending rows
+failing. `signoff/vigilladder.toml` met 66 of its 67 spec rows (the guard's
+falling trip at ss_1v62_m40 is open) and caught its 5 planted faults in
+703 s, and `signoff/vl_ladder_core.toml` passed every check but the area
+goal. Its user CPU time was not recorded. CI is over the 30 minutes that it
+aims at (`signoff/pending`, ci_time).
 
 ## Documents
 

@@ -21,13 +21,15 @@ With VREFH = 1.5 V and VREFL = 0.3 V one LSB is 9.375 mV and full scale is
  CODE[7:0] ──► ┌────────────┐  UP1..8   ┌──────────────────────────────────┐
  UPDATE ─────► │ vl_recoder │  DN1..8   │ vl_ladder_core                   │
  RESET_N ────► │ (16 flops) │ ────────► │  P ladder: 8 x vl_switch3 + 2R,  │──► OUTP
-               └────────────┘           │   R between nodes, 2R term. @VCM │
- TRIM_T1P/T1N/T2P/T2N[3:0] ───────────► │  N ladder: mirrored digits       │──► OUTN
-                                        │  vl_trim4 in the 2R legs of      │
- VREFH ──┬─────────────────────────────►│   segments 1 and 2, each ladder  │
- VREFL ──┼──┬──────────────────────────►│                                  │
+ PD ─────────► │            │           │   R between nodes, 2R term. @VCM │
+               └────────────┘           │  N ladder: mirrored digits       │──► OUTN
+ TRIM_T1P/T1N/T2P/T2N[3:0] ───────────► │  vl_trim4 in the 2R legs of      │
+                                        │   segments 1 and 2, each ladder  │
+ VREFH ──┬─────────────────────────────►│  vl_supply_guard: VDD vs VREFH,  │
+ VREFL ──┼──┬──────────────────────────►│   every leg off below its trip   │
          │  │   ┌───────────────┐  VCM  └──────────────────────────────────┘
          └──┴──►│ vl_vcm_buffer │────────────────────────────────────────────► VCM
+ PD ───────────►│               │
                 └───────────────┘
 ```
 
@@ -35,14 +37,43 @@ With VREFH = 1.5 V and VREFL = 0.3 V one LSB is 9.375 mV and full scale is
 
 | port | direction | description |
 | --- | --- | --- |
-| VDD, VSS | supply | 1.62 to 1.98 V; logic, drivers and VCM buffer |
+| VDD, VSS | supply | 1.62 to 1.98 V; logic, drivers and VCM buffer. Below the supply guard's trip (table below) every leg floats and the output is lost |
 | VREFH, VREFL | input | 1.5 V and 0.3 V references |
 | CODE[7:0] | input | offset-binary code, sampled on the rising edge of UPDATE |
 | UPDATE | input | update strobe |
 | RESET_N | input | asynchronous, active low; parks every leg at VCM (0 V differential). Hold it low while VDD ramps |
+| PD | input | power-down, active high, a VDD-domain level: every leg parked, the divider and the VCM buffer off, VCM and the outputs floating. The code register is kept, so the last code returns when PD falls. The supply guard stays on and keeps drawing from VDD and VREFH. Tie it low when unused |
 | TRIM_T1P[3:0], TRIM_T1N[3:0], TRIM_T2P[3:0], TRIM_T2N[3:0] | input | static trim codes of the 2R legs of segments 1 and 2 on each ladder; 8 is nominal |
 | OUTP, OUTN | output | differential output, specified with 2 pF on each |
 | VCM | output | common-mode node for observation, at most 1 pF outside |
+
+One vl_supply_guard in the core compares VDD with VREFH. Above its trip it
+reports VDD present (vdd_ok), and every switch works from VDD. Below its trip,
+or with VDD absent, the gates of the pfets on VREFH are driven from VREFH and
+every level device of every switch is held off whatever the code, so the legs
+float, the outputs drift and neither reference feeds the dead VDD rail. The
+output is lost below the trip and must be restored by RESET_N and a new
+UPDATE once VDD is back: the extracted core's runs keep the code through a
+dip to 0.8 V at three corners, but not at ff_1v98_85 with VDD at 1.98 V
+(`signoff/pending`, brownout_code). With VREFH at 1.5 V the trips
+are:
+
+| corner | rising trip | falling trip | source |
+| --- | --- | --- | --- |
+| tt_1v80_27 | 1.482 to 1.489 V | 1.464 to 1.470 V | schematic, guard alone, 5 seeds, 0.4 mV/us ramps (`guard_trip`) |
+| ss_1v62_m40 | 1.495 to 1.502 V | 1.462 to 1.469 V | schematic, guard alone, 5 seeds, 0.4 mV/us ramps (`guard_trip`) |
+| ff_1v98_85 | 1.466 to 1.472 V | 1.454 to 1.460 V | schematic, guard alone, 5 seeds, 0.4 mV/us ramps (`guard_trip`) |
+| tt_1v80_27 | 1.515 V | 1.422 V | extracted core in the whole macro, 2 mV/us ramps (`supply_sweep`) |
+| ss_1v62_m40 | 1.545 V | 1.363 V | extracted core in the whole macro, 2 mV/us ramps (`supply_sweep`) |
+| ff_1v98_85 | 1.489 V | 1.425 V | extracted core in the whole macro, 2 mV/us ramps (`supply_sweep`) |
+
+These come from the clean-clone CI run of commit 56da1a9 (`make test`). The
+falling trip of 1.363 V at ss_1v62_m40 misses its 1.40 V row and
+stays in `signoff/pending`.
+
+In the core the trips lie wider apart than in the guard alone, because the
+switches load the gated supplies as VDD crosses VREFH. Keep RESET_N low while
+VDD ramps, and raise the references before or after VDD in either order.
 
 ## Operating conditions
 
@@ -60,61 +91,90 @@ Each figure is the worst over the run at that corner (the largest, or the least 
 
 | Configuration | Verdict of its last run | Run finished (UTC) |
 |---|---|---|
-| signoff/vigilladder.toml | PASS | 2026-12-25 19:42 |
-| signoff/vl_ladder_core.toml | PASS | 2026-12-25 19:46 |
+| signoff/vigilladder.toml | OPEN | 2026-12-27 02:58 |
+| signoff/vl_ladder_core.toml | OPEN | 2026-12-27 02:03 |
 
 ### vigilladder
 
 | Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | Unit | Tag | Run | Status |
 |---|---|---|---|---|---|---|---|---|
 | function_typical | at most 0.5 | 0.1499 | n/a | n/a | LSB | schematic (core extracted) | vigilladder.toml, sim | met on the schematic |
-| function_corners | at most 1 | 0.1499 | 0.1361 | 0.1668 | LSB | schematic (core extracted) | vigilladder.toml, sim | met on the schematic |
-| settling | at most 5 | 3.452 | 3.798 | 3.073 | us | schematic (core extracted) | vigilladder.toml, sim | met on the schematic |
-| average_current | at most 8 | 3.311 | n/a | n/a | uA | schematic (core extracted) | vigilladder.toml, current | met on the schematic |
-| average_current_stretch | at most 5 | 3.311 | n/a | n/a | uA | schematic (core extracted) | vigilladder.toml, current | met on the schematic (stretch) |
-| ladder_current_ratio | at most 60 | 28.21 | n/a | n/a | % | schematic (core extracted) | vigilladder.toml, ladder | met on the schematic |
-| output_noise | at most 150 | 56.48 | 50.09 | 61.05 | uV rms | schematic (core extracted) | vigilladder.toml, noise | met on the schematic |
-| dnl_trimmed | at most 0.5 | 0.08599 (seed 18 of 40) | 0.07905 (seed 18 of 40) | 0.09566 (seed 12 of 40) | LSB | model (of the extracted core) | vigilladder.toml, linearity | met on the schematic |
-| inl_trimmed | at most 1 | 0.2655 (seed 34 of 40) | 0.2448 (seed 6 of 40) | 0.2886 (seed 10 of 40) | LSB | model (of the extracted core) | vigilladder.toml, linearity | met on the schematic |
-| dnl_untrimmed_stretch | at most 0.5 | 0.1161 (seed 16 of 40) | 0.1016 (seed 18 of 40) | 0.1195 (seed 16 of 40) | LSB | model (of the extracted core) | vigilladder.toml, linearity | met on the schematic (stretch) |
+| function_corners | at most 1 | 0.1499 | 0.1369 | 0.1655 | LSB | schematic (core extracted) | vigilladder.toml, sim | met on the schematic |
+| settling | at most 5 | 3.484 | 3.837 | 3.099 | us | schematic (core extracted) | vigilladder.toml, sim | met on the schematic |
+| average_current | at most 8 | 3.321 | n/a | n/a | uA | schematic (core extracted) | vigilladder.toml, current | met on the schematic |
+| average_current_stretch | at most 5 | 3.321 | n/a | n/a | uA | schematic (core extracted) | vigilladder.toml, current | met on the schematic (stretch) |
+| ladder_current_ratio | at most 60 | 28.27 | n/a | n/a | % | schematic (core extracted) | vigilladder.toml, ladder | met on the schematic |
+| output_noise | at most 150 | 56.39 | 50.02 | 60.95 | uV rms | schematic (core extracted) | vigilladder.toml, noise | met on the schematic |
+| dnl_trimmed | at most 0.5 | 0.08617 (seed 32 of 40) | 0.07935 (seed 32 of 40) | 0.09609 (seed 39 of 40) | LSB | model (of the extracted core) | vigilladder.toml, linearity | met on the schematic |
+| inl_trimmed | at most 1 | 0.268 (seed 10 of 40) | 0.2394 (seed 32 of 40) | 0.2953 (seed 27 of 40) | LSB | model (of the extracted core) | vigilladder.toml, linearity | met on the schematic |
+| dnl_untrimmed_stretch | at most 0.5 | 0.125 (seed 15 of 40) | 0.09716 (seed 11 of 40) | 0.1363 (seed 15 of 40) | LSB | model (of the extracted core) | vigilladder.toml, linearity | met on the schematic (stretch) |
 | switch_resistance_match | at most 0.1 | n/a | 0.06829 | n/a | % of 2R | schematic | vigilladder.toml, switch | met on the schematic |
-| vcm_phase_margin | at least 45 | 48.18 | 47.38 | 59.5 | deg | schematic (core extracted) | vigilladder.toml, vcm_loop | met on the schematic |
-| vcm_startup | at most 50 | 44.38 | 45.98 | 40.42 | us | schematic (core extracted) | vigilladder.toml, startup | met on the schematic |
-| model_inl_agreement | at most 0.15 | 0.02123 (seed 23 of 40) | n/a | n/a | LSB | model (of the extracted core) | vigilladder.toml, model | met on the schematic |
+| vcm_phase_margin | at least 45 | 66.88 | 79.94 | 67.1 | deg | schematic (core extracted) | vigilladder.toml, vcm_loop | met on the schematic |
+| vcm_startup | at most 50 | 45.67 | 38.83 | 46.17 | us | schematic (core extracted) | vigilladder.toml, startup | met on the schematic |
+| model_inl_agreement | at most 0.15 | 0.01736 (seed 10 of 40) | n/a | n/a | LSB | model (of the extracted core) | vigilladder.toml, model | met on the schematic |
 | recoder_bench | at most 0 | 0 | n/a | n/a | failures | RTL and gate netlist | vigilladder.toml, recoder | met |
 | recoder_reset | at most 0 | 0 | n/a | n/a | outputs | RTL and gate netlist | vigilladder.toml, recoder | met |
 | recoder_route | at most 0 | 0 | n/a | n/a | violations | routed layout | vigilladder.toml, flow | met |
-| recoder_setup_slow | at least 0 | 11.31 | n/a | n/a | ns | routed layout | vigilladder.toml, flow | met |
-| recoder_hold_slow | at least 0 | 5.919 | n/a | n/a | ns | routed layout | vigilladder.toml, flow | met |
-| recoder_setup_fast | at least 0 | 12.69 | n/a | n/a | ns | routed layout | vigilladder.toml, flow | met |
-| recoder_hold_fast | at least 0 | 6.49 | n/a | n/a | ns | routed layout | vigilladder.toml, flow | met |
-| trim_die_long_planted | at least 0.3 | 0.616 | 0.6394 | 0.6129 | LSB | model (of the extracted core) | vigilladder.toml, trim_dice | met on the schematic |
-| trim_die_long | at most 0.5 | 0.08413 | 0.07716 | 0.09395 | LSB | model (of the extracted core) | vigilladder.toml, trim_dice | met on the schematic |
-| trim_die_short_planted | at least 0.3 | 0.6269 | 0.6028 | 0.63 | LSB | model (of the extracted core) | vigilladder.toml, trim_dice | met on the schematic |
-| trim_die_short | at most 0.5 | 0.08428 | 0.07738 | 0.09405 | LSB | model (of the extracted core) | vigilladder.toml, trim_dice | met on the schematic |
-| linearity_model_curve | at most 0.005 | 0.000215 | 0.0001634 | 0.0005703 | LSB | model (of the extracted core) | vigilladder.toml, linearity_check | met on the schematic |
-| linearity_model_inl | at most 0.005 | 0.0001559 | 0.0001252 | 0.0004094 | LSB | model (of the extracted core) | vigilladder.toml, linearity_check | met on the schematic |
-| linearity_model_curve_mismatch | at most 0.005 | 0.0002197 (seed 2 of 2) | n/a | n/a | LSB | model (of the extracted core) | vigilladder.toml, linearity_check | met on the schematic |
-| function_low_supply | at most 1 | 0.1499 | 0.1361 | 0.1663 | LSB | schematic (core extracted) | vigilladder.toml, sim, vdd=1.62 | met on the schematic |
-| switch_resistance_match_low_supply | at most 0.1 | 0.03802 | 0.06829 | 0.05401 | % of 2R | schematic | vigilladder.toml, switch, vdd=1.62 | met on the schematic |
+| recoder_setup_slow | at least 0 | 4.771 | n/a | n/a | ns | routed layout | vigilladder.toml, flow | met |
+| recoder_hold_slow | at least 0 | 5.918 | n/a | n/a | ns | routed layout | vigilladder.toml, flow | met |
+| recoder_setup_fast | at least 0 | 6.054 | n/a | n/a | ns | routed layout | vigilladder.toml, flow | met |
+| recoder_hold_fast | at least 0 | 6.484 | n/a | n/a | ns | routed layout | vigilladder.toml, flow | met |
+| trim_die_long_planted | at least 0.3 | 0.6155 | 0.6438 | 0.6046 | LSB | model (of the extracted core) | vigilladder.toml, trim_dice | met on the schematic |
+| trim_die_long | at most 0.5 | 0.08413 | 0.07721 | 0.09385 | LSB | model (of the extracted core) | vigilladder.toml, trim_dice | met on the schematic |
+| trim_die_short_planted | at least 0.3 | 0.6273 | 0.5983 | 0.6384 | LSB | model (of the extracted core) | vigilladder.toml, trim_dice | met on the schematic |
+| trim_die_short | at most 0.5 | 0.08426 | 0.0775 | 0.09384 | LSB | model (of the extracted core) | vigilladder.toml, trim_dice | met on the schematic |
+| linearity_model_curve | at most 0.005 | 0.0002199 | 0.0001652 | 0.0005834 | LSB | model (of the extracted core) | vigilladder.toml, linearity_check | met on the schematic |
+| linearity_model_inl | at most 0.005 | 0.0001595 | 0.0001242 | 0.0004193 | LSB | model (of the extracted core) | vigilladder.toml, linearity_check | met on the schematic |
+| linearity_model_curve_mismatch | at most 0.005 | 0.0002269 (seed 2 of 2) | n/a | n/a | LSB | model (of the extracted core) | vigilladder.toml, linearity_check | met on the schematic |
+| linearity_model_curve_mismatch_corners | at most 0.005 | n/a | 0.0001686 (seed 2 of 2) | 0.0006929 (seed 2 of 2) | LSB | model (of the extracted core) | vigilladder.toml, linearity_check | met on the schematic |
+| linearity_model_curve_trimmed | at most 0.005 | n/a | 0.0001698 | 0.0006206 | LSB | model (of the extracted core) | vigilladder.toml, linearity_check_dice | met on the schematic |
+| linearity_model_inl_trimmed | at most 0.005 | n/a | 0.0001279 | 0.0004319 | LSB | model (of the extracted core) | vigilladder.toml, linearity_check_dice | met on the schematic |
+| function_low_supply | at most 1 | 0.1498 | 0.1369 | 0.1651 | LSB | schematic (core extracted) | vigilladder.toml, sim, vdd=1.62 | met on the schematic |
+| switch_resistance_match_low_supply | at most 0.1 | 0.03802 | 0.06829 | 0.0531 | % of 2R | schematic | vigilladder.toml, switch, vdd=1.62 | met on the schematic |
 | switch_alone_resistance_match | at most 0.1 | n/a | 0.037 | n/a | % of 2R | schematic | vigilladder.toml, switch | met on the schematic |
 | switch_reference_leakage | at most 5 | 0.01978 | 0.0192 | 2.556 | nA | schematic | vigilladder.toml, switch, vdd=1.62 | met on the schematic |
-| switch_dead_supply_current | at most 5 | 3.667e-05 | 3.069e-05 | 0.0001157 | uA | schematic | vigilladder.toml, switch | met on the schematic |
-| switch_break_before_make_min | at least 1 | 3.523 | 3.199 | 2.943 | ns | schematic | vigilladder.toml, switch | met on the schematic |
-| switch_break_before_make_max | at most 20 | 7.239 | 12.11 | 5.076 | ns | schematic | vigilladder.toml, switch | met on the schematic |
-| model_vcm_level | at most 20 | 1.606 | 6.029 | 8.115 | mV | model (of the extracted core) | vigilladder.toml, model | met on the schematic |
-| vcm_shunt_ratio | at least 3 | n/a | 4.366 (seed 3 of 40) | n/a | ratio | schematic (core extracted) | vigilladder.toml, vcm_shunt | met on the schematic |
-| vcm_phase_margin_low_supply | at least 45 | 48.15 | 47.38 | 59.1 | deg | schematic (core extracted) | vigilladder.toml, vcm_loop, vdd=1.62 | met on the schematic |
-| vrefh_current_dead_supply | at most 5 | 3.237 | 2.158 | 1.916 | uA | schematic (core extracted) | vigilladder.toml, startup | met on the schematic |
-| dead_supply_forward_bias | at most 0.1 | 0 | 0 | 0.000694 | mV | schematic (core extracted) | vigilladder.toml, startup | met on the schematic |
+| switch_dead_supply_current | at most 5 | 0.003547 | 0.0008956 | 0.009442 | uA | schematic | vigilladder.toml, switch | met on the schematic |
+| switch_break_before_make_min | at least 1 | 3.625 | 3.206 | 3.464 | ns | schematic | vigilladder.toml, switch | met on the schematic |
+| switch_break_before_make_max | at most 20 | 7.345 | 12.35 | 5.161 | ns | schematic | vigilladder.toml, switch | met on the schematic |
+| model_vcm_level | at most 20 | 2.163 | 5.472 | 8.704 | mV | model (of the extracted core) | vigilladder.toml, model | met on the schematic |
+| model_segment_sigma | at least 0.8, at most 1.25 | 1.034 (mean of 40 seeds) | n/a | n/a | ratio | model (of the extracted core) | vigilladder.toml, model | met on the schematic |
+| model_worst_dnl_band_top | at most 1 | 0.7829 (seed 15 of 40) | n/a | n/a | ratio | model (of the extracted core) | vigilladder.toml, model | met on the schematic |
+| model_worst_dnl_band_bottom | at least 0.02 | 0.2 (mean of 40 seeds) | n/a | n/a | share of seeds | model (of the extracted core) | vigilladder.toml, model | met on the schematic |
+| model_worst_inl_band_top | at most 1 | 0.944 (seed 36 of 40) | n/a | n/a | ratio | model (of the extracted core) | vigilladder.toml, model | met on the schematic |
+| model_worst_inl_band_bottom | at least 0.02 | 0.05 (mean of 40 seeds) | n/a | n/a | share of seeds | model (of the extracted core) | vigilladder.toml, model | met on the schematic |
+| vcm_shunt_ratio | at least 3 | n/a | 4.637 (seed 3 of 40) | n/a | ratio | schematic (core extracted) | vigilladder.toml, vcm_shunt | met on the schematic |
+| vcm_phase_margin_low_supply | at least 45 | 66.97 | 79.94 | 67.71 | deg | schematic (core extracted) | vigilladder.toml, vcm_loop, vdd=1.62 | met on the schematic |
+| vcm_phase_margin_all_loads | at least 60 | 66.97 | 79.94 | 67.71 | deg | schematic (core extracted) | vigilladder.toml, vcm_loop, vdd=1.62 | met on the schematic |
+| vrefh_current_dead_supply | at most 5 | 1.348 | 1.354 | 1.396 | uA | schematic (core extracted) | vigilladder.toml, startup | met on the schematic |
+| dead_supply_forward_bias | at most 0.1 | 0 | 0 | 0.0008053 | mV | schematic (core extracted) | vigilladder.toml, startup | met on the schematic |
+| supply_ramp_parked_rising | at most 5 | 1.688 | 1.319 | 2.834 | uA | schematic (core extracted) | vigilladder.toml, supply_sweep | met on the schematic |
+| supply_ramp_parked_falling | at most 5 | 0.5231 | 0.8489 | 0.6722 | uA | schematic (core extracted) | vigilladder.toml, supply_sweep | met on the schematic |
+| supply_ramp_held_rising | at most 5 | 0.0985 | 0.05369 | 2.506 | uA | schematic (core extracted) | vigilladder.toml, supply_sweep | met on the schematic |
+| supply_ramp_held_falling | at most 5 | 0.3964 | 0.5022 | 2.68 | uA | schematic (core extracted) | vigilladder.toml, supply_sweep | met on the schematic |
+| supply_ramp_held_rising_low_supply | at most 5 | n/a | n/a | 0.8963 | uA | schematic (core extracted) | vigilladder.toml, supply_sweep, vdd=1.62 | met on the schematic |
+| supply_ramp_held_falling_low_supply | at most 5 | n/a | n/a | 1.445 | uA | schematic (core extracted) | vigilladder.toml, supply_sweep, vdd=1.62 | met on the schematic |
+| supply_first_into_vrefh | at most 5 | 0.001214 | -3.655e-05 | 0.03512 | uA | schematic (core extracted) | vigilladder.toml, supply_sweep | met on the schematic |
+| supply_first_into_vrefl | at most 5 | -0.0001057 | -1.823e-05 | 0.002619 | uA | schematic (core extracted) | vigilladder.toml, supply_sweep | met on the schematic |
+| supply_ramp_trip_rising | at most 1.6 | 1.515 | 1.545 | 1.489 | V | schematic (core extracted) | vigilladder.toml, supply_sweep | met on the schematic |
+| supply_ramp_trip_falling | at least 1.4 | 1.422 | 1.363 | 1.425 | V | schematic (core extracted) | vigilladder.toml, supply_sweep | missed on the schematic |
+| supply_ramp_trip_rising_seeds | at most 1.6 | 1.518 (seed 1 of 3) | n/a | n/a | V | schematic (core extracted) | vigilladder.toml, supply_sweep | met on the schematic |
+| supply_ramp_trip_falling_seeds | at least 1.4 | 1.42 (seed 2 of 3) | n/a | n/a | V | schematic (core extracted) | vigilladder.toml, supply_sweep | met on the schematic |
+| supply_ramp_vhigh_deficit | at most 100 | 14.22 | 21.15 | 26.13 | mV | schematic (core extracted) | vigilladder.toml, supply_sweep | met on the schematic |
+| supply_ramp_vhigh_deficit_typical | at most 100 | 14.22 | n/a | n/a | mV | schematic (core extracted) | vigilladder.toml, supply_sweep | met on the schematic |
+| power_down_current_typical | at most 50 | 16.47 | n/a | n/a | nA | schematic (core extracted) | vigilladder.toml, power_down | met on the schematic |
+| power_down_current | at most 500 | 16.47 | 8.747 | 38.73 | nA | schematic (core extracted) | vigilladder.toml, power_down | met on the schematic |
+| power_down_wake | at most 60 | 2.792 | 3.098 | 2.593 | us | schematic (core extracted) | vigilladder.toml, power_down | met on the schematic |
+| guard_trip_rising | at most 1.6 | 1.488 (seed 5 of 5) | 1.502 (seed 5 of 5) | 1.472 (seed 5 of 5) | V | schematic | vigilladder.toml, guard_trip | met on the schematic |
+| guard_trip_falling | at least 1.4 | 1.464 (seed 3 of 5) | 1.462 (seed 3 of 5) | 1.454 (seed 3 of 5) | V | schematic | vigilladder.toml, guard_trip | met on the schematic |
+| guard_current | at most 30 | 9.26 | 2.309 | 24.22 | nA | schematic | vigilladder.toml, guard_trip | met on the schematic |
 
-In this configuration signoff simulates vl_switch3, vl_trim4, vl_vcm_buffer from their schematics, because they have no layout of their own.
+In this configuration signoff simulates vl_supply_guard, vl_switch3, vl_trim4, vl_vcm_buffer from their schematics, because they have no layout of their own.
 
 ### vl_ladder_core
 
 | Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | Unit | Tag | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| core_settling | at most 5 | 3.454 | 3.8 | 3.075 | us | extracted | vl_ladder_core.toml, core_step | met |
+| core_settling | at most 5 | 3.482 | 3.832 | 3.099 | us | extracted | vl_ladder_core.toml, core_step | met |
 
 ### Row definitions
 
@@ -147,7 +207,10 @@ In this configuration signoff simulates vl_switch3, vl_trim4, vl_vcm_buffer from
 | trim_die_short | test die with both segment 1 legs 1% short: DNL after the production trim through the TRIM pins |
 | linearity_model_curve | largest difference between the linearity bench's network model and a full transistor sweep of the same die over all 256 codes, before and after trim, without mismatch |
 | linearity_model_inl | difference in worst INL between the network model and a full transistor sweep of the same die, before and after trim, without mismatch |
-| linearity_model_curve_mismatch | the same curve difference on two mismatch seeds (corners: two full sweeps of 256 operating points cost about three CPU-minutes a seed, so the seeded check runs at the typical corner and the three corners run without mismatch) |
+| linearity_model_curve_mismatch | the same curve difference on two mismatch seeds (corners: two full sweeps of 256 operating points cost 11 to 14 CPU-minutes a seed, so the seeded check runs at the typical corner and the three corners run without mismatch) |
+| linearity_model_curve_mismatch_corners | the same curve difference on two mismatch seeds at each of the two outer corners (corners: one seed's full sweeps cost 11 to 14 CPU-minutes, so the outer corners run two seeds each (signoff refuses a sampled row of one sample) beside the two at the typical corner) |
+| linearity_model_curve_trimmed | largest difference between the network model and a full transistor sweep over all 256 codes of the two trim test dice after the production trim (segment 1 at codes 3 and 13) (corners: the trim path moves most between the outer corners; the typical corner's trimmed dice are the trim_dice rows' own) |
+| linearity_model_inl_trimmed | difference in worst INL between the network model and a full transistor sweep of the two trim test dice after the production trim (corners: the trim path moves most between the outer corners; the typical corner's trimmed dice are the trim_dice rows' own) |
 | function_low_supply | the stepped code pattern of function_corners with VDD at 1.62 V at every corner |
 | switch_resistance_match_low_supply | largest on-resistance difference between the VREFH, VCM and VREFL paths of a segment switch, alone and with its trim at every code, at 1.62 V at every corner |
 | switch_alone_resistance_match | the same level difference for the segment switch without a trim, as in the untrimmed legs (corners: the VCM gate is weakest at the slow, cold, 1.62 V corner; the row at every corner includes this switch) |
@@ -156,81 +219,41 @@ In this configuration signoff simulates vl_switch3, vl_trim4, vl_vcm_buffer from
 | switch_break_before_make_min | least gap between one level of a segment switch leaving and the next conducting, over the six changes of level |
 | switch_break_before_make_max | largest gap between one level of a segment switch leaving and the next conducting, over the six changes of level |
 | model_vcm_level | distance of VCM from the reference midpoint, from the model bench's block simulation of the VCM buffer on the bench's references (the model's VCM source), at every corner |
+| model_segment_sigma | spread of a seed's res_high_po segments about the nominal die's, as sigma times sqrt(W L), over the model's 2.06 % um; mean over the seeds (corners: the specification holds the model to the transistors at the typical corner) |
+| model_worst_dnl_band_top | a seed's worst DNL before trim on the transistors over the 99 % point of the model's worst DNL of 40 dice; every seed below 1 puts the transistors' worst of 40 under that point (corners: the specification holds the model to the transistors at the typical corner) |
+| model_worst_dnl_band_bottom | 1 where a seed's worst DNL before trim on the transistors reaches the 1 % point of the model's worst DNL of 40 dice, else 0; a mean above zero puts the transistors' worst of 40 above that point (corners: the specification holds the model to the transistors at the typical corner) |
+| model_worst_inl_band_top | a seed's worst INL before trim on the transistors over the 99 % point of the model's worst INL of 40 dice; every seed below 1 puts the transistors' worst of 40 under that point (corners: the specification holds the model to the transistors at the typical corner) |
+| model_worst_inl_band_bottom | 1 where a seed's worst INL before trim on the transistors reaches the 1 % point of the model's worst INL of 40 dice, else 0; a mean above zero puts the transistors' worst of 40 above that point (corners: the specification holds the model to the transistors at the typical corner) |
 | vcm_shunt_ratio | least current of the VCM shunt over the park state and the codes that draw most from VCM, against the largest DC current that the ladders draw from VCM (corners: the slow, cold corner leaves the shunt its least current, and the first cut lost it there on some seeds) |
 | vcm_phase_margin_low_supply | phase margin of the VCM loop with the ladder core attached, worst over its loads, at every corner with VDD at 1.62 V |
+| vcm_phase_margin_all_loads | phase margin of the VCM loop with the ladder core attached, worst over the park state and codes 0, 42, 64, 85, 127, 128, 170 and 255 (codes 0 and 255 are the lightest loads), at every corner with VDD at 1.62 V |
 | vrefh_current_dead_supply | peak current delivered by VREFH while VDD is held at 0 V with both references up |
 | dead_supply_forward_bias | worst forward bias of any junction on the VCM side of the core and the VCM buffer while VDD is held at 0 V with both references up; at 0.1 mV a junction carries under 0.4% of its saturation current |
+| supply_ramp_parked_rising | largest current delivered by VREFH above the park state's own while VDD rises at 2 mV/us from 0 to 1.98 V with the references up and RESET_N low, as a 10 us mean |
+| supply_ramp_parked_falling | the same excess while VDD falls at 2 mV/us from the corner's supply to 0 V, parked, with the references up |
+| supply_ramp_held_rising | largest current delivered by VREFH above the held code's own while VDD returns at 2 mV/us from a brown-out to 0.8 V, codes 0 and 255 held, as a 10 us mean |
+| supply_ramp_held_falling | the same excess while VDD falls at 2 mV/us from 1.98 V into the brown-out and from the corner's supply to 0 V, codes 0 and 255 held |
+| supply_ramp_held_rising_low_supply | the held excess on the return from the brown-out with the corner's supply at 1.62 V (corners: a low-VT VCM pfet gated from VDD with its leg at VREFH leaks most at fast, 85 C and the low supply) |
+| supply_ramp_held_falling_low_supply | the held excess on the falling ramps with the corner's supply at 1.62 V (corners: a low-VT VCM pfet gated from VDD with its leg at VREFH leaks most at fast, 85 C and the low supply) |
+| supply_first_into_vrefh | largest current into the VREFH pin with VDD up, the references at 0 V and then ramping at 5 mV/us, parked, as a 10 us mean |
+| supply_first_into_vrefl | largest current into the VREFL pin beyond what VREFH delivers, in the same supply-first order |
+| supply_ramp_trip_rising | highest VDD at which the guard's vdd_ok rises in the core, over the bench's rising ramps with the references up |
+| supply_ramp_trip_falling | lowest VDD at which the guard's vdd_ok falls in the core, over the bench's falling ramps with the references up |
+| supply_ramp_trip_rising_seeds | the guard's rising trip in the core on three mismatch seeds (corners: a seed costs a whole run of about three CPU-minutes; guard_trip holds the guard alone to five seeds at every corner) |
+| supply_ramp_trip_falling_seeds | the guard's falling trip in the core on three mismatch seeds (corners: a seed costs a whole run of about three CPU-minutes; guard_trip holds the guard alone to five seeds at every corner) |
+| supply_ramp_vhigh_deficit | largest 10 us mean of VREFH less the guard's rail vhigh while the guard holds the switches off, VDD above 50 mV and the references up, over the held runs: VREFH alone feeds the gates of the pfets on VREFH there, and 100 mV keeps their leakage within about ten times its value at no deficit |
+| supply_ramp_vhigh_deficit_typical | the same deficit of vhigh under VREFH at the typical corner, the row that the planted fault guard_selector_from_vdd reruns (corners: a planted fault reruns its row at each of the row's corners one after another, and a supply_sweep run costs about 12 minutes; the row above holds every corner) |
+| power_down_current_typical | current delivered by VDD, VREFH and VREFL together in power-down, each taken from a transient over the last 50 us of a 300 us power-down and a sinking supply counted as zero (corners: the typical corner has the tighter budget; the row below holds every corner) |
+| power_down_current | the same power-down current at every corner |
+| power_down_wake | from PD falling after 300 us of power-down until the differential output stays within 0.5 LSB of the held code's value before PD rose |
+| guard_trip_rising | VDD at which the guard's vdd_ok rises, VREFH at 1.5 V, VDD ramped at 0.4 mV/us (corners: the trip is a comparison of two pfets and two nfet legs, so its spread is their mismatch; five seeds a corner cost a few CPU-seconds each) |
+| guard_trip_falling | VDD at which the guard's vdd_ok falls, VREFH at 1.5 V, VDD ramped at 0.4 mV/us (corners: the trip is a comparison of two pfets and two nfet legs, so its spread is their mismatch; five seeds a corner cost a few CPU-seconds each) |
+| guard_current | current of the guard alone from VDD and VREFH together, VDD above the trip and below it, whichever is larger |
 | core_settling | the drawn ladder core alone, extracted, at every corner: its leg inputs stepped between codes 0 and 255 through kit logic cells, references through 1 kOhm, VCM from the VCM buffer or through no less than its output impedance, 2 pF on each output; from the 50% point of the input edge until the differential output stays within 0.5 LSB of its value at the end of a 30 us hold, worse of the rising and falling step |
 
 ## Model
 
-These figures come from `make model`, which runs the model bench beside the transistors and the noise bench for comparison.
-
-| Row | Limit | Worst | Unit | Where | Tag | Run | Status |
-|---|---|---|---|---|---|---|---|
-| worst INL of the Python model against the transistors for each seed at typical; holding it on every seed holds the worst over the set | at most 0.15 | 0.0097957 | LSB | ff_1v98_85 sample 1 | model (of the extracted core) | make model, bench model, build/model/ff_1v98_85 | met on the schematic |
-| distance of VCM from the reference midpoint, from the model bench's block simulation of the VCM buffer on the bench's references (the model's VCM source), at every corner | at most 20 | 8.1146 | mV | ff_1v98_85 | model (of the extracted core) | make model, bench model, build/model/ff_1v98_85 | met on the schematic |
-| differential output noise from .noise, 1 Hz to 1 MHz, extracted, largest over the bench's codes | at most 150 | 56.475 | uV rms | tt_1v80_27 | schematic (core extracted) | make model, bench noise, build/model/noise | met on the schematic |
-| worst INL of the Python model against the transistors for each seed at typical; holding it on every seed holds the worst over the set | at most 0.15 | 0.010225 | LSB | ss_1v62_m40 sample 1 | model (of the extracted core) | make model, bench model, build/model/ss_1v62_m40 | met on the schematic |
-| distance of VCM from the reference midpoint, from the model bench's block simulation of the VCM buffer on the bench's references (the model's VCM source), at every corner | at most 20 | 6.0288 | mV | ss_1v62_m40 | model (of the extracted core) | make model, bench model, build/model/ss_1v62_m40 | met on the schematic |
-| worst INL of the Python model against the transistors for each seed at typical; holding it on every seed holds the worst over the set | at most 0.15 | 0.021878 | LSB | tt_1v80_27 sample 23 | model (of the extracted core) | make model, bench model, build/model/tt_1v80_27 | met on the schematic |
-| distance of VCM from the reference midpoint, from the model bench's block simulation of the VCM buffer on the bench's references (the model's VCM source), at every corner | at most 20 | 1.6057 | mV | tt_1v80_27 | model (of the extracted core) | make model, bench model, build/model/tt_1v80_27 | met on the schematic |
-
-`build/model/model_report.txt` (model):
-
-```
-model against the transistors at tt_1v80_27, 40 seeds, extracted core (worst INL after trim, LSB)
-seed     model transistors difference
-   1    0.2521      0.2422     0.0099
-   2    0.2517      0.2483     0.0034
-   3    0.2456      0.2529     0.0073
-   4    0.2433      0.2469     0.0037
-   5    0.2494      0.2482     0.0012
-   6    0.2507      0.2571     0.0064
-   7    0.2605      0.2546     0.0058
-   8    0.2545      0.2529     0.0016
-   9    0.2470      0.2438     0.0033
-  10    0.2605      0.2602     0.0003
-  11    0.2555      0.2578     0.0023
-  12    0.2508      0.2527     0.0019
-  13    0.2535      0.2522     0.0012
-  14    0.2477      0.2500     0.0023
-  15    0.2508      0.2526     0.0019
-  16    0.2419      0.2487     0.0068
-  17    0.2573      0.2399     0.0173
-  18    0.2636      0.2624     0.0012
-  19    0.2514      0.2517     0.0004
-  20    0.2414      0.2424     0.0010
-  21    0.2476      0.2563     0.0087
-  22    0.2600      0.2548     0.0052
-  23    0.2645      0.2426     0.0219
-  24    0.2555      0.2516     0.0039
-  25    0.2554      0.2553     0.0001
-  26    0.2457      0.2455     0.0002
-  27    0.2505      0.2519     0.0014
-  28    0.2575      0.2549     0.0026
-  29    0.2490      0.2510     0.0020
-  30    0.2492      0.2477     0.0015
-  31    0.2521      0.2604     0.0083
-  32    0.2562      0.2542     0.0020
-  33    0.2506      0.2503     0.0003
-  34    0.2461      0.2656     0.0195
-  35    0.2436      0.2463     0.0027
-  36    0.2447      0.2471     0.0024
-  37    0.2534      0.2543     0.0009
-  38    0.2619      0.2565     0.0054
-  39    0.2603      0.2527     0.0076
-  40    0.2573      0.2585     0.0012
-largest difference 0.0219 LSB at seed 23; worst INL over the set 0.2645 (model) and 0.2656 (transistors)
-
-output noise at tt_1v80_27, code 255, 1 Hz to 1 MHz: model 57.76 uV rms (no mismatch), .noise 56.48 uV rms (noise bench, extracted core)
-
-model alone, DNL and INL in LSB; seeds from numpy default_rng(20260 + corner index)
-corner        dice  DNL bef  INL bef  DNL aft  INL aft DNL<=0.5 bef      aft untrim
-tt_1v80_27    1000    0.150    0.291    0.087    0.275     100.0%    100.0%      0   switch spread from 40 seeds
-ss_1v62_m40   1000    0.167    0.270    0.080    0.250     100.0%    100.0%      0   switch spread from 4 seeds
-ff_1v98_85    1000    0.148    0.319    0.097    0.301     100.0%    100.0%      0   switch spread from 4 seeds
-```
+The model was not run: `make model` has left no output in build/model/, so no model figure is given.
 
 ## Plots
 
@@ -240,7 +263,7 @@ Full-scale settling, error from the final value after each step (signoff/vigilla
 
 ![linearity.png](plots/linearity.png)
 
-Transfer error, DNL and INL before and after the production trim of seed 16, the seed of largest DNL before trim (signoff/vigilladder.toml, bench linearity, tt_1v80_27; model of the extracted core).
+Transfer error, DNL and INL before and after the production trim of seed 15, the seed of largest DNL before trim (signoff/vigilladder.toml, bench linearity, tt_1v80_27; model of the extracted core).
 
 ![noise.png](plots/noise.png)
 
@@ -248,7 +271,7 @@ Differential output noise density at the noisiest code of each corner, with its 
 
 ![vcm_loop.png](plots/vcm_loop.png)
 
-Loop gain of the VCM buffer at its load of least phase margin (load 1, code 0, 47.4 deg) at ss_1v62_m40, the corner of least margin (signoff/vigilladder.toml, bench vcm_loop; schematic, core extracted).
+Loop gain of the VCM buffer at its load of least phase margin (load 0, park, 66.9 deg) at tt_1v80_27, the corner of least margin (signoff/vigilladder.toml, bench vcm_loop; schematic, core extracted).
 
 ![vl_ladder_core layout](plots/vl_ladder_core_layout.png)
 
@@ -265,3 +288,7 @@ Schematic of vl_trim4 (`xschem/vl_trim4.sch`).
 ![vl_vcm_buffer](plots/vl_vcm_buffer.png)
 
 Schematic of vl_vcm_buffer (`xschem/vl_vcm_buffer.sch`).
+
+![vl_supply_guard](plots/vl_supply_guard.png)
+
+Schematic of vl_supply_guard (`xschem/vl_supply_guard.sch`).
