@@ -100,8 +100,9 @@ INL within 0.00043 LSB, and 0.00058 LSB without mismatch.
 The power-down current is read 250 to 300 us after PD rises, and it is
 higher until VCM and the outputs have settled: 157 to 205 nA over 16 to
 20 us after PD rises, and up to 3.2 uA as a 3 us mean in the first 10 us
-(design notes, "Power-down"). The supply guard stays on in power-down, and
-alone it draws 9.3, 2.3 and 24.2 nA at tt, ss and ff (`guard_trip`).
+(design notes, "Power-down"). The supply guard stays on in power-down, so
+its own current (the row "supply guard alone, current") is part of that
+figure.
 
 `doc/datasheet.md`, generated from the same runs, gives every row at each
 corner with its tag and run. `make model` was not run for it, so its model
